@@ -1,0 +1,1 @@
+"""Measurements and run scripts for the Ragsum modulator."""

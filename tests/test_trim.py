@@ -1,0 +1,58 @@
+import pytest
+
+from ragsum.trim import TrimError, code_bits, search
+
+
+def linear_part(offset_mv, step_mv):
+    """Estimate at code c of a part whose trim adds (2c + 1) half steps."""
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return offset_mv + step_mv * (2 * code + 1) / 2
+    return measure, calls
+
+
+def test_code_bits_twos_complement():
+    assert code_bits(0) == [0, 0, 0, 0, 0]
+    assert code_bits(-1) == [1, 1, 1, 1, 1]
+    assert code_bits(5) == [1, 0, 1, 0, 0]
+    assert code_bits(-16) == [0, 0, 0, 0, 1]
+    with pytest.raises(TrimError):
+        code_bits(16)
+
+
+@pytest.mark.parametrize("offset", [-9.3, -2.2, -0.1, 0.0, 0.4, 3.7, 11.0])
+@pytest.mark.parametrize("step", [0.74, -0.74])
+def test_search_reaches_half_step(offset, step):
+    measure, calls = linear_part(offset, step)
+    result = search(measure)
+    assert abs(result.residual) <= abs(step) / 2 + 1e-9
+    assert result.untrimmed == pytest.approx(offset)
+    assert len(set(calls)) <= 7
+
+
+def test_search_keeps_best_code_in_either_order():
+    table_a = {0: 0.3, -1: -0.2}
+    table_b = {0: -0.2, -1: 0.3}
+    for table, best in ((table_a, -1), (table_b, 0)):
+        def measure(code, table=table):
+            return table.get(code, 5.0 if code > 0 else -5.0)
+        assert search(measure).code == best
+
+
+def test_out_of_range_offset_ends_at_the_rail():
+    measure, _ = linear_part(40.0, 0.74)
+    assert search(measure).code == -16
+    measure, _ = linear_part(-40.0, 0.74)
+    assert search(measure).code == 15
+
+
+def test_dead_trim_fails():
+    with pytest.raises(TrimError):
+        search(lambda code: 1.0)
+
+
+def test_nan_estimate_fails():
+    with pytest.raises(TrimError):
+        search(lambda code: float("nan"))
