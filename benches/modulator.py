@@ -1,0 +1,94 @@
+"""Whole modulator on transistors.
+
+By default the input is a quarter of full scale, and the bench prints
+error_pct (state-corrected mean against the input, share of full scale) and
+idd_ma. With RAGSUM_INPUT=sine the input is a -6 dBFS sine over
+RAGSUM_CYCLES cycles and only the bitstream is written. RAGSUM_BITSTREAM
+names a copy of the bitstream outside the run folder.
+"""
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ragsum import bits as bitfile  # noqa: E402
+from ragsum import estimate, ngspice, stimulus, waves  # noqa: E402
+
+SETTLE = 64
+MEASURE = 256
+VIN = 0.25
+FULL_SCALE = 1.0
+SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "clk", "idd"]
+
+
+def sine_hertz(cycles):
+    """Three periods over the recorded cycles, so the record holds whole periods."""
+    return 3 / ((cycles - SETTLE) * stimulus.PERIOD_NS * 1e-9)
+
+
+def body(cycles, sine=False):
+    stop = stimulus.rising_edge_ns(cycles) + 100
+    return f"""
+{stimulus.sources(0.5, sine_hz=sine_hertz(cycles)) if sine else stimulus.sources(VIN)}
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 dout modulator
+cdout dout 0 2p
+.ic v(xdut.d)=0 v(xdut.db)={{vdd}}
+.control
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) i(vdd)
+tran 0.5n {stop}n
+let idd = -i(vdd)
+wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) idd
+.endc
+"""
+
+
+def measure(folder, vdd):
+    data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
+    time = data["time"]
+    cycles = range(SETTLE, SETTLE + MEASURE)
+    decision_ns = [stimulus.rising_edge_ns(n) + 100 for n in cycles]
+    state_ns = [stimulus.rising_edge_ns(n) + 95 for n in range(SETTLE, SETTLE + MEASURE + 1)]
+    d = waves.sample(time, data["d"], [t * 1e-9 for t in decision_ns])
+    decisions = [1 if level > vdd / 2 else -1 for level in d]
+    v1 = waves.sample(time, data["v1p"] - data["v1n"], [t * 1e-9 for t in state_ns])
+    a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
+    mean = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF)
+    start, stop = state_ns[0] * 1e-9, state_ns[-1] * 1e-9
+    idd = waves.mean_over(time, data["idd"], start, stop)
+    bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
+    return {
+        "error_pct": estimate.error_share(mean, VIN, stimulus.VREF, FULL_SCALE),
+        "idd_ma": idd * 1e3,
+        "a1": a1,
+        "v1_peak_v": float(abs(v1).max()),
+    }
+
+
+def sine_bits(folder, vdd, cycles):
+    data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
+    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(SETTLE, cycles)]
+    decisions = [1 if level > vdd / 2 else -1 for level in waves.sample(data["time"], data["d"], decision_s)]
+    bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
+    return {"cycles": len(decisions)}
+
+
+def main():
+    env = ngspice.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
+    cycles = int(os.environ.get("RAGSUM_CYCLES", "1088")) if sine else SETTLE + MEASURE + 1
+    deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine), ["int1", "int2", "modulator"])
+    ngspice.run(deck, "modulator")
+    figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles) if sine else measure(env["SIGNOFF_DIR"], vdd)
+    target = os.environ.get("RAGSUM_BITSTREAM")
+    if target:
+        shutil.copyfile(Path(env["SIGNOFF_DIR"]) / "bitstream.txt", target)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

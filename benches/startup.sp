@@ -1,0 +1,37 @@
+* startup: whole modulator from a supply ramp, clock running
+.include $ROOT/circuits/int1.spice
+.include $ROOT/circuits/int2.spice
+.include $ROOT/circuits/modulator.spice
+
+* supply reaches 90% at 1.8 us
+vdd vdd 0 pwl(0 0 2u {vdd})
+vcm vcm_src 0 1.65
+rvcm vcm_src vcm 1k
+vrefp refp_src 0 2.15
+rrefp refp_src vrefp 200
+vrefn refn_src 0 1.15
+rrefn refn_src vrefn 200
+vinp inp_src 0 1.775
+rinp inp_src vinp 1k
+vinn inn_src 0 1.525
+rinn inn_src vinn 1k
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+vt t0 0 0
+
+* clock swings to the ramping supply
+vphase phase 0 pulse(0 1 49n 2n 2n 98n 200n)
+bclk clk_src 0 v=v(vdd)*v(phase)
+rclk clk_src clk 100
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 dout modulator
+cdout dout 0 2p
+
+.control
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(vdd) v(vcm)
+tran 0.5n 16u uic
+let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
+let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
+wrdata startup_waves.txt v(vdd) cm1 cm2 v(xdut.d)
+.endc
+.end

@@ -1,0 +1,81 @@
+"""Production trim on the first integrator alone, in a first-order loop.
+
+Each code is its own ngspice run of the same deck, with only the TRIM pin
+sources changed, so every run sees the same mismatch draw. Prints
+offset_trimmed_mv, offset_untrimmed_mv, the chosen code and the change
+between two runs of the same code.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ragsum import estimate, ngspice, stimulus, trim, waves  # noqa: E402
+
+SETTLE = 8
+MEASURE = 24
+CS1 = CD1 = 2.0e-12
+SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
+
+
+def body(code):
+    stop = stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
+    return f"""
+{stimulus.sources(0.0, trim.code_bits(code), short_inputs=True)}
+xbias vdd 0 ibias iota1 iota2 itrim bias
+xtrim vdd 0 itrim t0 t1 t2 t3 t4 trimp trimn trim_dac
+xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen
+xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
+xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dp dpb dn dnb v1p v1n sump sumn int1
+xcomp vdd 0 v1p v1n p1 d db comparator
+riota2 vdd iota2 100k
+.ic v(d)=0 v(db)={{vdd}}
+.control
+save v(v1p) v(v1n) v(sump) v(sumn) v(d)
+tran 0.5n {stop}n
+wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
+.endc
+"""
+
+
+def offset_estimate(folder, vdd):
+    """Offset at VIN in volts: state-corrected mean with the finite-gain term added."""
+    data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
+    time = data["time"]
+    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(SETTLE, SETTLE + MEASURE)]
+    state_s = [(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(SETTLE, SETTLE + MEASURE + 1)]
+    decisions = [1 if level > vdd / 2 else -1 for level in waves.sample(time, data["d"], decision_s)]
+    v1 = waves.sample(time, data["v1p"] - data["v1n"], state_s)
+    vx = waves.sample(time, data["sump"] - data["sumn"], state_s)
+    a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
+    raw = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF) * stimulus.VREF
+    gain = estimate.fit_gain(v1[1:], vx[1:])
+    return raw + estimate.gain_correction(v1[1:].mean(), gain, CS1, CD1)
+
+
+def main():
+    env = ngspice.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    root = Path(env["SIGNOFF_DIR"])
+    runs = []
+
+    def measure(code):
+        folder = root / f"code{len(runs)}_{code:+d}"
+        deck = ngspice.deck(f"* trim loop at code {code}", body(code), ["int1"])
+        ngspice.run(deck, "trim", folder)
+        runs.append(code)
+        return offset_estimate(folder, vdd)
+
+    result = trim.search(measure)
+    repeat = measure(result.code)
+    print(f"offset_trimmed_mv = {abs(result.residual) * 1e3:.6g}")
+    print(f"offset_untrimmed_mv = {result.untrimmed * 1e3:.6g}")
+    print(f"trim_code = {result.code}")
+    print(f"repeat_uv = {abs(repeat - result.residual) * 1e6:.6g}")
+    print(f"runs = {len(runs)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,21 @@
+.subckt bias VDD VSS IBIAS IOTA1 IOTA2 ITRIM
+* self-cascode reference, the gate line is the ibias pin
+xref_low ref_mid IBIAS VSS VSS sg13_hv_nmos w=6u l=4u ng=2 $ 10 uA at about 0.3 V overdrive, long for matching
+xref_high IBIAS IBIAS ref_mid VSS sg13_hv_nmos w=32u l=4u ng=8 $ four times the low device's w/l, so that one stays near saturation
+
+* output mirrors
+* every output copies the reference pair, so its low device sits at the reference's drain voltage
+xota1_low ota1_mid IBIAS VSS VSS sg13_hv_nmos w=6u l=4u ng=2 $ copy of xref_low
+xota1_high IOTA1 IBIAS ota1_mid VSS sg13_hv_nmos w=32u l=4u ng=8 $ copy of xref_high
+xota2_low ota2_mid IBIAS VSS VSS sg13_hv_nmos w=6u l=4u ng=2 $ copy of xref_low
+xota2_high IOTA2 IBIAS ota2_mid VSS sg13_hv_nmos w=32u l=4u ng=8 $ copy of xref_high
+xtrim_low trim_mid IBIAS VSS VSS sg13_hv_nmos w=6u l=4u ng=2 $ copy of xref_low
+xtrim_high ITRIM IBIAS trim_mid VSS sg13_hv_nmos w=32u l=4u ng=8 $ copy of xref_high
+
+* wire loads
+xc_gate IBIAS VSS cparasitic c=20f
+xc_ref ref_mid VSS cparasitic c=2f
+xc_ota1 ota1_mid VSS cparasitic c=2f
+xc_ota2 ota2_mid VSS cparasitic c=2f
+xc_trim trim_mid VSS cparasitic c=2f
+.ends

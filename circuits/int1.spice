@@ -1,0 +1,49 @@
+.include ota1.spice
+.include tgate.spice
+.subckt int1 VDD VSS VINP VINN VREFP VREFN VCM IREF TRIMP TRIMN P1 P1B P1E P1EB P2 P2B P2E P2EB
++ DP DPB DN DNB OUTP OUTN SUMP SUMN
+
+* input sampling, cs1 from vinp dumps into sumn so the integrator is non-inverting
+xs1p VINP sap P1 P1B VDD VSS tgate wn=8u wp=16u $ 1 kohm source plus this must settle 2 pF in 95 ns
+xs1n VINN san P1 P1B VDD VSS tgate wn=8u wp=16u
+xs2p sbp VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ opens first, charge at vcm is common mode
+xs2n sbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u
+xs3 sap san P2 P2B VDD VSS tgate wn=8u wp=16u $ shorting the left plates rejects the input common mode
+xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ in series with the integration, keep well under 1 kohm
+xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u
+xcs1p sbp sap cap_cmim w=36.45u l=36.45u $ cs1 = 2.0 pF, a1 = 0.37, kt/c at 125 c
+xcs1n sbn san cap_cmim w=36.45u l=36.45u
+
+* first dac, reset to vcm in phase 1, to a reference by d in phase 2
+xr1p dap VCM P1 P1B VDD VSS tgate wn=4u wp=8u
+xr1n dan VCM P1 P1B VDD VSS tgate wn=4u wp=8u
+xr2p dbp VCM P1E P1EB VDD VSS tgate wn=4u wp=8u
+xr2n dbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u
+xd1p dap VREFP DP DPB VDD VSS tgate wn=8u wp=16u $ 200 ohm reference source plus this settles 2 pF
+xd2p dap VREFN DN DNB VDD VSS tgate wn=8u wp=16u
+xd1n dan VREFN DP DPB VDD VSS tgate wn=8u wp=16u
+xd2n dan VREFP DN DNB VDD VSS tgate wn=8u wp=16u
+xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u
+xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u
+xcd1p dbp dap cap_cmim w=36.45u l=36.45u $ cd1 = cs1, full scale equals the reference
+xcd1n dbn dan cap_cmim w=36.45u l=36.45u
+
+* integration
+xci1p SUMN OUTP cap_cmim w=59.95u l=59.95u $ ci1 = 5.4 pF, peak v1 of 1 v differential at -6 dbfs
+xci1n SUMP OUTN cap_cmim w=59.95u l=59.95u
+xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF TRIMP TRIMN ota1
+
+* estimated wire loads
+xwsap sap VSS cparasitic c=40f
+xwsan san VSS cparasitic c=40f
+xwdap dap VSS cparasitic c=40f
+xwdan dan VSS cparasitic c=40f
+xwsbp sbp VSS cparasitic c=20f
+xwsbn sbn VSS cparasitic c=20f
+xwdbp dbp VSS cparasitic c=20f
+xwdbn dbn VSS cparasitic c=20f
+xwsump SUMP VSS cparasitic c=50f
+xwsumn SUMN VSS cparasitic c=50f
+xwoutp OUTP VSS cparasitic c=100f
+xwoutn OUTN VSS cparasitic c=100f
+.ends

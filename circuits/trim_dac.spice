@@ -1,0 +1,131 @@
+.subckt trim_dac VDD VSS IREF T0 T1 T2 T3 T4 OUTP OUTN
+* reference diode, self-cascode
+* the unit is the iref current over the reference finger count (10 uA / 53 = 0.189 uA). retune it through
+* w and ng of both reference devices together and leave the units alone, so that they stay matched.
+xref_low ref_mid IREF VDD VDD sg13_hv_pmos w=53u l=16u ng=53 $ 53 unit fingers, sets the unit ratio
+xref_high IREF IREF ref_mid VDD sg13_hv_pmos w=53u l=1u ng=53 $ short and wide so the low device is near saturation
+
+* inverters from the code pins
+xinv0a_n T0_n T0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv0a_p T0_n T0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv0b_n T0_b T0_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv0b_p T0_b T0_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv1a_n T1_n T1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv1a_p T1_n T1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv1b_n T1_b T1_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv1b_p T1_b T1_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv2a_n T2_n T2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv2a_p T2_n T2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv2b_n T2_b T2_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv2b_p T2_b T2_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv3a_n T3_n T3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv3a_p T3_n T3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv3b_n T3_b T3_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv3b_p T3_b T3_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv4a_n T4_n T4 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv4a_p T4_n T4 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xinv4b_n T4_b T4_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xinv4b_p T4_b T4_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+
+* bit 0, 1 unit
+xu0_low u0 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu0_high bit0 IREF u0 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xsw0_p OUTP T0_n bit0 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+xsw0_n OUTN T0_b bit0 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* bit 1, 2 units
+xu1_low u1 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu1_high bit1 IREF u1 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu2_low u2 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu2_high bit1 IREF u2 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xsw1_p OUTP T1_n bit1 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+xsw1_n OUTN T1_b bit1 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* bit 2, 4 units
+xu3_low u3 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu3_high bit2 IREF u3 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu4_low u4 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu4_high bit2 IREF u4 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu5_low u5 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu5_high bit2 IREF u5 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu6_low u6 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu6_high bit2 IREF u6 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xsw2_p OUTP T2_n bit2 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+xsw2_n OUTN T2_b bit2 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* bit 3, 8 units
+xu7_low u7 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu7_high bit3 IREF u7 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu8_low u8 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu8_high bit3 IREF u8 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu9_low u9 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu9_high bit3 IREF u9 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu10_low u10 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu10_high bit3 IREF u10 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu11_low u11 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu11_high bit3 IREF u11 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu12_low u12 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu12_high bit3 IREF u12 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu13_low u13 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu13_high bit3 IREF u13 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu14_low u14 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu14_high bit3 IREF u14 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xsw3_p OUTP T3_n bit3 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+xsw3_n OUTN T3_b bit3 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* sign bit, 16 units
+* inverted polarity, the group goes to outp while t4 is low
+xu15_low u15 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu15_high bit4 IREF u15 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu16_low u16 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu16_high bit4 IREF u16 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu17_low u17 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu17_high bit4 IREF u17 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu18_low u18 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu18_high bit4 IREF u18 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu19_low u19 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu19_high bit4 IREF u19 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu20_low u20 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu20_high bit4 IREF u20 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu21_low u21 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu21_high bit4 IREF u21 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu22_low u22 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu22_high bit4 IREF u22 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu23_low u23 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu23_high bit4 IREF u23 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu24_low u24 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu24_high bit4 IREF u24 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu25_low u25 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu25_high bit4 IREF u25 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu26_low u26 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu26_high bit4 IREF u26 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu27_low u27 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu27_high bit4 IREF u27 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu28_low u28 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu28_high bit4 IREF u28 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu29_low u29 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu29_high bit4 IREF u29 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu30_low u30 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
+xu30_high bit4 IREF u30 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xsw4_p OUTP T4_b bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+xsw4_n OUTN T4_n bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* wire loads
+xc_iref IREF VSS cparasitic c=30f
+xc_ref ref_mid VSS cparasitic c=3f
+xc_bit0 bit0 VSS cparasitic c=2f
+xc_bit1 bit1 VSS cparasitic c=3f
+xc_bit2 bit2 VSS cparasitic c=4f
+xc_bit3 bit3 VSS cparasitic c=6f
+xc_bit4 bit4 VSS cparasitic c=10f
+xc_t0n T0_n VSS cparasitic c=2f
+xc_t0b T0_b VSS cparasitic c=2f
+xc_t1n T1_n VSS cparasitic c=2f
+xc_t1b T1_b VSS cparasitic c=2f
+xc_t2n T2_n VSS cparasitic c=2f
+xc_t2b T2_b VSS cparasitic c=2f
+xc_t3n T3_n VSS cparasitic c=2f
+xc_t3b T3_b VSS cparasitic c=2f
+xc_t4n T4_n VSS cparasitic c=2f
+xc_t4b T4_b VSS cparasitic c=2f
+.ends

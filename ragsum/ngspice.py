@@ -1,0 +1,61 @@
+"""Running ngspice from a command bench with the sign-off header and cells."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FATAL = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|"
+                   r"no such vector|cannot open|could not find|unknown subckt).*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner, header and netlist from the sign-off command's environment."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by the sign-off command: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def parent(name):
+    """A parent subcircuit with its .include lines dropped; its leaves come with the netlist."""
+    path = ROOT / "circuits" / f"{name}.spice"
+    lines = [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, body, parents=()):
+    env = environment()
+    parts = [f"{title}\n", f".include {env['SIGNOFF_HEADER']}\n", f".include {env['SIGNOFF_NETLIST']}\n"]
+    parts += [parent(name) for name in parents]
+    parts.append(body)
+    parts.append("\n.end\n")
+    return "".join(parts)
+
+
+def run(text, name, folder=None):
+    """Run one deck in batch mode in the run folder and return its log text.
+
+    Any error line in the log, or a non-zero exit, raises SimulationError.
+    """
+    folder = Path(folder or environment()["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    bad = [m.group(0).strip() for m in FATAL.finditer(log)]
+    bad = [line for line in bad if "warning" not in line.lower()]
+    if result.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {reason} (log in {log_path})")
+    return log

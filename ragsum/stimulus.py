@@ -1,0 +1,37 @@
+"""Bench sources of the macro's pins, as in the plan's verification set-up."""
+
+PERIOD_NS = 200.0
+FIRST_EDGE_NS = 50.0
+VCM = 1.65
+VREF = 1.0
+
+
+def rising_edge_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
+    """Supply, input, reference, VCM, IBIAS, CLK and TRIM sources with their impedances.
+
+    The differential input vin is split evenly about VCM, as a DC level or,
+    with sine_hz, as the amplitude of a sine. With short_inputs both input
+    pins go to VCM through their own 1 kohm.
+    """
+    lines = ["vdd vdd 0 {vdd}"]
+    if short_inputs:
+        lines += ["rinp vinp vcm_src 1k", "rinn vinn vcm_src 1k"]
+    elif sine_hz:
+        lines += [f"vinp inp_src 0 sin({VCM} {vin / 2:.6f} {sine_hz:.6g})", "rinp inp_src vinp 1k",
+                  f"vinn inn_src 0 sin({VCM} {-vin / 2:.6f} {sine_hz:.6g})", "rinn inn_src vinn 1k"]
+    else:
+        lines += [f"vinp inp_src 0 {VCM + vin / 2:.6f}", "rinp inp_src vinp 1k",
+                  f"vinn inn_src 0 {VCM - vin / 2:.6f}", "rinn inn_src vinn 1k"]
+    lines += [f"vrefp refp_src 0 {VCM + VREF / 2}", "rrefp refp_src vrefp 200",
+              f"vrefn refn_src 0 {VCM - VREF / 2}", "rrefn refn_src vrefn 200",
+              f"vcm vcm_src 0 {VCM}", "rvcm vcm_src vcm 1k",
+              "ibias vdd ibias 10u", "rbias vdd ibias 10meg",
+              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 1}n 2n 2n {PERIOD_NS / 2 - 2}n {PERIOD_NS}n)",
+              "rclk clk_src clk 100"]
+    for bit, level in enumerate(code_bits):
+        lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else 0}")
+    return "\n".join(lines) + "\n"
