@@ -1,0 +1,89 @@
+"""Writes benches/ota1_stability.sp and benches/ota2_stability.sp; run from the project root.
+
+The differential loop is broken at the OTA outputs (Tian double injection),
+the CMFB loop at the gate resistor of the top sources.
+"""
+
+def cap(name, a, b, side):
+    return f"x{name} {a} {b} cap_cmim w={side}u l={side}u"
+
+def deck(cell, trim, p2, p1, title):
+    # p2/p1: dict(cin=[sides to vcm via 300 ohm], cpar=side or None, ci=side, cout=[sides])
+    out = [title, "* written by benches/gen_stability.py", "vdd vdd 0 {vdd}", "vcmsrc vcmsrc 0 1.65", "rcm vcmsrc vcm 1k",
+           "vbot vbot 0 1.65", ""]
+    for k, ph in (("2", p2), ("1", p1)):
+        label = "integration phase" if k == "2" else "hold phase"
+        out.append(f"* {label}")
+        out.append(f"iref{k} iref{k} 0 10u")
+        out.append(f"rref{k} iref{k} 0 10meg")
+        pins = f"vdd 0 inp{k} inn{k} oap{k} oan{k} vcm iref{k}"
+        if trim:
+            out += [f"itp{k} vdd trimp{k} 2.95u", f"itn{k} vdd trimn{k} 2.95u"]
+            pins += f" trimp{k} trimn{k}"
+        out.append(f"xdut{k} {pins} {cell}")
+        out += [f"vtp{k} outp{k} oap{k} dc 0 ac 0", f"vtn{k} outn{k} oan{k} dc 0 ac 0 180",
+                f"itip{k} 0 outp{k} dc 0 ac 0", f"itin{k} 0 outn{k} dc 0 ac 0 180",
+                f"ibv{k} xdut{k}.cmfb xdut{k}.topg dc 0 ac 0", f"ibi{k} 0 xdut{k}.cmfb dc 0 ac 0"]
+        out += [cap(f"cip{k}", f"outp{k}", f"inn{k}", ph["ci"]), cap(f"cin{k}", f"outn{k}", f"inp{k}", ph["ci"])]
+        out += [f"rdcp{k} outp{k} inn{k} 1g", f"rdcn{k} outn{k} inp{k} 1g"]
+        for j, side in enumerate(ph["cin"]):
+            for s, node in (("p", f"inp{k}"), ("n", f"inn{k}")):
+                out += [cap(f"cs{s}{j}{k}", node, "vbot", side)]
+        if ph.get("cpar"):
+            out += [cap(f"cpp{k}", f"inp{k}", "0", ph["cpar"]), cap(f"cpn{k}", f"inn{k}", "0", ph["cpar"])]
+        for j, side in enumerate(ph["cout"]):
+            out += [cap(f"clp{j}{k}", f"outp{k}", "0", side), cap(f"cln{j}{k}", f"outn{k}", "0", side)]
+        if ph.get("cwire"):
+            out += [f"xwp{k} outp{k} 0 cparasitic c={ph['cwire']}", f"xwn{k} outn{k} 0 cparasitic c={ph['cwire']}"]
+        out.append("")
+    out += ["* replica of the gate resistor, read at the operating point",
+            "irep 0 rep dc 1u", "xrep rep 0 0 rppd w=2u l=8u", ""]
+    out += [".control", "op", "let rgate = v(rep)/1u", 'echo "rgate_ohm = $&rgate"']
+    if not trim:
+        out += ["let idd = -i(vdd)/2*1e6", 'echo "idd_ua = $&idd"']
+    cases = [("2", "diff", "pm_diff_deg", "ugf_diff_mhz"), ("2", "cm", "pm_cm_deg", "ugf_cm_mhz"),
+             ("1", "diff", "pm_diff_p1_deg", "ugf_diff_p1_mhz"), ("1", "cm", "pm_cm_p1_deg", "ugf_cm_p1_mhz")]
+    plot = 1
+    for k, mode, pm, ugf in cases:
+        where = "integration" if k == "2" else "hold"
+        if mode == "diff":
+            out += ["", f"* differential loop, {where} phase, broken at the outputs",
+                    f"alter vtp{k} acmag=1", f"alter vtn{k} acmag=1",
+                    "ac dec 40 10k 3g",
+                    f"let tv = -(v(oap{k})-v(oan{k}))/(v(outp{k})-v(outn{k}))",
+                    f"alter vtp{k} acmag=0", f"alter vtn{k} acmag=0",
+                    f"alter itip{k} acmag=1", f"alter itin{k} acmag=1",
+                    "ac dec 40 10k 3g",
+                    f"let iab = -(i(vtp{k})-i(vtn{k}))/2",
+                    f"alter itip{k} acmag=0", f"alter itin{k} acmag=0"]
+        else:
+            # a series voltage v in the gate resistor equals a current v/rg across it
+            out += ["", f"* cmfb loop, {where} phase, broken at the top source gate resistor",
+                    f"alter ibv{k} acmag=1",
+                    "ac dec 40 10k 3g",
+                    f"let tv = -v(xdut{k}.cmfb)/(v(xdut{k}.cmfb) + op1.rgate)",
+                    f"alter ibv{k} acmag=0", f"alter ibi{k} acmag=1",
+                    "ac dec 40 10k 3g",
+                    f"let iab = (v(xdut{k}.cmfb)-v(xdut{k}.topg))/op1.rgate - 1",
+                    f"alter ibi{k} acmag=0"]
+        out += ["let ti = -iab/(1+iab)",
+                f"let t = (ac{plot}.tv*ti - 1)/(ac{plot}.tv + ti + 2)",
+                "let tdb = db(t)", "let tph = 180/pi*cph(t)",
+                "meas ac fu when tdb=0 fall=1", "meas ac phu find tph at=fu",
+                "let pmv = 180 + phu", "while pmv > 180", "let pmv = pmv - 360", "end",
+                "while pmv < -180", "let pmv = pmv + 360", "end", "let fmhz = fu/1e6", "let t0 = tdb[0]",
+                f'echo "{pm} = $&pmv"', f'echo "{ugf} = $&fmhz"', f'echo "dc_loop_{mode}{k}_db = $&t0"']
+        plot += 2
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+ota1 = deck("ota1", True,
+            dict(cin=["36.5", "36.5"], ci="60", cout=["16.3"]),
+            dict(cin=[], cpar="8.1", ci="60", cout=["16.3", "20"]),
+            "ota1 differential and cmfb loop phase margins")
+ota2 = deck("ota2", False,
+            dict(cin=["20", "17.3"], ci="31.6", cout=[], cwire="141f"),
+            dict(cin=[], ci="31.6", cout=[], cwire="141f"),
+            "ota2 differential and cmfb loop phase margins")
+open("benches/ota1_stability.sp", "w").write(ota1)
+open("benches/ota2_stability.sp", "w").write(ota2)

@@ -1,0 +1,32 @@
+ota1 input-referred noise 100 Hz to 39 kHz
+vdd vdd 0 {vdd}
+vcmsrc vcmsrc 0 1.65
+rcm vcmsrc vcm 1k
+iref iref 0 10u
+rref iref 0 10meg
+itp vdd trimp 2.95u
+itn vdd trimn 2.95u
+
+* open loop in band, the inductors close a unity dc loop so the outputs stay at vcm
+vid vid 0 dc 0 ac 1
+einp dp vcm vid 0 0.5
+einn dn vcm vid 0 -0.5
+cinp dp inp 1
+cinn dn inn 1
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+xdut vdd 0 inp inn outp outn vcm iref trimp trimn ota1
+
+xlp outp 0 cap_cmim w=20u l=20u
+xln outn 0 cap_cmim w=20u l=20u
+
+.control
+op
+noise v(outp,outn) vid dec 50 100 39k 1
+let total = inoise_total*1e6
+echo "noise_uv = $&total"
+setplot noise1
+let spot = inoise_spectrum[50]*1e9
+echo "spot_1k_nv = $&spot"
+.endc
+.end

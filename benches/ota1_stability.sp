@@ -1,0 +1,183 @@
+ota1 differential and cmfb loop phase margins
+* written by benches/gen_stability.py
+vdd vdd 0 {vdd}
+vcmsrc vcmsrc 0 1.65
+rcm vcmsrc vcm 1k
+vbot vbot 0 1.65
+
+* integration phase
+iref2 iref2 0 10u
+rref2 iref2 0 10meg
+itp2 vdd trimp2 2.95u
+itn2 vdd trimn2 2.95u
+xdut2 vdd 0 inp2 inn2 oap2 oan2 vcm iref2 trimp2 trimn2 ota1
+vtp2 outp2 oap2 dc 0 ac 0
+vtn2 outn2 oan2 dc 0 ac 0 180
+itip2 0 outp2 dc 0 ac 0
+itin2 0 outn2 dc 0 ac 0 180
+ibv2 xdut2.cmfb xdut2.topg dc 0 ac 0
+ibi2 0 xdut2.cmfb dc 0 ac 0
+xcip2 outp2 inn2 cap_cmim w=60u l=60u
+xcin2 outn2 inp2 cap_cmim w=60u l=60u
+rdcp2 outp2 inn2 1g
+rdcn2 outn2 inp2 1g
+xcsp02 inp2 vbot cap_cmim w=36.5u l=36.5u
+xcsn02 inn2 vbot cap_cmim w=36.5u l=36.5u
+xcsp12 inp2 vbot cap_cmim w=36.5u l=36.5u
+xcsn12 inn2 vbot cap_cmim w=36.5u l=36.5u
+xclp02 outp2 0 cap_cmim w=16.3u l=16.3u
+xcln02 outn2 0 cap_cmim w=16.3u l=16.3u
+
+* hold phase
+iref1 iref1 0 10u
+rref1 iref1 0 10meg
+itp1 vdd trimp1 2.95u
+itn1 vdd trimn1 2.95u
+xdut1 vdd 0 inp1 inn1 oap1 oan1 vcm iref1 trimp1 trimn1 ota1
+vtp1 outp1 oap1 dc 0 ac 0
+vtn1 outn1 oan1 dc 0 ac 0 180
+itip1 0 outp1 dc 0 ac 0
+itin1 0 outn1 dc 0 ac 0 180
+ibv1 xdut1.cmfb xdut1.topg dc 0 ac 0
+ibi1 0 xdut1.cmfb dc 0 ac 0
+xcip1 outp1 inn1 cap_cmim w=60u l=60u
+xcin1 outn1 inp1 cap_cmim w=60u l=60u
+rdcp1 outp1 inn1 1g
+rdcn1 outn1 inp1 1g
+xcpp1 inp1 0 cap_cmim w=8.1u l=8.1u
+xcpn1 inn1 0 cap_cmim w=8.1u l=8.1u
+xclp01 outp1 0 cap_cmim w=16.3u l=16.3u
+xcln01 outn1 0 cap_cmim w=16.3u l=16.3u
+xclp11 outp1 0 cap_cmim w=20u l=20u
+xcln11 outn1 0 cap_cmim w=20u l=20u
+
+* replica of the gate resistor, read at the operating point
+irep 0 rep dc 1u
+xrep rep 0 0 rppd w=2u l=8u
+
+.control
+op
+let rgate = v(rep)/1u
+echo "rgate_ohm = $&rgate"
+
+* differential loop, integration phase, broken at the outputs
+alter vtp2 acmag=1
+alter vtn2 acmag=1
+ac dec 40 10k 3g
+let tv = -(v(oap2)-v(oan2))/(v(outp2)-v(outn2))
+alter vtp2 acmag=0
+alter vtn2 acmag=0
+alter itip2 acmag=1
+alter itin2 acmag=1
+ac dec 40 10k 3g
+let iab = -(i(vtp2)-i(vtn2))/2
+alter itip2 acmag=0
+alter itin2 acmag=0
+let ti = -iab/(1+iab)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+let pmv = 180 + phu
+while pmv > 180
+let pmv = pmv - 360
+end
+while pmv < -180
+let pmv = pmv + 360
+end
+let fmhz = fu/1e6
+let t0 = tdb[0]
+echo "pm_diff_deg = $&pmv"
+echo "ugf_diff_mhz = $&fmhz"
+echo "dc_loop_diff2_db = $&t0"
+
+* cmfb loop, integration phase, broken at the top source gate resistor
+alter ibv2 acmag=1
+ac dec 40 10k 3g
+let tv = -v(xdut2.cmfb)/(v(xdut2.cmfb) + op1.rgate)
+alter ibv2 acmag=0
+alter ibi2 acmag=1
+ac dec 40 10k 3g
+let iab = (v(xdut2.cmfb)-v(xdut2.topg))/op1.rgate - 1
+alter ibi2 acmag=0
+let ti = -iab/(1+iab)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+let pmv = 180 + phu
+while pmv > 180
+let pmv = pmv - 360
+end
+while pmv < -180
+let pmv = pmv + 360
+end
+let fmhz = fu/1e6
+let t0 = tdb[0]
+echo "pm_cm_deg = $&pmv"
+echo "ugf_cm_mhz = $&fmhz"
+echo "dc_loop_cm2_db = $&t0"
+
+* differential loop, hold phase, broken at the outputs
+alter vtp1 acmag=1
+alter vtn1 acmag=1
+ac dec 40 10k 3g
+let tv = -(v(oap1)-v(oan1))/(v(outp1)-v(outn1))
+alter vtp1 acmag=0
+alter vtn1 acmag=0
+alter itip1 acmag=1
+alter itin1 acmag=1
+ac dec 40 10k 3g
+let iab = -(i(vtp1)-i(vtn1))/2
+alter itip1 acmag=0
+alter itin1 acmag=0
+let ti = -iab/(1+iab)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+let pmv = 180 + phu
+while pmv > 180
+let pmv = pmv - 360
+end
+while pmv < -180
+let pmv = pmv + 360
+end
+let fmhz = fu/1e6
+let t0 = tdb[0]
+echo "pm_diff_p1_deg = $&pmv"
+echo "ugf_diff_p1_mhz = $&fmhz"
+echo "dc_loop_diff1_db = $&t0"
+
+* cmfb loop, hold phase, broken at the top source gate resistor
+alter ibv1 acmag=1
+ac dec 40 10k 3g
+let tv = -v(xdut1.cmfb)/(v(xdut1.cmfb) + op1.rgate)
+alter ibv1 acmag=0
+alter ibi1 acmag=1
+ac dec 40 10k 3g
+let iab = (v(xdut1.cmfb)-v(xdut1.topg))/op1.rgate - 1
+alter ibi1 acmag=0
+let ti = -iab/(1+iab)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+let pmv = 180 + phu
+while pmv > 180
+let pmv = pmv - 360
+end
+while pmv < -180
+let pmv = pmv + 360
+end
+let fmhz = fu/1e6
+let t0 = tdb[0]
+echo "pm_cm_p1_deg = $&pmv"
+echo "ugf_cm_p1_mhz = $&fmhz"
+echo "dc_loop_cm1_db = $&t0"
+.endc
+.end
