@@ -1,0 +1,119 @@
+.subckt clock_gen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB
+* clock input
+xiap ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the clock pin
+xian ckb CLK VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on the clock pin
+xibp ck ckb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xibn ck ckb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+
+* non-overlap, each phase waits for the other to fall
+xnor1pa nor1m ckb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnor1pb x1 P2 nor1m VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnor1na x1 ckb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnor1nb x1 P2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnor2pa nor2m ck VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnor2pb x2 P1 nor2m VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnor2na x2 ck VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnor2nb x2 P1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+
+* phase 1: late copy y1, early copy the and of x1 and y1
+xa1p x1b x1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xa1n x1b x1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xd1ap z1 x1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel sets the early lead
+xd1an z1 x1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel sets the early lead
+xd1bp y1 z1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel sets the early lead
+xd1bn y1 z1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel sets the early lead
+xb1p y1b y1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xb1n y1b y1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xs1p s1 y1b VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xs1n s1 y1b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+xe1pa e1m x1b VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ rises with s1
+xe1pb s1e y1b e1m VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ rises with s1
+xe1na s1e x1b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s1
+xe1nb s1e y1b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s1
+
+* phase 2: late copy y2, early copy the and of x2 and y2
+xa2p x2b x2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xa2n x2b x2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xd2ap z2 x2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel sets the early lead
+xd2an z2 x2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel sets the early lead
+xd2bp y2 z2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel sets the early lead
+xd2bn y2 z2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel sets the early lead
+xb2p y2b y2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xb2n y2b y2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xs2p s2 y2b VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xs2n s2 y2b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+xe2pa e2m x2b VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ rises with s2
+xe2pb s2e y2b e2m VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ rises with s2
+xe2na s2e x2b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s2
+xe2nb s2e y2b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s2
+
+* p1 and p1b
+xp1ip p1n s1 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xp1in p1n s1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
+xp1tn p1t VDD s1 VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xp1tp p1t VSS s1 VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xp1dp P1 p1n VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ 0.5 pf in under 1 ns
+xp1dn P1 p1n VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
+xp1cp P1B p1t VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
+xp1cn P1B p1t VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
+
+* p1e and p1eb
+xp1eip p1en s1e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xp1ein p1en s1e VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
+xp1etn p1et VDD s1e VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xp1etp p1et VSS s1e VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xp1edp P1E p1en VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ 0.5 pf in under 1 ns
+xp1edn P1E p1en VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
+xp1ecp P1EB p1et VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
+xp1ecn P1EB p1et VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
+
+* p2 and p2b
+xp2ip p2n s2 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xp2in p2n s2 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
+xp2tn p2t VDD s2 VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xp2tp p2t VSS s2 VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xp2dp P2 p2n VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ 0.5 pf in under 1 ns
+xp2dn P2 p2n VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
+xp2cp P2B p2t VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
+xp2cn P2B p2t VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
+
+* p2e and p2eb
+xp2eip p2en s2e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xp2ein p2en s2e VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
+xp2etn p2et VDD s2e VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xp2etp p2et VSS s2e VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xp2edp P2E p2en VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ 0.5 pf in under 1 ns
+xp2edn P2E p2en VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
+xp2ecp P2EB p2et VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
+xp2ecn P2EB p2et VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
+
+* wire loads
+xw1 ckb VSS cparasitic c=2f
+xw2 ck VSS cparasitic c=2f
+xw3 x1 VSS cparasitic c=2f
+xw4 x2 VSS cparasitic c=2f
+xw5 nor1m VSS cparasitic c=2f
+xw6 nor2m VSS cparasitic c=2f
+xw7 x1b VSS cparasitic c=2f
+xw8 z1 VSS cparasitic c=2f
+xw9 y1 VSS cparasitic c=2f
+xw10 y1b VSS cparasitic c=2f
+xw11 s1 VSS cparasitic c=2f
+xw12 s1e VSS cparasitic c=2f
+xw13 e1m VSS cparasitic c=2f
+xw14 x2b VSS cparasitic c=2f
+xw15 z2 VSS cparasitic c=2f
+xw16 y2 VSS cparasitic c=2f
+xw17 y2b VSS cparasitic c=2f
+xw18 s2 VSS cparasitic c=2f
+xw19 s2e VSS cparasitic c=2f
+xw20 e2m VSS cparasitic c=2f
+xw21 p1n VSS cparasitic c=3f
+xw22 p1t VSS cparasitic c=3f
+xw23 p1en VSS cparasitic c=3f
+xw24 p1et VSS cparasitic c=3f
+xw25 p2n VSS cparasitic c=3f
+xw26 p2t VSS cparasitic c=3f
+xw27 p2en VSS cparasitic c=3f
+xw28 p2et VSS cparasitic c=3f
+.ends
