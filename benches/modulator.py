@@ -36,9 +36,11 @@ def body(cycles, sine=False):
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 dout modulator
 cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
+.ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}
+.ic v(xdut.sum2p)={stimulus.VCM} v(xdut.sum2n)={stimulus.VCM} v(xdut.v2p)={stimulus.VCM} v(xdut.v2n)={stimulus.VCM}
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) i(vdd)
-tran 0.5n {stop}n
+tran {ngspice.MAX_STEP_NS}n {stop}n
 let idd = -i(vdd)
 wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) idd
 .endc

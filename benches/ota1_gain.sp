@@ -29,16 +29,32 @@ echo "idd_ua = $&idd"
 dc vid -10m 10m 5u
 let vod = v(outp)-v(outn)
 let slope = deriv(vod)
+* a level the output never reaches leaves its crossing outside the sweep,
+* and its gain at 1e-6 (-120 dB): the amplifier has no gain there
+foreach lvl zero plus minus top bottom
+  let vid_$lvl = 1
+  let a_$lvl = 1e-6
+end
 meas dc vid_zero when vod=0 cross=1
 meas dc vid_plus when vod=0.8 cross=1
 meas dc vid_minus when vod=-0.8 cross=1
-meas dc a_zero find slope at=vid_zero
-meas dc a_plus find slope at=vid_plus
-meas dc a_minus find slope at=vid_minus
 meas dc vid_top when vod=1.0 cross=1
 meas dc vid_bottom when vod=-1.0 cross=1
-meas dc a_top find slope at=vid_top
-meas dc a_bottom find slope at=vid_bottom
+if vid_zero < 0.5
+  meas dc a_zero find slope at=$&vid_zero
+end
+if vid_plus < 0.5
+  meas dc a_plus find slope at=$&vid_plus
+end
+if vid_minus < 0.5
+  meas dc a_minus find slope at=$&vid_minus
+end
+if vid_top < 0.5
+  meas dc a_top find slope at=$&vid_top
+end
+if vid_bottom < 0.5
+  meas dc a_bottom find slope at=$&vid_bottom
+end
 let gz = db(a_zero)
 let gp = db(a_plus)
 let gm = db(a_minus)

@@ -4,6 +4,10 @@
 .include $ROOT/circuits/modulator.spice
 
 * supply reaches 90% at 1.8 us
+* the switched-capacitor nodes have no dc path with their switches open;
+* 100 gohm from every node gives the operating point one, leaking 17 pa
+.option rshunt=1e11
+
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcm vcm_src 0 1.65
 rvcm vcm_src vcm 1k

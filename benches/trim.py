@@ -31,10 +31,10 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p
 + dp dpb dn dnb v1p v1n sump sumn int1
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
-.ic v(d)=0 v(db)={{vdd}}
+.ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
 .control
 save v(v1p) v(v1n) v(sump) v(sumn) v(d)
-tran 0.5n {stop}n
+tran {ngspice.MAX_STEP_NS}n {stop}n
 wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
 .endc
 """

@@ -3,6 +3,10 @@
 .subckt int1 VDD VSS VINP VINN VREFP VREFN VCM IREF TRIMP TRIMN P1 P1B P1E P1EB P2 P2B P2E P2EB
 + DP DPB DN DNB OUTP OUTN SUMP SUMN
 
+* every cap_cmim has its plus plate, where the kit's model puts a series
+* resistor, on the switched or driven side and its minus plate toward the
+* summing node, so the operating point has no resistor into a floating node
+
 * input sampling, cs1 from vinp dumps into sumn so the integrator is non-inverting
 xs1p VINP sap P1 P1B VDD VSS tgate wn=8u wp=16u $ 1 kohm source plus this must settle 2 pF in 95 ns
 xs1n VINN san P1 P1B VDD VSS tgate wn=8u wp=16u
@@ -11,8 +15,8 @@ xs2n sbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u
 xs3 sap san P2 P2B VDD VSS tgate wn=8u wp=16u $ shorting the left plates rejects the input common mode
 xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ in series with the integration, keep well under 1 kohm
 xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u
-xcs1p sbp sap cap_cmim w=36.45u l=36.45u $ cs1 = 2.0 pF, a1 = 0.37, kt/c at 125 c
-xcs1n sbn san cap_cmim w=36.45u l=36.45u
+xcs1p sap sbp cap_cmim w=36.45u l=36.45u $ cs1 = 2.0 pF, a1 = 0.37, kt/c at 125 c
+xcs1n san sbn cap_cmim w=36.45u l=36.45u
 
 * first dac, reset to vcm in phase 1, to a reference by d in phase 2
 xr1p dap VCM P1 P1B VDD VSS tgate wn=4u wp=8u
@@ -25,12 +29,12 @@ xd1n dan VREFN DP DPB VDD VSS tgate wn=8u wp=16u
 xd2n dan VREFP DN DNB VDD VSS tgate wn=8u wp=16u
 xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u
 xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u
-xcd1p dbp dap cap_cmim w=36.45u l=36.45u $ cd1 = cs1, full scale equals the reference
-xcd1n dbn dan cap_cmim w=36.45u l=36.45u
+xcd1p dap dbp cap_cmim w=36.45u l=36.45u $ cd1 = cs1, full scale equals the reference
+xcd1n dan dbn cap_cmim w=36.45u l=36.45u
 
 * integration
-xci1p SUMN OUTP cap_cmim w=59.95u l=59.95u $ ci1 = 5.4 pF, peak v1 of 1 v differential at -6 dbfs
-xci1n SUMP OUTN cap_cmim w=59.95u l=59.95u
+xci1p OUTP SUMN cap_cmim w=59.95u l=59.95u $ ci1 = 5.4 pF, peak v1 of 1 v differential at -6 dbfs
+xci1n OUTN SUMP cap_cmim w=59.95u l=59.95u
 xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF TRIMP TRIMN ota1
 
 * estimated wire loads

@@ -3,6 +3,10 @@
 .subckt int2 VDD VSS V1P V1N VREFP VREFN VCM IREF P1 P1B P1E P1EB P2 P2B P2E P2EB
 + DP DPB DN DNB OUTP OUTN SUMP SUMN
 
+* every cap_cmim has its plus plate, where the kit's model puts a series
+* resistor, on the switched or driven side and its minus plate toward the
+* summing node, so the operating point has no resistor into a floating node
+
 * sampling of v1 while ota1 holds
 xs1p V1P sap P1 P1B VDD VSS tgate wn=2u wp=4u $ 0.6 pF from the ota1 output, small charge kick
 xs1n V1N san P1 P1B VDD VSS tgate wn=2u wp=4u
@@ -11,8 +15,8 @@ xs2n sbn VCM P1E P1EB VDD VSS tgate wn=2u wp=4u
 xs3 sap san P2 P2B VDD VSS tgate wn=2u wp=4u
 xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=2u wp=4u
 xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=2u wp=4u
-xcs2p sbp sap cap_cmim w=19.95u l=19.95u $ cs2 = 0.6 pF, a2 = 0.40
-xcs2n sbn san cap_cmim w=19.95u l=19.95u
+xcs2p sap sbp cap_cmim w=19.95u l=19.95u $ cs2 = 0.6 pF, a2 = 0.40
+xcs2n san sbn cap_cmim w=19.95u l=19.95u
 
 * second dac
 xr1p dap VCM P1 P1B VDD VSS tgate wn=2u wp=4u
@@ -25,12 +29,12 @@ xd1n dan VREFN DP DPB VDD VSS tgate wn=2u wp=4u
 xd2n dan VREFP DN DNB VDD VSS tgate wn=2u wp=4u
 xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=2u wp=4u
 xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=2u wp=4u
-xcd2p dbp dap cap_cmim w=17.27u l=17.27u $ cd2 = 0.45 pF, b2 = 0.30
-xcd2n dbn dan cap_cmim w=17.27u l=17.27u
+xcd2p dap dbp cap_cmim w=17.27u l=17.27u $ cd2 = 0.45 pF, b2 = 0.30
+xcd2n dan dbn cap_cmim w=17.27u l=17.27u
 
 * integration
-xci2p SUMN OUTP cap_cmim w=31.58u l=31.58u $ ci2 = 1.5 pF, peak v2 of 0.62 v at -6 dbfs
-xci2n SUMP OUTN cap_cmim w=31.58u l=31.58u
+xci2p OUTP SUMN cap_cmim w=31.58u l=31.58u $ ci2 = 1.5 pF, peak v2 of 0.62 v at -6 dbfs
+xci2n OUTN SUMP cap_cmim w=31.58u l=31.58u
 xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF ota2
 
 * estimated wire loads

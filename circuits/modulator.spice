@@ -27,8 +27,8 @@ xg2n gbn VCM p1e p1eb VDD VSS tgate wn=1u wp=2u
 xg3 gap gan p2 p2b VDD VSS tgate wn=1u wp=2u
 xg4p gbp sum1p p2e p2eb VDD VSS tgate wn=1u wp=2u
 xg4n gbn sum1n p2e p2eb VDD VSS tgate wn=1u wp=2u
-xcgp gbp gap cap_cmim w=2.65u l=2.65u $ cg = 11 fF, g = 0.002
-xcgn gbn gan cap_cmim w=2.65u l=2.65u
+xcgp gap gbp cap_cmim w=2.65u l=2.65u $ cg = 11 fF, g = 0.002
+xcgn gan gbn cap_cmim w=2.65u l=2.65u
 
 xcomp VDD VSS v2p v2n p1 d db comparator
 xout VDD VSS d DOUT out_buffer

@@ -1,7 +1,7 @@
 """Bench sources of the macro's pins, as in the plan's verification set-up."""
 
 PERIOD_NS = 200.0
-FIRST_EDGE_NS = 50.0
+FIRST_EDGE_NS = 150.0
 VCM = 1.65
 VREF = 1.0
 
@@ -30,7 +30,7 @@ def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
               f"vrefn refn_src 0 {VCM - VREF / 2}", "rrefn refn_src vrefn 200",
               f"vcm vcm_src 0 {VCM}", "rvcm vcm_src vcm 1k",
               "ibias vdd ibias 10u", "rbias vdd ibias 10meg",
-              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 1}n 2n 2n {PERIOD_NS / 2 - 2}n {PERIOD_NS}n)",
+              f"vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE_NS - PERIOD_NS / 2 - 1}n 2n 2n {PERIOD_NS / 2 - 2}n {PERIOD_NS}n)",
               "rclk clk_src clk 100"]
     for bit, level in enumerate(code_bits):
         lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else 0}")
