@@ -8,6 +8,10 @@
 * 100 gohm from every node gives the operating point one, leaking 17 pa
 .option rshunt=1e11
 
+* the figure is a 50 mv window on the common modes, so the tolerances of the
+* mean benches serve
+.option reltol=1e-3
+
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcm vcm_src 0 1.65
 rvcm vcm_src vcm 1k
@@ -33,7 +37,7 @@ cdout dout 0 2p
 
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(vdd) v(vcm)
-tran 0.5n 16u uic
+tran 2n 16u uic
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
 wrdata startup_waves.txt v(vdd) cm1 cm2 v(xdut.d)

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading only. The first
+review worked the budgets through concrete cases, and a second review of the
+plan added four cases. Each finding is listed with its failing case, its
+severity, the fix and the test or run that covers it. A finding whose part is
+not built yet is listed in signoff/pending under the part that will carry it.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Trim step and range were worked out at the ota1 input, but the offset
+       rows are measured at VIN, where ota1's offset is about 2.15 times larger.
+       A 0.4 mV step at the OTA is 0.86 mV at VIN.
+     - serious
+     - Every offset figure is referred to VIN. The unit is 0.193 uA, which
+       gives about 0.6 mV a step at VIN with the gm1 of this design.
+     - trim_step at every process and supply corner at 27 C (row trim_step).
+   * - B2
+     - The phase-2 kick through Cs1 and Cd1 moves the ota1 output about 0.4 V
+       the wrong way first, so a 140 uA tail slews past 80 ns at the slow corner.
+     - serious
+     - 200 uA tail, folded sinks at 1.2 times the tail, gm1 of at least 0.7 mS
+       at slow (1.09 mS in this design).
+     - int1_settling at every corner, full-scale step through the real switch
+       sequence (row int1_settling).
+   * - B3
+     - Twenty samples of a five-bit search on the whole modulator would take
+       about 1000 core-minutes.
+     - serious
+     - The trim bench is the first integrator alone in a first-order loop,
+       8 cycles to settle and 24 to measure, one ngspice run a code with the
+       same deck and seed.
+     - Run times in the README, and the trim bench runs its chosen code a
+       second time (row trim_repeat, at most 1 uV apart).
+   * - B4
+     - The resonator adds (g/a1) mean(V2), about 0.2 mV at 256 cycles, to the
+       state-corrected estimate.
+     - moderate
+     - Carried by the 1% rows. The trim bench has no Cg.
+     - modulator at every corner (rows function_typical, function). The model
+       agreement row is pending until the model is built.
+   * - B5
+     - An NMOS CMFB sense pair with one shared tail at a 1.15 V gate leaves
+       about 0.2 V for the tail at slow and cold.
+     - moderate
+     - Each sense transistor has its own tail sink, with the rppd
+       degeneration between the two sources.
+     - ota1_gain at +0.8 V and -0.8 V at every corner, slow_cold included.
+   * - Minor
+     - The noise budget left out ota1's sampled thermal noise, the gain target
+       had no margin at 1.0 V differential, and the current budget had no line
+       for out_buffer.
+     - minor
+     - Budgets corrected in the plan (49 uV, 57 dB to 1.0 V, 0.93 mA).
+     - ota1_noise, ota1_gain and the modulator's idd_ma.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With VIN held above full scale, D stays 1 and the sinc3 sum reaches
+       +262144, one past the largest 19-bit two's complement word, so DATA
+       wraps to negative full scale. The coding of DATA was not stated.
+     - serious
+     - DATA is two's complement with each bit counted as +1 or -1. The
+       decimator computes with 20 bits and saturates its output to 19 bits.
+       Its bench must hold 192 or more ones, then as many zeros.
+     - Not built yet. The rule stands with the decimator's pending entry.
+   * - 2
+     - The trim estimate ignored ota1's finite gain. Parked between 0 and
+       0.37 V, V1 has a mean of 0.185 V, which at 60 dB shifts the estimate by
+       0.37 mV and can make the search keep a 0.7 mV code.
+     - serious
+     - Every trim estimate adds (Cs1 + Cd1)/Cs1 mean(V1)/A, with V1 and the
+       summing node taken at the end of each integration phase and A fitted
+       from the same run.
+     - tests/test_estimate.py inserts a known offset into a loop of 60 dB with
+       a +10 mV comparator threshold and recovers it within 2 uV. The trim
+       bench applies the correction on every run.
+   * - 3
+     - Stability was checked only in the integration phase. In the hold phase
+       ota1's feedback factor rises to about 0.9 and its load falls to about
+       1.3 pF, so its loop bandwidth is about three times higher.
+     - serious
+     - Both loops of both OTAs are also broken in AC at the hold-phase
+       feedback factor and load, as rows of at least 55 degrees.
+     - ota1_stability and ota2_stability (rows ota1_pm_diff_hold,
+       ota1_pm_cm_hold, ota2_pm_diff_hold, ota2_pm_cm_hold).
+   * - 4
+     - The ota1 rows that must hold on the extracted layout are judged in a
+       configuration of kind models on the schematic, so a layout that costs
+       phase margin would still pass.
+     - serious
+     - The drawn ota1 gets a configuration of kind analog that runs DRC, LVS
+       and every extracted ota1 row at every corner with the same limits.
+     - Not built yet. The rule stands with the layout's pending entry.
