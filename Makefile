@@ -5,14 +5,21 @@ CONFIG = signoff/ragsum.toml
 
 .PHONY: sim trim model layout datasheet test signoff lock
 
+CYCLES ?= 1088
+TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
+
 sim:
 	mkdir -p build
-	RAGSUM_INPUT=sine RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
-		signoff sim $(CONFIG) modulator --corner $(CORNER)
+	RAGSUM_INPUT=sine RAGSUM_CYCLES=$(CYCLES) RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
+		signoff sim benches/sim.toml modulator_sine --corner $(CORNER)
 	@echo "bitstream in build/bitstream_$(CORNER).txt"
 
+# signoff draws sample k with seed k and runs samples 1 to N together,
+# so sample SAMPLE comes with the ones below it
 trim:
-	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLE)
+	signoff sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES)
+	@grep -E '^(trim_code|offset_trimmed_mv|offset_untrimmed_mv) =' \
+		build/signoff/ragsum.sim.trim/spec/trim/tt_sample_$(SAMPLE)/command.log
 
 model:
 	@echo "make model: the real-number model is not built yet" >&2; exit 1

@@ -38,9 +38,10 @@ cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
 .ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}
 .ic v(xdut.sum2p)={stimulus.VCM} v(xdut.sum2n)={stimulus.VCM} v(xdut.v2p)={stimulus.VCM} v(xdut.v2n)={stimulus.VCM}
+* at a 2 ns step limit the fast corner stopped on a timestep too small
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) i(vdd)
-tran {ngspice.MAX_STEP_NS}n {stop}n
+tran 0.5n {stop}n
 let idd = -i(vdd)
 wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) idd
 .endc

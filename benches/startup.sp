@@ -8,8 +8,9 @@
 * 100 gohm from every node gives the operating point one, leaking 17 pa
 .option rshunt=1e11
 
-* the figure is a 50 mv window on the common modes, so the tolerances of the
-* mean benches serve
+* the figure is a 50 mv window on the common modes, so reltol 1e-3 serves;
+* the step stays at 0.5 ns, because at 2 ns the fast corner stopped on a
+* timestep too small
 .option reltol=1e-3
 
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -37,9 +38,11 @@ cdout dout 0 2p
 
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(vdd) v(vcm)
-tran 2n 16u uic
+tran 0.5n 16u uic
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
-wrdata startup_waves.txt v(vdd) cm1 cm2 v(xdut.d)
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+wrdata startup_waves.txt v(vdd) cm1 cm2 v(xdut.d) v1 v2
 .endc
 .end

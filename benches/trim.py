@@ -34,7 +34,7 @@ riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
 .control
 save v(v1p) v(v1n) v(sump) v(sumn) v(d)
-tran {ngspice.MAX_STEP_NS}n {stop}n
+tran 2n {stop}n
 wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
 .endc
 """

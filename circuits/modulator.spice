@@ -21,14 +21,14 @@ xint2 VDD VSS v1p v1n VREFP VREFN VCM iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 * resonator, v2p into sum1p so the feedback is inverting
 xg1p v2p gap p1 p1b VDD VSS tgate wn=1u wp=2u $ 11 fF, minimum switch
-xg1n v2n gan p1 p1b VDD VSS tgate wn=1u wp=2u
-xg2p gbp VCM p1e p1eb VDD VSS tgate wn=1u wp=2u
-xg2n gbn VCM p1e p1eb VDD VSS tgate wn=1u wp=2u
-xg3 gap gan p2 p2b VDD VSS tgate wn=1u wp=2u
-xg4p gbp sum1p p2e p2eb VDD VSS tgate wn=1u wp=2u
-xg4n gbn sum1n p2e p2eb VDD VSS tgate wn=1u wp=2u
+xg1n v2n gan p1 p1b VDD VSS tgate wn=1u wp=2u $ matched to xg1p
+xg2p gbp VCM p1e p1eb VDD VSS tgate wn=1u wp=2u $ minimum switch for 11 fF
+xg2n gbn VCM p1e p1eb VDD VSS tgate wn=1u wp=2u $ matched to xg2p
+xg3 gap gan p2 p2b VDD VSS tgate wn=1u wp=2u $ minimum switch for 11 fF
+xg4p gbp sum1p p2e p2eb VDD VSS tgate wn=1u wp=2u $ minimum switch for 11 fF
+xg4n gbn sum1n p2e p2eb VDD VSS tgate wn=1u wp=2u $ matched to xg4p
 xcgp gap gbp cap_cmim w=2.65u l=2.65u $ cg = 11 fF, g = 0.002
-xcgn gan gbn cap_cmim w=2.65u l=2.65u
+xcgn gan gbn cap_cmim w=2.65u l=2.65u $ matched to xcgp
 
 xcomp VDD VSS v2p v2n p1 d db comparator
 xout VDD VSS d DOUT out_buffer

@@ -26,7 +26,8 @@ Budgets
      - serious
      - Every offset figure is referred to VIN. The unit is 0.193 uA, which
        gives about 0.6 mV a step at VIN with the gm1 of this design.
-     - trim_step at every process and supply corner at 27 C (row trim_step).
+     - trim_step at every process and supply corner at 27 C (row trim_step),
+       0.612 mV at tt on the schematic.
    * - B2
      - The phase-2 kick through Cs1 and Cd1 moves the ota1 output about 0.4 V
        the wrong way first, so a 140 uA tail slews past 80 ns at the slow corner.
@@ -34,7 +35,8 @@ Budgets
      - 200 uA tail, folded sinks at 1.2 times the tail, gm1 of at least 0.7 mS
        at slow (1.09 mS in this design).
      - int1_settling at every corner, full-scale step through the real switch
-       sequence (row int1_settling).
+       sequence (row int1_settling). On the schematic the worst of the four
+       corners is 0.076% at fast.
    * - B3
      - Twenty samples of a five-bit search on the whole modulator would take
        about 1000 core-minutes.
@@ -43,7 +45,10 @@ Budgets
        8 cycles to settle and 24 to measure, one ngspice run a code with the
        same deck and seed.
      - Run times in the README, and the trim bench runs its chosen code a
-       second time (row trim_repeat, at most 1 uV apart).
+       second time (row trim_repeat, at most 1 uV apart, 0 uV on two samples
+       at tt). A trim sample takes 6 to 12 core-minutes on this machine,
+       so the bench runs at reltol 1e-3 with a 2 ns step limit (design
+       notes, run time of the long benches).
    * - B4
      - The resonator adds (g/a1) mean(V2), about 0.2 mV at 256 cycles, to the
        state-corrected estimate.

@@ -21,7 +21,6 @@ DC_PATHS = "* a dc path on every node for the operating point\n.option rshunt=1e
 # step limit, a trim-loop offset estimate moved by 1 uV from a run at 1e-4 and
 # 0.5 ns, in 0.36 of the time; settling benches keep the configuration's 1e-4.
 MEAN_OPTIONS = "* tolerance for benches that judge means over many cycles\n.option reltol=1e-3\n"
-MAX_STEP_NS = 2
 
 
 class SimulationError(RuntimeError):
