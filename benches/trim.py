@@ -32,9 +32,10 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
+* at a 2 ns step limit two of twenty samples stopped on a timestep too small
 .control
 save v(v1p) v(v1n) v(sump) v(sumn) v(d)
-tran 2n {stop}n
+tran 0.5n {stop}n
 wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
 .endc
 """

@@ -68,8 +68,26 @@ Run time of the long benches
 
 One code of the trim bench took 166 s at reltol 1e-4 with a 0.5 ns step
 limit, which put twenty samples of the search far outside the CI budget.
-At reltol 1e-3 and a 2 ns step limit the same run took 60 s, and the offset
-estimate at code 0 moved by 1 uV (2.4472 against 2.4463 mV, sample 1 at tt).
-The trim and modulator benches, which judge means over many cycles, run at
-these settings. The settling bench keeps reltol 1e-4, because at 1e-3 its
+At reltol 1e-3 the same run took 85 s and the offset estimate at code 0
+moved by 4 uV (2.4472 against 2.4435 mV, sample 1 at tt); with a 2 ns step
+limit as well it took 60 s and moved by 1 uV. The trim, modulator and
+start-up benches judge means or wide windows over many cycles and run at
+reltol 1e-3. The settling bench keeps reltol 1e-4, because at 1e-3 its
 figure moved from 0.067% to 0.052%.
+
+The 2 ns step limit did not hold. The modulator stopped on a timestep too
+small at the fast corner 0.35 us into its run, the start-up bench at the fast
+corner 5.95 us in, and the first CI run lost trim samples 15 and 16 the same
+way, each on the node behind a 1 kohm input resistor just after a phase
+edge. All three benches now limit the step to 0.5 ns. The modulator and start-up
+runs at fast, and the failed code of trim sample 15, completed at that step.
+
+Start-up figure
+---------------
+
+The first start-up figure was 14.15 us at tt and 0.76 us at slow, although
+the bitstream toggled and both common modes sat within a few mV of VCM from
+about 2.6 us at tt. The window was applied to the raw waveform, and int2's
+output common mode kicks up to 58 mV for under a nanosecond at each phase
+edge. The common modes are now judged at the end of each clock phase, where
+the next stage samples, and the figure at tt is 0.145 us.

@@ -46,9 +46,9 @@ Budgets
        same deck and seed.
      - Run times in the README, and the trim bench runs its chosen code a
        second time (row trim_repeat, at most 1 uV apart, 0 uV on two samples
-       at tt). A trim sample takes 6 to 12 core-minutes on this machine,
-       so the bench runs at reltol 1e-3 with a 2 ns step limit (design
-       notes, run time of the long benches).
+       at tt). A trim sample takes about 10 core-minutes on this machine,
+       and the whole CI run does not fit 120 minutes on 2 cores, which is
+       listed as open (design notes, run time of the long benches).
    * - B4
      - The resonator adds (g/a1) mean(V2), about 0.2 mV at 256 cycles, to the
        state-corrected estimate.
@@ -111,7 +111,8 @@ Second review of the plan
      - Both loops of both OTAs are also broken in AC at the hold-phase
        feedback factor and load, as rows of at least 55 degrees.
      - ota1_stability and ota2_stability (rows ota1_pm_diff_hold,
-       ota1_pm_cm_hold, ota2_pm_diff_hold, ota2_pm_cm_hold).
+       ota1_pm_cm_hold, ota2_pm_diff_hold, ota2_pm_cm_hold), worst 68.4 deg
+       over the four corners on the schematic.
    * - 4
      - The ota1 rows that must hold on the extracted layout are judged in a
        configuration of kind models on the schematic, so a layout that costs

@@ -17,9 +17,9 @@ FATAL = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|"
 # one; it leaks 17 pA at mid-supply, under 1 uV on a summing node per cycle.
 DC_PATHS = "* a dc path on every node for the operating point\n.option rshunt=1e11\n"
 
-# The command benches judge means over many cycles. At reltol 1e-3 and a 2 ns
-# step limit, a trim-loop offset estimate moved by 1 uV from a run at 1e-4 and
-# 0.5 ns, in 0.36 of the time; settling benches keep the configuration's 1e-4.
+# The command benches judge means over many cycles. At reltol 1e-3 a trim-loop
+# offset estimate moved by 4 uV from a run at 1e-4, in about half the time;
+# settling benches keep the configuration's 1e-4.
 MEAN_OPTIONS = "* tolerance for benches that judge means over many cycles\n.option reltol=1e-3\n"
 
 

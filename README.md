@@ -45,39 +45,46 @@ without loading the outputs.
 ## Results
 
 Every figure below is from a schematic netlist (junction areas from the kit,
-estimated wire loads), run by `signoff sim signoff/ragsum.toml BENCH` at the
-corner given. No block is drawn yet, so no figure is from an extracted
-layout, and the model, layout, decimator and level shifter rows are open in
-signoff/pending.
+estimated wire loads). The worst corner is given where a row runs at every
+corner (tt, slow, fast, slow_cold). Unless the run column says otherwise, the
+figures come from the first whole `signoff run signoff/ragsum.toml` in CI.
+No block is drawn yet, so no figure is from an extracted layout, and the
+model, layout, decimator and level shifter rows are open in signoff/pending.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| Quarter-scale DC error, state-corrected mean (function_typical) | at most 1 % | 0.0142 % | tt | schematic | modulator |
-| Supply current while converting | at most 1.3 mA | 0.827 mA | tt | schematic | modulator |
-| First integrator gain a1, measured | | 0.3703 | tt | schematic | modulator |
-| Start-up from the VDD ramp | at most 20 us | 14.15 us | tt | schematic | startup |
-| First OTA DC gain at 0 V output | at least 60 dB | 70.9 dB | tt | schematic | ota1_gain |
-| First OTA DC gain at ±0.8 V output | at least 60 dB | 70.4 dB | tt | schematic | ota1_gain |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 8.9 uV | tt | schematic | ota1_noise |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.067 % | tt | schematic | int1_settling |
-| First integrator settling, worst of slow, fast and slow_cold | at most 0.1 % | 0.076 % | fast | schematic | int1_settling |
-| ota1 phase margin, differential, integration and hold phase | at least 55 deg | 89.5 and 88.9 deg | tt | schematic | ota1_stability |
-| ota1 phase margin, common mode, integration and hold phase | at least 55 deg | 67.0 and 69.4 deg | tt | schematic | ota1_stability |
-| ota2 phase margin, differential, integration and hold phase | at least 55 deg | 90.1 and 95.4 deg | tt | schematic | ota2_stability |
-| ota2 phase margin, common mode, integration and hold phase | at least 55 deg | 66.0 and 70.9 deg | tt | schematic | ota2_stability |
-| Largest trim step at VIN | at most 0.8 mV | 0.612 mV | tt | schematic | trim_step |
-| Offset after trim, 2 mismatch samples | at most 0.5 mV | 0.176 mV | tt | schematic | trim |
-| Offset before trim, sigma of 2 mismatch samples | reported | 1.03 mV | tt | schematic | trim |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | schematic | trim |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0143 % | tt | schematic | signoff run, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0203 % | fast | schematic | signoff run, modulator |
+| Supply current while converting | at most 1.3 mA | 0.827 mA | tt | schematic | signoff run, modulator |
+| Start-up from 90% of the VDD ramp | at most 20 us | 0.245 us | slow | schematic | signoff run, startup |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.3 uV | slow | schematic | signoff run, ota1_noise |
+| First OTA DC gain at 0 V output | at least 60 dB | 69.4 dB | slow | schematic | signoff run, ota1_gain |
+| First OTA DC gain at ±0.8 V output | at least 60 dB | 66.6 dB | slow | schematic | signoff run, ota1_gain |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.076 % | fast | schematic | signoff run, int1_settling |
+| ota1 phase margin, differential, integration phase | at least 55 deg | 89.0 deg | fast | schematic | signoff run, ota1_stability |
+| ota1 phase margin, common mode, integration phase | at least 55 deg | 65.9 deg | fast | schematic | signoff run, ota1_stability |
+| ota1 phase margin, differential, hold phase | at least 55 deg | 87.5 deg | fast | schematic | signoff run, ota1_stability |
+| ota1 phase margin, common mode, hold phase | at least 55 deg | 68.4 deg | slow_cold | schematic | signoff run, ota1_stability |
+| ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | signoff run, ota2_stability |
+| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.2 deg | fast | schematic | signoff run, ota2_stability |
+| ota2 phase margin, differential, hold phase | at least 55 deg | 93.8 deg | fast | schematic | signoff run, ota2_stability |
+| ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | signoff run, ota2_stability |
+| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.625 mV | slow | schematic | signoff run, trim_step |
+| Offset after trim, worst of 18 samples | at most 0.5 mV | 0.256 mV | tt | schematic | signoff run, trim (samples 15 and 16 stopped) |
+| Offset before trim, sigma of 18 samples | reported | 2.21 mV | tt | schematic | signoff run, trim (samples 15 and 16 stopped) |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | schematic | signoff run, trim |
+| First integrator gain a1, measured | | 0.3703 | tt | schematic | signoff run, modulator |
+| SNDR at -6 dBFS, model | at least 70 dB | not built | | | |
 
-The trimmed offset is judged on 20 mismatch samples in CI; the two-sample
-figures above come from a design run. The other corners of every row are
-run by CI and printed in its log.
+In that run two of the twenty trim samples stopped on a timestep too small,
+so the trim rows were not judged. The trim bench now limits the step to
+0.5 ns, as the modulator and start-up benches do, and the trimmed offset is
+judged on all twenty samples in the next CI run.
 
 ## Bench run times
 
-Single runs at tt on this machine, one ngspice thread each, with other runs
-sharing the cores.
+Times of single runs at tt, one ngspice thread each, with other runs sharing
+the eight cores of this machine.
 
 | Bench | Kind | Run time at tt |
 |---|---|---|
@@ -86,10 +93,14 @@ sharing the cores.
 | ota1_stability | AC, four loops | 3 s |
 | ota2_stability | AC, four loops | 4 s |
 | trim_step | DC, every code | 21 s |
-| int1_settling | transient, 6.5 cycles | 1.6 min |
-| startup | transient from the VDD ramp, 80 cycles | 4.7 min |
-| modulator | transient, 321 cycles | 20.9 min |
-| trim | transient, 33 cycles a code, 6 or 7 codes a sample | 6 to 12 min a sample |
+| int1_settling | transient, 6.5 cycles | 1.7 min |
+| startup | transient from the VDD ramp, 80 cycles | 6.5 min |
+| modulator | transient, 321 cycles | 25 min |
+| trim | transient, 33 cycles a code, 6 or 7 codes a sample | 10 to 11 min a sample at a 2 ns step limit |
+
+The first whole CI run took 43 minutes on 8 cores (317 core-minutes), with
+the trim bench still at a 2 ns step limit. On 2 cores it would run well past
+the 120-minute bound, and that is listed in signoff/pending.
 
 ## Use
 
