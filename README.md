@@ -81,6 +81,20 @@ so the trim rows were not judged. The trim bench now limits the step to
 0.5 ns, as the modulator and start-up benches do, and the trimmed offset is
 judged on all twenty samples in the next CI run.
 
+Block figures without a row, from single design runs at tt on the schematic
+(`signoff sim benches/sim.toml BENCH --corner tt`):
+
+| Block | Figure | Value |
+|---|---|---|
+| comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns |
+| comparator | kickback at the inputs through 1 kohm | 6.0 mV |
+| comparator | mean supply current at 5 MHz | 1.9 uA |
+| clock_gen | non-overlap between the phases | 3.04 ns |
+| clock_gen | lead of each early phase | 1.51 ns |
+| clock_gen | skew between a phase and its complement | 0.067 ns |
+| clock_gen | slowest 10 to 90% edge into 0.5 pF | 0.95 ns |
+| clock_gen | mean supply current with 0.5 pF on every phase | 82 uA |
+
 ## Bench run times
 
 Times of single runs at tt, one ngspice thread each, with other runs sharing
@@ -97,6 +111,8 @@ the eight cores of this machine.
 | startup | transient from the VDD ramp, 80 cycles | 6.5 min |
 | modulator | transient, 321 cycles | 25 min |
 | trim | transient, 33 cycles a code, 6 or 7 codes a sample | 10 to 11 min a sample at a 2 ns step limit |
+| comparator (benches/sim.toml, outside CI) | transient, 34 cycles | 42 s |
+| clock_gen (benches/sim.toml, outside CI) | transient, 4 cycles | 39 s |
 
 The first whole CI run took 43 minutes on 8 cores (317 core-minutes), with
 the trim bench still at a 2 ns step limit. On 2 cores it would run well past
