@@ -38,6 +38,8 @@ xci1n OUTN SUMP cap_cmim w=59.95u l=59.95u $ matched to xci1p
 xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF TRIMP TRIMN ota1
 
 * estimated wire loads
+xwvinp VINP VSS cparasitic c=30f $ input pins to the sampling switches
+xwvinn VINN VSS cparasitic c=30f
 xwsap sap VSS cparasitic c=40f
 xwsan san VSS cparasitic c=40f
 xwdap dap VSS cparasitic c=40f

@@ -82,6 +82,14 @@ way, each on the node behind a 1 kohm input resistor just after a phase
 edge. All three benches now limit the step to 0.5 ns. The modulator and start-up
 runs at fast, and the failed code of trim sample 15, completed at that step.
 
+The step limit was not the cause. In the next CI run code -1 of trim sample 4
+stopped at 0.5 ns too, at exactly the same instant (756.419 ns) with the
+iteration limit raised to 100, so the solver met a hard point and not a
+rough edge. VINP and VINN had no capacitance of their own, only the 1 kohm
+source and the channel of the sampling switch as it turned on. int1 now
+carries a 30 fF estimated wire load on each input pin, for the routing to
+the sampling switches, and the same run completes.
+
 Start-up figure
 ---------------
 
