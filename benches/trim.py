@@ -18,8 +18,14 @@ MEASURE = 24
 CS1 = CD1 = 2.0e-12
 SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
 
+# With the inputs shorted, the sampling switch turns on with no voltage
+# across it, and now and then ngspice stops there on a timestep too small.
+# Such a code is run again at the next step limit, and the chosen code is
+# repeated at the limit that served it.
+STEP_LIMITS_NS = (0.5, 0.4, 0.3)
 
-def body(code):
+
+def body(code, step_ns):
     stop = stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
     return f"""
 {stimulus.sources(0.0, trim.code_bits(code), short_inputs=True)}
@@ -32,10 +38,9 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
-* at a 2 ns step limit two of twenty samples stopped on a timestep too small
 .control
 save v(v1p) v(v1n) v(sump) v(sumn) v(d)
-tran 0.5n {stop}n
+tran {step_ns}n {stop}n
 wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
 .endc
 """
@@ -61,11 +66,24 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     root = Path(env["SIGNOFF_DIR"])
     runs = []
+    limits = {}
+    retries = 0
 
     def measure(code):
+        nonlocal retries
         folder = root / f"code{len(runs)}_{code:+d}"
-        deck = ngspice.deck(f"* trim loop at code {code}", body(code), ["int1"])
-        ngspice.run(deck, "trim", folder)
+        steps = (limits[code],) if code in limits else STEP_LIMITS_NS
+        for step in steps:
+            deck = ngspice.deck(f"* trim loop at code {code}", body(code, step), ["int1"])
+            try:
+                ngspice.run(deck, f"trim_{step}ns", folder)
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                    raise
+                retries += 1
+                continue
+            limits[code] = step
+            break
         runs.append(code)
         return offset_estimate(folder, vdd)
 
@@ -76,6 +94,7 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"repeat_uv = {abs(repeat - result.residual) * 1e6:.6g}")
     print(f"runs = {len(runs)}")
+    print(f"retries = {retries}")
 
 
 if __name__ == "__main__":

@@ -90,6 +90,15 @@ source and the channel of the sampling switch as it turned on. int1 now
 carries a 30 fF estimated wire load on each input pin, for the routing to
 the sampling switches, and the same run completes.
 
+That was not the whole cause either. The run after it lost code +8 of trim
+sample 11 the same way, 6.3 ns after a clock edge. With the inputs shorted,
+the sampling switch turns on with no voltage across it, a point where the
+solver can stall whatever the step. The same deck completes at a 0.4 ns step
+limit, because its time points fall elsewhere. The trim bench now runs a
+code that stops on a timestep too small again at 0.4 ns, then 0.3 ns,
+prints the number of such retries, and repeats the chosen code at the limit
+that served it, so the repeat row still compares identical runs.
+
 Start-up figure
 ---------------
 
