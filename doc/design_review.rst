@@ -45,8 +45,8 @@ Budgets
        8 cycles to settle and 24 to measure, one ngspice run a code with the
        same deck and seed.
      - Run times in the README, and the trim bench runs its chosen code a
-       second time (row trim_repeat, at most 1 uV apart, 0 uV on two samples
-       at tt). A trim sample takes about 10 core-minutes on this machine,
+       second time (row trim_repeat, at most 1 uV apart, 0 uV on all
+       twenty samples at tt). A trim sample takes about 13 core-minutes,
        and the whole CI run does not fit 120 minutes on 2 cores, which is
        listed as open (design notes, run time of the long benches).
    * - B4

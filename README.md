@@ -45,41 +45,40 @@ without loading the outputs.
 ## Results
 
 Every figure below is from a schematic netlist (junction areas from the kit,
-estimated wire loads). The worst corner is given where a row runs at every
-corner (tt, slow, fast, slow_cold). Unless the run column says otherwise, the
-figures come from the first whole `signoff run signoff/ragsum.toml` in CI.
-No block is drawn yet, so no figure is from an extracted layout, and the
-model, layout, decimator and level shifter rows are open in signoff/pending.
+estimated wire loads), from the whole `signoff run signoff/ragsum.toml` of
+`bash .ci/run` in a fresh clone at commit f22b26e, which ended SIGNOFF OPEN.
+The worst corner is given where a row runs at every corner (tt, slow, fast,
+slow_cold). No block is drawn yet, so no figure is from an extracted layout,
+and the model, layout, decimator and level shifter rows are open in
+signoff/pending.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0143 % | tt | schematic | signoff run, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0203 % | fast | schematic | signoff run, modulator |
-| Supply current while converting | at most 1.3 mA | 0.827 mA | tt | schematic | signoff run, modulator |
-| Start-up from 90% of the VDD ramp | at most 20 us | 0.245 us | slow | schematic | signoff run, startup |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.3 uV | slow | schematic | signoff run, ota1_noise |
-| First OTA DC gain at 0 V output | at least 60 dB | 69.4 dB | slow | schematic | signoff run, ota1_gain |
-| First OTA DC gain at ±0.8 V output | at least 60 dB | 66.6 dB | slow | schematic | signoff run, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.076 % | fast | schematic | signoff run, int1_settling |
-| ota1 phase margin, differential, integration phase | at least 55 deg | 89.0 deg | fast | schematic | signoff run, ota1_stability |
-| ota1 phase margin, common mode, integration phase | at least 55 deg | 65.9 deg | fast | schematic | signoff run, ota1_stability |
-| ota1 phase margin, differential, hold phase | at least 55 deg | 87.5 deg | fast | schematic | signoff run, ota1_stability |
-| ota1 phase margin, common mode, hold phase | at least 55 deg | 68.4 deg | slow_cold | schematic | signoff run, ota1_stability |
-| ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | signoff run, ota2_stability |
-| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.2 deg | fast | schematic | signoff run, ota2_stability |
-| ota2 phase margin, differential, hold phase | at least 55 deg | 93.8 deg | fast | schematic | signoff run, ota2_stability |
-| ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | signoff run, ota2_stability |
-| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.625 mV | slow | schematic | signoff run, trim_step |
-| Offset after trim, worst of 18 samples | at most 0.5 mV | 0.256 mV | tt | schematic | signoff run, trim (samples 15 and 16 stopped) |
-| Offset before trim, sigma of 18 samples | reported | 2.21 mV | tt | schematic | signoff run, trim (samples 15 and 16 stopped) |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | schematic | signoff run, trim |
-| First integrator gain a1, measured | | 0.3703 | tt | schematic | signoff run, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0144 % | tt | schematic | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0203 % | fast | schematic | CI, modulator |
+| Supply current while converting | at most 1.3 mA | 0.827 mA | tt | schematic | CI, modulator |
+| Start-up from 90% of the VDD ramp | at most 20 us | 0.245 us | slow | schematic | CI, startup |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.3 uV | slow | schematic | CI, ota1_noise |
+| First OTA DC gain at 0 V output | at least 60 dB | 69.4 dB | slow | schematic | CI, ota1_gain |
+| First OTA DC gain at ±0.8 V output | at least 60 dB | 66.6 dB | slow | schematic | CI, ota1_gain |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.076 % | fast | schematic | CI, int1_settling |
+| ota1 phase margin, differential, integration phase | at least 55 deg | 89.0 deg | fast | schematic | CI, ota1_stability |
+| ota1 phase margin, common mode, integration phase | at least 55 deg | 65.9 deg | fast | schematic | CI, ota1_stability |
+| ota1 phase margin, differential, hold phase | at least 55 deg | 87.5 deg | fast | schematic | CI, ota1_stability |
+| ota1 phase margin, common mode, hold phase | at least 55 deg | 68.4 deg | slow_cold | schematic | CI, ota1_stability |
+| ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | CI, ota2_stability |
+| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.2 deg | fast | schematic | CI, ota2_stability |
+| ota2 phase margin, differential, hold phase | at least 55 deg | 93.8 deg | fast | schematic | CI, ota2_stability |
+| ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | CI, ota2_stability |
+| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.625 mV | slow | schematic | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.256 mV | tt | schematic | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 2.28 mV | tt | schematic | CI, trim |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | schematic | CI, trim |
+| First integrator gain a1, measured | | 0.3703 | tt | schematic | CI, modulator |
 | SNDR at -6 dBFS, model | at least 70 dB | not built | | | |
 
-In that run two of the twenty trim samples stopped on a timestep too small,
-so the trim rows were not judged. The trim bench now limits the step to
-0.5 ns, as the modulator and start-up benches do, and the trimmed offset is
-judged on all twenty samples in the next CI run.
+One code of one trim sample (sample 11) stopped on a timestep too small at
+the 0.5 ns step limit and completed on its retry at 0.4 ns.
 
 Block figures without a row, from single design runs at tt on the schematic
 (`signoff sim benches/sim.toml BENCH --corner tt`):
@@ -110,13 +109,13 @@ the eight cores of this machine.
 | int1_settling | transient, 6.5 cycles | 1.7 min |
 | startup | transient from the VDD ramp, 80 cycles | 6.5 min |
 | modulator | transient, 321 cycles | 25 min |
-| trim | transient, 33 cycles a code, 6 or 7 codes a sample | 10 to 11 min a sample at a 2 ns step limit |
+| trim | transient, 33 cycles a code, 6 or 7 codes a sample | about 13 min a sample |
 | comparator (benches/sim.toml, outside CI) | transient, 34 cycles | 42 s |
 | clock_gen (benches/sim.toml, outside CI) | transient, 4 cycles | 39 s |
 
-The first whole CI run took 43 minutes on 8 cores (317 core-minutes), with
-the trim bench still at a 2 ns step limit. On 2 cores it would run well past
-the 120-minute bound, and that is listed in signoff/pending.
+The whole CI run took 43 minutes on 8 cores (322 core-minutes). On 2 cores
+it would run well past the 120-minute bound, and that is listed in
+signoff/pending.
 
 ## Use
 
