@@ -15,58 +15,90 @@ vrefn refn_src 0 1.15
 rrefn refn_src vrefn 200
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-vclk clk_src 0 pulse({vdd} 0 49n 2n 2n 98n 200n)
-rclk clk_src clk 100
 vt t0 0 0
 
-* vin steps from 0 to +1 V at 900 ns, in a phase 2 while its switches are open;
-* the clock starts high so that the operating point is taken in phase 1
+* the clock starts high, so that the operating point is taken in phase 1.
+* the phase 2 after the step lasts 600 ns instead of 98 ns, so the value
+* that the step settles to is read from the same run; up to the normal end
+* of that phase the sequence is the real one
+vclk clk_src 0 pwl(0 {vdd} 49n {vdd} 51n 0 149n 0 151n {vdd} 249n {vdd} 251n 0 349n 0 351n {vdd}
++ 449n {vdd} 451n 0 549n 0 551n {vdd} 649n {vdd} 651n 0 749n 0 751n {vdd} 849n {vdd} 851n 0 949n 0
++ 951n {vdd} 1049n {vdd} 1051n 0 1649n 0 1651n {vdd})
+rclk clk_src clk 100
+
+* vin steps from 0 to +1 V at 900 ns, in a phase 2 while its switches are open
 vinp inp_src 0 pwl(0 1.65 900n 1.65 902n 2.15)
 rinp inp_src vinp 1k
 vinn inn_src 0 pwl(0 1.65 900n 1.65 902n 1.15)
 rinn inn_src vinn 1k
 
-* d alternates, changing 20 ns into each phase 1 as the comparator would,
-* and is low in the phase 2 after the step, so input and reference add
-vd d_src 0 pulse(0 {vdd} 369n 2n 2n 198n 400n)
-rd d_src d 1k
-vdb db_src 0 pulse({vdd} 0 369n 2n 2n 198n 400n)
-rdb db_src db 1k
+* the comparator decides from a pattern that alternates d and holds it low
+* in the phase 2 after the step, so input and reference add
+vpat pat_src 0 pulse(1.70 1.60 50n 2n 2n 198n 400n)
+rpat pat_src pat 1k
+vpatref patref_src 0 1.65
+rpatref patref_src patref 1k
 
 xbias vdd 0 ibias iota1 iota2 itrim bias
 xtrim vdd 0 itrim t0 t0 t0 t0 t0 trimp trimn trim_dac
 xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen
+xcomp vdd 0 pat patref p1 d db comparator
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v1p v1n sum1p sum1n int1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v2p v2n sum2p sum2n int2
-ccomp1 v2p 0 30f
-ccomp2 v2n 0 30f
 
-* summing nodes and outputs start at vcm
+* int2 drives a comparator of its own, as in the modulator
+xload vdd 0 v2p v2n p1 dl dlb comparator
+
+* summing nodes and outputs start at vcm, the latches in a defined state
 .ic v(sum1p)=1.65 v(sum1n)=1.65 v(v1p)=1.65 v(v1n)=1.65 v(sum2p)=1.65 v(sum2n)=1.65 v(v2p)=1.65 v(v2n)=1.65
+.ic v(d)=0 v(db)={vdd} v(dl)=0 v(dlb)={vdd}
 
 .control
-save v(vdd) v(v1p) v(v1n) v(p2) v(p2e)
-tran 0.1n 1300n
+save v(vdd) v(v1p) v(v1n) v(p1) v(p2) v(p2e) v(d)
+tran 0.1n 1700n
 let half = mean(v(vdd))/2
 let v1 = v(v1p) - v(v1n)
-* the phase 2 after the step: from the rise of p2 to the fall of p2e
+
+* normal phase 2 length from the phase before the step
+meas tran tonprev when v(p2)=$&half rise=5
+meas tran toffprev when v(p2e)=$&half fall=1 td=$&tonprev
 meas tran ton when v(p2)=$&half rise=6
 meas tran toff when v(p2e)=$&half fall=1 td=$&ton
+meas tran tp2 when v(p2)=$&half fall=1 td=$&toff
+meas tran dstep find v(d) at=$&ton
+let tend = ton + toffprev - tonprev
 let twin = ton + 80e-9
+let t60 = ton + 60e-9
+let tsettled = toff - 5e-9
+let tafter = tp2 + 1e-9
+
 meas tran vstart find v1 at=$&ton
-meas tran vend find v1 at=$&toff
-meas tran vhigh max v1 from=$&twin to=$&toff
-meas tran vlow min v1 from=$&twin to=$&toff
-let stepv = vend - vstart
-let deviation = vhigh - vend
-if vend - vlow > deviation
-  let deviation = vend - vlow
+meas tran vsettled find v1 at=$&tsettled
+meas tran vhigh max v1 from=$&twin to=$&tend
+meas tran vlow min v1 from=$&twin to=$&tend
+meas tran v60 find v1 at=$&t60
+meas tran v80 find v1 at=$&twin
+meas tran vbefore find v1 at=$&toff
+meas tran vafter find v1 at=$&tafter
+
+let stepv = vsettled - vstart
+let deviation = abs(vhigh - vsettled)
+if abs(vsettled - vlow) > deviation
+  let deviation = abs(vsettled - vlow)
 end
 let error = 100 * deviation / abs(stepv)
+let tau = 20 / ln(abs(v60 - vsettled) / abs(v80 - vsettled))
+let window = (tend - twin) * 1e9
+let offstep = (vafter - vbefore) * 1e3
+let dlevel = dstep / v(vdd)[0]
 echo "error_pct = $&error"
 echo "step_v = $&stepv"
+echo "tau_ns = $&tau"
+echo "window_ns = $&window"
+echo "switch_off_step_mv = $&offstep"
+echo "d_in_phase = $&dlevel"
 .endc
 .end

@@ -12,9 +12,9 @@ xs1p VINP sap P1 P1B VDD VSS tgate wn=8u wp=16u $ 1 kohm source plus this must s
 xs1n VINN san P1 P1B VDD VSS tgate wn=8u wp=16u $ matched to xs1p
 xs2p sbp VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ opens first, charge at vcm is common mode
 xs2n sbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ matched to xs2p
-xs3 sap san P2 P2B VDD VSS tgate wn=8u wp=16u $ shorting the left plates rejects the input common mode
-xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ in series with the integration, keep well under 1 kohm
-xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u $ matched to xs4p
+xs3 sap san P2 P2B VDD VSS tgate wn=16u wp=32u $ shorting the left plates rejects the input common mode
+xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=16u wp=32u $ 530 ohm at slow, in series with the integration
+xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=16u wp=32u $ matched to xs4p
 xcs1p sap sbp cap_cmim w=36.45u l=36.45u $ cs1 = 2.0 pF, a1 = 0.37, kt/c at 125 c
 xcs1n san sbn cap_cmim w=36.45u l=36.45u $ matched to xcs1p
 
@@ -23,12 +23,12 @@ xr1p dap VCM P1 P1B VDD VSS tgate wn=4u wp=8u $ resets the dac plate, half size,
 xr1n dan VCM P1 P1B VDD VSS tgate wn=4u wp=8u $ matched to xr1p
 xr2p dbp VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ opens first like xs2p, carries only common-mode charge
 xr2n dbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ matched to xr2p
-xd1p dap VREFP DP DPB VDD VSS tgate wn=8u wp=16u $ 200 ohm reference source plus this settles 2 pF
-xd2p dap VREFN DN DNB VDD VSS tgate wn=8u wp=16u $ same as xd1p, either reference can be the one
-xd1n dan VREFN DP DPB VDD VSS tgate wn=8u wp=16u $ matched to xd1p
-xd2n dan VREFP DN DNB VDD VSS tgate wn=8u wp=16u $ matched to xd1p
-xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ in series with the integration like xs4p
-xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u $ matched to xd4p
+xd1p dap VREFP DP DPB VDD VSS tgate wn=16u wp=32u $ with the 200 ohm reference source, 2.5 ns on 2 pF at slow
+xd2p dap VREFN DN DNB VDD VSS tgate wn=16u wp=32u $ same as xd1p, either reference can be the one
+xd1n dan VREFN DP DPB VDD VSS tgate wn=16u wp=32u $ matched to xd1p
+xd2n dan VREFP DN DNB VDD VSS tgate wn=16u wp=32u $ matched to xd1p
+xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=16u wp=32u $ in series with the integration like xs4p
+xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=16u wp=32u $ matched to xd4p
 xcd1p dap dbp cap_cmim w=36.45u l=36.45u $ cd1 = cs1, full scale equals the reference
 xcd1n dan dbn cap_cmim w=36.45u l=36.45u
 

@@ -8,7 +8,7 @@ xb4 csb IREF VDD VDD sg13_hv_pmos w=7.5u l=1u ng=1 $ 7.5 uA to the cmfb tail bia
 
 * wide-swing nmos mirror reference
 xb5 nbias nbc nref VSS sg13_hv_nmos w=3u l=0.6u ng=1 $ same density as the output cascodes
-xb6 nref nbias VSS VSS sg13_hv_nmos w=3.3u l=2u ng=1 $ one 24th of a sink
+xb6 nref nbias VSS VSS sg13_hv_nmos w=3.3u l=2u ng=1 $ one 29th of a sink
 xb7 nbc nbc VSS VSS sg13_hv_nmos w=1u l=3u ng=1 $ weak diode, sets the sink drain near 0.5 V
 
 * pmos cascode bias
@@ -16,21 +16,21 @@ xb8 pbc pbc VDD VDD sg13_hv_pmos w=1u l=1.2u ng=1 $ weak diode, keeps the top so
 xb9 pbc nbias VSS VSS sg13_hv_nmos w=3.3u l=2u ng=1 $ 10 uA from the sink reference
 
 * input pair and tail
-xm0 tail IREF VDD VDD sg13_hv_pmos w=200u l=1u ng=20 $ 200 uA tail, 20 units
+xm0 tail IREF VDD VDD sg13_hv_pmos w=250u l=1u ng=25 $ 250 uA tail, 25 units, sets the settling time constant at slow
 xm1 TRIMN INP tail tail sg13_hv_pmos w=300u l=0.6u ng=30 $ flicker area against input capacitance
 xm2 TRIMP INN tail tail sg13_hv_pmos w=300u l=0.6u ng=30 $ flicker area against input capacitance
 
 * folded sinks and cascodes
-xm3 TRIMP nbias VSS VSS sg13_hv_nmos w=76u l=2u ng=8 $ 240 uA, long and low gm for noise
-xm4 TRIMN nbias VSS VSS sg13_hv_nmos w=76u l=2u ng=8 $ 240 uA, long and low gm for noise
-xm5 OUTP nbc TRIMP VSS sg13_hv_nmos w=40u l=0.6u ng=4 $ cascode gm sets the folding pole
-xm6 OUTN nbc TRIMN VSS sg13_hv_nmos w=40u l=0.6u ng=4 $ cascode gm sets the folding pole
+xm3 TRIMP nbias VSS VSS sg13_hv_nmos w=95u l=2u ng=10 $ 290 uA, 1.15 times the tail, long and low gm for noise
+xm4 TRIMN nbias VSS VSS sg13_hv_nmos w=95u l=2u ng=10 $ 290 uA, 1.15 times the tail, long and low gm for noise
+xm5 OUTP nbc TRIMP VSS sg13_hv_nmos w=50u l=0.6u ng=5 $ cascode gm sets the folding pole
+xm6 OUTN nbc TRIMN VSS sg13_hv_nmos w=50u l=0.6u ng=5 $ cascode gm sets the folding pole
 
 * top sources driven by the cmfb
-xm7 topp topg VDD VDD sg13_hv_pmos w=54u l=1u ng=9 $ 135 uA
-xm8 topn topg VDD VDD sg13_hv_pmos w=54u l=1u ng=9 $ 135 uA
-xm9 OUTP pbc topp VDD sg13_hv_pmos w=45u l=0.5u ng=9 $ top cascode
-xm10 OUTN pbc topn VDD sg13_hv_pmos w=45u l=0.5u ng=9 $ top cascode
+xm7 topp topg VDD VDD sg13_hv_pmos w=66u l=1u ng=11 $ 160 uA
+xm8 topn topg VDD VDD sg13_hv_pmos w=66u l=1u ng=11 $ 160 uA
+xm9 OUTP pbc topp VDD sg13_hv_pmos w=55u l=0.5u ng=11 $ top cascode
+xm10 OUTN pbc topn VDD sg13_hv_pmos w=55u l=0.5u ng=11 $ top cascode
 
 * cmfb sense pairs with split tails
 xc1 cml OUTP s1a VSS sg13_hv_nmos w=40u l=1u ng=4 $ senses outp, weak inversion for headroom

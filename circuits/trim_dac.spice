@@ -1,9 +1,9 @@
 .subckt trim_dac VDD VSS IREF T0 T1 T2 T3 T4 OUTP OUTN
 * reference diode, self-cascode
-* the unit is the iref current over the reference finger count (10 uA / 53 = 0.189 uA). retune it through
+* the unit is the iref current over the reference finger count (10 uA / 42 = 0.238 uA). retune it through
 * w and ng of both reference devices together and leave the units alone, so that they stay matched.
-xref_low ref_mid IREF VDD VDD sg13_hv_pmos w=53u l=16u ng=53 $ 53 unit fingers, sets the unit ratio
-xref_high IREF IREF ref_mid VDD sg13_hv_pmos w=53u l=1u ng=53 $ short and wide so the low device is near saturation
+xref_low ref_mid IREF VDD VDD sg13_hv_pmos w=42u l=16u ng=42 $ 42 unit fingers, sets the unit ratio
+xref_high IREF IREF ref_mid VDD sg13_hv_pmos w=42u l=1u ng=42 $ short and wide so the low device is near saturation
 
 * inverters from the code pins
 xinv0a_n T0_n T0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
