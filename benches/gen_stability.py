@@ -14,13 +14,16 @@ def deck(cell, trim, p2, p1, title):
     for k, ph in (("2", p2), ("1", p1)):
         label = "integration phase" if k == "2" else "hold phase"
         out.append(f"* {label}")
-        out.append(f"iref{k} iref{k} 0 10u")
-        out.append(f"rref{k} iref{k} 0 10meg")
-        pins = f"vdd 0 inp{k} inn{k} oap{k} oan{k} vcm iref{k}"
+        out += [f"ibias{k} vdd ibias{k} 10u", f"rbias{k} vdd ibias{k} 10meg",
+                f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} bias"]
+        ref = f"iota1_{k}" if trim else f"iota2_{k}"
+        spare = [f"iota2_{k}"] if trim else [f"iota1_{k}", f"itrim{k}"]
+        out += [f"rspare{k}{j} vdd {node} 100k" for j, node in enumerate(spare)]
+        pins = f"vdda{k} 0 inp{k} inn{k} oap{k} oan{k} vcm {ref}"
         if trim:
-            out += [f"itp{k} vdd trimp{k} 2.95u", f"itn{k} vdd trimn{k} 2.95u"]
+            out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
             pins += f" trimp{k} trimn{k}"
-        out.append(f"xdut{k} {pins} {cell}")
+        out += [f"vsup{k} vdd vdda{k} 0", f"xdut{k} {pins} {cell}"]
         out += [f"vtp{k} outp{k} oap{k} dc 0 ac 0", f"vtn{k} outn{k} oan{k} dc 0 ac 0 180",
                 f"itip{k} 0 outp{k} dc 0 ac 0", f"itin{k} 0 outn{k} dc 0 ac 0 180",
                 f"ibv{k} xdut{k}.cmfb xdut{k}.topg dc 0 ac 0", f"ibi{k} 0 xdut{k}.cmfb dc 0 ac 0"]
@@ -40,7 +43,7 @@ def deck(cell, trim, p2, p1, title):
             "irep 0 rep dc 1u", "xrep rep 0 0 rppd w=2u l=8u", ""]
     out += [".control", "op", "let rgate = v(rep)/1u", 'echo "rgate_ohm = $&rgate"']
     if not trim:
-        out += ["let idd = -i(vdd)/2*1e6", 'echo "idd_ua = $&idd"']
+        out += ["let idd = i(vsup2)*1e6", 'echo "idd_ua = $&idd"']
     cases = [("2", "diff", "pm_diff_deg", "ugf_diff_mhz"), ("2", "cm", "pm_cm_deg", "ugf_cm_mhz"),
              ("1", "diff", "pm_diff_p1_deg", "ugf_diff_p1_mhz"), ("1", "cm", "pm_cm_p1_deg", "ugf_cm_p1_mhz")]
     plot = 1

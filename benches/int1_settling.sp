@@ -71,6 +71,7 @@ meas tran tp2 when v(p2)=$&half fall=1 td=$&toff
 meas tran dstep find v(d) at=$&ton
 let tend = ton + toffprev - tonprev
 let twin = ton + 80e-9
+let t40 = ton + 40e-9
 let t60 = ton + 60e-9
 let tsettled = toff - 5e-9
 let tafter = tp2 + 1e-9
@@ -79,8 +80,8 @@ meas tran vstart find v1 at=$&ton
 meas tran vsettled find v1 at=$&tsettled
 meas tran vhigh max v1 from=$&twin to=$&tend
 meas tran vlow min v1 from=$&twin to=$&tend
+meas tran v40 find v1 at=$&t40
 meas tran v60 find v1 at=$&t60
-meas tran v80 find v1 at=$&twin
 meas tran vbefore find v1 at=$&toff
 meas tran vafter find v1 at=$&tafter
 
@@ -90,7 +91,7 @@ if abs(vsettled - vlow) > deviation
   let deviation = abs(vsettled - vlow)
 end
 let error = 100 * deviation / abs(stepv)
-let tau = 20 / ln(abs(v60 - vsettled) / abs(v80 - vsettled))
+let tau = 20 / ln(abs(v40 - vsettled) / abs(v60 - vsettled))
 let window = (tend - twin) * 1e9
 let offstep = (vafter - vbefore) * 1e3
 let dlevel = dstep / v(vdd)[0]

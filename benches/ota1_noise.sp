@@ -2,10 +2,13 @@ ota1 input-referred noise 100 Hz to 39 kHz
 vdd vdd 0 {vdd}
 vcmsrc vcmsrc 0 1.65
 rcm vcmsrc vcm 1k
-iref iref 0 10u
-rref iref 0 10meg
-itp vdd trimp 2.95u
-itn vdd trimn 2.95u
+
+* bias and trim dac at code 0, as in the macro
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias vdd 0 ibias iref iota2 itrim bias
+riota2 vdd iota2 100k
+xtrim vdd 0 itrim 0 0 0 0 0 trimp trimn trim_dac
 
 * open loop in band, the inductors close a unity dc loop so the outputs stay at vcm
 vid vid 0 dc 0 ac 1

@@ -6,11 +6,13 @@ rcm vcmsrc vcm 1k
 vbot vbot 0 1.65
 
 * integration phase
-iref2 iref2 0 10u
-rref2 iref2 0 10meg
-itp2 vdd trimp2 2.95u
-itn2 vdd trimn2 2.95u
-xdut2 vdd 0 inp2 inn2 oap2 oan2 vcm iref2 trimp2 trimn2 ota1
+ibias2 vdd ibias2 10u
+rbias2 vdd ibias2 10meg
+xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 bias
+rspare20 vdd iota2_2 100k
+xtrim2 vdd 0 itrim2 0 0 0 0 0 trimp2 trimn2 trim_dac
+vsup2 vdd vdda2 0
+xdut2 vdda2 0 inp2 inn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 ota1
 vtp2 outp2 oap2 dc 0 ac 0
 vtn2 outn2 oan2 dc 0 ac 0 180
 itip2 0 outp2 dc 0 ac 0
@@ -29,11 +31,13 @@ xclp02 outp2 0 cap_cmim w=16.3u l=16.3u
 xcln02 outn2 0 cap_cmim w=16.3u l=16.3u
 
 * hold phase
-iref1 iref1 0 10u
-rref1 iref1 0 10meg
-itp1 vdd trimp1 2.95u
-itn1 vdd trimn1 2.95u
-xdut1 vdd 0 inp1 inn1 oap1 oan1 vcm iref1 trimp1 trimn1 ota1
+ibias1 vdd ibias1 10u
+rbias1 vdd ibias1 10meg
+xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 bias
+rspare10 vdd iota2_1 100k
+xtrim1 vdd 0 itrim1 0 0 0 0 0 trimp1 trimn1 trim_dac
+vsup1 vdd vdda1 0
+xdut1 vdda1 0 inp1 inn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 ota1
 vtp1 outp1 oap1 dc 0 ac 0
 vtn1 outn1 oan1 dc 0 ac 0 180
 itip1 0 outp1 dc 0 ac 0

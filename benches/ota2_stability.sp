@@ -6,9 +6,13 @@ rcm vcmsrc vcm 1k
 vbot vbot 0 1.65
 
 * integration phase
-iref2 iref2 0 10u
-rref2 iref2 0 10meg
-xdut2 vdd 0 inp2 inn2 oap2 oan2 vcm iref2 ota2
+ibias2 vdd ibias2 10u
+rbias2 vdd ibias2 10meg
+xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 bias
+rspare20 vdd iota1_2 100k
+rspare21 vdd itrim2 100k
+vsup2 vdd vdda2 0
+xdut2 vdda2 0 inp2 inn2 oap2 oan2 vcm iota2_2 ota2
 vtp2 outp2 oap2 dc 0 ac 0
 vtn2 outn2 oan2 dc 0 ac 0 180
 itip2 0 outp2 dc 0 ac 0
@@ -27,9 +31,13 @@ xwp2 outp2 0 cparasitic c=141f
 xwn2 outn2 0 cparasitic c=141f
 
 * hold phase
-iref1 iref1 0 10u
-rref1 iref1 0 10meg
-xdut1 vdd 0 inp1 inn1 oap1 oan1 vcm iref1 ota2
+ibias1 vdd ibias1 10u
+rbias1 vdd ibias1 10meg
+xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 bias
+rspare10 vdd iota1_1 100k
+rspare11 vdd itrim1 100k
+vsup1 vdd vdda1 0
+xdut1 vdda1 0 inp1 inn1 oap1 oan1 vcm iota2_1 ota2
 vtp1 outp1 oap1 dc 0 ac 0
 vtn1 outn1 oan1 dc 0 ac 0 180
 itip1 0 outp1 dc 0 ac 0
@@ -51,7 +59,7 @@ xrep rep 0 0 rppd w=2u l=8u
 op
 let rgate = v(rep)/1u
 echo "rgate_ohm = $&rgate"
-let idd = -i(vdd)/2*1e6
+let idd = i(vsup2)*1e6
 echo "idd_ua = $&idd"
 
 * differential loop, integration phase, broken at the outputs

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from ragsum import waves
+from ragsum import estimate, waves
 
 CM_WINDOW = 0.05
 TOGGLE_CYCLES = 8
@@ -38,3 +38,40 @@ def settle_time(time, vdd, cm1, cm2, d, supply, instants):
         raise waves.WaveError("the bitstream stops toggling before the end")
     toggling = flips[long_gaps[-1] + 1] if long_gaps.size else flips[0]
     return max(cm_settled, toggling, start) - start
+
+
+MEAN_TOLERANCE_PCT = 1.0
+V1_BOUND = 1.0
+
+
+def conversion(time, v1, d, supply, vin, vref, first_edge, cycles):
+    """State-corrected mean and the first integrator's largest state over the
+    last `cycles` clock cycles of a start-up run.
+
+    Decisions are read 100 ns after each rising clock edge and V1 at the end
+    of each phase 1, 95 ns after the edge, as in the modulator bench. Returns
+    the error against vin as a share of full scale (vref) in percent and the
+    largest |V1|. Raises WaveError when the mean misses the input by more than
+    MEAN_TOLERANCE_PCT or V1 leaves +-V1_BOUND, which a first integrator that
+    does not integrate would do.
+    """
+    last = int(np.floor((time[-1] - first_edge - 95e-9) / PERIOD))
+    first = last - cycles
+    if first < 0:
+        raise waves.WaveError(f"the run holds fewer than {cycles + 1} cycles")
+    edges = first_edge + PERIOD * np.arange(first, last + 1)
+    decisions = np.where(waves.sample(time, d, edges[:-1] + 100e-9) > supply / 2, 1, -1)
+    states = waves.sample(time, v1, edges + 95e-9)
+    peak = float(np.abs(states).max())
+    if peak > V1_BOUND:
+        raise waves.WaveError(f"first integrator state reaches {peak:.3f} V, outside +-{V1_BOUND} V")
+    try:
+        a1 = estimate.fit_a1(decisions, states, vref)
+    except estimate.EstimateError as error:
+        raise waves.WaveError(f"first integrator does not follow the bitstream: {error}") from None
+    mean = estimate.state_corrected_mean(decisions, states, a1, vref)
+    error = estimate.error_share(mean, vin, vref, vref)
+    if error > MEAN_TOLERANCE_PCT:
+        raise waves.WaveError(f"state-corrected mean {mean * vref:.4f} V misses the input {vin} V "
+                              f"by {error:.3g} % of full scale")
+    return error, peak

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ragsum.startup import settle_time
+from ragsum.startup import conversion, settle_time
 from ragsum.waves import WaveError
 
 SUPPLY = 3.3
@@ -55,3 +55,55 @@ def test_edge_glitches_are_not_judged():
 def test_missing_instants_fail():
     with pytest.raises(WaveError):
         settle_time(*record(3e-6, 4e-6), SUPPLY, [])
+
+
+def loop_record(vin, a1=0.37, cycles=80, first_edge=50e-9, dead=False):
+    """First-order loop: V1 holds through phase 1 and steps in phase 2, D from the sign of V1."""
+    time = np.arange(0, first_edge + cycles * 200e-9, 1e-9)
+    v1_states, bits = [0.0], []
+    for _ in range(cycles):
+        bit = 1 if v1_states[-1] > 0 else -1
+        bits.append(bit)
+        v1_states.append(v1_states[-1] + a1 * (vin - bit))
+    cycle = np.clip(np.floor((time - first_edge - 150e-9) / 200e-9).astype(int) + 1, 0, cycles)
+    v1 = np.array(v1_states)[cycle]
+    decision = np.clip(np.floor((time - first_edge - 20e-9) / 200e-9).astype(int), 0, cycles - 1)
+    d = np.where(np.array(bits)[decision] > 0, SUPPLY, 0.0)
+    if dead:
+        v1 = np.full_like(time, 0.5)
+    return time, v1, d
+
+
+def test_conversion_of_a_working_loop():
+    time, v1, d = loop_record(0.25)
+    error, peak = conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
+    assert error < 0.01
+    assert 0.2 < peak < 1.0
+
+
+def test_dead_first_integrator_fails():
+    time, _, d = loop_record(0.25)
+    _, v1, _ = loop_record(0.25, dead=True)
+    with pytest.raises(WaveError):
+        conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
+
+
+def test_wrong_input_fails():
+    time, v1, d = loop_record(0.25)
+    with pytest.raises(WaveError):
+        conversion(time, v1, d, SUPPLY, -0.25, 1.0, 50e-9, 64)
+    with pytest.raises(WaveError):
+        conversion(time, v1, d, SUPPLY, 0.27, 1.0, 50e-9, 64)
+    assert conversion(time, v1, d, SUPPLY, 0.255, 1.0, 50e-9, 64)[0] < 1.0
+
+
+def test_state_out_of_bounds_fails():
+    time, v1, d = loop_record(0.25)
+    with pytest.raises(WaveError):
+        conversion(time, 3 * v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
+
+
+def test_short_record_fails():
+    time, v1, d = loop_record(0.25, cycles=40)
+    with pytest.raises(WaveError):
+        conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
