@@ -16,6 +16,11 @@ cp2b p2b 0 0.5p
 cp2e p2e 0 0.5p
 cp2eb p2eb 0 0.5p
 
+* the clock starts low, in phase 2; starting the phases there gives the
+* operating point the state that the non-overlap latch holds, which it did
+* not find alone at ff, 3.6 V, -40 C with wcs capacitors
+.ic v(p1)=0 v(p1e)=0 v(p1b)={vdd} v(p1eb)={vdd} v(p2)={vdd} v(p2e)={vdd} v(p2b)=0 v(p2eb)=0
+
 .control
 save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) i(vdd)
 tran 0.02n 820n

@@ -108,3 +108,106 @@ about 2.6 us at tt. The window was applied to the raw waveform, and int2's
 output common mode kicks up to 58 mV for under a nanosecond at each phase
 edge. The common modes are now judged at the end of each clock phase, where
 the next stage samples, and the figure at tt is 0.145 us.
+
+Settling judged at the wrong instant
+------------------------------------
+
+int1_settling took its final value at the fall of P2E, after the summing-node
+switches had turned off, so it judged the switch-off step and not the
+settling error (finding R1 of the review of the first built design). The
+bench now holds the phase 2 after the step for 600 ns, reads the settled
+value 5 ns before that phase ends, and judges the error from 80 ns to the
+normal end of the phase. The switch-off step (V1 from the fall of P2E to
+1 ns after the fall of P2) and the time constant of the tail between 40 and
+60 ns are printed on their own. D now comes from a comparator deciding on a
+pattern source, through the real dac_logic.
+
+The first run of the new bench read 298% at slow, because the pattern held
+D high in the measured phase and input and reference cancelled. The pattern
+was inverted, and the bench prints the level of D in that phase
+(d_in_phase, 0 for low).
+
+First integrator too slow at slow
+---------------------------------
+
+With the corrected bench the schematic read 0.091% at slow, a single
+exponential with a 9.8 ns time constant, where the AC loop of ota1 gave
+24.8 MHz (6.4 ns). The summing nodes moved by 0.41 of the output error
+instead of the 0.53 that the capacitors give: each phase-2 switch was
+1.05 kohm at slow (a DC run of one tgate at 1.65 V, 3.0 V, 125 C), so Cd1
+charged through 200 ohm plus two switches (4.4 ns) and Cs1 through three
+switches in series (3.1 ns), which slowed the whole transfer. Runs of the
+int1_settling deck at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - error_pct
+     - tau_ns
+   * - first cut
+     - 0.0912
+     - 9.83
+   * - phase-2 switches (xs3, xs4, xd1, xd2, xd4) doubled to 16/32 um
+     - 0.0292
+     - 8.29
+   * - and the ota1 core scaled to a 250 uA tail (sinks, cascodes and top sources with it)
+     - 0.0084
+     - 7.63
+
+Both changes went in. The tail costs about 110 uA more supply current. The
+switch-off step at tt rose from about 0.55 mV to 1.04 mV with the wider
+switches. The trim unit follows gm1, so the trim DAC reference now has 42
+fingers (0.238 uA a unit), which gives 0.665 mV a step at tt and 0.681 mV
+at slow (trim_step), with a range of +-10.3 mV.
+
+CMFB tail sink headroom figure
+------------------------------
+
+ota1_gain now compares the lowest CMFB tail sink drain at +-1.0 V output
+with the saturation voltage of a replica sink on the same gate. Taken as
+the drain voltage where the replica's current is 2% short of its value at
+0.5 V, the saturation voltage read 310 mV at tt, because the replica's
+current still rises 12% a volt there. It is now taken against the tangent
+at 0.5 V, which gives 138 mV at slow_cold, where the lowest drain sits at
+355 mV (margin 217 mV, row cmfb_sink_headroom).
+
+Comparator offset
+-----------------
+
+comparator_offset sweeps the input in 91 steps of 1 mV, one decision a
+run, and the threshold is the midpoint of the two levels where the decision
+turns. Ten mismatch samples at tt gave a sigma of 7.4 mV and a largest
+magnitude of 13.8 mV on a first sweep of +-30 mV, so the sweep was widened
+to +-45 mV. The row allows 40 mV, a tenth of the headroom that ota2 leaves
+at V2.
+
+Crossing runs
+-------------
+
+Every block's shortest bench (ota1_gain, ota1_noise, ota1_stability,
+ota2_stability, bias, trim_dac, trim_step, comparator_offset, comparator,
+clock_gen, int1_settling, and startup for out_buffer and the whole
+macro) was run once outside CI through benches/crossings.toml at three
+crossings that the locked corners leave out: ff at 3.0 V and 125 C
+(fast_hot_low), ss at 3.0 V and 125 C with bcs resistors and capacitors
+(slow_passives_low), and ff at 3.6 V and -40 C with wcs resistors and
+capacitors (fast_passives_high). Slow and cold is a locked corner. Every
+row bound to those benches was met at all three, on the schematic, with two
+exceptions:
+
+* clock_gen stopped at fast_passives_high in its operating point (gmin and
+  source stepping failed, then the transient operating point). The bench
+  now starts the phases in phase 2, where the clock starts, and reads a
+  non-overlap of 2.11 ns and an early lead of 1.02 ns there. The other
+  benches already start every latch from a defined state.
+* trim_step_mismatch read 0.81 to 0.86 mV at slow_passives_low and 0.78 to
+  0.82 mV at fast_hot_low. Those corners run at 125 C, where gm1 falls and
+  the unit does not, while the row is at tt and 27 C, the trim
+  temperature, as the locked trim_step row is. The trim code is chosen at
+  27 C, so the step at 125 C is a figure of the datasheet and no row.
+
+Worst figures of the crossings: ota2 common-mode phase margin 62.1 deg
+(slow_passives_low), ota1 gain at +-0.8 V 64.7 dB with mismatch
+(slow_passives_low), settling 0.00095%, start-up 0.245 us, comparator
+decision 2.78 ns.
