@@ -121,3 +121,96 @@ Second review of the plan
      - The drawn ota1 gets a configuration of kind analog that runs DRC, LVS
        and every extracted ota1 row at every corner with the same limits.
      - Not built yet. The rule stands with the layout's pending entry.
+
+Review of the first built design
+--------------------------------
+
+The first cut on transistors was reviewed by reading its netlists, benches,
+configuration and pending list, by a whole CI run in a fresh clone and by
+`make sim CORNER=tt`. Its findings and the fixes that went in:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole CI run took 43 minutes on 8 cores and 322 core-minutes, a
+       modulator run about 25 minutes and each trim sample about 13.
+     - serious
+     - See the run-time entries of the design notes.
+     - Row ci_time in signoff/pending until a fresh-clone run shows it met;
+       the README records each bench's time.
+   * - D2
+     - `make sim CORNER=tt` ran 1024 cycles and gave no SNDR, because the
+       record is too short for a 39 kHz band.
+     - moderate
+     - Not built yet. make sim is to print what its record allows, and the
+       model carries the long-record SNDR.
+     - Listed in signoff/pending with the model.
+   * - D3
+     - No mismatch run for the CMFB sense pairs, the trim DAC units or the
+       comparator offset.
+     - moderate
+     - Ten fixed-seed mismatch samples at tt for each.
+     - Rows ota1_gain_plus_mismatch, ota1_gain_minus_mismatch,
+       trim_step_mismatch, comparator_offset and comparator_offset_sigma.
+   * - D4
+     - Settling had 9% of margin at slow on the schematic, before
+       extraction.
+     - moderate
+     - Phase-2 switches doubled and a 250 uA tail (design notes, first
+       integrator too slow at slow).
+     - int1_settling at every corner on the extracted ota1.
+   * - D5
+     - The start-up bench ramps only VDD, with the references, VCM, IBIAS
+       and the inputs at full value from time zero.
+     - minor
+     - None. The figure is stated for that stimulus.
+     - Row startup, as stated.
+   * - R1
+     - int1_settling took its final value after the summing-node switches
+       opened, so it read the switch-off step (0.076% at fast where the
+       error was 0.0005%, 0.048% at slow where it was 0.091%).
+     - moderate
+     - The phase after the step is held for 600 ns and the error is judged
+       against the value it settles to, from 80 ns to the normal end of the
+       phase. The switch-off step is printed on its own.
+     - Row int1_settling, and the figures switch_off_step_mv and tau_ns.
+   * - R2
+     - The start-up row passed with a dead first integrator, since int2 and
+       the comparator still toggle D in a first-order loop.
+     - moderate
+     - The figure also requires the state-corrected mean of the last 64
+       cycles to be within 1% of full scale of the input and V1 to stay
+       within +-1 V at the phase ends.
+     - Row startup; tests/test_startup.py has a dead integrator, a wrong
+       input and a state out of bounds, each of which fails.
+   * - R3
+     - A failed operating point falls back to a transient one, and the
+       command benches' error pattern matched neither line ngspice prints.
+     - minor
+     - See below.
+     - tests/test_ngspice.py, on logs in tests/cases.
+   * - R4
+     - ota1_gain, ota1_noise and ota1_stability used ideal sources for the
+       bias and trim currents, and int1_settling drove D from ideal pulses.
+     - minor
+     - The bias block and the trim DAC at code 0 feed ota1 in those
+       benches (ota2 in its own), and a comparator on a pattern source
+       drives D through dac_logic in int1_settling.
+     - Those benches at every corner.
+   * - R5
+     - benches/trim_dac.sp and benches/bias.sp were in no configuration.
+     - minor
+     - Both are benches of signoff/ragsum.toml and run at every corner.
+     - Their printed figures (monotonic, dnl_lsb, unit_ua, compliance_pct).
+
+Of the cases that the review did not check, the trim step at 125 C was
+measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,
+crossing runs). The hold-phase recovery at slow, the 40% clock duty and the
+reference applied before VDD were not run.
