@@ -24,8 +24,17 @@ trim:
 model:
 	@echo "make model: the real-number model is not built yet" >&2; exit 1
 
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# magic carries on past a script error, so a stale layout is removed first
 layout:
-	@echo "make layout: the drawn ota1 is not built yet" >&2; exit 1
+	mkdir -p build
+	rm -f build/ota1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/ota1_magic.log 2>&1
+	test -s build/ota1.gds || { tail -20 build/ota1_magic.log >&2; exit 1; }
+	$(PYTHON) layout/extblock.py build/ota1.gds
+	$(PYTHON) layout/rules.py build/ota1.gds ota1
+	signoff extract signoff/ota1.toml ota1
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
