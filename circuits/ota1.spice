@@ -57,15 +57,4 @@ xcc1 OUTP ccp cap_cmim w=18u l=18u $ 0.5 pF
 xcc2 OUTN ccn cap_cmim w=18u l=18u $ 0.5 pF
 xrz1 ccp cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
 xrz2 ccn cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
-
-* wire loads
-xw1 tail VSS cparasitic c=10f
-xw2 TRIMP VSS cparasitic c=5f
-xw3 TRIMN VSS cparasitic c=5f
-xw4 topp VSS cparasitic c=3f
-xw5 topn VSS cparasitic c=3f
-xw6 cmfb VSS cparasitic c=5f
-xw9 cml VSS cparasitic c=3f
-xw7 OUTP VSS cparasitic c=5f
-xw8 OUTN VSS cparasitic c=5f
 .ends
