@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model layout datasheet test signoff lock
+.PHONY: sim trim model layout picture datasheet test signoff lock
 
 CYCLES ?= 1088
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
@@ -35,6 +35,9 @@ layout:
 	$(PYTHON) layout/extblock.py build/ota1.gds
 	$(PYTHON) layout/rules.py build/ota1.gds ota1
 	signoff extract signoff/ota1.toml ota1
+
+picture: layout
+	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1

@@ -17,7 +17,11 @@ def main():
         return 2
     path = sys.argv[1]
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        print(f"extblock: cannot read {path}: {error}", file=sys.stderr)
+        return 2
     tops = layout.top_cells()
     if len(tops) != 1:
         print(f"extblock: {path} has {len(tops)} top cells", file=sys.stderr)
