@@ -4,7 +4,10 @@ vsup vdd vdda 0
 vcmsrc vcmsrc 0 1.65
 rcm vcmsrc vcm 1k
 
-* bias and trim dac at code 0, as in the macro
+* bias and trim dac at code 0, as in the macro; where the configuration
+* supplies these cells, it drops these copies
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/trim_dac.spice
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias vdd 0 ibias iref iota2 itrim bias

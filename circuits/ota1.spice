@@ -23,8 +23,8 @@ xm2 TRIMP INN tail tail sg13_hv_pmos w=300u l=0.6u ng=30 $ flicker area against 
 * folded sinks and cascodes
 xm3 TRIMP nbias VSS VSS sg13_hv_nmos w=95u l=2u ng=10 $ 290 uA, 1.15 times the tail, long and low gm for noise
 xm4 TRIMN nbias VSS VSS sg13_hv_nmos w=95u l=2u ng=10 $ 290 uA, 1.15 times the tail, long and low gm for noise
-xm5 OUTP nbc TRIMP VSS sg13_hv_nmos w=50u l=0.6u ng=5 $ cascode gm sets the folding pole
-xm6 OUTN nbc TRIMN VSS sg13_hv_nmos w=50u l=0.6u ng=5 $ cascode gm sets the folding pole
+xm5 OUTP nbc TRIMP VSS sg13_hv_nmos w=80u l=1u ng=8 $ 1 um for output resistance, gm sets the folding pole
+xm6 OUTN nbc TRIMN VSS sg13_hv_nmos w=80u l=1u ng=8 $ 1 um for output resistance, gm sets the folding pole
 
 * top sources driven by the cmfb
 xm7 topp topg VDD VDD sg13_hv_pmos w=66u l=1u ng=11 $ 160 uA

@@ -183,7 +183,7 @@ set x $x0
 set taps1 {}
 foreach {name w l nf} {
     xb7 1 3 1  xb5 3 0.6 1  xb6 3.3 2 1  xb9 3.3 2 1
-    xm5 10 0.6 5  xm3 9.5 2 10  xm4 9.5 2 10  xm6 10 0.6 5
+    xm5 10 1 8  xm3 9.5 2 10  xm4 9.5 2 10  xm6 10 1 8
 } {
     lappend taps1 [expr {$x - $gap / 2.0}]
     set span [width $l $nf]
