@@ -10,6 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FATAL = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|"
                    r"no such vector|cannot open|could not find|unknown subckt).*$")
 
+# These come as notes or warnings and void the run all the same. ngspice falls
+# back on a transient operating point when gmin and source stepping both fail,
+# and such a point leaves latches and floating plates wherever the ramp put
+# them. A vector that is not available leaves a written file short.
+FATAL_NOTES = re.compile(r"(?im)^.*(transient op|is not available).*$")
+
 
 # The switched-capacitor nodes have no DC path while their switches are open,
 # and the kit's MIM model puts a series resistor on one plate, which leaves
@@ -54,6 +60,14 @@ def deck(title, body, parents=()):
     return "".join(parts)
 
 
+def problems(log):
+    """Lines of an ngspice log that void the run."""
+    lines = [m.group(0).strip() for m in FATAL.finditer(log)]
+    lines = [line for line in lines if "warning" not in line.lower()]
+    lines += [m.group(0).strip() for m in FATAL_NOTES.finditer(log)]
+    return sorted(set(lines), key=log.index)
+
+
 def run(text, name, folder=None):
     """Run one deck in batch mode in the run folder and return its log text.
 
@@ -67,8 +81,7 @@ def run(text, name, folder=None):
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
-    bad = [m.group(0).strip() for m in FATAL.finditer(log)]
-    bad = [line for line in bad if "warning" not in line.lower()]
+    bad = problems(log)
     if result.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {reason} (log in {log_path})")
