@@ -1,9 +1,9 @@
 """Production trim on the first integrator alone, in a first-order loop.
 
-Each code is its own ngspice run of the same deck, with only the TRIM pin
-sources changed, so every run sees the same mismatch draw. Prints
-offset_trimmed_mv, offset_untrimmed_mv, the chosen code and the change
-between two runs of the same code.
+Every code of a sample runs in one ngspice session on one deck, with only
+the TRIM pin sources changed by alterparam, so every code sees the same
+mismatch draw. Prints offset_trimmed_mv, offset_untrimmed_mv, the chosen
+code and the change between two runs of the same code.
 """
 
 import sys
@@ -17,6 +17,7 @@ SETTLE = 8
 MEASURE = 24
 CS1 = CD1 = 2.0e-12
 SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
+VECTORS = " ".join(f"v({name})" for name in SIGNALS)
 
 # With the inputs shorted, the sampling switch turns on with no voltage
 # across it, and now and then ngspice stops there on a timestep too small.
@@ -25,10 +26,13 @@ SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
 STEP_LIMITS_NS = (0.5, 0.4, 0.3)
 
 
-def body(code, step_ns):
-    stop = stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
+def stop_ns():
+    return stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
+
+
+def body():
     return f"""
-{stimulus.sources(0.0, trim.code_bits(code), short_inputs=True)}
+{stimulus.sources(0.0, trim.code_bits(0), short_inputs=True)}
 xbias vdd 0 ibias iota1 iota2 itrim bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 trimp trimn trim_dac
 xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen
@@ -38,12 +42,19 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
-.control
-save v(v1p) v(v1n) v(sump) v(sumn) v(d)
-tran {step_ns}n {stop}n
-wrdata waves.txt v(v1p) v(v1n) v(sump) v(sumn) v(d)
-.endc
+.save {VECTORS}
 """
+
+
+def run_code(session, code, step_ns, folder):
+    """One transient of the loop at a code, its waveforms written to folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for bit, level in enumerate(trim.code_bits(code)):
+        session.command(f"alterparam {stimulus.trim_parameter(bit)}={level}")
+    session.command("reset")
+    session.command(f"tran {step_ns}n {stop_ns()}n")
+    session.command(f"wrdata {folder / 'waves.txt'} {VECTORS}")
+    session.command("destroy all")
 
 
 def offset_estimate(folder, vdd):
@@ -64,7 +75,8 @@ def offset_estimate(folder, vdd):
 def main():
     env = ngspice.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    root = Path(env["SIGNOFF_DIR"])
+    root = Path(env["SIGNOFF_DIR"]).resolve()
+    session = ngspice.Session(ngspice.deck("* trim loop", body(), ["int1"]), "trim", root)
     runs = []
     limits = {}
     retries = 0
@@ -74,11 +86,10 @@ def main():
         folder = root / f"code{len(runs)}_{code:+d}"
         steps = (limits[code],) if code in limits else STEP_LIMITS_NS
         for step in steps:
-            deck = ngspice.deck(f"* trim loop at code {code}", body(code, step), ["int1"])
             try:
-                ngspice.run(deck, f"trim_{step}ns", folder)
+                run_code(session, code, step, folder)
             except ngspice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                if "timestep too small" not in error.log.lower() or step == steps[-1]:
                     raise
                 retries += 1
                 continue

@@ -1,5 +1,7 @@
 """Running ngspice from a command bench with the sign-off header and cells."""
 
+import ctypes
+import ctypes.util
 import os
 import re
 import subprocess
@@ -30,7 +32,9 @@ MEAN_OPTIONS = "* tolerance for benches that judge means over many cycles\n.opti
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
 
 
 def environment():
@@ -84,5 +88,114 @@ def run(text, name, folder=None):
     bad = problems(log)
     if result.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit code {result.returncode}"
-        raise SimulationError(f"{name}: {reason} (log in {log_path})")
+        raise SimulationError(f"{name}: {reason} (log in {log_path})", log)
     return log
+
+
+# shared library session
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class _Library:
+    """libngspice loaded once a process, its output gathered line by line."""
+
+    def __init__(self):
+        name = ctypes.util.find_library("ngspice")
+        if not name:
+            raise SimulationError("libngspice not found")
+        self.lib = ctypes.CDLL(name)
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.restype = ctypes.c_int
+        self.lines = []
+        self.exit_status = None
+        self.initialised = False
+
+        def send_char(text, ident, user):
+            line = text.decode(errors="replace")
+            for prefix in ("stdout ", "stderr "):
+                if line.startswith(prefix):
+                    line = line[len(prefix):]
+            self.lines.append(line)
+            return 0
+
+        def controlled_exit(status, unload, quit_, ident, user):
+            self.exit_status = status
+            return 0
+
+        # ctypes keeps no reference of its own, and ngspice calls these to the end
+        self.callbacks = (_SEND_CHAR(send_char), _SEND_STAT(lambda *args: 0), _EXIT(controlled_exit),
+                          _SEND_DATA(lambda *args: 0), _SEND_INIT(lambda *args: 0),
+                          _BG_RUNNING(lambda *args: 0))
+        if self.lib.ngSpice_Init(*self.callbacks, None) != 0:
+            raise SimulationError("libngspice did not start")
+
+
+_library = None
+
+
+def user_init():
+    """Commands of the .spiceinit in SPICE_USERINIT_DIR, one a line.
+
+    Batch ngspice reads that file, and the shared library does not, so a
+    session sends its lines itself (the sign-off command sets the models
+    and the thread count there).
+    """
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+class Session:
+    """One deck held in ngspice's shared library, driven command by command.
+
+    Each command's output goes to the session log. An error line, a fallback
+    operating point, a non-zero return or an exit of the library raises
+    SimulationError, and the session can take no more commands after an exit.
+    """
+
+    def __init__(self, text, name, folder=None):
+        global _library
+        if _library is None:
+            _library = _Library()
+        self.library = _library
+        self.folder = Path(folder or environment()["SIGNOFF_DIR"]).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log_path.write_text("")
+        if not self.library.initialised:
+            for line in user_init():
+                self.command(line)
+            self.library.initialised = True
+        self.command(f"source {deck_path}")
+
+    def command(self, line):
+        """Run one ngspice command and return what it printed."""
+        library = self.library
+        if library.exit_status is not None:
+            raise SimulationError(f"{self.name}: ngspice exited with status {library.exit_status}")
+        start = len(library.lines)
+        status = library.lib.ngSpice_Command(line.encode())
+        output = "\n".join(library.lines[start:])
+        with self.log_path.open("a") as log:
+            log.write(f"> {line}\n{output}\n")
+        bad = problems(output)
+        if library.exit_status is not None:
+            bad.append(f"ngspice exited with status {library.exit_status}")
+        if status != 0:
+            bad.append(f"{line.split()[0]} returned {status}")
+        if bad:
+            raise SimulationError(f"{self.name}: {bad[0]} (log in {self.log_path})", output)
+        return output

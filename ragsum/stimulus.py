@@ -32,6 +32,12 @@ def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
               "ibias vdd ibias 10u", "rbias vdd ibias 10meg",
               f"vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE_NS - PERIOD_NS / 2 - 1}n 2n 2n {PERIOD_NS / 2 - 2}n {PERIOD_NS}n)",
               "rclk clk_src clk 100"]
+    # trim pins through parameters, so a session can change the code by alterparam
     for bit, level in enumerate(code_bits):
-        lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else 0}")
+        lines += [f".param {trim_parameter(bit)}={1 if level else 0}",
+                  f"vt{bit} t{bit} 0 {{vdd*{trim_parameter(bit)}}}"]
     return "\n".join(lines) + "\n"
+
+
+def trim_parameter(bit):
+    return f"trim_bit{bit}"
