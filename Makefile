@@ -35,6 +35,7 @@ layout:
 	$(PYTHON) layout/extblock.py build/ota1.gds
 	$(PYTHON) layout/rules.py build/ota1.gds ota1
 	signoff extract signoff/ota1.toml ota1
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice build/ota1_merged.spice
 
 picture: layout
 	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
