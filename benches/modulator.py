@@ -21,7 +21,7 @@ SETTLE = 64
 MEASURE = 256
 VIN = 0.25
 FULL_SCALE = 1.0
-SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "clk", "idd"]
+SIGNALS = ["v1p", "v1n", "d", "idd"]
 
 
 def sine_hertz(cycles):
@@ -38,12 +38,12 @@ cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
 .ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}
 .ic v(xdut.sum2p)={stimulus.VCM} v(xdut.sum2n)={stimulus.VCM} v(xdut.v2p)={stimulus.VCM} v(xdut.v2n)={stimulus.VCM}
-* at a 2 ns step limit the fast corner stopped on a timestep too small
+* at a 1 or 2 ns step limit the fast corner stopped on a timestep too small
 .control
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) i(vdd)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.d) i(vdd)
 tran 0.5n {stop}n
 let idd = -i(vdd)
-wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(clk) idd
+wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.d) idd
 .endc
 """
 
