@@ -27,8 +27,10 @@ DC_PATHS = "* a dc path on every node for the operating point\n.option rshunt=1e
 
 # The command benches judge means over many cycles. At reltol 1e-3 a trim-loop
 # offset estimate moved by 4 uV from a run at 1e-4, in about half the time;
-# settling benches keep the configuration's 1e-4.
-MEAN_OPTIONS = "* tolerance for benches that judge means over many cycles\n.option reltol=1e-3\n"
+# settling benches keep the configuration's 1e-4. KLU cuts the time of a
+# cycle by about a quarter and can serve these decks, which run only
+# transients (it refuses .noise).
+MEAN_OPTIONS = "* tolerance and solver for benches that judge means over many cycles\n.option reltol=1e-3 klu\n"
 
 
 class SimulationError(RuntimeError):
