@@ -211,3 +211,58 @@ Worst figures of the crossings: ota2 common-mode phase margin 62.1 deg
 (slow_passives_low), ota1 gain at +-0.8 V 64.7 dB with mismatch
 (slow_passives_low), settling 0.00095%, start-up 0.245 us, comparator
 decision 2.78 ns.
+
+Run time of CI
+--------------
+
+The whole CI run took 43 minutes on 8 cores and 322 core-minutes, most of
+it in the twenty trim samples (about 13 core-minutes each) and the four
+modulator runs (about 25 minutes each). Changes measured one at a time at
+tt, with the effect on the figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Effect on the figure
+   * - every code of a trim sample in one ngspice session (libngspice),
+       the code set by alterparam and reset
+     - no saving alone (0.6 s to load, 3.5 s an operating point)
+     - waveforms identical to separate runs, repeat 0 uV
+   * - trim loop of 8 + 12 cycles in place of 8 + 24
+     - 21 cycles a code in place of 33
+     - untrimmed offset +2.2 uV (sample 1) and -0.4 uV (sample 2),
+       trimmed residual 0.2 uV, same decisions
+   * - trim step limit 1 to 2 ns
+     - not taken
+     - single estimates moved by up to 9 uV
+   * - modulator at 2 ns with KLU
+     - 13.2 min against 19.6 min
+     - not taken: the fast corner stopped on a timestep too small at
+       node vinp at 2 ns and at 1 ns, about 1 ns after a falling clock edge
+   * - KLU in the command benches' transients
+     - about a quarter less a cycle
+     - modulator error_pct 0.01436% against 0.014351%
+   * - modulator saving V1, D and the supply current only
+     - too small to see on a shared machine
+     - none
+   * - start-up at 1 ns and 2 ns step limits (outside CI)
+     - 272 s and 260 s against 337 s
+     - not taken: settle time the same, mean error 0.0222% and 0.0225%
+       against 0.0219%; the saving is small and the fast corner is where the
+       step limit failed before
+
+The extracted ota1 first doubled the time of every transient that holds
+it, because Magic writes each finger as its own transistor (238 in place of
+38): a trim code took about 150 s. layout/merge_fingers.py merges parallel
+fingers into one device with the summed width and junction areas, and the
+configurations simulate that netlist. A trim code then took 65 to 75 s with
+two samples running (tt), and ota1_gain, ota1_noise and ota1_stability
+moved by at most 0.4 deg and 0.01 uV against the unmerged netlist.
+
+A failed operating point falls back on a transient one, which ngspice
+reports only in notes (finding R3). ragsum/ngspice.py now fails a command
+bench on those notes and on a vector that is not available. Every trim and
+modulator run checked completed its operating point in source stepping,
+so no figure changed.
