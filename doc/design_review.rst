@@ -142,7 +142,9 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - The whole CI run took 43 minutes on 8 cores and 322 core-minutes, a
        modulator run about 25 minutes and each trim sample about 13.
      - serious
-     - See the run-time entries of the design notes.
+     - One ngspice session a trim sample, 8 + 12 cycles a code, KLU,
+       fewer saved nodes, and the extracted ota1 with its fingers merged
+       (design notes, run time of CI).
      - Row ci_time in signoff/pending until a fresh-clone run shows it met;
        the README records each bench's time.
    * - D2
@@ -194,7 +196,8 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - A failed operating point falls back to a transient one, and the
        command benches' error pattern matched neither line ngspice prints.
      - minor
-     - See below.
+     - A command bench fails on the notes of a transient operating point
+       and on a vector that is not available.
      - tests/test_ngspice.py, on logs in tests/cases.
    * - R4
      - ota1_gain, ota1_noise and ota1_stability used ideal sources for the
