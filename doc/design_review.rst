@@ -167,7 +167,8 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - moderate
      - Phase-2 switches doubled and a 250 uA tail (design notes, first
        integrator too slow at slow).
-     - int1_settling at every corner on the extracted ota1.
+     - int1_settling at every corner on the extracted ota1, worst 0.0100%
+       at slow in the CI run.
    * - D5
      - The start-up bench ramps only VDD, with the references, VCM, IBIAS
        and the inputs at full value from time zero.
@@ -210,8 +211,10 @@ configuration and pending list, by a whole CI run in a fresh clone and by
    * - R5
      - benches/trim_dac.sp and benches/bias.sp were in no configuration.
      - minor
-     - Both are benches of signoff/ragsum.toml and run at every corner.
-     - Their printed figures (monotonic, dnl_lsb, unit_ua, compliance_pct).
+     - Both are benches of signoff/ragsum.toml. No row binds them yet, so
+       signoff run does not run them.
+     - Only the crossing runs outside CI so far; listed in signoff/pending
+       (bias_trim_dac_rows).
 
 Of the cases that the review did not check, the trim step at 125 C was
 measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,

@@ -44,107 +44,129 @@ without loading the outputs.
 
 ## Results
 
-Every figure below is from a schematic netlist (junction areas from the kit,
-estimated wire loads), from the whole `signoff run signoff/ragsum.toml` of
-`bash .ci/run` in a fresh clone at commit f22b26e, which ended SIGNOFF OPEN.
-The worst corner is given where a row runs at every corner (tt, slow, fast,
-slow_cold). No block is drawn yet, so no figure is from an extracted layout,
-and the model, layout, decimator and level shifter rows are open in
+Every figure below comes from the whole `signoff run signoff/ragsum.toml` of
+`bash .ci/run` in a fresh clone at commit 102b4e0 (run "CI"), which ended
+SIGNOFF OPEN in 45 minutes on 8 cores. In every bench that holds ota1, ota1
+is its extracted layout (Magic, capacitance only, parallel fingers merged);
+every other block is its schematic with estimated wire loads. The worst of
+the four corners (tt, slow, fast, slow_cold) is given where a row runs at
+every corner. The model, decimator and level shifter rows are open in
 signoff/pending.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0144 % | tt | schematic | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0203 % | fast | schematic | CI, modulator |
-| Supply current while converting | at most 1.3 mA | 0.827 mA | tt | schematic | CI, modulator |
-| Start-up from 90% of the VDD ramp | at most 20 us | 0.245 us | slow | schematic | CI, startup |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.3 uV | slow | schematic | CI, ota1_noise |
-| First OTA DC gain at 0 V output | at least 60 dB | 69.4 dB | slow | schematic | CI, ota1_gain |
-| First OTA DC gain at ±0.8 V output | at least 60 dB | 66.6 dB | slow | schematic | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.076 % | fast | schematic | CI, int1_settling |
-| ota1 phase margin, differential, integration phase | at least 55 deg | 89.0 deg | fast | schematic | CI, ota1_stability |
-| ota1 phase margin, common mode, integration phase | at least 55 deg | 65.9 deg | fast | schematic | CI, ota1_stability |
-| ota1 phase margin, differential, hold phase | at least 55 deg | 87.5 deg | fast | schematic | CI, ota1_stability |
-| ota1 phase margin, common mode, hold phase | at least 55 deg | 68.4 deg | slow_cold | schematic | CI, ota1_stability |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0043 % | tt | extracted ota1 | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0045 % | slow | extracted ota1 | CI, modulator |
+| Supply current while converting | at most 1.3 mA | 0.950 mA | tt | extracted ota1 | CI, modulator |
+| Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted ota1 | CI, startup |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted | CI, ota1_noise |
+| First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted | CI, ota1_gain |
+| First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted | CI, ota1_gain |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0100 % | slow | extracted ota1 | CI, int1_settling |
+| ota1 phase margin, differential, integration phase | at least 55 deg | 86.9 deg | fast | extracted | CI, ota1_stability |
+| ota1 phase margin, common mode, integration phase | at least 55 deg | 68.1 deg | fast | extracted | CI, ota1_stability |
+| ota1 phase margin, differential, hold phase | at least 55 deg | 80.7 deg | fast | extracted | CI, ota1_stability |
+| ota1 phase margin, common mode, hold phase | at least 55 deg | 66.3 deg | slow_cold | extracted | CI, ota1_stability |
 | ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | CI, ota2_stability |
-| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.2 deg | fast | schematic | CI, ota2_stability |
-| ota2 phase margin, differential, hold phase | at least 55 deg | 93.8 deg | fast | schematic | CI, ota2_stability |
+| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.3 deg | fast | schematic | CI, ota2_stability |
+| ota2 phase margin, differential, hold phase | at least 55 deg | 93.9 deg | fast | schematic | CI, ota2_stability |
 | ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | CI, ota2_stability |
-| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.625 mV | slow | schematic | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.256 mV | tt | schematic | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 2.28 mV | tt | schematic | CI, trim |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | schematic | CI, trim |
-| First integrator gain a1, measured | | 0.3703 | tt | schematic | CI, modulator |
+| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.688 mV | tt | extracted ota1 | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.326 mV | tt | extracted ota1 | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 2.50 mV | tt | extracted ota1 | CI, trim |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1 | CI, trim |
+| CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 72.9 dB | tt | extracted | CI, ota1_gain |
+| Comparator offset, worst of 10 mismatch samples | at most 40 mV | 13.5 mV | tt | schematic | CI, comparator_offset |
+| Comparator offset, sigma of 10 samples | reported | 7.26 mV | tt | schematic | CI, comparator_offset |
+| First integrator gain a1, measured | | 0.3705 | tt | extracted ota1 | CI, modulator |
+| ota1 area | reported | 16,615 um² | | layout | CI, signoff/ota1.toml |
 | SNDR at -6 dBFS, model | at least 70 dB | not built | | | |
 
-One code of one trim sample (sample 11) stopped on a timestep too small at
-the 0.5 ns step limit and completed on its retry at 0.4 ns.
+signoff/ota1.toml passed DRC (the kit's KLayout deck), LVS and its gain row
+at the four corners in the same run (SIGNOFF PASS), and caught its layout
+fault. The project's own LU.b and wide-metal script reads zero on every rule
+for build/ota1.gds.
 
-Block figures without a row, from single design runs at tt on the schematic
-(`signoff sim benches/sim.toml BENCH --corner tt`):
+The benches of the bias block and the trim DAC are in signoff/ragsum.toml,
+but no row binds them, and the CI run did not run them. They are listed in
+signoff/pending. Their figures below come from single design runs outside
+CI (`signoff sim`, schematic), as do the comparator and clock generator
+figures.
 
-| Block | Figure | Value |
-|---|---|---|
-| comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns |
-| comparator | kickback at the inputs through 1 kohm | 6.0 mV |
-| comparator | mean supply current at 5 MHz | 1.9 uA |
-| clock_gen | non-overlap between the phases | 3.04 ns |
-| clock_gen | lead of each early phase | 1.51 ns |
-| clock_gen | skew between a phase and its complement | 0.067 ns |
-| clock_gen | slowest 10 to 90% edge into 0.5 pF | 0.95 ns |
-| clock_gen | mean supply current with 0.5 pF on every phase | 82 uA |
+| Block | Figure | Value | Corner |
+|---|---|---|---|
+| bias | output current, each of three | 10.27 uA | tt |
+| bias | output change from 0.6 V to VDD-0.5 V | 0.81 % | slow |
+| trim_dac | unit | 0.243 uA | fast_hot_low |
+| trim_dac | largest DNL, monotonic | 0.0034 LSB, yes | slow_passives_low |
+| comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns | tt |
+| comparator | kickback at the inputs through 1 kohm | 6.0 mV | tt |
+| clock_gen | non-overlap between the phases | 3.04 ns | tt |
+| clock_gen | lead of each early phase | 1.51 ns | tt |
+| clock_gen | skew between a phase and its complement | 0.067 ns | tt |
+
+Crossings of the supply, temperature and passives ranges were run once
+outside CI on the schematic (design notes, crossing runs).
 
 ## Bench run times
 
-Times of single runs at tt, one ngspice thread each, with other runs sharing
-the eight cores of this machine.
+Times of single runs at tt in the CI run, one ngspice thread each, with
+other runs sharing the eight cores.
 
 | Bench | Kind | Run time at tt |
 |---|---|---|
-| ota1_gain | DC sweep | 3 s |
-| ota1_noise | .noise | 1 s |
-| ota1_stability | AC, four loops | 3 s |
-| ota2_stability | AC, four loops | 4 s |
-| trim_step | DC, every code | 21 s |
-| int1_settling | transient, 6.5 cycles | 1.7 min |
-| startup | transient from the VDD ramp, 80 cycles | 6.5 min |
-| modulator | transient, 321 cycles | 25 min |
-| trim | transient, 33 cycles a code, 6 or 7 codes a sample | about 13 min a sample |
-| comparator (benches/sim.toml, outside CI) | transient, 34 cycles | 42 s |
-| clock_gen (benches/sim.toml, outside CI) | transient, 4 cycles | 39 s |
+| ota1_gain, ota1_noise, ota1_stability, ota2_stability | DC, .noise, AC | a few seconds each |
+| trim_step | DC, every code | about 20 s |
+| comparator_offset | 91 single-decision transients | about 30 s |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 2.0 min |
+| startup | transient from the VDD ramp, 80 cycles | 6.6 min |
+| trim | one session, 21 cycles a code, 7 or 8 codes | 9.3 min a sample |
+| modulator | transient, 321 cycles | 23.6 min |
 
-The whole CI run took 43 minutes on 8 cores (322 core-minutes). On 2 cores
-it would run well past the 120-minute bound, and that is listed in
-signoff/pending.
+The whole CI run took 45 minutes on 8 cores. That misses the 30-minute aim,
+and the modulator run misses the 15-minute bound on the longest run, so
+ci_time stays in signoff/pending.
 
 ## Use
 
-Two commands set up and test on a fresh machine that has `signoff` and
-ngspice with the IHP SG13G2 kit under PDK_ROOT:
+A fresh machine needs `signoff`, ngspice, Magic and the IHP SG13G2 kit under
+PDK_ROOT, and these packages:
 
-    python3 -m pip install "numpy>=1.24" "pytest>=7"
+    python3 -m pip install "numpy>=1.24" "pytest>=7" "klayout>=0.30"
     make test
 
-`make test` runs the measurement tests. `bash .ci/run` installs the same
-packages, runs `make test`, and then `signoff run` on each configuration in
-signoff/.
+`make test` runs the tests of the measurements and scripts. `bash .ci/run`
+installs the same packages, runs `make test` and `make layout`, and then
+`signoff run` on each configuration in signoff/.
 
 | Target | Does |
 |---|---|
 | make sim CORNER=tt | whole modulator with a -6 dBFS sine, writes build/bitstream_CORNER.txt |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
-| make test | measurement tests |
+| make layout | draws ota1 into build/ota1.gds, checks LU.b and wide-metal spacing, extracts it |
+| make picture | the layout plot doc/ota1_layout.png |
+| make test | tests of the measurements and scripts |
 | make signoff | `signoff run signoff/ragsum.toml` |
-| make model, make layout, make datasheet | not built yet, and fail with a message |
+| make model, make datasheet | not built yet, and fail with a message |
+
+benches/sim.toml holds the long sine run and the comparator and clock
+generator design benches. benches/crossings.toml adds the crossings of the
+supply, temperature and passives ranges that the locked corners leave out,
+for runs outside CI such as
+`signoff sim benches/crossings.toml int1_settling --corner fast_hot_low`.
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It runs every bench of
-signoff/ragsum.toml at every locked corner, holds each figure to the
-specification's limits in signoff/ragsum.limits.toml (a copy of the locked
-file, included unchanged) and plants the faults listed there. Only a last
-line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the
-last line is SIGNOFF OPEN, and CI prints that list.
+`signoff` is a tool the project needs. signoff/ragsum.toml runs every bench
+at every locked corner, holds each figure to the specification's limits in
+signoff/ragsum.limits.toml (a copy of the locked file, included unchanged)
+and plants the faults. signoff/ota1.toml, of kind analog, holds the drawn
+ota1 alone to the kit's DRC deck, netgen LVS and its zero-output gain row,
+and plants the layout fault. Only a last line of SIGNOFF PASS is signed off.
+While rows stand in signoff/pending the last line is SIGNOFF OPEN, and CI
+prints that list.
 
 ## Layout of the project
 
@@ -152,7 +174,8 @@ last line is SIGNOFF OPEN, and CI prints that list.
 |---|---|
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
 | benches | ngspice decks, and the Python command benches for the modulator and the trim |
-| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search |
-| tests | tests of the measurements, their cases, and the planted faults |
-| signoff | configuration, locked limits and the pending list |
-| doc | design review and design notes |
+| layout | Magic script of ota1, the LU.b and wide-metal rule script, the finger merge and the picture script |
+| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search, comparator threshold, ngspice session |
+| tests | tests of the measurements and scripts, their cases, and the planted faults |
+| signoff | configurations, locked limits and the pending list |
+| doc | design review, design notes and the layout plot |
