@@ -178,20 +178,28 @@ above ch4g [expr {$yb4 + 11.1}] {pbc IREF cml topg}
 below ch4 $yb5 {tail TRIMN TRIMP}
 above ch5g [expr {$yb5 + 11.1}] {INP INN tail}
 
+# a row of devices of their own sizes from x0, with a tap in every gap;
+# gives the tap positions and the row's right end
+proc mosrow {kind yb devices} {
+    global x0 gap
+    set x $x0
+    set taps {}
+    foreach {name w l nf} $devices {
+        lappend taps [expr {$x - $gap / 2.0}]
+        set span [width $l $nf]
+        mos $name $kind $w $l $nf [expr {$x + $span / 2.0}] $yb
+        set x [expr {$x + $span + $gap}]
+    }
+    set end [expr {$x - $gap}]
+    lappend taps [expr {$end + $gap / 2.0}]
+    return [list $taps $end]
+}
+
 # row 1: nmos bias, folded sinks and cascodes
-set x $x0
-set taps1 {}
-foreach {name w l nf} {
+lassign [mosrow n $yb1 {
     xb7 1 3 1  xb5 3 0.6 1  xb6 3.3 2 1  xb9 3.3 2 1
     xm5 10 1 8  xm3 9.5 2 10  xm4 9.5 2 10  xm6 10 1 8
-} {
-    lappend taps1 [expr {$x - $gap / 2.0}]
-    set span [width $l $nf]
-    mos $name n $w $l $nf [expr {$x + $span / 2.0}] $yb1
-    set x [expr {$x + $span + $gap}]
-}
-set end1 [expr {$x - $gap}]
-lappend taps1 [expr {$end1 + $gap / 2.0}]
+}] taps1 end1
 
 src xb7 ch0.VSS;    drn xb7 ch0.nbc;    gate xb7 ch1g.nbc
 src xb5 ch0.nref;   drn xb5 ch0.nbias;  gate xb5 ch1g.nbc
@@ -315,20 +323,11 @@ foreach {name w l top} {xrg 2 8 topg  xrz1 1 12 ccp  xrz2 1 12 ccn} {
 }
 
 # row 4: pmos mirrors, cmfb load, top sources and cascodes
-set x $x0
-set taps4 {}
-foreach {name w l nf} {
+lassign [mosrow p $yb4 {
     xb8 1 1.2 1  xb1 10 1 1  xb2 10 1 1  xb3 10 1 1  xb4 7.5 1 1
     xc10 10 2 2  xc11 10 2 2
     xm9 5 0.5 11  xm7 6 1 11  xm0 10 1 25  xm8 6 1 11  xm10 5 0.5 11
-} {
-    lappend taps4 [expr {$x - $gap / 2.0}]
-    set span [width $l $nf]
-    mos $name p $w $l $nf [expr {$x + $span / 2.0}] $yb4
-    set x [expr {$x + $span + $gap}]
-}
-set end4 [expr {$x - $gap}]
-lappend taps4 [expr {$end4 + $gap / 2.0}]
+}] taps4 end4
 
 src xb8 ch3.VDD;   drn xb8 ch3.pbc;    gate xb8 ch4g.pbc
 src xb1 ch3.VDD;   drn xb1 ch3.IREF;   gate xb1 ch4g.IREF
