@@ -27,86 +27,38 @@ xinv4a_p T4_n T4 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum f
 xinv4b_n T4_b T4_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
 xinv4b_p T4_b T4_n VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
 
+* Each bit is one device of unit fingers. The kit draws its mismatch over the
+* whole area, so a bit matches as closely as separate units would, with fewer
+* devices in every transient.
+
 * bit 0, 1 unit
-xu0_low u0 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu0_high bit0 IREF u0 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu0_low u0 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ one unit, long for matching and low gm
+xu0_high bit0 IREF u0 VDD sg13_hv_pmos w=1u l=1u ng=1 $ cascode, copy of xref_high per finger
 xsw0_p OUTP T0_n bit0 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw0_n OUTN T0_b bit0 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 
 * bit 1, 2 units
-xu1_low u1 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu1_high bit1 IREF u1 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu2_low u2 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu2_high bit1 IREF u2 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu1_low u1 IREF VDD VDD sg13_hv_pmos w=2u l=16u ng=2 $ 2 unit fingers, long for matching and low gm
+xu1_high bit1 IREF u1 VDD sg13_hv_pmos w=2u l=1u ng=2 $ cascode, copy of xref_high per finger
 xsw1_p OUTP T1_n bit1 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw1_n OUTN T1_b bit1 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 
 * bit 2, 4 units
-xu3_low u3 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu3_high bit2 IREF u3 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu4_low u4 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu4_high bit2 IREF u4 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu5_low u5 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu5_high bit2 IREF u5 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu6_low u6 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu6_high bit2 IREF u6 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu2_low u2 IREF VDD VDD sg13_hv_pmos w=4u l=16u ng=4 $ 4 unit fingers, long for matching and low gm
+xu2_high bit2 IREF u2 VDD sg13_hv_pmos w=4u l=1u ng=4 $ cascode, copy of xref_high per finger
 xsw2_p OUTP T2_n bit2 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw2_n OUTN T2_b bit2 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 
 * bit 3, 8 units
-xu7_low u7 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu7_high bit3 IREF u7 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu8_low u8 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu8_high bit3 IREF u8 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu9_low u9 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu9_high bit3 IREF u9 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu10_low u10 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu10_high bit3 IREF u10 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu11_low u11 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu11_high bit3 IREF u11 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu12_low u12 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu12_high bit3 IREF u12 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu13_low u13 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu13_high bit3 IREF u13 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu14_low u14 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu14_high bit3 IREF u14 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu3_low u3 IREF VDD VDD sg13_hv_pmos w=8u l=16u ng=8 $ 8 unit fingers, long for matching and low gm
+xu3_high bit3 IREF u3 VDD sg13_hv_pmos w=8u l=1u ng=8 $ cascode, copy of xref_high per finger
 xsw3_p OUTP T3_n bit3 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw3_n OUTN T3_b bit3 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 
 * sign bit, 16 units
 * inverted polarity, the group goes to outp while t4 is low
-xu15_low u15 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu15_high bit4 IREF u15 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu16_low u16 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu16_high bit4 IREF u16 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu17_low u17 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu17_high bit4 IREF u17 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu18_low u18 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu18_high bit4 IREF u18 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu19_low u19 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu19_high bit4 IREF u19 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu20_low u20 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu20_high bit4 IREF u20 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu21_low u21 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu21_high bit4 IREF u21 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu22_low u22 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu22_high bit4 IREF u22 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu23_low u23 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu23_high bit4 IREF u23 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu24_low u24 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu24_high bit4 IREF u24 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu25_low u25 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu25_high bit4 IREF u25 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu26_low u26 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu26_high bit4 IREF u26 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu27_low u27 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu27_high bit4 IREF u27 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu28_low u28 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu28_high bit4 IREF u28 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu29_low u29 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu29_high bit4 IREF u29 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
-xu30_low u30 IREF VDD VDD sg13_hv_pmos w=1u l=16u ng=1 $ unit, long for matching and low gm
-xu30_high bit4 IREF u30 VDD sg13_hv_pmos w=1u l=1u ng=1 $ unit cascode, copy of xref_high
+xu4_low u4 IREF VDD VDD sg13_hv_pmos w=16u l=16u ng=16 $ 16 unit fingers, long for matching and low gm
+xu4_high bit4 IREF u4 VDD sg13_hv_pmos w=16u l=1u ng=16 $ cascode, copy of xref_high per finger
 xsw4_p OUTP T4_b bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw4_n OUTN T4_n bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 
