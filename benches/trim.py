@@ -102,6 +102,9 @@ def main():
 
     result = trim.search(measure)
     repeat = measure(result.code)
+    with open(root / "estimates.txt", "w") as table:
+        for code, value in sorted(result.estimates.items()):
+            table.write(f"{code:+d} {value * 1e3:.6f}\n")
     print(f"offset_trimmed_mv = {abs(result.residual) * 1e3:.6g}")
     print(f"offset_untrimmed_mv = {result.untrimmed * 1e3:.6g}")
     print(f"trim_code = {result.code}")

@@ -1,4 +1,4 @@
-"""Production offset trim: successive approximation on the 5-bit signed code.
+"""Production offset trim on the 5-bit signed code.
 
 The trim adds (2c + 1) units of current for code c, from -16 to 15, so the
 offset moves in steps of two units and codes 0 and -1 sit one unit either
@@ -33,10 +33,13 @@ class TrimResult:
 def search(measure):
     """Run the search with measure(code) returning the offset estimate at that code.
 
-    Codes 0 and -1 are measured first; their mean is the untrimmed offset and
-    their difference gives the direction of the trim. The search then decides
-    bits 3 to 0 of the offset-binary code (code + 16) from the sign of each
-    estimate, and keeps the measured code with the smallest residual.
+    Codes 0 and -1 are measured first. Their mean is the untrimmed offset and
+    their difference is the step of one code, from which the code that cancels
+    the offset is predicted and measured. The step between 0 and -1 is the
+    DAC's major carry, where its DNL is largest, so the prediction is made once
+    more from the slope between the untrimmed offset and that code. The search
+    then walks one code at a time until two adjacent codes hold the offset
+    between them, and keeps the measured code with the smallest residual.
     """
     estimates = {}
 
@@ -48,20 +51,28 @@ def search(measure):
             estimates[code] = value
         return estimates[code]
 
+    def predict(slope):
+        # the estimate at code c is about untrimmed + slope * (c + 1/2)
+        return min(max(round(-untrimmed / slope - 0.5), LOWEST), HIGHEST)
+
     zero, minus_one = at(0), at(-1)
-    if zero == minus_one:
+    step = zero - minus_one
+    if step == 0:
         raise TrimError("codes 0 and -1 give the same estimate; the trim has no effect")
-    rising = zero > minus_one
     untrimmed = (zero + minus_one) / 2
 
-    # sign bit: code 0 (offset-binary 16) stays when the offset at 0 is below zero for a rising trim
-    offset_binary = 16 if (zero < 0) == rising else 0
-    for bit in (8, 4, 2, 1):
-        trial = offset_binary | bit
-        value = at(trial - 16)
-        if (value < 0) == rising:
-            offset_binary = trial
-    at(offset_binary - 16)
+    code = predict(step)
+    if code not in (0, -1):
+        slope = (at(code) - untrimmed) / (code + 0.5)
+        if slope * step > 0:
+            code = predict(slope)
+
+    # walk toward the crossing: a residual with the sign of the step needs a lower code
+    direction = -1 if (at(code) > 0) == (step > 0) else 1
+    while LOWEST <= code + direction <= HIGHEST:
+        if (at(code + direction) > 0) != (at(code) > 0):
+            break
+        code += direction
 
     best = min(estimates, key=lambda code: (abs(estimates[code]), code))
     return TrimResult(best, estimates[best], untrimmed, dict(estimates))

@@ -29,7 +29,54 @@ def test_search_reaches_half_step(offset, step):
     result = search(measure)
     assert abs(result.residual) <= abs(step) / 2 + 1e-9
     assert result.untrimmed == pytest.approx(offset)
-    assert len(set(calls)) <= 7
+    assert len(calls) == len(set(calls)) <= 4
+
+
+def segmented_part(offset_mv, unit_mv, bit_errors):
+    """Estimate of a DAC whose bits carry relative errors, in units of half a step."""
+    weights = [(1 << bit) * (1 + error) for bit, error in enumerate(bit_errors)]
+
+    def level(code):
+        word = code + 16
+        return sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
+
+    middle = (level(0) + level(-1)) / 2
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return offset_mv + unit_mv * 2 * (level(code) - middle) / 2
+    return measure, calls
+
+
+@pytest.mark.parametrize("errors", [
+    (0.0, 0.0, 0.0, 0.0, 0.0),
+    (0.05, -0.03, 0.02, -0.04, 0.03),
+    (-0.05, 0.03, -0.02, 0.04, -0.03),
+    (0.0, 0.0, 0.0, 0.0, 0.04),
+    (0.0, 0.0, 0.0, 0.0, -0.04),
+])
+@pytest.mark.parametrize("offset", [-10.9, -4.05, -0.3, 0.35, 2.6, 7.77, 10.2])
+@pytest.mark.parametrize("unit", [0.34, -0.34])
+def test_search_finds_the_best_code_of_a_monotonic_dac(errors, offset, unit):
+    measure, calls = segmented_part(offset, unit, errors)
+    everything = {code: abs(measure(code)) for code in range(-16, 16)}
+    calls.clear()
+    result = search(measure)
+    assert result.code == min(everything, key=lambda code: (everything[code], code))
+    assert len(calls) == len(set(calls))
+    # a wrong prediction costs runs, never the code
+    if max(map(abs, errors)) <= 0.05:
+        assert len(calls) <= 5
+
+
+def test_prediction_in_the_wrong_place_is_walked_back():
+    table = {0: 3.0, -1: 2.0}
+    for code in range(-16, 16):
+        table.setdefault(code, 3.0 + 0.1 * code)
+    result = search(table.get)
+    assert result.code == -16
+    assert result.residual == pytest.approx(1.4)
 
 
 def test_search_keeps_best_code_in_either_order():
