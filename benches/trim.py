@@ -13,10 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ragsum import estimate, ngspice, stimulus, trim, waves  # noqa: E402
 
-# the summing-node common mode takes about 8 cycles to settle from its .ic,
-# and with 2 cycles skipped an estimate moved by up to 11 uV
-SETTLE = 8
-MEASURE = 12
+# The summing-node common mode settles from its .ic over the first cycles.
+# With 2 cycles skipped an estimate moved by up to 11 uV, with 6 skipped and
+# 8 measured by under 3 uV against 8 and 12.
+SETTLE = 6
+MEASURE = 8
 CS1 = CD1 = 2.0e-12
 SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
 VECTORS = " ".join(f"v({name})" for name in SIGNALS)
