@@ -5,7 +5,7 @@ CONFIG = signoff/ragsum.toml
 
 .PHONY: sim trim model layout picture datasheet test signoff lock
 
-CYCLES ?= 1088
+CYCLES ?= 1040
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
 sim:

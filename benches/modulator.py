@@ -17,7 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ragsum import bits as bitfile  # noqa: E402
 from ragsum import estimate, ngspice, stimulus, waves  # noqa: E402
 
-SETTLE = 64
+# the loop starts in about a cycle and a half from the VDD ramp (startup
+# bench), and from its .ic in less, so 16 cycles are skipped with margin
+SETTLE = 16
 MEASURE = 256
 VIN = 0.25
 FULL_SCALE = 1.0
@@ -82,7 +84,7 @@ def main():
     env = ngspice.environment()
     vdd = float(env["SIGNOFF_VDD"])
     sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
-    cycles = int(os.environ.get("RAGSUM_CYCLES", "1088")) if sine else SETTLE + MEASURE + 1
+    cycles = int(os.environ.get("RAGSUM_CYCLES", "1040")) if sine else SETTLE + MEASURE + 1
     deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine), ["int1", "int2", "modulator"])
     ngspice.run(deck, "modulator")
     figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles) if sine else measure(env["SIGNOFF_DIR"], vdd)

@@ -11,7 +11,7 @@
 * the figure is a 50 mv window on the common modes, so reltol 1e-3 serves;
 * the step stays at 0.5 ns, because at 2 ns the fast corner stopped on a
 * timestep too small
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcm vcm_src 0 1.65

@@ -253,6 +253,47 @@ tt, with the effect on the figure:
        against 0.0219%; the saving is small and the fast corner is where the
        step limit failed before
 
+The second round of changes, measured the same way (tt, two mismatch
+samples at a time for the trim, on the extracted ota1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Effect on the figure
+   * - trim DAC bits drawn as one device of unit fingers each, 42 devices
+       in place of 94
+     - about a sixth less a cycle in the trim loop, a seventh in the
+       modulator
+     - trim step 0.666 mV at tt, largest of 10 mismatch samples 0.699 mV
+       against 0.688 mV, DNL at most 0.14 LSB (the mismatch draws are new,
+       because the devices are)
+   * - trim search from the predicted code, walked to the crossing
+     - 5 runs a sample with the repeat, in place of 7 or 8
+     - the chosen code is the best measured code; on a monotonic DAC it is
+       the best of all 32 (tests/test_trim.py)
+   * - trim loop of 6 + 8 cycles in place of 8 + 12
+     - 3.4 min a sample against 4.6 min
+     - estimates moved by 2.9 uV at most over 8 codes of two samples, same
+       codes chosen
+   * - KLU in the start-up deck
+     - 4.8 min against 5.4 min
+     - none: settle time 0.245 us and mean error 0.01523% both ways
+   * - modulator skips 16 cycles before its 256 in place of 64
+     - 273 cycles in place of 321
+     - see the table of results in the README
+   * - modulator at a 2 ns step limit, fast corner, with each of: no KLU,
+       gmin 1e-10, 100 fF on the input pins, chgtol 1e-13, trtol 20,
+       itl4 100
+     - not taken
+     - every run stopped on a timestep too small at node vinp, at 9.4 us
+       without a change and between 10.4 and 55.8 us with one, mostly
+       0.6 ns into a falling clock edge while the sampling switch is on
+       and settled to within 60 nV. A change of tolerance moves the stall
+       and removes none. At reltol 3e-4 the first 9.6 us completed at
+       2 ns, but at 4.8 s a cycle, slower than 0.5 ns at reltol 1e-3.
+
 The extracted ota1 first doubled the time of every transient that holds
 it, because Magic writes each finger as its own transistor (238 in place of
 38): a trim code took about 150 s. layout/merge_fingers.py merges parallel

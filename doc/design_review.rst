@@ -142,8 +142,12 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - The whole CI run took 43 minutes on 8 cores and 322 core-minutes, a
        modulator run about 25 minutes and each trim sample about 13.
      - serious
-     - One ngspice session a trim sample, 8 + 12 cycles a code, KLU,
-       fewer saved nodes, and the extracted ota1 with its fingers merged
+     - One ngspice session a trim sample, KLU, fewer saved nodes, and the
+       extracted ota1 with its fingers merged; then the trim DAC's bits as
+       single devices of unit fingers, a trim search from the predicted
+       code (5 runs a sample), 6 + 8 cycles a code and 16 skipped cycles
+       in the modulator. A step limit above 0.5 ns was tried with six
+       changes of solver and wire load, and each stalled at the fast corner
        (design notes, run time of CI).
      - Row ci_time in signoff/pending until a fresh-clone run shows it met;
        the README records each bench's time.
@@ -211,10 +215,12 @@ configuration and pending list, by a whole CI run in a fresh clone and by
    * - R5
      - benches/trim_dac.sp and benches/bias.sp were in no configuration.
      - minor
-     - Both are benches of signoff/ragsum.toml. No row binds them yet, so
-       signoff run does not run them.
-     - Only the crossing runs outside CI so far; listed in signoff/pending
-       (bias_trim_dac_rows).
+     - Both are benches of signoff/ragsum.toml, with rows on the trim DAC's
+       monotonicity (every corner, and 10 mismatch samples at tt), the
+       compliance of each trim DAC output and the bias mirror's compliance.
+     - Rows trim_dac_monotonic, trim_dac_monotonic_mismatch,
+       trim_dac_compliance_plus, trim_dac_compliance_minus and
+       bias_compliance at every corner.
 
 Of the cases that the review did not check, the trim step at 125 C was
 measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,
