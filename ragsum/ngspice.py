@@ -133,8 +133,10 @@ class _Library:
         self.callbacks = (_SEND_CHAR(send_char), _SEND_STAT(lambda *args: 0), _EXIT(controlled_exit),
                           _SEND_DATA(lambda *args: 0), _SEND_INIT(lambda *args: 0),
                           _BG_RUNNING(lambda *args: 0))
-        if self.lib.ngSpice_Init(*self.callbacks, None) != 0:
-            raise SimulationError("libngspice did not start")
+        status = self.lib.ngSpice_Init(*self.callbacks, None)
+        bad = problems("\n".join(self.lines))
+        if status != 0 or bad:
+            raise SimulationError("libngspice did not start" + (f": {bad[0]}" if bad else ""))
 
 
 _library = None
