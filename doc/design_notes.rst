@@ -280,9 +280,10 @@ samples at a time for the trim, on the extracted ota1):
    * - KLU in the start-up deck
      - 4.8 min against 5.4 min
      - none: settle time 0.245 us and mean error 0.01523% both ways
-   * - modulator skips 16 cycles before its 256 in place of 64
-     - 273 cycles in place of 321
-     - see the table of results in the README
+   * - modulator skips 16 cycles before its 256 in place of 64, with the
+       trim DAC above
+     - 17.2 min at tt, alone on the machine
+     - error_pct 0.0026% against 0.0043%, idd 0.950 mA both ways
    * - modulator at a 2 ns step limit, fast corner, with each of: no KLU,
        gmin 1e-10, 100 fF on the input pins, chgtol 1e-13, trtol 20,
        itl4 100
@@ -292,7 +293,9 @@ samples at a time for the trim, on the extracted ota1):
        0.6 ns into a falling clock edge while the sampling switch is on
        and settled to within 60 nV. A change of tolerance moves the stall
        and removes none. At reltol 3e-4 the first 9.6 us completed at
-       2 ns, but at 4.8 s a cycle, slower than 0.5 ns at reltol 1e-3.
+       2 ns, but at 4.8 s a cycle, slower than 0.5 ns at reltol 1e-3. At a
+       0.75 ns limit with no other change it stopped at 7.85 us, 1 ns into
+       a falling clock edge.
 
 The extracted ota1 first doubled the time of every transient that holds
 it, because Magic writes each finger as its own transistor (238 in place of
