@@ -172,6 +172,26 @@ current still rises 12% a volt there. It is now taken against the tangent
 at 0.5 V, which gives 138 mV at slow_cold, where the lowest drain sits at
 355 mV (margin 217 mV, row cmfb_sink_headroom).
 
+Untrimmed offset and the trim range
+-----------------------------------
+
+The CI run after the trim DAC change read an untrimmed sigma of 4.52 mV over
+the 20 trim samples, where the run before it read 2.50 mV. The DAC's own
+mismatch moves the offset at codes 0 and -1 by about 0.04 mV, so a scratch
+bench took ota1's offset at those two codes from operating points in unity
+feedback (referred to VIN as trim_step does), 40 samples at tt, with each
+DAC: sigma 2.87 mV with the separate units and 3.33 mV with the finger
+devices. The two agree within the spread of 40 samples, so the change
+between the CI runs is the new mismatch draws, which every device after the
+DAC in the netlist also takes. The population sigma is about 3 mV, above
+the plan's 2.2 mV.
+
+The trim range of +-10.3 mV at tt is then about three sigma, and the 20
+samples reached -9.7 mV (code +14). Five bits give a range of 15.5 steps,
+so the range can only grow with the step, and a step near 0.77 mV for the
+specification's +-12 mV would leave about 1% of margin to the 0.8 mV row at
+slow. The step keeps its margin, and the range is a figure of the datasheet.
+
 Comparator offset
 -----------------
 

@@ -149,8 +149,10 @@ configuration and pending list, by a whole CI run in a fresh clone and by
        in the modulator. A step limit above 0.5 ns was tried with six
        changes of solver and wire load, and each stalled at the fast corner
        (design notes, run time of CI).
-     - Row ci_time in signoff/pending until a fresh-clone run shows it met;
-       the README records each bench's time.
+     - The fresh-clone CI run at 281eda2 took 26.5 minutes. The longest
+       run, a modulator at 17.6 to 19.2 minutes, misses the 15-minute
+       bound, which stays in signoff/pending as ci_time. The README records
+       each bench's time.
    * - D2
      - `make sim CORNER=tt` ran 1024 cycles and gave no SNDR, because the
        record is too short for a 39 kHz band.

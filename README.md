@@ -45,8 +45,8 @@ without loading the outputs.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/ragsum.toml` of
-`bash .ci/run` in a fresh clone at commit 102b4e0 (run "CI"), which ended
-SIGNOFF OPEN in 45 minutes on 8 cores. In every bench that holds ota1, ota1
+`bash .ci/run` in a fresh clone at commit 281eda2 (run "CI"), which ended
+SIGNOFF OPEN in 26.5 minutes on 8 cores. In every bench that holds ota1, ota1
 is its extracted layout (Magic, capacitance only, parallel fingers merged);
 every other block is its schematic with estimated wire loads. The worst of
 the four corners (tt, slow, fast, slow_cold) is given where a row runs at
@@ -55,8 +55,8 @@ signoff/pending.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0043 % | tt | extracted ota1 | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0045 % | slow | extracted ota1 | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0026 % | tt | extracted ota1 | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0091 % | slow | extracted ota1 | CI, modulator |
 | Supply current while converting | at most 1.3 mA | 0.950 mA | tt | extracted ota1 | CI, modulator |
 | Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted ota1 | CI, startup |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted | CI, ota1_noise |
@@ -72,15 +72,18 @@ signoff/pending.
 | ota2 phase margin, differential, hold phase | at least 55 deg | 93.9 deg | fast | schematic | CI, ota2_stability |
 | ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | CI, ota2_stability |
 | Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.688 mV | tt | extracted ota1 | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.326 mV | tt | extracted ota1 | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 2.50 mV | tt | extracted ota1 | CI, trim |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.699 mV | tt | extracted ota1 | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.318 mV | tt | extracted ota1 | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 4.52 mV | tt | extracted ota1 | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1 | CI, trim |
 | CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted | CI, ota1_gain |
-| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 72.9 dB | tt | extracted | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | extracted | CI, ota1_gain |
 | Comparator offset, worst of 10 mismatch samples | at most 40 mV | 13.5 mV | tt | schematic | CI, comparator_offset |
 | Comparator offset, sigma of 10 samples | reported | 7.26 mV | tt | schematic | CI, comparator_offset |
 | First integrator gain a1, measured | | 0.3705 | tt | extracted ota1 | CI, modulator |
+| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
+| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
+| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
 | ota1 area | reported | 16,615 um² | | layout | CI, signoff/ota1.toml |
 | SNDR at -6 dBFS, model | at least 70 dB | not built | | | |
 
@@ -89,18 +92,16 @@ at the four corners in the same run (SIGNOFF PASS), and caught its layout
 fault. The project's own LU.b and wide-metal script reads zero on every rule
 for build/ota1.gds.
 
-The benches of the bias block and the trim DAC are in signoff/ragsum.toml,
-but no row binds them, and the CI run did not run them. They are listed in
-signoff/pending. Their figures below come from single design runs outside
-CI (`signoff sim`, schematic), as do the comparator and clock generator
-figures.
+The untrimmed sigma of 4.52 mV is that of these 20 draws. A 40-sample
+operating-point check put the population near 3 mV, and the trim range of
+±10.3 mV at tt covers about three sigma (design notes, untrimmed offset and
+the trim range).
+
+The comparator and clock generator figures below come from single design
+runs outside CI (`signoff sim`, schematic).
 
 | Block | Figure | Value | Corner |
 |---|---|---|---|
-| bias | output current, each of three | 10.27 uA | tt |
-| bias | output change from 0.6 V to VDD-0.5 V | 0.81 % | slow |
-| trim_dac | unit | 0.243 uA | fast_hot_low |
-| trim_dac | largest DNL, monotonic | 0.0034 LSB, yes | slow_passives_low |
 | comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns | tt |
 | comparator | kickback at the inputs through 1 kohm | 6.0 mV | tt |
 | clock_gen | non-overlap between the phases | 3.04 ns | tt |
@@ -118,16 +119,17 @@ other runs sharing the eight cores.
 | Bench | Kind | Run time at tt |
 |---|---|---|
 | ota1_gain, ota1_noise, ota1_stability, ota2_stability | DC, .noise, AC | a few seconds each |
-| trim_step | DC, every code | about 20 s |
-| comparator_offset | 91 single-decision transients | about 30 s |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 2.0 min |
-| startup | transient from the VDD ramp, 80 cycles | 6.6 min |
-| trim | one session, 21 cycles a code, 7 or 8 codes | 9.3 min a sample |
-| modulator | transient, 321 cycles | 23.6 min |
+| bias, trim_dac | DC sweeps | about 10 s |
+| trim_step | DC, every code | about 2 min with the trim samples running |
+| comparator_offset | 91 single-decision transients | about 40 s |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 2.2 min |
+| startup | transient from the VDD ramp, 80 cycles | 5.6 min |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 3.2 to 4.5 min a sample |
+| modulator | transient, 273 cycles | 18.6 min (17.6 to 19.2 over the corners) |
 
-The whole CI run took 45 minutes on 8 cores. That misses the 30-minute aim,
-and the modulator run misses the 15-minute bound on the longest run, so
-ci_time stays in signoff/pending.
+The whole CI run took 26.5 minutes on 8 cores, within the 30-minute aim.
+The modulator run misses the 15-minute bound on the longest run, so that
+part of ci_time stays in signoff/pending.
 
 ## Use
 
