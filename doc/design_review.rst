@@ -224,6 +224,52 @@ configuration and pending list, by a whole CI run in a fresh clone and by
        trim_dac_compliance_plus, trim_dac_compliance_minus and
        bias_compliance at every corner.
 
+Review of the run-time changes
+------------------------------
+
+The trim search and the trim DAC's bits changed to bring CI within its
+time. The search was reviewed by working cases through it, in
+tests/test_trim.py and in 5000 random DACs with 3% errors on each bit and
+random offsets (a scratch script run against both searches). The DAC
+change was reviewed against the kit's mismatch law and its mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The step between codes -1 and 0 is the DAC's major carry, where its
+       DNL is largest. A prediction from it alone lands several codes from
+       the crossing (five with 4% error on the sign bit), and each code
+       costs a run.
+     - minor
+     - A second prediction from the slope between the untrimmed offset
+       and the first predicted code, then a walk to the crossing.
+     - tests/test_trim.py: the code found is the best of all 32 on every
+       monotonic case, in at most 5 runs with 5% bit errors.
+   * - T2
+     - A DAC that falls at the major carry reverses the direction, and the
+       search walks to the wrong end of the range. In the 5000 random DACs,
+       197 were not monotonic and both the new search and the bitwise one
+       missed the best code in 193 of them.
+     - minor
+     - None in the search. At 0.14 LSB of largest DNL with mismatch, the
+       major carry is many sigma from falling.
+     - Rows trim_dac_monotonic and trim_dac_monotonic_mismatch.
+   * - T3
+     - A bit drawn as one device of unit fingers takes one mismatch draw
+       where separate units took one each.
+     - none
+     - The kit's threshold and mobility mismatch scale with the whole
+       area, so the bit's sigma is that of its units' sum. The width and
+       length terms are smaller than before, and small against those.
+     - Rows trim_step_mismatch (0.699 mV) and trim_dac_monotonic_mismatch.
+
 Of the cases that the review did not check, the trim step at 125 C was
 measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,
 crossing runs). The hold-phase recovery at slow, the 40% clock duty and the
