@@ -266,8 +266,9 @@ change was reviewed against the kit's mismatch law and its mismatch rows.
        where separate units took one each.
      - none
      - The kit's threshold and mobility mismatch scale with the whole
-       area, so the bit's sigma is that of its units' sum. The width and
-       length terms are smaller than before, and small against those.
+       area, so the bit's sigma is that of its units' sum. The width term
+       is smaller than before and the length term larger, both under a
+       tenth of the threshold term.
      - Rows trim_step_mismatch (0.699 mV) and trim_dac_monotonic_mismatch.
 
 Of the cases that the review did not check, the trim step at 125 C was
