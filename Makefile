@@ -5,12 +5,11 @@ CONFIG = signoff/ragsum.toml
 
 .PHONY: sim trim model layout picture datasheet test signoff lock
 
-CYCLES ?= 1040
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
 sim:
 	mkdir -p build
-	RAGSUM_INPUT=sine RAGSUM_CYCLES=$(CYCLES) RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
+	RAGSUM_INPUT=sine $(if $(CYCLES),RAGSUM_CYCLES=$(CYCLES)) RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
 		signoff sim benches/sim.toml modulator_sine --corner $(CORNER)
 	@echo "bitstream in build/bitstream_$(CORNER).txt"
 

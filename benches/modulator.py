@@ -21,6 +21,8 @@ from ragsum import estimate, ngspice, stimulus, waves  # noqa: E402
 # bench), and from its .ic in less, so 16 cycles are skipped with margin
 SETTLE = 16
 MEASURE = 256
+# sine record of make sim, after the skipped cycles
+SINE_RECORD = 1024
 VIN = 0.25
 FULL_SCALE = 1.0
 SIGNALS = ["v1p", "v1n", "d", "idd"]
@@ -84,7 +86,7 @@ def main():
     env = ngspice.environment()
     vdd = float(env["SIGNOFF_VDD"])
     sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
-    cycles = int(os.environ.get("RAGSUM_CYCLES", "1040")) if sine else SETTLE + MEASURE + 1
+    cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD)) if sine else SETTLE + MEASURE + 1
     deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine), ["int1", "int2", "modulator"])
     ngspice.run(deck, "modulator")
     figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles) if sine else measure(env["SIGNOFF_DIR"], vdd)

@@ -3,14 +3,26 @@ import pytest
 from ragsum.trim import TrimError, code_bits, search
 
 
-def linear_part(offset_mv, step_mv):
-    """Estimate at code c of a part whose trim adds (2c + 1) half steps."""
+def segmented_part(offset_mv, step_mv, bit_errors):
+    """Estimate at code c of a part whose bits carry relative errors, half a step at codes 0 and -1."""
+    weights = [(1 << bit) * (1 + error) for bit, error in enumerate(bit_errors)]
+
+    def level(code):
+        word = code + 16
+        return sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
+
+    middle = (level(0) + level(-1)) / 2
     calls = []
 
     def measure(code):
         calls.append(code)
-        return offset_mv + step_mv * (2 * code + 1) / 2
+        return offset_mv + step_mv * (level(code) - middle)
     return measure, calls
+
+
+def linear_part(offset_mv, step_mv):
+    """Estimate at code c of a part whose trim adds (2c + 1) half steps."""
+    return segmented_part(offset_mv, step_mv, (0.0,) * 5)
 
 
 def test_code_bits_twos_complement():
@@ -32,23 +44,6 @@ def test_search_reaches_half_step(offset, step):
     assert len(calls) == len(set(calls)) <= 4
 
 
-def segmented_part(offset_mv, unit_mv, bit_errors):
-    """Estimate of a DAC whose bits carry relative errors, in units of half a step."""
-    weights = [(1 << bit) * (1 + error) for bit, error in enumerate(bit_errors)]
-
-    def level(code):
-        word = code + 16
-        return sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
-
-    middle = (level(0) + level(-1)) / 2
-    calls = []
-
-    def measure(code):
-        calls.append(code)
-        return offset_mv + unit_mv * 2 * (level(code) - middle) / 2
-    return measure, calls
-
-
 @pytest.mark.parametrize("errors", [
     (0.0, 0.0, 0.0, 0.0, 0.0),
     (0.05, -0.03, 0.02, -0.04, 0.03),
@@ -66,8 +61,7 @@ def test_search_finds_the_best_code_of_a_monotonic_dac(errors, offset, unit):
     assert result.code == min(everything, key=lambda code: (everything[code], code))
     assert len(calls) == len(set(calls))
     # a wrong prediction costs runs, never the code
-    if max(map(abs, errors)) <= 0.05:
-        assert len(calls) <= 5
+    assert len(calls) <= 5
 
 
 def test_prediction_in_the_wrong_place_is_walked_back():
