@@ -284,8 +284,8 @@ samples at a time for the trim, on the extracted ota1):
      - Effect on the figure
    * - trim DAC bits drawn as one device of unit fingers each, 42 devices
        in place of 94
-     - about a sixth less a cycle in the trim loop, a seventh in the
-       modulator
+     - not timed alone; 52 fewer of about 300 transistors in every trim
+       and modulator transient, timed with the rows below
      - trim step 0.666 mV at tt, largest of 10 mismatch samples 0.699 mV
        against 0.688 mV, DNL at most 0.14 LSB (the mismatch draws are new,
        because the devices are)
