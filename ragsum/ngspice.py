@@ -55,11 +55,12 @@ def parent(name):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, body, parents=()):
+def deck(title, body, parents=(), mean_options=True):
     env = environment()
     parts = [f"{title}\n", f".include {env['SIGNOFF_HEADER']}\n", f".include {env['SIGNOFF_NETLIST']}\n"]
     parts.append(DC_PATHS)
-    parts.append(MEAN_OPTIONS)
+    if mean_options:
+        parts.append(MEAN_OPTIONS)
     parts += [parent(name) for name in parents]
     parts.append(body)
     parts.append("\n.end\n")

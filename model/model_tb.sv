@@ -1,0 +1,40 @@
+// Drives the model with a DC level plus a sine and writes, for every cycle,
+// the decision and both integrator states after it.
+
+module model_tb;
+
+    logic clk = 1'b0;
+    real vin = 0.0;
+    logic dout;
+
+    ragsum_model dut (.clk(clk), .vin(vin), .dout(dout));
+
+    int cycles = 65536;
+    real level = 0.0;
+    real amplitude = 0.0;
+    real frequency = 0.0;
+    real sample_rate = 5.0e6;
+    string record = "record.txt";
+    int fd;
+
+    initial begin
+        void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("level=%f", level));
+        void'($value$plusargs("amplitude=%f", amplitude));
+        void'($value$plusargs("frequency=%f", frequency));
+        void'($value$plusargs("record=%s", record));
+        fd = $fopen(record, "w");
+        if (fd == 0) $fatal(1, "cannot open %s", record);
+        $fwrite(fd, "# decision v1 v2\n");
+        $fwrite(fd, "start %0.12e %0.12e\n", dut.v1, dut.v2);
+        for (int n = 0; n < cycles; n++) begin
+            vin = level + amplitude * $sin(6.283185307179586 * frequency * n / sample_rate);
+            #5 clk = 1'b1;
+            #5 clk = 1'b0;
+            $fwrite(fd, "%0d %0.12e %0.12e\n", dout, dut.v1, dut.v2);
+        end
+        $fclose(fd);
+        $finish;
+    end
+
+endmodule

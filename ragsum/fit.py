@@ -1,0 +1,454 @@
+"""Model parameters from block simulations at one corner.
+
+Four runs feed the model: a DC sweep and .noise of each OTA on its own, a
+transient of both integrators with the loop opened at the comparator, and a
+sweep of single comparator decisions. The measurements below turn their
+waveforms into the model's parameters.
+"""
+
+import math
+
+import numpy as np
+
+from ragsum import ngspice, stimulus, waves
+
+BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 5e6
+BAND = (100.0, 39e3)
+
+# drawn sampling and DAC capacitors, for the kT/C terms
+CS1, CD1 = 2.0e-12, 2.0e-12
+CS2, CD2 = 0.6e-12, 0.45e-12
+# summing-node parasitic as a share of the sampling and DAC capacitors, from
+# the plan's noise gain of 2.15 for ota1 (0.3 pF on 4 pF)
+PARASITIC_SHARE = 0.075
+
+
+class FitError(ValueError):
+    pass
+
+
+# measurements
+
+def gain_curve(vid, vod, level=0.8):
+    """DC gain at zero output, its fall with output and the output swing.
+
+    The gain is the slope of the open-loop transfer. The model writes it as
+    A0 (1 - curve v^2); curve comes from the mean gain at +-level. The swing
+    is the smaller output magnitude at the ends of the sweep.
+    """
+    vid = np.asarray(vid, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    if vid.shape != vod.shape or vid.size < 10 or not np.all(np.diff(vid) > 0):
+        raise FitError("need a rising sweep with matching outputs")
+    if not (vod[0] < -level and vod[-1] > level):
+        raise FitError(f"the output does not span +-{level} V")
+    slope = np.gradient(vod, vid)
+    order = np.argsort(vod)
+    at = lambda v: float(np.interp(v, vod[order], slope[order]))  # noqa: E731
+    a0 = at(0.0)
+    if a0 <= 1:
+        raise FitError(f"gain at zero output is {a0:.3g}")
+    a_level = 0.5 * (at(level) + at(-level))
+    curve = max(0.0, (1 - a_level / a0) / level ** 2)
+    swing = min(abs(vod[0]), abs(vod[-1]))
+    return {"gain": a0, "curve": curve, "swing": swing}
+
+
+def noise_terms(frequency, density, band=BAND, white_hz=1e6):
+    """In-band rms and white density of an input-referred noise spectrum.
+
+    density is in V/sqrt(Hz). The in-band rms integrates the power density
+    over the band; the white density is read at white_hz.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 4 or not np.all(np.diff(frequency) > 0):
+        raise FitError("need a rising frequency axis with matching densities")
+    if frequency[0] > band[0] or frequency[-1] < max(band[1], white_hz):
+        raise FitError("spectrum does not cover the band and the white point")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise FitError("noise density is not finite and positive")
+    grid = np.geomspace(band[0], band[1], 2000)
+    power = np.interp(np.log(grid), np.log(frequency), density ** 2)
+    in_band = math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
+    white = float(np.exp(np.interp(math.log(white_hz), np.log(frequency), np.log(density))))
+    return {"in_band": in_band, "white": white}
+
+
+def charge_transfer(steps, columns):
+    """Least-squares coefficients of integrator steps against their inputs.
+
+    columns maps a name to the input of each cycle; a constant term named
+    offset is added. Returns the coefficients and the rms residual.
+    """
+    steps = np.asarray(steps, dtype=float)
+    names = list(columns)
+    matrix = np.column_stack([np.asarray(columns[name], dtype=float) for name in names] + [np.ones(steps.size)])
+    if matrix.shape[0] != steps.size or steps.size < matrix.shape[1] + 2:
+        raise FitError("need more cycles than unknowns, with one input of each per cycle")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise FitError("the inputs do not separate the coefficients")
+    solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    residual = steps - matrix @ solution
+    result = dict(zip(names + ["offset"], (float(x) for x in solution)))
+    result["residual"] = float(np.sqrt(np.mean(residual ** 2)))
+    return result
+
+
+def settling(time, values, windows, smallest=0.02):
+    """Time constant and slew rate of an integrator's steps.
+
+    Each window is an integration phase (start, end). The final value is the
+    one at the window's end. The time constant is the median of log-linear
+    fits to the tail between 10% and 0.5% of each step. The slew rate is the
+    steepest mean slope between 70% and 30% of the way to the final value
+    over the steps, which for a step that slews is the slew rate itself.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    taus, slews = [], []
+    for start, end in windows:
+        grid = np.arange(start, end, 0.1e-9)
+        if grid.size < 50:
+            raise FitError("integration window too short")
+        trace = waves.sample(time, values, grid)
+        final = trace[-1]
+        step = final - trace[0]
+        if abs(step) < smallest:
+            continue
+        error = (final - trace) / step
+        tail = (error < 0.1) & (error > 0.005)
+        last_high = np.nonzero(error >= 0.1)[0]
+        if last_high.size:
+            tail[:last_high[-1] + 1] = False
+        if np.count_nonzero(tail) >= 10:
+            slope = np.polyfit(grid[tail], np.log(error[tail]), 1)[0]
+            if slope < 0:
+                taus.append(-1.0 / slope)
+        above = np.nonzero(error >= 0.7)[0]
+        below = np.nonzero(error <= 0.3)[0]
+        if above.size and below.size and below[0] > above[-1]:
+            t70 = np.interp(0.7, error[above[-1]:above[-1] + 2][::-1], grid[above[-1]:above[-1] + 2][::-1])
+            t30 = np.interp(0.3, error[below[0] - 1:below[0] + 1][::-1], grid[below[0] - 1:below[0] + 1][::-1])
+            if t30 > t70:
+                slews.append(0.4 * abs(step) / (t30 - t70))
+    if len(taus) < 2 or not slews:
+        raise FitError(f"too few settled steps: {len(taus)} time constants, {len(slews)} slopes")
+    return {"tau": float(np.median(taus)), "slew": float(max(slews)), "steps": len(taus)}
+
+
+def threshold(levels, decisions):
+    """Input at which a sweep of decisions turns from 0 to 1, midway between the two levels."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if levels.shape != decisions.shape or levels.size < 3 or not np.all(np.diff(levels) > 0):
+        raise FitError("need a rising sweep of levels with one decision each")
+    high = decisions > 0.5
+    if high[0] or not high[-1]:
+        raise FitError("the decisions do not change from 0 to 1 over the sweep")
+    first = int(np.argmax(high))
+    if not np.all(high[first:]):
+        raise FitError("the decisions change more than once")
+    return float(0.5 * (levels[first - 1] + levels[first]))
+
+
+def step_noise(a, b, cs, cd, temperature_c, ota_in_band, ota_white, tau, band=BAND):
+    """Rms noise of one integrator step at its output.
+
+    The kT/C noise of the sampling and DAC capacitors, both sides and both
+    phases, is 4 kT (cs + cd) / cs^2 at the input and reaches the output with
+    a. The OTA's white noise is sampled over the closed-loop noise bandwidth
+    1/(4 tau), its in-band excess over white (flicker) is spread over the
+    Nyquist band, and both reach the output with the noise gain
+    (cs + cd + cp) / ci = (a + b)(1 + parasitic share).
+    """
+    kelvin = temperature_c + 273.15
+    ktc = 4 * BOLTZMANN * kelvin * (cs + cd) / cs ** 2
+    excess = max(0.0, ota_in_band ** 2 - ota_white ** 2 * (band[1] - band[0]))
+    ota = ota_white ** 2 / (4 * tau) + excess * SAMPLE_RATE / (2 * band[1])
+    noise_gain = (a + b) * (1 + PARASITIC_SHARE)
+    return math.sqrt(a ** 2 * ktc + noise_gain ** 2 * ota)
+
+
+# decks
+
+def _ota_deck(cell):
+    """DC sweep and .noise of one OTA, each copy with its own bias and trim DAC as in the macro."""
+    def bias(k):
+        lines = [f"ibias{k} vdd ibias{k} 10u", f"rbias{k} vdd ibias{k} 10meg",
+                 f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} bias"]
+        if cell == "ota1":
+            lines += [f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
+            return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k}"
+        lines += [f"ritrim{k} vdd itrim{k} 100k", f"riota1{k} vdd iota1_{k} 100k"]
+        return "\n".join(lines), f"iota2_{k}"
+
+    noise_bias, noise_pins = bias(1)
+    sweep_bias, sweep_pins = bias(2)
+    return f"""
+vdd vdd 0 {{vdd}}
+vcmsrc vcmsrc 0 {stimulus.VCM}
+rcm vcmsrc vcm 1k
+
+* open loop in band, the inductors close a unity dc loop for .noise
+{noise_bias}
+vid vid 0 dc 0 ac 1
+einp dp vcm vid 0 0.5
+einn dn vcm vid 0 -0.5
+cinp dp inp 1
+cinn dn inn 1
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+xdut vdd 0 inp inn outp outn vcm {noise_pins} {cell}
+xlp outp 0 cap_cmim w=20u l=20u
+xln outn 0 cap_cmim w=20u l=20u
+
+* open loop at dc, swept
+{sweep_bias}
+eswp sp vcm vid 0 0.5
+eswn sn vcm vid 0 -0.5
+xsweep vdd 0 sp sn sop son vcm {sweep_pins} {cell}
+
+.control
+op
+noise v(outp,outn) vid dec 20 100 10meg 1
+setplot noise1
+wrdata {cell}_noise.txt inoise_spectrum
+dc vid -10m 10m 10u
+let vod = v(sop)-v(son)
+wrdata {cell}_sweep.txt vod
+.endc
+"""
+
+
+def loop_pattern(cycles=10):
+    """Input and decisions for the open-loop run.
+
+    The decisions follow an ideal loop of the plan's coefficients, started
+    from the integration phase that comes before the first cycle with a zero
+    input and a decision of +1, so the states stay inside their swing. The
+    input runs over most of full scale so that the coefficients separate.
+    The first seed whose ideal states stay within 0.9 V and 0.7 V is used.
+    """
+    for seed in range(1, 100):
+        rng = np.random.default_rng(seed)
+        vin = np.round(rng.uniform(-0.9, 0.9, cycles), 3)
+        v1, v2 = -0.37, -0.3
+        decisions, peak1, peak2 = [], 0.37, 0.3
+        for n in range(cycles):
+            d = 1 if v2 >= 0 else -1
+            decisions.append(d)
+            v1, v2 = v1 + 0.37 * (vin[n] - d), v2 + 0.4 * v1 - 0.3 * d
+            peak1, peak2 = max(peak1, abs(v1)), max(peak2, abs(v2))
+        if peak1 < 0.9 and peak2 < 0.7:
+            return vin, np.array(decisions)
+    raise FitError("no input pattern keeps the states inside their swing")
+
+
+def _pwl(name, node, values, change_ns, level, first):
+    """Piecewise-linear source that takes each cycle's value at its change time with 2 ns edges."""
+    points = [f"0 {level(first)}"]
+    previous = first
+    for n, value in enumerate(values):
+        t = stimulus.rising_edge_ns(n) + change_ns
+        points += [f"{t:.1f}n {level(previous)}", f"{t + 2:.1f}n {level(value)}"]
+        previous = value
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def _loop_deck(vin, decisions):
+    """Both integrators with the comparator's decision driven from a source."""
+    cycles = len(vin)
+    positive = lambda v: f"{stimulus.VCM + v / 2:.6f}"  # noqa: E731
+    negative = lambda v: f"{stimulus.VCM - v / 2:.6f}"  # noqa: E731
+    high = lambda d: "{vdd}" if d > 0 else "0"  # noqa: E731
+    low = lambda d: "0" if d > 0 else "{vdd}"  # noqa: E731
+    # the input changes in the integration phase before its sampling phase,
+    # the decision 20 ns after the rising edge, as the latch gives it
+    lines = [
+        "vdd vdd 0 {vdd}",
+        _pwl("vinp", "inp_src", vin, -40, positive, 0.0), "rinp inp_src vinp 1k",
+        _pwl("vinn", "inn_src", vin, -40, negative, 0.0), "rinn inn_src vinn 1k",
+        f"vrefp refp_src 0 {stimulus.VCM + stimulus.VREF / 2}", "rrefp refp_src vrefp 200",
+        f"vrefn refn_src 0 {stimulus.VCM - stimulus.VREF / 2}", "rrefn refn_src vrefn 200",
+        f"vcm vcm_src 0 {stimulus.VCM}", "rvcm vcm_src vcm 1k",
+        "ibias vdd ibias 10u", "rbias vdd ibias 10meg",
+        f"vclk clk_src 0 pulse({{vdd}} 0 {stimulus.FIRST_EDGE_NS - stimulus.PERIOD_NS / 2 - 1}n 2n 2n "
+        f"{stimulus.PERIOD_NS / 2 - 2}n {stimulus.PERIOD_NS}n)",
+        "rclk clk_src clk 100",
+        _pwl("vd", "d_src", decisions, 20, high, 1), "rd d_src d 100",
+        _pwl("vdb", "db_src", decisions, 20, low, 1), "rdb db_src db 100",
+    ]
+    stop = stimulus.rising_edge_ns(cycles) + 100
+    lines += [
+        "xbias vdd 0 ibias iota1 iota2 itrim bias",
+        "xtrim vdd 0 itrim 0 0 0 0 0 trimp trimn trim_dac",
+        "xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen",
+        "xdac vdd 0 p2 d db dp dpb dn dnb dac_logic",
+        "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
+        "+ dp dpb dn dnb v1p v1n sum1p sum1n int1",
+        "xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb",
+        "+ dp dpb dn dnb v2p v2n sum2p sum2n int2",
+        resonator(),
+        "* the comparator as the load of v2, its outputs on their wiring",
+        "xcomp vdd 0 v2p v2n p1 q qb comparator",
+        "cq q 0 20f", "cqb qb 0 20f",
+        f".ic v(sum1p)={stimulus.VCM} v(sum1n)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}",
+        f".ic v(sum2p)={stimulus.VCM} v(sum2n)={stimulus.VCM} v(v2p)={stimulus.VCM} v(v2n)={stimulus.VCM}",
+        ".ic v(q)=0 v(qb)={vdd}",
+        ".control",
+        "save v(v1p) v(v1n) v(v2p) v(v2n) v(p2)",
+        f"tran 0.5n {stop}n",
+        "wrdata loop.txt v(v1p) v(v1n) v(v2p) v(v2n) v(p2)",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def resonator():
+    """The resonator branch as it stands in the modulator, from v2 into the first summing node."""
+    text = (ngspice.ROOT / "circuits" / "modulator.spice").read_text().splitlines()
+    nodes = ("gap", "gan", "gbp", "gbn")
+    lines = [line for line in text if line.lower().startswith("x") and any(f" {n} " in f" {line} " for n in nodes)]
+    if len(lines) < 8:
+        raise FitError("resonator branch not found in the modulator")
+    return "* resonator as in the modulator\n" + "\n".join(lines)
+
+
+def _comparator_deck(levels):
+    entries = " ".join(f"{level:.6f}" for level in levels)
+    return f"""
+vdd vdd 0 {{vdd}}
+.param vid=0
+vclk clks 0 pulse(0 {{vdd}} 10n 1n 1n 95n 200n)
+rclk clks clk 100
+vinp ps 0 {{{stimulus.VCM} + vid/2}}
+vinn ns 0 {{{stimulus.VCM} - vid/2}}
+rinp ps inp 1k
+rinn ns inn 1k
+xdut vdd 0 inp inn clk q qb comparator
+cq q 0 20f
+cqb qb 0 20f
+.ic v(q)=0 v(qb)={{vdd}}
+.control
+save v(q) v(vdd)
+foreach level {entries}
+  alterparam vid = $level
+  reset
+  tran 0.05n 40n
+  meas tran qend find v(q) at=39n
+  meas tran vsup find v(vdd) at=39n
+  let high = qend/vsup
+  echo "decision $level $&high"
+  destroy all
+end
+.endc
+"""
+
+
+# runs
+
+def _read_noise(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            continue
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 4 or data.shape[1] != 2:
+        raise FitError(f"{path}: unreadable noise spectrum")
+    return data[:, 0], data[:, 1]
+
+
+def _decisions(log):
+    levels, highs = [], []
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "decision":
+            levels.append(float(fields[1]))
+            highs.append(float(fields[2]))
+    return levels, highs
+
+
+def fit_ota(cell, folder):
+    text = ngspice.deck(f"* {cell} dc sweep and noise", _ota_deck(cell), mean_options=False)
+    ngspice.run(text, f"fit_{cell}", folder)
+    sweep = waves.read_wrdata(folder / f"{cell}_sweep.txt", ["vod"])
+    frequency, density = _read_noise(folder / f"{cell}_noise.txt")
+    return {**gain_curve(sweep["time"], sweep["vod"]), **noise_terms(frequency, density)}
+
+
+def fit_loop(folder, cycles=10):
+    vin, decisions = loop_pattern(cycles)
+    # at reltol 1e-3 the coefficients moved by less than 1e-4 of their value and
+    # the time constants by 4% from a run at 1e-4, in 0.75 of the time
+    text = ngspice.deck("* both integrators, decision from a source", _loop_deck(vin, decisions), ["int1", "int2"])
+    ngspice.run(text, "fit_loop", folder)
+    names = ["v1p", "v1n", "v2p", "v2n", "p2"]
+    data = waves.read_wrdata(folder / "loop.txt", names)
+    time = data["time"]
+    v1 = data["v1p"] - data["v1n"]
+    v2 = data["v2p"] - data["v2n"]
+    # states at the end of each hold phase, one before the first decision
+    instants = [(stimulus.rising_edge_ns(n) + 90) * 1e-9 for n in range(cycles + 1)]
+    s1 = waves.sample(time, v1, instants)
+    s2 = waves.sample(time, v2, instants)
+    vref = stimulus.VREF
+    # cycle n samples vin[n], v1 and v2 of state n and integrates with decision n
+    first = charge_transfer(np.diff(s1), {"a1": vin, "b1": -vref * decisions, "g": -s2[:-1]})
+    second = charge_transfer(np.diff(s2), {"a2": s1[:-1], "b2": -vref * decisions})
+    vdd = float(np.max(data["p2"]))
+    rises = waves.edges(time, data["p2"], vdd / 2, rising=True)
+    falls = waves.edges(time, data["p2"], vdd / 2, rising=False)
+    windows = [(r, f) for r in rises for f in falls if 0 < f - r < stimulus.PERIOD_NS * 1e-9]
+    if len(windows) < cycles - 1:
+        raise FitError(f"found {len(windows)} integration phases in {cycles} cycles")
+    integration_time = float(np.median([f - r for r, f in windows]))
+    settle1 = settling(time, v1, windows)
+    settle2 = settling(time, v2, windows)
+    return {"first": first, "second": second, "settle1": settle1, "settle2": settle2,
+            "integration_time": integration_time, "v1_peak": float(np.max(np.abs(s1))),
+            "v2_peak": float(np.max(np.abs(s2)))}
+
+
+def fit_comparator(folder, span=0.01, step=0.0005):
+    levels = np.arange(-span, span + step / 2, step)
+    text = ngspice.deck("* comparator decisions over an input sweep", _comparator_deck(levels), mean_options=False)
+    log = ngspice.run(text, "fit_comparator", folder)
+    found, highs = _decisions(log)
+    if len(found) != len(levels):
+        raise FitError(f"comparator sweep gave {len(found)} of {len(levels)} decisions")
+    return threshold(found, highs)
+
+
+def parameters(folder, temperature_c):
+    """Every model parameter at the corner that the sign-off command sets."""
+    ota1 = fit_ota("ota1", folder)
+    ota2 = fit_ota("ota2", folder)
+    loop = fit_loop(folder)
+    offset = fit_comparator(folder)
+    first, second = loop["first"], loop["second"]
+    tau1, tau2 = loop["settle1"]["tau"], loop["settle2"]["tau"]
+    result = {
+        "a1": first["a1"], "b1": first["b1"], "g": first["g"], "offset1": first["offset"],
+        "a2": second["a2"], "b2": second["b2"], "offset2": second["offset"],
+        "vref": stimulus.VREF,
+        "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"],
+        "tau1": tau1, "slew1": loop["settle1"]["slew"],
+        "gain2": ota2["gain"], "curve2": ota2["curve"], "swing2": ota2["swing"],
+        "tau2": tau2, "slew2": loop["settle2"]["slew"],
+        "noise1": step_noise(abs(first["a1"]), abs(first["b1"]), CS1, CD1, temperature_c,
+                             ota1["in_band"], ota1["white"], tau1),
+        "noise2": step_noise(abs(second["a2"]), abs(second["b2"]), CS2, CD2, temperature_c,
+                             ota2["in_band"], ota2["white"], tau2),
+        "comparator_offset": offset,
+        "integration_time": loop["integration_time"],
+    }
+    details = {"ota1_noise_uv": ota1["in_band"] * 1e6, "ota2_noise_uv": ota2["in_band"] * 1e6,
+               "ota1_white_nv": ota1["white"] * 1e9, "ota2_white_nv": ota2["white"] * 1e9,
+               "fit1_residual_uv": first["residual"] * 1e6, "fit2_residual_uv": second["residual"] * 1e6,
+               "v1_peak_v": loop["v1_peak"], "v2_peak_v": loop["v2_peak"]}
+    return result, details

@@ -1,0 +1,166 @@
+import math
+
+import numpy as np
+import pytest
+
+from ragsum import fit
+
+
+def tanh_amplifier(gain, swing):
+    vid = np.linspace(-0.01, 0.01, 2001)
+    return vid, swing * np.tanh(gain * vid / swing)
+
+
+def test_gain_curve_of_a_soft_limiter():
+    vid, vod = tanh_amplifier(3000, 2.3)
+    result = fit.gain_curve(vid, vod)
+    assert result["gain"] == pytest.approx(3000, rel=0.01)
+    assert result["swing"] == pytest.approx(2.3, rel=0.01)
+    # d/dx tanh = 1 - tanh^2, so the gain at 0.8 V is 1 - (0.8/2.3)^2 of A0
+    assert result["curve"] == pytest.approx(1 / 2.3 ** 2, rel=0.02)
+
+
+def test_gain_curve_offset_sweep_keeps_the_gain():
+    vid, vod = tanh_amplifier(1000, 2.0)
+    shifted = 2.0 * np.tanh(1000 * (vid - 0.002) / 2.0)
+    assert fit.gain_curve(vid, shifted)["gain"] == pytest.approx(1000, rel=0.01)
+
+
+def test_gain_curve_refuses_a_short_or_falling_sweep():
+    vid, vod = tanh_amplifier(3000, 2.3)
+    with pytest.raises(fit.FitError):
+        fit.gain_curve(vid[::-1], vod[::-1])
+    with pytest.raises(fit.FitError):
+        fit.gain_curve(vid, 0.5 * np.tanh(vid * 100))
+
+
+def test_noise_of_a_white_spectrum():
+    frequency = np.geomspace(10, 1e7, 121)
+    density = np.full(frequency.size, 10e-9)
+    result = fit.noise_terms(frequency, density)
+    assert result["in_band"] == pytest.approx(10e-9 * math.sqrt(39e3 - 100), rel=0.005)
+    assert result["white"] == pytest.approx(10e-9, rel=1e-6)
+
+
+def test_noise_of_a_flicker_spectrum():
+    frequency = np.geomspace(10, 1e7, 121)
+    density = np.sqrt(1e-12 / frequency + 1e-16)
+    result = fit.noise_terms(frequency, density)
+    expected = math.sqrt(1e-12 * math.log(39e3 / 100) + 1e-16 * (39e3 - 100))
+    assert result["in_band"] == pytest.approx(expected, rel=0.01)
+    assert result["white"] == pytest.approx(math.sqrt(1e-18 + 1e-16), rel=0.01)
+
+
+def test_noise_refuses_a_short_or_broken_spectrum():
+    frequency = np.geomspace(1e3, 1e7, 41)
+    with pytest.raises(fit.FitError):
+        fit.noise_terms(frequency, np.full(41, 1e-8))
+    frequency = np.geomspace(10, 1e7, 41)
+    density = np.full(41, 1e-8)
+    density[5] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.noise_terms(frequency, density)
+
+
+def integrator_steps(a, b, g, offset, cycles=12, seed=3):
+    rng = np.random.default_rng(seed)
+    vin = rng.uniform(-0.9, 0.9, cycles)
+    decisions = rng.choice([-1, 1], cycles)
+    v2 = rng.uniform(-0.6, 0.6, cycles)
+    steps = a * vin - b * decisions - g * v2 + offset
+    return steps, {"a1": vin, "b1": -decisions, "g": -v2}
+
+
+def test_charge_transfer_recovers_unequal_coefficients():
+    steps, columns = integrator_steps(0.37, 0.30, 0.002, 1e-4)
+    result = fit.charge_transfer(steps, columns)
+    assert result["a1"] == pytest.approx(0.37, abs=1e-9)
+    assert result["b1"] == pytest.approx(0.30, abs=1e-9)
+    assert result["g"] == pytest.approx(0.002, abs=1e-9)
+    assert result["offset"] == pytest.approx(1e-4, abs=1e-9)
+    assert result["residual"] < 1e-9
+
+
+def test_charge_transfer_shows_a_swapped_dac():
+    steps, columns = integrator_steps(0.37, -0.30, 0.002, 0.0)
+    assert fit.charge_transfer(steps, columns)["b1"] == pytest.approx(-0.30, abs=1e-9)
+
+
+def test_charge_transfer_refuses_inputs_that_do_not_separate():
+    steps, columns = integrator_steps(0.37, 0.30, 0.002, 0.0)
+    columns["g"] = columns["a1"] * 2
+    with pytest.raises(fit.FitError):
+        fit.charge_transfer(steps, columns)
+    with pytest.raises(fit.FitError):
+        fit.charge_transfer(steps[:4], {k: v[:4] for k, v in columns.items()})
+
+
+def settling_wave(tau, slew, steps, start_level=0.0):
+    """An integrator output that slews then settles single-pole in each 90 ns window."""
+    time, values, windows = [], [], []
+    level = start_level
+    t0 = 0.0
+    for step in steps:
+        grid = np.arange(0, 100e-9, 0.05e-9)
+        size = abs(step)
+        direction = math.copysign(1.0, step)
+        if size <= slew * tau:
+            moved = step * (1 - np.exp(-grid / tau))
+        else:
+            slewing = size / slew - tau
+            moved = np.where(grid < slewing, direction * slew * grid,
+                             direction * (size - slew * tau * np.exp(-(grid - slewing) / tau)))
+        time.append(t0 + grid)
+        values.append(level + moved)
+        windows.append((t0, t0 + 90e-9))
+        level = level + moved[-1]
+        t0 += 100e-9
+    return np.concatenate(time), np.concatenate(values), windows
+
+
+def test_settling_of_linear_steps():
+    time, values, windows = settling_wave(6e-9, 1e9, [0.1, -0.2, 0.05, -0.08])
+    result = fit.settling(time, values, windows)
+    assert result["tau"] == pytest.approx(6e-9, rel=0.02)
+
+
+def test_settling_of_slewing_steps():
+    time, values, windows = settling_wave(5e-9, 50e6, [0.8, -0.7, 0.9, -0.05, 0.1])
+    result = fit.settling(time, values, windows)
+    assert result["tau"] == pytest.approx(5e-9, rel=0.03)
+    assert result["slew"] == pytest.approx(50e6, rel=0.03)
+
+
+def test_settling_refuses_too_few_steps():
+    time, values, windows = settling_wave(6e-9, 1e9, [0.001, -0.001, 0.1])
+    with pytest.raises(fit.FitError):
+        fit.settling(time, values, windows)
+
+
+def test_threshold_midway_and_refusals():
+    levels = np.arange(-5, 6) * 1e-3
+    assert fit.threshold(levels, (levels > 1.5e-3).astype(float)) == pytest.approx(1.5e-3)
+    assert fit.threshold(levels, (levels > -2.5e-3).astype(float)) == pytest.approx(-2.5e-3)
+    with pytest.raises(fit.FitError):
+        fit.threshold(levels, np.zeros(levels.size))
+    with pytest.raises(fit.FitError):
+        fit.threshold(levels, (np.abs(levels) > 2e-3).astype(float))
+
+
+def test_step_noise_of_the_capacitors_alone():
+    # 4 kT (cs + cd) / cs^2 at 27 C with 2 pF each is 128.7 uV rms at the input
+    value = fit.step_noise(0.37, 0.37, 2e-12, 2e-12, 27.0, 0.0, 0.0, 5e-9)
+    assert value == pytest.approx(0.37 * 128.7e-6, rel=0.002)
+
+
+def test_step_noise_of_a_white_ota():
+    # 10 nV/sqrt(Hz) over 1/(4 tau) = 50 MHz is 70.7 uV, times the noise gain 0.74 x 1.075
+    value = fit.step_noise(0.37, 0.37, 1.0, 1.0, -273.15, 10e-9 * math.sqrt(39e3 - 100), 10e-9, 5e-9)
+    assert value == pytest.approx(0.74 * 1.075 * 70.71e-6, rel=0.002)
+
+
+def test_loop_pattern_stays_inside_the_swing():
+    vin, decisions = fit.loop_pattern()
+    assert vin.size == decisions.size == 10
+    assert set(decisions) <= {-1, 1} and len(set(decisions)) == 2
+    assert np.all(np.abs(vin) <= 0.9)
