@@ -31,5 +31,6 @@ echo "noise_uv = $&total"
 setplot noise1
 let spot = inoise_spectrum[50]*1e9
 echo "spot_1k_nv = $&spot"
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
