@@ -39,8 +39,9 @@ layout:
 picture: layout
 	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
 
+# reads the last signoff reports in build/signoff and fails on any missing plot input
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+	$(PYTHON) doc/datasheet.py
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,7 @@
+* The cells of bench ota1_noise
+* ota1, extracted by the project
+.subckt ota1 VDD VSS INP INN OUTP OUTN
+.ends
+* bias
+.subckt bias VDD VSS IBIAS IOTA1
+.ends
