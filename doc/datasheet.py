@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -177,6 +178,9 @@ def plot_noise(spec_folder, path, corners):
     for corner, frequency, density in curves:
         axes.loglog(frequency, density, label=corner)
     axes.set_xlabel("frequency (Hz)")
+    axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
+    axes.tick_params(axis="y", which="minor", labelsize=7)
     axes.set_ylabel("input-referred noise (nV/√Hz)")
     axes.set_title("ota1 input-referred noise density, .noise estimate")
     axes.grid(True, which="both", alpha=0.3)
