@@ -1,0 +1,179 @@
+# Ragsum
+
+Ragsum is a hard macro that digitises the inductor-current sense voltage of
+3.3 V power-management chips. It is a fully differential second-order
+switched-capacitor delta-sigma modulator on IHP SG13G2, built from sg13_hv
+devices. The clock is 5 MHz and the oversampling ratio 64, which gives a
+39 kHz band with a target of 70 dB SNDR. Full scale is ±1.0 V differential
+against the 1.0 V between VREFP and VREFN. The bitstream is meant for a
+sinc3 decimator by 64 with 19-bit output words, and a 5-bit offset trim is
+set in production.
+
+The loop is a chain of two delaying integrators with a local resonator. The
+first integrator's amplifier (ota1) is a folded-cascode OTA. Its
+continuous-time common-mode feedback senses the outputs through
+rppd-degenerated NMOS pairs, which stay linear over the 2 Vpp output swing
+without loading the outputs. The second integrator uses the same topology at
+lower current, and the comparator is a StrongARM latch followed by an SR
+latch. The trim DAC steers (2c + 1) units of about 0.19 uA into the sinks of
+ota1 for code c.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| VINP, VINN | input | differential input, ±1.0 V full scale around VCM |
+| VREFP, VREFN | input | reference, 2.15 V and 1.15 V |
+| VCM | input | common mode, 1.65 V |
+| IBIAS | input | bias current, 10 uA into the pin |
+| CLK | input | 5 MHz clock, 0 to VDD |
+| T0 to T4 | input | trim code, two's complement with T4 as the sign, 0 to VDD |
+| DOUT | output | bitstream, drives 2 pF |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Decimator supply DVDD | 1.08 | 1.2 | 1.32 | V |
+| IBIAS, into the pin |  | 10 |  | uA |
+| VREFP |  | 2.15 |  | V |
+| VREFN |  | 1.15 |  | V |
+| VCM |  | 1.65 |  | V |
+| CLK frequency |  | 5 |  | MHz |
+| Differential input | -1.0 |  | 1.0 | V |
+| DOUT load |  |  | 2 | pF |
+
+The signoff runs use the corners below. Rows that the specification gives at the typical corner alone, and the mismatch samples, run at tt.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors | DVDD (V) |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical | 1.2 |
+| slow | ss | 3.0 | 125 | wcs | 1.08 |
+| fast | ff | 3.6 | -40 | bcs | 1.32 |
+| slow_cold | ss | 3.0 | -40 | wcs | 1.08 |
+
+The testbenches feed VINP and VINN through 1 kΩ each, VREFP and VREFN through
+200 Ω, VCM through 1 kΩ and CLK through 100 Ω with 2 ns edges. IBIAS comes
+from a current source with 10 MΩ in parallel. The start-up figure holds VCM,
+the references, IBIAS and the inputs at their full values while VDD ramps.
+DVDD supplies only the decimator, which is not built yet.
+
+## Performance
+
+The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF OPEN) and `signoff run signoff/ota1.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 92e4a89. Of the 23 committed files that the ragsum run read, these differ in this tree: benches/ota1_noise.sp.
+
+Where a row runs at several corners or samples, the worst value is given with the number of values. The Run column gives the configuration (ragsum is signoff/ragsum.toml and ota1 is signoff/ota1.toml) and the bench.
+
+A bench marked extracted ota1 simulated ota1 from its extracted layout (Magic, capacitance only, parallel fingers merged by `make layout`) and every other block from its schematic with estimated wire loads, as the cell lists of its run folders show. The ragsum report marks these rows as met on the schematic, so both are given.
+
+| Row | Limit | Value | Corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00261 % | tt | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00911 % | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Mean VDD current while converting, transistors | at most 1.3 mA | 0.950 mA | tt | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| From VDD at 90% to both integrator output common modes within 50 mV of VCM and the bitstream toggling, transistors | at most 20 us | 0.245 us | tt (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, startup |
+| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | not measured |  | model | open: the real-number model is not built yet, and sndr_db comes from it | ragsum, model |
+| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | not measured |  | model | not measured (stretch) | ragsum, model |
+| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | not measured |  |  | open: the real-number model is not built yet, so the modulator bench prints no model_error_pct | ragsum, modulator |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_noise |
+| First OTA input noise, 100 Hz to 39 kHz, stretch | at most 25 uV (stretch) | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met (stretch) | ragsum, ota1_noise |
+| First OTA DC gain at zero differential output | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| First OTA DC gain at +0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| First OTA DC gain at -0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| First integrator, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0100 % | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
+| First OTA differential loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 86.9 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 68.1 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| Second OTA differential loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 89.7 deg | fast (worst of 4) | schematic | met | ragsum, ota2_stability |
+| Second OTA common-mode feedback loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 65.3 deg | fast (worst of 4) | schematic | met | ragsum, ota2_stability |
+| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.318 mV | tt sample 14 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
+| Input offset before trim, sigma of 20 samples, reported | reported | 4.52 mV | tt, sigma of 20 samples | extracted ota1, other blocks schematic (report: schematic) | reported | ragsum, trim |
+| Largest input-referred offset change between adjacent trim codes, at the 27 C trim temperature of each process and supply corner | at most 0.8 mV | 0.681 mV | slow temp=27 (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim_step |
+| Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator |
+| Reset test in Icarus, output bits unknown after reset | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_reset |
+| Routed decimator, routing and DRC violations | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
+| First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 80.7 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 66.3 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| Second OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 93.9 deg | fast (worst of 4) | schematic | met | ragsum, ota2_stability |
+| Second OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 69.7 deg | slow_cold (worst of 4) | schematic | met | ragsum, ota2_stability |
+| Offset estimate of the chosen code run a second time, change from the first run | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
+| First OTA, lowest CMFB tail sink drain at +-1.0 V differential output less the sink's saturation voltage | at least 0 mV | 217 mV | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| First OTA DC gain at +0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 73.0 dB | tt sample 6 (worst of 10) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| First OTA DC gain at -0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 73.0 dB | tt sample 6 (worst of 10) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
+| Largest input-referred offset change between adjacent trim codes with mismatch in the trim DAC units | at most 0.8 mV | 0.699 mV | tt sample 1 (worst of 10) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim_step |
+| Comparator input offset magnitude, every one of 10 mismatch samples | at most 40 mV | 13.5 mV | tt sample 1 (worst of 10) | schematic | met | ragsum, comparator_offset |
+| Comparator input offset, sigma of 10 mismatch samples | reported | 7.26 mV | tt, sigma of 10 samples | schematic | reported | ragsum, comparator_offset |
+| Trim DAC differential current rises at every step from code -16 to +15 | at least 1 flag | 1 flag | tt (worst of 4) | schematic | met | ragsum, trim_dac |
+| Trim DAC monotonic with mismatch in its unit fingers | at least 1 flag | 1 flag | tt sample 1 (worst of 10) | schematic | met | ragsum, trim_dac |
+| Trim DAC current into OUTP from 0.3 V to VDD - 1.0 V, all 31 units on that side, change against its mean | at most 1 % | 0.0785 % | fast (worst of 4) | schematic | met | ragsum, trim_dac |
+| Trim DAC current into OUTN from 0.3 V to VDD - 1.0 V, all 31 units on that side, change against its mean | at most 1 % | 0.0785 % | fast (worst of 4) | schematic | met | ragsum, trim_dac |
+| First OTA bias current with its pin from VDD - 0.6 V down to 0.5 V, change against its mean | at most 2 % | 1.38 % | fast (worst of 4) | schematic | met | ragsum, bias |
+| First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
+
+## Open items
+
+These parts of the design are listed in signoff/pending and are not built or not met yet.
+
+| Item | State |
+|---|---|
+| model | real-number SystemVerilog model in Verilator with each integrator's gain, bandwidth, slew, swing and noise and the comparator offset, fitted per corner by make model; not built. make sim must then print the in-band spectrum and SNDR where its record allows and say plainly where it does not (finding D2 of the review of the first built design) |
+| decimator | sinc3 decimator by 64 with its self-checking bench, Icarus reset test and OpenROAD run; not built. DATA must be two's complement with each bit counted as +1 or -1, computed in 20 bits and saturated to 19, and its bench must hold 192 or more ones, then as many zeros (Cases from a second review of the plan, case 1) |
+| level_down | DOUT into the 1.2 V decimator domain; not built |
+| datasheet | make datasheet writes doc/datasheet from the last reports in build/signoff, but exits 1 until the model bench writes spectrum.txt and sndr_sweep.txt and a whole signoff run writes the noise_density.txt of the ota1_noise bench |
+| fault_model | the second circuit fault, which must move a figure of the model; comes with the model |
+| fault_logic | the logic fault; comes with the decimator |
+| ci_time | the fresh-clone CI run took 26.5 min on 8 cores, within the 30-minute aim, but a modulator run takes 17.6 to 19.2 min in it (17.2 min at tt alone, the best figure) against the 15-minute bound on the longest run. Step limits of 0.75, 1 and 2 ns stall the fast corner on a timestep too small at the int1 input, and six changes of solver, tolerance and wire load only moved the stall (design notes, run time of CI) |
+
+## ota1 layout
+
+The first OTA with its common-mode feedback and bias mirrors is the drawn block. signoff/ota1.toml checks it alone against the PDK's DRC deck and netgen LVS.
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 38 devices and 10 ports match |
+| Extraction | pass | 1182 fF and 0 resistors of wiring in build/signoff/ota1/netlists/ota1.spice |
+| Area of ota1 | reported | 16,615 um² |
+
+![ota1 layout](../ota1_layout.png)
+
+The picture is doc/ota1_layout.png, written by `make picture` from the drawn layout.
+
+## Planted faults
+
+Each fault is a deliberate slip planted in a copy of the project, which the run must catch.
+
+| Fault | Run | Result | Report |
+|---|---|---|---|
+| cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.06415 dB (at least 60) at fast; 4 values from -3.0642 to 0.12999, 4 outside |
+| cascode_gate_open | ota1 | caught | the command exited with 2 and printed 'the layout does not match the schematic' |
+
+## Plots
+
+### Model output spectrum
+
+This plot is missing, because its input failed (`build/signoff/ragsum/spec/model/tt/spectrum.txt: missing`).
+
+### SNDR against input level
+
+This plot is missing, because its input failed (`build/signoff/ragsum/spec/model/tt/sndr_sweep.txt: missing`).
+
+### ota1 noise density
+
+This plot is missing, because its input failed (`build/signoff/ragsum/spec/ota1_noise/tt/noise_density.txt: missing`).
+
+### Phase margins
+
+![Phase margins](phase_margins.png)
+
+Phase margins of the differential and common-mode loops of ota1 and ota2 at every corner. The dashed line is the limit. Drawn from `build/signoff/ragsum/spec/values.csv` of the ragsum run.
+
+### Offset trim
+
+![Offset trim](trim_offset.png)
+
+Input offset before trim (signed, mean of codes 0 and -1) and after the production trim search (magnitude) for every mismatch sample. The dashed line is the limit. Drawn from `build/signoff/ragsum/spec/trim/*/command.log`, `build/signoff/ragsum/spec/values.csv` of the ragsum run.
