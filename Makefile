@@ -12,6 +12,7 @@ sim:
 	RAGSUM_INPUT=sine $(if $(CYCLES),RAGSUM_CYCLES=$(CYCLES)) RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
 		signoff sim benches/sim.toml modulator_sine --corner $(CORNER)
 	@echo "bitstream in build/bitstream_$(CORNER).txt"
+	$(PYTHON) -m ragsum.simreport build/bitstream_$(CORNER).txt
 
 # signoff draws sample k with seed k and runs samples 1 to N together,
 # so sample SAMPLE comes with the ones below it
@@ -21,7 +22,9 @@ trim:
 		build/signoff/ragsum.sim.trim/spec/trim/tt_sample_$(SAMPLE)/command.log
 
 model:
-	@echo "make model: the real-number model is not built yet" >&2; exit 1
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@grep -E '^(sndr_db|a1|b1|g|a2|b2|gain1_db|gain2_db|tau1_ns|tau2_ns|slew1_v_per_us|slew2_v_per_us|swing1_v|swing2_v|step_noise1_uv|step_noise2_uv|comparator_offset_mv) =' \
+		build/signoff/ragsum.sim.model/spec/model/$(CORNER)/command.log
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

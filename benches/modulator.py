@@ -1,8 +1,9 @@
 """Whole modulator on transistors.
 
 By default the input is a quarter of full scale, and the bench prints
-error_pct (state-corrected mean against the input, share of full scale) and
-idd_ma. With RAGSUM_INPUT=sine the input is a -6 dBFS sine over
+error_pct (state-corrected mean against the input, share of full scale),
+idd_ma, and model_error_pct, the model fitted at the corner and run with the
+same input for the same cycles, against the transistors. With RAGSUM_INPUT=sine the input is a -6 dBFS sine over
 RAGSUM_CYCLES cycles and only the bitstream is written. RAGSUM_BITSTREAM
 names a copy of the bitstream outside the run folder.
 """
@@ -15,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ragsum import bits as bitfile  # noqa: E402
-from ragsum import estimate, ngspice, stimulus, waves  # noqa: E402
+from ragsum import estimate, fit, model, ngspice, simreport, stimulus, waves  # noqa: E402
 
 # the loop starts in about a cycle and a half from the VDD ramp (startup
 # bench), and from its .ic in less, so 16 cycles are skipped with margin
@@ -29,8 +30,9 @@ SIGNALS = ["v1p", "v1n", "d", "idd"]
 
 
 def sine_hertz(cycles):
-    """Three periods over the recorded cycles, so the record holds whole periods."""
-    return 3 / ((cycles - SETTLE) * stimulus.PERIOD_NS * 1e-9)
+    """A whole number of periods over the recorded cycles, on the bin that make sim reads."""
+    recorded = cycles - SETTLE
+    return simreport.signal_bin(recorded) / (recorded * stimulus.PERIOD_NS * 1e-9)
 
 
 def body(cycles, sine=False):
@@ -66,12 +68,22 @@ def measure(folder, vdd):
     start, stop = state_ns[0] * 1e-9, state_ns[-1] * 1e-9
     idd = waves.mean_over(time, data["idd"], start, stop)
     bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
-    return {
+    return mean, {
         "error_pct": estimate.error_share(mean, VIN, stimulus.VREF, FULL_SCALE),
         "idd_ma": idd * 1e3,
         "a1": a1,
         "v1_peak_v": float(abs(v1).max()),
     }
+
+
+def model_mean(folder, temperature):
+    """State-corrected mean of the model fitted at the corner, over the same cycles."""
+    parameters, _ = fit.parameters(folder, temperature)
+    executable = model.build(folder)
+    bits, v1, _ = model.run(executable, parameters, folder, "model_dc", SETTLE + MEASURE, level=VIN)
+    bits, v1 = bits[SETTLE:SETTLE + MEASURE], v1[SETTLE:SETTLE + MEASURE + 1]
+    a1 = estimate.fit_a1(bits, v1, stimulus.VREF)
+    return estimate.state_corrected_mean(bits, v1, a1, stimulus.VREF)
 
 
 def sine_bits(folder, vdd, cycles):
@@ -89,7 +101,12 @@ def main():
     cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD)) if sine else SETTLE + MEASURE + 1
     deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine), ["int1", "int2", "modulator"])
     ngspice.run(deck, "modulator")
-    figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles) if sine else measure(env["SIGNOFF_DIR"], vdd)
+    if sine:
+        figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles)
+    else:
+        mean, figures = measure(env["SIGNOFF_DIR"], vdd)
+        predicted = model_mean(Path(env["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+        figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
     target = os.environ.get("RAGSUM_BITSTREAM")
     if target:
         shutil.copyfile(Path(env["SIGNOFF_DIR"]) / "bitstream.txt", target)
