@@ -1,0 +1,36 @@
+set platform $::env(PLATFORM_DIR)
+set results $::env(RESULTS_DIR)
+
+define_corners slow fast
+read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_db $results/6_final.odb
+read_sdc $::env(PROJECT_ROOT)/flow/constraint.sdc
+set_propagated_clock [all_clocks]
+
+# extraction has one rule set, so the slow corner takes 11% more resistance
+# and capacitance and the fast one 11% less
+define_process_corner -ext_model_index 0 X
+foreach {corner factor} {slow 1.11 fast 0.89} {
+    extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+    adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
+    write_spef $results/final_$corner.spef
+}
+foreach corner {slow fast} {
+    read_spef -corner $corner $results/final_$corner.spef
+}
+
+# derate as read from the sdc
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+foreach corner {slow fast} {
+    report_checks -corner $corner -path_delay max -format full_clock_expanded -digits 3
+    report_checks -corner $corner -path_delay min -format full_clock_expanded -digits 3
+    set setup [sta::worst_slack_corner [sta::find_corner $corner] max]
+    set hold [sta::worst_slack_corner [sta::find_corner $corner] min]
+    puts [format "corner %s setup_slack_ns %.4f hold_slack_ns %.4f" $corner $setup $hold]
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "unconstrained endpoints:"
+check_setup -unconstrained_endpoints
