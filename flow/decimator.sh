@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-run="${DECIMATOR_RUN:-$root/build/decimator_flow}"
+run="${SIGNOFF_DIR:-$root/build/decimator_flow}/orfs"
 cores="${NUM_CORES:-3}"
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
@@ -31,9 +31,12 @@ RESULTS_DIR="$results" PROJECT_ROOT="$root" PLATFORM_DIR="$FLOW_HOME/platforms/i
     echo "final timing failed" >&2
     exit 1
 }
-echo "flow_minutes = $(( ($(date +%s) - start) / 60 ))"
+echo "flow and timing took $(( $(date +%s) - start )) s"
 
+logs="$run/logs/ihp-sg13g2/sinc3_decimator/base"
+cd "$root"
 python3 -m ragsum.flow_reports \
     --drc "$reports/5_route_drc.rpt" \
     --antenna "$reports/drt_antennas.log" \
+    --route-log "$logs/5_2_route.log" \
     --timing "$run/final_timing.log"
