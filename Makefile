@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model layout picture datasheet test signoff lock
+.PHONY: sim trim model layout picture datasheet decimator decimator_flow test signoff lock
 
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
@@ -41,6 +41,13 @@ picture: layout
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+
+decimator:
+	bash benches/decimator.sh
+	bash benches/decimator_reset.sh
+
+decimator_flow:
+	bash flow/decimator.sh
 
 test:
 	$(PYTHON) -m pytest -q
