@@ -8,9 +8,9 @@ read_db $results/6_final.odb
 read_sdc $::env(PROJECT_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 
-# extraction has one rule set, so the slow corner takes 11% more resistance
-# and capacitance and the fast one 11% less
-# adjust_rc scales what is stored, so each corner is undone after writing
+# The platform has one extraction rule set, so the slow corner takes 11% more
+# resistance and capacitance and the fast corner 11% less. adjust_rc scales
+# the stored values, so each factor is undone once its SPEF is written.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 foreach {corner factor} {slow 1.11 fast 0.89} {
@@ -23,7 +23,7 @@ foreach corner {slow fast} {
     read_spef -corner $corner $results/final_$corner.spef
 }
 
-# derate as read from the sdc
+# 5% derate, as in the sdc
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

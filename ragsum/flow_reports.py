@@ -43,6 +43,25 @@ def antenna_count(report_text, log_text):
     return count
 
 
+def _path_slacks(timing_text):
+    """Least slack of the printed paths, by corner and by max or min."""
+    least = {}
+    corner = kind = None
+    for line in timing_text.splitlines():
+        words = line.split()
+        if line.startswith("Path Type: "):
+            kind = words[2]
+        elif line.startswith("Corner: "):
+            corner = words[1]
+        elif line.rstrip().endswith(("slack (MET)", "slack (VIOLATED)")):
+            if corner is None or kind not in ("max", "min"):
+                raise ReportError(f"slack without its corner or path type: {line!r}")
+            key = (corner, kind)
+            least[key] = min(least.get(key, math.inf), float(words[0]))
+            corner = kind = None
+    return least
+
+
 def worst_slack(timing_text):
     """Worst setup and hold slack in ns over the slow and fast corners."""
     found = {}
@@ -64,6 +83,16 @@ def worst_slack(timing_text):
         found[corner] = (setup, hold)
     if set(found) != set(CORNERS):
         raise ReportError(f"timing holds corners {sorted(found)}, not {list(CORNERS)}")
+
+    # the printed paths guard the figures against a unit slip
+    paths = _path_slacks(timing_text)
+    for corner, (setup, hold) in found.items():
+        for kind, slack in (("max", setup), ("min", hold)):
+            printed = paths.get((corner, kind))
+            if printed is None:
+                raise ReportError(f"no {kind} path printed at the {corner} corner")
+            if abs(printed - slack) > 0.002:
+                raise ReportError(f"{corner} {kind} slack {slack} ns, its worst path {printed} ns")
     return min(s for s, _ in found.values()), min(h for _, h in found.values())
 
 

@@ -47,7 +47,7 @@ def test_worst_slack_in_both_orders():
 
 
 @pytest.mark.parametrize("name", ["flow_timing_one_corner.log", "flow_timing_garbled.log",
-                                  "flow_route_clean.log"])
+                                  "flow_timing_unit_slip.log", "flow_route_clean.log"])
 def test_bad_timing_fails(name):
     with pytest.raises(ReportError):
         worst_slack(text(name))
