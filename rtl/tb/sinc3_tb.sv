@@ -15,6 +15,15 @@ module sinc3_tb;
     logic [18:0] data;
     logic valid;
 
+    real vin = 0.0;
+    logic model_dout;
+
+    ragsum_model model (
+        .clk(clk),
+        .vin(vin),
+        .dout(model_dout)
+    );
+
     sinc3_decimator dut (
         .CLK(clk),
         .RST_N(rst_n),
@@ -110,6 +119,15 @@ module sinc3_tb;
         end
     endtask
 
+    // modulator model, vin held over each conversion
+    task automatic send_model(input int count, input real level, input real amplitude, input real cycles);
+        for (int n = 0; n < count; n++) begin
+            vin = level + amplitude * $sin(2.0 * 3.141592653589793 * cycles * n / count);
+            @(posedge clk);
+            #(DIN_DELAY) din = model_dout;
+        end
+    endtask
+
     initial begin
         logic [30:0] lfsr;
         $timeformat(-9, 0, " ns", 0);
@@ -129,6 +147,10 @@ module sinc3_tb;
         send_modulated(64 * 40, 0.25, 0.0, 0.0);
         send_modulated(64 * 40, -0.6, 0.0, 0.0);
         send_modulated(64 * 128, 0.0, 0.5, 3.0);
+
+        // model at a quarter of full scale, then -6 dBFS at 11.3 kHz
+        send_model(64 * 32, 0.25, 0.0, 0.0);
+        send_model(64 * 256, 0.0, 0.5, 37.0);
 
         // reset again mid-stream
         @(posedge clk);

@@ -46,11 +46,19 @@ the first two words after a reset are sums over a partly filled window.
 
 The self-checking testbench (rtl/tb/sinc3_tb.sv) computes every expected
 word as a direct 190-tap FIR with integer weights, saturated to 19 bits, and
-compares it with each word that VALID marks. Its cases are random bits, 320
-ones followed by 320 zeros (a whole window at full scale in both directions
-at any decimation phase), first-order modulated DC inputs of +0.25 and -0.6
-and a sine of half full scale, and a second reset in mid-stream. It counts a
-failure also when the full-scale case never produces 262143 and -262144.
+compares it with each word that VALID marks. The cases are:
+- random bits,
+- 320 ones followed by 320 zeros, which fill a whole window at full scale in
+  both directions at any decimation phase,
+- DC inputs of +0.25 and -0.6 and a sine of half full scale through a
+  first-order modulator in the testbench,
+- the real-number model of the modulator (model/ragsum_model.sv, default
+  parameters) at a quarter of full scale, and at -6 dBFS (0.5 V) and
+  11.3 kHz for 256 words,
+- a second reset in mid-stream.
+
+A failure is also counted when the full-scale case never produces 262143
+and -262144.
 
 The reset test (rtl/tb/sinc3_reset_tb.sv) drives every input unknown and
 then random with a glitching clock, asserts RST_N with DIN unknown, and keeps
