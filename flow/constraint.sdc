@@ -6,8 +6,8 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# DIN from level_down settles about 20 ns after the rising edge and is taken
-# on the falling edge. Twice that is budgeted, and it may move right at the edge.
+# DIN settles about 20 ns after the rising edge (twice that is budgeted) and
+# is taken on the falling edge
 set_input_delay -clock clk -max 40.0 [get_ports DIN]
 set_input_delay -clock clk -min 0.0 [get_ports DIN]
 

@@ -8,9 +8,9 @@ read_db $results/6_final.odb
 read_sdc $::env(PROJECT_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 
-# The platform has one extraction rule set, so the slow corner takes 11% more
+# the platform has one extraction rule set, so the slow corner takes 11% more
 # resistance and capacitance and the fast corner 11% less. adjust_rc scales
-# the stored values, so each factor is undone once its SPEF is written.
+# the stored values, and each factor is undone once its spef is written.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 foreach {corner factor} {slow 1.11 fast 0.89} {

@@ -29,7 +29,7 @@ module sinc3_decimator (
         end
 
     // DIN settles about 20 ns after the rising edge and holds until the next
-    // one, so it is taken on the falling edge, half a period from both ends
+    // one, so it is taken on the falling edge, half a period from either
     always_ff @(negedge CLK or negedge reset_n)
         if (!reset_n)
             din_sample <= 1'b0;
