@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model layout picture datasheet test signoff lock
+.PHONY: sim trim model layout picture datasheet decimator decimator_flow test signoff lock
 
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
@@ -45,6 +45,13 @@ picture: layout
 # reads the last signoff reports in build/signoff and fails on any missing plot input
 datasheet:
 	$(PYTHON) doc/datasheet.py
+
+decimator:
+	bash benches/decimator.sh
+	bash benches/decimator_reset.sh
+
+decimator_flow:
+	bash flow/decimator.sh
 
 test:
 	$(PYTHON) -m pytest -q
