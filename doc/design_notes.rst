@@ -402,3 +402,34 @@ not replaced inside .control, so every measure failed, and the thresholds
 are now taken from the mean of v(vdd) and v(dvdd). The DVDD static current
 includes leakage that enters OUT from the flip-flop's own supply through
 its D input, so it is reported and no row holds it.
+
+Decimator and its flow
+----------------------
+
+DIN from level_down settles about 20 ns after the rising clock edge and
+holds until the next one, so the decimator takes it on the falling edge,
+with 40 ns of input delay budgeted in the constraints. RST_N is released
+at any time, so its release passes through two synchronising flip-flops,
+and its path into their clear pins is bound by a 20 ns max delay with no
+hold check. The setup slack at slow (19.6 ns) is read on that bound; every
+clocked path has more (decimator_flow bench, routed block).
+
+Three faults came up while the stock flow was brought up on the block, each
+on a run of flow/decimator.sh:
+
+* The clock tree broke the liberty fanout limit of 8. The tree is now built
+  with clusters of 8 and a buffer every 100 um.
+* Detailed routing left shorts beside the decap cells. The fill uses the
+  sg13g2_fill_1 and sg13g2_fill_2 cells only.
+* The slack that OpenROAD's Tcl returns is in seconds, and the first figures
+  read 2e-8. They are now scaled to ns, and ragsum/flow_reports.py checks
+  each figure against the worst path that the same log prints.
+
+The platform has one extraction rule set, so slow and fast would read the
+same wires. The final timing session scales resistance and capacitance by
+1.11 at slow and 0.89 at fast before it writes each corner's SPEF.
+
+The detailed-route DRC report and the antenna report are empty files when
+nothing is found, so an empty report could also be one that was never
+written. The flow report takes each count from the report and checks it
+against the count that the route log prints, and a missing line fails.

@@ -157,9 +157,12 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - `make sim CORNER=tt` ran 1024 cycles and gave no SNDR, because the
        record is too short for a 39 kHz band.
      - moderate
-     - Not built yet. make sim is to print what its record allows, and the
-       model carries the long-record SNDR.
-     - Listed in signoff/pending with the model.
+     - make sim prints the in-band spectrum of its record, and its SNDR
+       only when the record holds the DC span and the tone's window (at
+       least 1667 decisions); otherwise it says the record is too short.
+       The model carries the long-record SNDR at every corner.
+     - tests/test_simreport.py (short and long records, missing file); row
+       sndr from the model bench at every corner.
    * - D3
      - No mismatch run for the CMFB sense pairs, the trim DAC units or the
        comparator offset.
@@ -270,6 +273,69 @@ change was reviewed against the kit's mismatch law and its mismatch rows.
        is smaller than before and the length term larger, both under a
        tenth of the threshold term.
      - Rows trim_step_mismatch (0.699 mV) and trim_dac_monotonic_mismatch.
+
+Review of the model and the logic
+---------------------------------
+
+The real-number model, its fit, the decimator and level_down were reviewed
+by reading their sources and benches against the specification's model and
+logic paragraphs, and by the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ngspice's devices are silent in a transient, so a model fitted from
+       transients alone has no OTA noise, and its SNDR would read high.
+     - serious
+     - The noise of each step is drawn from a seeded generator, scaled from
+       the .noise run of each OTA at the corner and the kT/C noise of the
+       capacitors (design notes, real-number model).
+     - tests/test_fit.py; row sndr at every corner, and the cs2_halved
+       fault moves it below 70 dB.
+   * - M2
+     - The resonator coefficient g fitted from 10 cycles reads 0.00235 at tt
+       against 0.00204 from the capacitor ratio.
+     - minor
+     - None. The plan allows 0.0015 to 0.0025 for less than 1 dB of SNDR,
+       and the fitted value is the one the model runs with.
+     - Model bench prints g at every corner.
+   * - M3
+     - A model that agrees with itself but not with the transistors would
+       still give a good SNDR.
+     - serious
+     - The modulator bench fits the model at its own corner and compares the
+       two state-corrected means over the same 256 cycles.
+     - Row model_agreement at every corner.
+   * - L1
+     - A run of ones fills the window to +262144, which does not fit 19
+       bits, and a 19-bit sum would wrap to -262144.
+     - serious
+     - The sum runs in 20 bits and saturates to 262143.
+     - Decimator bench, 320 ones then 320 zeros, and the
+       decimator_no_saturation fault.
+   * - L2
+     - DIN changes about 20 ns after the rising edge, so a rising-edge
+       sample would race the level shifter.
+     - serious
+     - DIN is taken on the falling edge; level_down's rows hold its delay
+       and margin at every corner.
+     - Rows level_down_delay and level_down_margin; the flow's 40 ns input
+       delay on DIN.
+   * - L3
+     - After a reset the first two words are sums over a partly filled
+       window.
+     - minor
+     - Stated in the decimator's reference page, so that the controller
+       that reads DATA can drop them.
+     - The mid-stream reset case of the decimator bench checks those words
+       against the partial sums.
 
 Of the cases that the review did not check, the trim step at 125 C was
 measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,
