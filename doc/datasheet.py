@@ -33,9 +33,10 @@ Ragsum is a hard macro that digitises the inductor-current sense voltage of
 switched-capacitor delta-sigma modulator on IHP SG13G2, built from sg13_hv
 devices. The clock is 5 MHz and the oversampling ratio 64, which gives a
 39 kHz band with a target of 70 dB SNDR. Full scale is ±1.0 V differential
-against the 1.0 V between VREFP and VREFN. The bitstream is meant for a
-sinc3 decimator by 64 with 19-bit output words, and a 5-bit offset trim is
-set in production.
+against the 1.0 V between VREFP and VREFN. A 5-bit offset trim is set in
+production. The bitstream DOUT passes through a level shifter into the 1.2 V
+domain (DVDD), where a sinc3 decimator by 64 turns it into 19-bit words at
+78.125 kHz.
 
 The loop is a chain of two delaying integrators with a local resonator. The
 first integrator's amplifier (ota1) is a folded-cascode OTA. Its
@@ -56,6 +57,11 @@ PINS = [
     ("CLK", "input", "5 MHz clock, 0 to VDD"),
     ("T0 to T4", "input", "trim code, two's complement with T4 as the sign, 0 to VDD"),
     ("DOUT", "output", "bitstream, drives 2 pF"),
+    ("DVDD", "supply", "1.08 to 1.32 V, level shifter output and decimator"),
+    ("CLK of the decimator", "input", "the 5 MHz clock at DVDD level"),
+    ("RST_N", "input", "decimator reset, active low, DVDD domain"),
+    ("DATA[18:0]", "output", "decimated word, two's complement, DVDD domain"),
+    ("VALID", "output", "high for one clock when DATA takes a new word"),
 ]
 
 CONDITIONS = [
@@ -76,7 +82,7 @@ The testbenches feed VINP and VINN through 1 kΩ each, VREFP and VREFN through
 200 Ω, VCM through 1 kΩ and CLK through 100 Ω with 2 ns edges. IBIAS comes
 from a current source with 10 MΩ in parallel. The start-up figure holds VCM,
 the references, IBIAS and the inputs at their full values while VDD ramps.
-DVDD supplies only the decimator, which is not built yet.
+DVDD supplies the output stage of the level shifter and the decimator.
 """
 
 

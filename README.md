@@ -6,8 +6,9 @@ switched-capacitor delta-sigma modulator on IHP SG13G2, built from sg13_hv
 devices on a 3.0 to 3.6 V supply. Full scale is ±1.0 V differential against
 a 1.0 V reference, the clock is 5 MHz, and the target is 70 dB SNDR in a
 39 kHz band (oversampling ratio 64). The macro carries a 5-bit production
-offset trim, and a sinc3 decimator by 64 will turn its bitstream into 19-bit
-words.
+offset trim. A level shifter takes the bitstream into the 1.2 V domain
+(DVDD), where a sinc3 decimator by 64 turns it into 19-bit words at
+78.125 kHz.
 
 The first integrator's amplifier is a folded-cascode OTA with a
 continuous-time common-mode feedback made of two rppd-degenerated NMOS sense
@@ -41,6 +42,13 @@ without loading the outputs.
 | CLK | input | 5 MHz, 0 to VDD |
 | T0 to T4 | input | trim code, two's complement, 0 to VDD |
 | DOUT | output | bitstream, drives 2 pF |
+| DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
+| RST_N | input | decimator reset, active low, DVDD domain |
+| DATA[18:0] | output | decimated word, two's complement, DVDD domain |
+| VALID | output | high for one clock when DATA takes a new word |
+
+The decimator's own clock is the 5 MHz clock at DVDD level. rtl/README.md
+gives its timing and reset.
 
 ## Results
 
@@ -133,10 +141,11 @@ part of ci_time stays in signoff/pending.
 
 ## Use
 
-A fresh machine needs `signoff`, ngspice, Magic and the IHP SG13G2 kit under
-PDK_ROOT, and these packages:
+A fresh machine needs `signoff`, ngspice, Magic, Verilator, Icarus Verilog,
+Yosys, OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME, and the IHP
+SG13G2 kit under PDK_ROOT, and these packages:
 
-    python3 -m pip install "numpy>=1.24" "pytest>=7" "klayout>=0.30"
+    python3 -m pip install "numpy>=1.24" "pytest>=7" "klayout>=0.30" "matplotlib>=3.7"
     make test
 
 `make test` runs the tests of the measurements and scripts. `bash .ci/run`
@@ -145,13 +154,16 @@ installs the same packages, runs `make test` and `make layout`, and then
 
 | Target | Does |
 |---|---|
-| make sim CORNER=tt | whole modulator with a -6 dBFS sine, writes build/bitstream_CORNER.txt |
+| make sim CORNER=tt | whole modulator with a -6 dBFS sine, writes build/bitstream_CORNER.txt and prints its in-band spectrum, with the SNDR where the record is long enough (at least 1667 decisions) |
+| make model CORNER=tt | fits the real-number model at the corner from its own block runs and prints its parameters and the SNDR of a 2^16-cycle record |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
 | make layout | draws ota1 into build/ota1.gds, checks LU.b and wide-metal spacing, extracts it |
 | make picture | the layout plot doc/ota1_layout.png |
+| make decimator | the decimator's self-checking Verilator bench and its Icarus reset test |
+| make decimator_flow | the decimator through the stock ORFS flow, then slow and fast timing with a 5% derate |
+| make datasheet | doc/datasheet from the last reports in build/signoff |
 | make test | tests of the measurements and scripts |
 | make signoff | `signoff run signoff/ragsum.toml` |
-| make model, make datasheet | not built yet, and fail with a message |
 
 benches/sim.toml holds the long sine run and the comparator and clock
 generator design benches. benches/crossings.toml adds the crossings of the
@@ -177,7 +189,10 @@ prints that list.
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
 | benches | ngspice decks, and the Python command benches for the modulator and the trim |
 | layout | Magic script of ota1, the LU.b and wide-metal rule script, the finger merge and the picture script |
-| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search, comparator threshold, ngspice session |
+| model | real-number model of the modulator and its Verilator testbench |
+| rtl | sinc3 decimator, its testbenches and reference page |
+| flow | ORFS configuration, constraints and final timing of the decimator |
+| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search, comparator threshold, model fit, flow reports, ngspice session |
 | tests | tests of the measurements and scripts, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
-| doc | design review, design notes and the layout plot |
+| doc | design review, design notes, the layout plot and the datasheet with its generator |
