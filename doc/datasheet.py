@@ -86,6 +86,14 @@ DVDD supplies the output stage of the level shifter and the decimator.
 """
 
 
+# benches that simulate no corner: the level they run at and their corner column
+LOGIC_LEVELS = {
+    "decimator": ("RTL in Verilator, around the model", "no analog corner"),
+    "decimator_reset": ("RTL in Icarus", "no analog corner"),
+    "decimator_flow": ("routed layout, OpenROAD", "slow and fast of the 1.2 V library, 5% derate"),
+}
+
+
 class Missing(Exception):
     pass
 
@@ -367,8 +375,8 @@ def build(args):
     values = report.read_values(spec_folder / "values.csv")
     layout_values = report.read_values(layout_spec / "values.csv")
 
-    results = report.result_rows(config, run, values, spec_folder, pending)
-    results += report.result_rows(layout_config, layout_run, layout_values, layout_spec, pending)
+    results = report.result_rows(config, run, values, spec_folder, pending, LOGIC_LEVELS)
+    results += report.result_rows(layout_config, layout_run, layout_values, layout_spec, pending, LOGIC_LEVELS)
     commit = commit_text(output)
     compared, changed = changed_inputs(run)
 

@@ -331,6 +331,21 @@ bench on those notes and on a vector that is not available. Every trim and
 modulator run checked completed its operating point in source stepping,
 so no figure changed.
 
+The fresh-clone CI run at 90c5a7d, the first with the model, the level
+shifter and the decimator, took 58.2 minutes on 8 cores and about 410
+core-minutes, on a machine slower a core than the one of the run at 281eda2:
+int1_settling at tt took 2.6 minutes alone on this machine against 2.2 in the
+earlier run with the cores shared, and 3.6 minutes in this run with them
+shared. The twenty trim samples took 170 core-minutes (8.5 minutes a sample
+on average) and the four modulator runs 154 (37.3 to 39.2 minutes each, of
+which ngspice took 35.6 at tt and the fit of the model and its 273 cycles
+about 2.7). The start-up runs took 38 core-minutes and the model bench 10.
+A run cannot end before its longest modulator run plus the set-up before
+signoff (1.7 minutes) and the faults after it (4.2 minutes), about 45
+minutes on this machine, so the 40-minute bound and the 15-minute bound on
+the longest run both need a cycle of the modulator that costs fewer time
+points or fewer devices. Both stay in signoff/pending as ci_time.
+
 Real-number model
 -----------------
 
@@ -433,3 +448,15 @@ The detailed-route DRC report and the antenna report are empty files when
 nothing is found, so an empty report could also be one that was never
 written. The flow report takes each count from the report and checks it
 against the count that the route log prints, and a missing line fails.
+
+Model spectrum header
+---------------------
+
+The first `make datasheet` on a CI report drew neither model plot: the
+model bench writes its column header with a description after a comma
+("# frequency_hz power_dbfs, model, -6 dBFS sine"), and the reader took
+every word of the line as a column name. The test case had been written
+with the bare header, so the tests passed. The reader now takes the column
+names before the first comma, the test case carries the header as the
+model bench writes it, and a header whose names are split by a comma still
+fails.

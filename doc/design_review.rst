@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reading only. The first
 review worked the budgets through concrete cases, and a second review of the
 plan added four cases. Each finding is listed with its failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is
-not built yet is listed in signoff/pending under the part that will carry it.
+not built yet was listed in signoff/pending under the part that would carry
+it; every part is now built, and only figures not met stay in that list.
 
 Budgets
 -------
@@ -54,8 +55,9 @@ Budgets
        state-corrected estimate.
      - moderate
      - Carried by the 1% rows. The trim bench has no Cg.
-     - modulator at every corner (rows function_typical, function). The model
-       agreement row is pending until the model is built.
+     - modulator at every corner (rows function_typical, function), and row
+       model_agreement, whose model reproduces the resonator term: at most
+       0.0171% at slow in the fresh-clone CI run at 90c5a7d.
    * - B5
      - An NMOS CMFB sense pair with one shared tail at a 1.15 V gate leaves
        about 0.2 V for the tail at slow and cold.
@@ -91,7 +93,9 @@ Second review of the plan
      - DATA is two's complement with each bit counted as +1 or -1. The
        decimator computes with 20 bits and saturates its output to 19 bits.
        Its bench must hold 192 or more ones, then as many zeros.
-     - Not built yet. The rule stands with the decimator's pending entry.
+     - Decimator bench, 320 ones then 320 zeros (row decimator_bench, 0
+       mismatched words of 573 in the CI run at 90c5a7d), and the
+       decimator_no_saturation fault, caught there with 4 mismatched words.
    * - 2
      - The trim estimate ignored ota1's finite gain. Parked between 0 and
        0.37 V, V1 has a mean of 0.185 V, which at 60 dB shifts the estimate by
@@ -120,7 +124,10 @@ Second review of the plan
      - serious
      - The drawn ota1 gets a configuration of kind analog that runs DRC, LVS
        and every extracted ota1 row at every corner with the same limits.
-     - Not built yet. The rule stands with the layout's pending entry.
+     - signoff/ota1.toml runs DRC, LVS and the zero-output gain row on the
+       drawn ota1, and every bench of signoff/ragsum.toml that holds ota1
+       simulates its extracted netlist at every corner with the same limits
+       (SIGNOFF PASS for both in the CI run at 90c5a7d).
 
 Review of the first built design
 --------------------------------
@@ -149,10 +156,12 @@ configuration and pending list, by a whole CI run in a fresh clone and by
        in the modulator. A step limit above 0.5 ns was tried with six
        changes of solver and wire load, and each stalled at the fast corner
        (design notes, run time of CI).
-     - The fresh-clone CI run at 281eda2 took 26.5 minutes. The longest
-       run, a modulator at 17.6 to 19.2 minutes, misses the 15-minute
-       bound, which stays in signoff/pending as ci_time. The README records
-       each bench's time.
+     - The fresh-clone CI run at 281eda2 took 26.5 minutes. The one at
+       90c5a7d, with the model and the decimator, took 58.2 minutes on a
+       machine slower a core, with a modulator run at 37.3 to 39.2 minutes.
+       Both miss the 15-minute bound on the longest run, and the second
+       misses the 40-minute bound on the whole run, which stays in
+       signoff/pending as ci_time. The README records each bench's time.
    * - D2
      - `make sim CORNER=tt` ran 1024 cycles and gave no SNDR, because the
        record is too short for a 39 kHz band.

@@ -315,9 +315,18 @@ def status_text(row, run, pending):
     raise ReportError(f"{run.name}: the report has no status for row {row.name}")
 
 
-def result_rows(config, run, values, spec_folder, pending):
+def result_rows(config, run, values, spec_folder, pending, levels=None):
+    """Datasheet rows of a run.
+
+    levels gives, for each bench that simulates no corner, its netlist level
+    and the text of its corner column; such a bench missing from it fails.
+    """
     rows = []
+    levels = levels or {}
     for row in config.rows:
+        logic = "no_corners" in config.benches.get(row.bench, {})
+        if logic and row.bench not in levels:
+            raise ReportError(f"{config.name}: bench {row.bench} simulates no corner, and no netlist level is given for it")
         entries = values.get(row.name, [])
         value, where = "not measured", ""
         if entries:
@@ -327,21 +336,29 @@ def result_rows(config, run, values, spec_folder, pending):
                 raise ReportError(f"{run.name}: values.csv gives {chosen.value} for {row.name}, report.json {figure}")
             value = f"{format_value(chosen.value, whole=row.unit in ('', 'flag'))} {row.unit}".strip()
             where = chosen.where if len(entries) == 1 else f"{chosen.where} (worst of {len(entries)})"
-        netlist = netlist_text(row, entries, spec_folder, config.drawn)
+        if logic:
+            netlist, corner_text = levels[row.bench]
+            where = corner_text if entries else ""
+        else:
+            netlist = netlist_text(row, entries, spec_folder, config.drawn)
         rows.append([row.about or row.name, row.limit_text(), value, where, netlist,
                      status_text(row, run, pending), f"{config.name}, {row.bench}"])
     return rows
 
 
 def read_columns(path, names):
-    """A text table of len(names) numeric columns under one header line that starts with #."""
+    """A text table of len(names) numeric columns under one header line that starts with #.
+
+    The header names the columns, and may end in a description after a comma,
+    as the model bench writes it: "# frequency_hz power_dbfs, model, -6 dBFS sine".
+    """
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines or not lines[0].startswith("#"):
         raise ReportError(f"{path}: no header line starting with #")
-    header = lines[0].lstrip("#").replace(",", " ").split()
+    header = lines[0].lstrip("#").split(",")[0].split()
     if header != list(names):
         raise ReportError(f"{path}: header {header}, expected {list(names)}")
     rows = []

@@ -60,6 +60,29 @@ def test_layout_config_row_is_extracted():
     assert rows[0][4] == "extracted ota1"
 
 
+def logic_run(value):
+    config = report.Config(
+        name="small", corners=[], drawn=[],
+        rows=[report.Row(name="decimator_bench", figure="decimator.failures", about="Decimator bench", maximum=0)],
+        benches={"decimator": {"name": "decimator", "no_corners": "logic simulation"}})
+    run = report.Report(name="small", verdict="PASS", items={"decimator_bench": {"status": "pass"}}, stretch={},
+                        figures={"spec.decimator_bench": value}, checks={})
+    values = {"decimator_bench": [Value("tt", value, "", "configured")]}
+    return config, run, values
+
+
+def test_logic_bench_takes_its_level():
+    config, run, values = logic_run(0.0)
+    rows = report.result_rows(config, run, values, SMALL / "absent", [], {"decimator": ("RTL", "no analog corner")})
+    assert rows[0][2:6] == ["0", "no analog corner", "RTL", "met"]
+
+
+def test_logic_bench_with_no_level_fails():
+    config, run, values = logic_run(0.0)
+    with pytest.raises(ReportError, match="no netlist level"):
+        report.result_rows(config, run, values, SMALL / "absent", [], {"decimator_flow": ("routed", "slow")})
+
+
 def test_value_that_disagrees_with_the_report_fails(tmp_path):
     shutil.copytree(SMALL, tmp_path / "small")
     csv = tmp_path / "small" / "reports" / "small" / "spec" / "values.csv"
@@ -139,6 +162,13 @@ def test_spectrum_with_other_columns_fails():
     with pytest.raises(ReportError, match="header"):
         report.read_columns(SMALL / "reports" / "small" / "spec" / "model" / "tt" / "sndr_sweep.txt",
                             ["frequency_hz", "power_dbfs"])
+
+
+def test_description_is_not_a_column(tmp_path):
+    source = tmp_path / "spectrum.txt"
+    source.write_text("# frequency_hz, power_dbfs\n1000 -120\n2000 -110\n")
+    with pytest.raises(ReportError, match="header"):
+        report.read_columns(source, ["frequency_hz", "power_dbfs"])
 
 
 def test_log_figures():

@@ -52,17 +52,22 @@ gives its timing and reset.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/ragsum.toml` of
-`bash .ci/run` in a fresh clone at commit 281eda2 (run "CI"), which ended
-SIGNOFF OPEN in 26.5 minutes on 8 cores. In every bench that holds ota1, ota1
-is its extracted layout (Magic, capacitance only, parallel fingers merged);
-every other block is its schematic with estimated wire loads. The worst of
-the four corners (tt, slow, fast, slow_cold) is given where a row runs at
-every corner. The model, decimator and level shifter rows are open in
-signoff/pending.
+Every figure below comes from the whole `bash .ci/run` in a fresh clone at
+commit 90c5a7d with an empty HOME (run "CI"), which ran `signoff run` on
+signoff/ota1.toml and signoff/ragsum.toml and ended with SIGNOFF PASS for both
+in 58.2 minutes on 8 cores. In every bench that holds ota1, ota1 is its
+extracted layout (Magic, capacitance only, parallel fingers merged); every
+other block is its schematic with estimated wire loads. The model rows come
+from the real-number model fitted at each corner from that corner's block
+runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
+where a row runs at every corner. doc/datasheet/datasheet.md lists every row
+of the same run.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
+| SNDR at -6 dBFS in 39 kHz, 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.6 dB, missed | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0171 % | slow | model and extracted ota1 | CI, modulator |
 | Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0026 % | tt | extracted ota1 | CI, modulator |
 | Quarter-scale DC error, every corner | at most 1 % | 0.0091 % | slow | extracted ota1 | CI, modulator |
 | Supply current while converting | at most 1.3 mA | 0.950 mA | tt | extracted ota1 | CI, modulator |
@@ -92,13 +97,30 @@ signoff/pending.
 | Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
 | Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
 | Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
+| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | schematic | CI, level_down |
+| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.4 ns | slow | schematic | CI, level_down |
+| Level shifter OUT high, share of DVDD | at least 90 % | 100 % | every corner | schematic | CI, level_down |
+| Level shifter OUT low, share of DVDD | at most 10 % | 0.00008 % | slow | schematic | CI, level_down |
+| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | schematic | CI, level_down |
+| Decimator bench around the model, mismatched words | 0 | 0 of 573 | no analog corner | RTL, Verilator | CI, decimator |
+| Decimator reset test, unknown output bits | 0 | 0 | no analog corner | RTL, Icarus | CI, decimator_reset |
+| Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
+| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 19.64 ns | slow and fast | routed layout | CI, decimator_flow |
+| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.123 ns | slow and fast | routed layout | CI, decimator_flow |
 | ota1 area | reported | 16,615 um² | | layout | CI, signoff/ota1.toml |
-| SNDR at -6 dBFS, model | at least 70 dB | not built | | | |
 
+The model's other figures at tt in the same run: a1 0.3700, b1 0.3701,
+g 0.00235, a2 0.3996, b2 0.2997, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
+settling time constants 5.20 ns and 7.12 ns. SNDR by corner: 72.80 dB at
+tt, 72.60 at slow, 73.19 at fast and 73.59 at slow_cold (CI, model).
+
+Each configuration caught its planted faults in the same run: in
+signoff/ragsum.toml, cmfb_sense_swapped (ota1 gain at zero output -3.1 dB at
+fast), cs2_halved (model SNDR 67.3 dB at tt) and decimator_no_saturation (4
+mismatched words); in signoff/ota1.toml, cascode_gate_open (LVS mismatch).
 signoff/ota1.toml passed DRC (the kit's KLayout deck), LVS and its gain row
-at the four corners in the same run (SIGNOFF PASS), and caught its layout
-fault. The project's own LU.b and wide-metal script reads zero on every rule
-for build/ota1.gds.
+at the four corners. The project's own LU.b and wide-metal script reads zero
+on every rule for build/ota1.gds.
 
 The untrimmed sigma of 4.52 mV is that of these 20 draws. A 40-sample
 operating-point check put the population near 3 mV, and the trim range of
@@ -121,23 +143,34 @@ outside CI on the schematic (design notes, crossing runs).
 
 ## Bench run times
 
-Times of single runs at tt in the CI run, one ngspice thread each, with
-other runs sharing the eight cores.
+Times of single runs at tt in the CI run, one ngspice thread each, with the
+other runs sharing the eight cores, from the first to the last file of each
+run folder.
 
 | Bench | Kind | Run time at tt |
 |---|---|---|
-| ota1_gain, ota1_noise, ota1_stability, ota2_stability | DC, .noise, AC | a few seconds each |
-| bias, trim_dac | DC sweeps | about 10 s |
-| trim_step | DC, every code | about 2 min with the trim samples running |
-| comparator_offset | 91 single-decision transients | about 40 s |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 2.2 min |
-| startup | transient from the VDD ramp, 80 cycles | 5.6 min |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 3.2 to 4.5 min a sample |
-| modulator | transient, 273 cycles | 18.6 min (17.6 to 19.2 over the corners) |
+| ota1_noise, ota2_stability, bias, trim_dac | .noise, AC, DC sweeps | under 5 s each |
+| ota1_gain, ota1_stability | DC, AC | 13 s and 25 s (up to 84 s at slow_cold) |
+| decimator, decimator_reset | Verilator and Icarus | 22 s and under 1 s |
+| level_down | transient | 27 s |
+| trim_step | DC, every code | 30 s |
+| comparator_offset | 91 single-decision transients | about 45 s a sample |
+| model | block runs, fit and 2^16 model cycles at 8 levels | 2.7 min (2.3 to 3.1 over the corners) |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 3.6 min |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 4.5 min |
+| startup | transient from the VDD ramp, 80 cycles | 9.5 min |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 8.5 min a sample on average, at most 9.9 |
+| modulator | transient, 273 cycles, then the model fit and its 273 cycles | 38.4 min (37.3 to 39.2 over the corners), of which ngspice 35.6 |
 
-The whole CI run took 26.5 minutes on 8 cores, within the 30-minute aim.
-The modulator run misses the 15-minute bound on the longest run, so that
-part of ci_time stays in signoff/pending.
+The whole CI run took 58.2 minutes on 8 cores and about 410 core-minutes,
+of which the 20 trim samples took 170 and the four modulator runs 154. It
+misses the 40-minute bound set for the run with the model and the
+decimator, and the 30-minute aim, and a
+modulator run misses the 15-minute bound on the longest run, so ci_time
+stays in signoff/pending. This machine is slower a core than the one of the
+earlier run at 281eda2 (26.5 minutes before the model and the decimator):
+int1_settling at tt took 2.6 minutes alone here against 2.2 minutes there
+with the cores shared.
 
 ## Use
 
@@ -179,8 +212,11 @@ signoff/ragsum.limits.toml (a copy of the locked file, included unchanged)
 and plants the faults. signoff/ota1.toml, of kind analog, holds the drawn
 ota1 alone to the kit's DRC deck, netgen LVS and its zero-output gain row,
 and plants the layout fault. Only a last line of SIGNOFF PASS is signed off.
-While rows stand in signoff/pending the last line is SIGNOFF OPEN, and CI
-prints that list.
+A row that stands in signoff/pending as CONFIG:spec:ROW turns that
+configuration's last line to SIGNOFF OPEN. An entry with no colon, such as
+ci_time, is an open item of the project that signoff does not judge: CI
+prints the whole list before it runs signoff, and such an item stays open
+whatever the last line says.
 
 ## Layout of the project
 

@@ -5,9 +5,10 @@ Ragsum is a hard macro that digitises the inductor-current sense voltage of
 switched-capacitor delta-sigma modulator on IHP SG13G2, built from sg13_hv
 devices. The clock is 5 MHz and the oversampling ratio 64, which gives a
 39 kHz band with a target of 70 dB SNDR. Full scale is ±1.0 V differential
-against the 1.0 V between VREFP and VREFN. The bitstream is meant for a
-sinc3 decimator by 64 with 19-bit output words, and a 5-bit offset trim is
-set in production.
+against the 1.0 V between VREFP and VREFN. A 5-bit offset trim is set in
+production. The bitstream DOUT passes through a level shifter into the 1.2 V
+domain (DVDD), where a sinc3 decimator by 64 turns it into 19-bit words at
+78.125 kHz.
 
 The loop is a chain of two delaying integrators with a local resonator. The
 first integrator's amplifier (ota1) is a folded-cascode OTA. Its
@@ -30,6 +31,11 @@ ota1 for code c.
 | CLK | input | 5 MHz clock, 0 to VDD |
 | T0 to T4 | input | trim code, two's complement with T4 as the sign, 0 to VDD |
 | DOUT | output | bitstream, drives 2 pF |
+| DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
+| CLK of the decimator | input | the 5 MHz clock at DVDD level |
+| RST_N | input | decimator reset, active low, DVDD domain |
+| DATA[18:0] | output | decimated word, two's complement, DVDD domain |
+| VALID | output | high for one clock when DATA takes a new word |
 
 ## Operating conditions
 
@@ -59,11 +65,11 @@ The testbenches feed VINP and VINN through 1 kΩ each, VREFP and VREFN through
 200 Ω, VCM through 1 kΩ and CLK through 100 Ω with 2 ns edges. IBIAS comes
 from a current source with 10 MΩ in parallel. The start-up figure holds VCM,
 the references, IBIAS and the inputs at their full values while VDD ramps.
-DVDD supplies only the decimator, which is not built yet.
+DVDD supplies the output stage of the level shifter and the decimator.
 
 ## Performance
 
-The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF OPEN) and `signoff run signoff/ota1.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 92e4a89. Of the 23 committed files that the ragsum run read, these differ in this tree: benches/ota1_noise.sp.
+The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF PASS) and `signoff run signoff/ota1.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 90c5a7d with uncommitted changes. The 27 committed files that the ragsum run read are unchanged in this tree.
 
 Where a row runs at several corners or samples, the worst value is given with the number of values. The Run column gives the configuration (ragsum is signoff/ragsum.toml and ota1 is signoff/ota1.toml) and the bench.
 
@@ -75,9 +81,9 @@ A bench marked extracted ota1 simulated ota1 from its extracted layout (Magic, c
 | Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00911 % | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | Mean VDD current while converting, transistors | at most 1.3 mA | 0.950 mA | tt | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | From VDD at 90% to both integrator output common modes within 50 mV of VCM and the bitstream toggling, transistors | at most 20 us | 0.245 us | tt (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, startup |
-| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | not measured |  | model | open: the real-number model is not built yet, and sndr_db comes from it | ragsum, model |
-| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | not measured |  | model | not measured (stretch) | ragsum, model |
-| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | not measured |  |  | open: the real-number model is not built yet, so the modulator bench prints no model_error_pct | ragsum, modulator |
+| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | 72.6 dB | slow (worst of 4) | model | met | ragsum, model |
+| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | 72.6 dB | slow (worst of 4) | model | missed (stretch) | ragsum, model |
+| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | 0.0171 % | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_noise |
 | First OTA input noise, 100 Hz to 39 kHz, stretch | at most 25 uV (stretch) | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met (stretch) | ragsum, ota1_noise |
 | First OTA DC gain at zero differential output | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
@@ -91,11 +97,11 @@ A bench marked extracted ota1 simulated ota1 from its extracted layout (Magic, c
 | Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.318 mV | tt sample 14 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
 | Input offset before trim, sigma of 20 samples, reported | reported | 4.52 mV | tt, sigma of 20 samples | extracted ota1, other blocks schematic (report: schematic) | reported | ragsum, trim |
 | Largest input-referred offset change between adjacent trim codes, at the 27 C trim temperature of each process and supply corner | at most 0.8 mV | 0.681 mV | slow temp=27 (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim_step |
-| Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator |
-| Reset test in Icarus, output bits unknown after reset | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_reset |
-| Routed decimator, routing and DRC violations | at most 0 | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured |  |  | open: the sinc3 decimator is not built yet | ragsum, decimator_flow |
+| Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | 0 | no analog corner | RTL in Verilator, around the model | met | ragsum, decimator |
+| Reset test in Icarus, output bits unknown after reset | at most 0 | 0 | no analog corner | RTL in Icarus | met | ragsum, decimator_reset |
+| Routed decimator, routing and DRC violations | at most 0 | 0 | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 19.6 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.123 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 80.7 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
 | First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 66.3 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 93.9 deg | fast (worst of 4) | schematic | met | ragsum, ota2_stability |
@@ -112,6 +118,11 @@ A bench marked extracted ota1 simulated ota1 from its extracted layout (Magic, c
 | Trim DAC current into OUTP from 0.3 V to VDD - 1.0 V, all 31 units on that side, change against its mean | at most 1 % | 0.0785 % | fast (worst of 4) | schematic | met | ragsum, trim_dac |
 | Trim DAC current into OUTN from 0.3 V to VDD - 1.0 V, all 31 units on that side, change against its mean | at most 1 % | 0.0785 % | fast (worst of 4) | schematic | met | ragsum, trim_dac |
 | First OTA bias current with its pin from VDD - 0.6 V down to 0.5 V, change against its mean | at most 2 % | 1.38 % | fast (worst of 4) | schematic | met | ragsum, bias |
+| Level shifter, larger of the rise and fall delays from IN at VDD/2 to OUT at DVDD/2, IN driven by out_buffer into 2 pF | at most 10 ns | 1.23 ns | slow (worst of 4) | schematic | met | ragsum, level_down |
+| Level shifter, time from OUT at DVDD/2 to the decimator flip-flop's clock edge, with D changing 20 ns after the modulator clock edge | at least 60 ns | 75.4 ns | slow (worst of 4) | schematic | met | ragsum, level_down |
+| Level shifter, settled OUT high level, share of DVDD | at least 90 % | 100 % | tt (worst of 4) | schematic | met | ragsum, level_down |
+| Level shifter, settled OUT low level, share of DVDD | at most 10 % | 0.0000803 % | slow (worst of 4) | schematic | met | ragsum, level_down |
+| Level shifter, static VDD pin current with IN settled high and low, the larger | at most 1000 pA | 33.0 pA | slow (worst of 4) | schematic | met | ragsum, level_down |
 | First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
 
 ## Open items
@@ -120,13 +131,7 @@ These parts of the design are listed in signoff/pending and are not built or not
 
 | Item | State |
 |---|---|
-| model | real-number SystemVerilog model in Verilator with each integrator's gain, bandwidth, slew, swing and noise and the comparator offset, fitted per corner by make model; not built. make sim must then print the in-band spectrum and SNDR where its record allows and say plainly where it does not (finding D2 of the review of the first built design) |
-| decimator | sinc3 decimator by 64 with its self-checking bench, Icarus reset test and OpenROAD run; not built. DATA must be two's complement with each bit counted as +1 or -1, computed in 20 bits and saturated to 19, and its bench must hold 192 or more ones, then as many zeros (Cases from a second review of the plan, case 1) |
-| level_down | DOUT into the 1.2 V decimator domain; not built |
-| datasheet | make datasheet writes doc/datasheet from the last reports in build/signoff, but exits 1 until the model bench writes spectrum.txt and sndr_sweep.txt and a whole signoff run writes the noise_density.txt of the ota1_noise bench |
-| fault_model | the second circuit fault, which must move a figure of the model; comes with the model |
-| fault_logic | the logic fault; comes with the decimator |
-| ci_time | the fresh-clone CI run took 26.5 min on 8 cores, within the 30-minute aim, but a modulator run takes 17.6 to 19.2 min in it (17.2 min at tt alone, the best figure) against the 15-minute bound on the longest run. Step limits of 0.75, 1 and 2 ns stall the fast corner on a timestep too small at the int1 input, and six changes of solver, tolerance and wire load only moved the stall (design notes, run time of CI) |
+| ci_time | the fresh-clone CI run took 26.5 min on 8 cores before the model was added, within the 30-minute aim, but a modulator run takes 17.6 to 19.2 min in it (17.2 min at tt alone, the best figure) against the 15-minute bound on the longest run. Step limits of 0.75, 1 and 2 ns stall the fast corner on a timestep too small at the int1 input, and six changes of solver, tolerance and wire load only moved the stall (design notes, run time of CI) |
 
 ## ota1 layout
 
@@ -149,22 +154,30 @@ Each fault is a deliberate slip planted in a copy of the project, which the run 
 
 | Fault | Run | Result | Report |
 |---|---|---|---|
+| decimator_no_saturation | ragsum | caught | caught by spec:decimator_bench: 4 (at most 0) at tt |
 | cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.06415 dB (at least 60) at fast; 4 values from -3.0642 to 0.12999, 4 outside |
+| cs2_halved | ragsum | caught | caught by spec:sndr: 67.3096 dB (at least 70) at tt; 4 values from 67.31 to 68.077, 4 outside |
 | cascode_gate_open | ota1 | caught | the command exited with 2 and printed 'the layout does not match the schematic' |
 
 ## Plots
 
 ### Model output spectrum
 
-This plot is missing, because its input failed (`build/signoff/ragsum/spec/model/tt/spectrum.txt: missing`).
+![Model output spectrum](spectrum.png)
+
+Output spectrum of the real-number model with a -6 dBFS sine at tt. Drawn from `build/signoff/ragsum/spec/model/tt/spectrum.txt` of the ragsum run.
 
 ### SNDR against input level
 
-This plot is missing, because its input failed (`build/signoff/ragsum/spec/model/tt/sndr_sweep.txt: missing`).
+![SNDR against input level](sndr_sweep.png)
+
+SNDR in 39 kHz of the real-number model at tt. Drawn from `build/signoff/ragsum/spec/model/tt/sndr_sweep.txt` of the ragsum run.
 
 ### ota1 noise density
 
-This plot is missing, because its input failed (`build/signoff/ragsum/spec/ota1_noise/tt/noise_density.txt: missing`).
+![ota1 noise density](ota1_noise.png)
+
+Input-referred noise density of ota1 from .noise, at tt and slow. From 100 Hz to 39 kHz it integrates to 8.7 uV at tt, 11.0 uV at slow. Drawn from `build/signoff/ragsum/spec/ota1_noise/tt/noise_density.txt`, `build/signoff/ragsum/spec/ota1_noise/slow/noise_density.txt` of the ragsum run.
 
 ### Phase margins
 
