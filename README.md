@@ -61,7 +61,9 @@ other block is its schematic with estimated wire loads. The model rows come
 from the real-number model fitted at each corner from that corner's block
 runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
 where a row runs at every corner. doc/datasheet/datasheet.md lists every row
-of the same run.
+of the same run. A second fresh-clone run at a21b5af, whose changes are in the
+datasheet script and the documents only, wrote the same values.csv and ended
+with SIGNOFF PASS for both configurations in 65.1 minutes.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -113,6 +115,8 @@ The model's other figures at tt in the same run: a1 0.3700, b1 0.3701,
 g 0.00235, a2 0.3996, b2 0.2997, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
 settling time constants 5.20 ns and 7.12 ns. SNDR by corner: 72.80 dB at
 tt, 72.60 at slow, 73.19 at fast and 73.59 at slow_cold (CI, model).
+`make model CORNER=tt` runs the same bench at one corner and prints these
+figures.
 
 Each configuration caught its planted faults in the same run: in
 signoff/ragsum.toml, cmfb_sense_swapped (ota1 gain at zero output -3.1 dB at
@@ -161,6 +165,9 @@ run folder.
 | startup | transient from the VDD ramp, 80 cycles | 9.5 min |
 | trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 8.5 min a sample on average, at most 9.9 |
 | modulator | transient, 273 cycles, then the model fit and its 273 cycles | 38.4 min (37.3 to 39.2 over the corners), of which ngspice 35.6 |
+
+In the run at a21b5af the same runs took 5 to 15% longer: a modulator run
+41.2 to 44.6 minutes, a trim sample 8.8 minutes on average.
 
 The whole CI run took 58.2 minutes on 8 cores and about 410 core-minutes,
 of which the 20 trim samples took 170 and the four modulator runs 154. It
