@@ -346,6 +346,32 @@ minutes on this machine, so the 40-minute bound and the 15-minute bound on
 the longest run both need a cycle of the modulator that costs fewer time
 points or fewer devices. Both stay in signoff/pending as ci_time.
 
+One more change of the step was tried after that run, outside CI, on a copy
+of the modulator bench at the fast corner with trapezoidal integration in
+place of gear:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Effect on the figure
+   * - method=trap at a 2 ns step limit, 76-cycle sine
+     - not taken
+     - stopped at 0.25 us on a timestep too small at node vinp
+   * - method=trap at a 1 ns step limit, 76-cycle sine
+     - 5.3 min alone (319 time points a cycle) against 9.1 min at 0.5 ns
+       with gear beside one other run (604 a cycle)
+     - the same 60 decisions, V1 within 0.2 mV of the gear run at every
+       cycle
+   * - method=trap at a 1 ns step limit, the 273-cycle quarter-scale DC run
+     - not taken
+     - stopped at 47.35 us, cycle 236, on a timestep too small at node
+       vinp, like gear at 0.75 ns
+
+So the stall moves with the integration method as it did with the
+tolerances, and the step limit stays at 0.5 ns with gear.
+
 Real-number model
 -----------------
 

@@ -154,8 +154,9 @@ configuration and pending list, by a whole CI run in a fresh clone and by
        single devices of unit fingers, a trim search from the predicted
        code (5 runs a sample), 6 + 8 cycles a code and 16 skipped cycles
        in the modulator. A step limit above 0.5 ns was tried with six
-       changes of solver and wire load, and each stalled at the fast corner
-       (design notes, run time of CI).
+       changes of solver and wire load and then with trapezoidal
+       integration, and each stalled at the fast corner (design notes, run
+       time of CI).
      - The fresh-clone CI run at 281eda2 took 26.5 minutes. The one at
        90c5a7d, with the model and the decimator, took 58.2 minutes on a
        machine slower a core, with a modulator run at 37.3 to 39.2 minutes,

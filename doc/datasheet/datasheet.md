@@ -69,7 +69,7 @@ DVDD supplies the output stage of the level shifter and the decimator.
 
 ## Performance
 
-The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF PASS) and `signoff run signoff/ota1.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit a21b5af with uncommitted changes. The 27 committed files that the ragsum run read are unchanged in this tree.
+The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF PASS) and `signoff run signoff/ota1.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 32bfcef with uncommitted changes. The 27 committed files that the ragsum run read are unchanged in this tree.
 
 Where a row runs at several corners or samples, the worst value is given with the number of values. The Run column gives the configuration (ragsum is signoff/ragsum.toml and ota1 is signoff/ota1.toml) and the bench.
 
@@ -131,7 +131,7 @@ These parts of the design are listed in signoff/pending and are not built or not
 
 | Item | State |
 |---|---|
-| ci_time | the fresh-clone CI runs of 90c5a7d and a21b5af took 58.2 and 65.1 min on 8 cores (the first about 410 core-minutes: 20 trim samples 170, four modulator runs 154) against the 40-minute bound set for the run with the model and the decimator and the 30-minute aim, and a modulator run took 37.3 to 39.2 min in the first (ngspice 35.6 min at tt) and 41.2 to 44.6 in the second, against the 15-minute bound on the longest run. Best figures: 26.5 min for the whole run and 17.2 min for a modulator run alone, at 281eda2 before the model and the decimator, on a machine faster a core (int1_settling at tt took 2.2 min there with the cores shared, 2.6 min alone here). A run cannot end before its longest modulator run, so this stays out of reach until a cycle costs fewer time points or fewer devices: step limits of 0.75, 1 and 2 ns stall the fast corner on a timestep too small at the int1 input, and six changes of solver, tolerance and wire load only moved the stall (design notes, run time of CI) |
+| ci_time | the fresh-clone CI runs of 90c5a7d and a21b5af took 58.2 and 65.1 min on 8 cores (the first about 410 core-minutes: 20 trim samples 170, four modulator runs 154) against the 40-minute bound set for the run with the model and the decimator and the 30-minute aim, and a modulator run took 37.3 to 39.2 min in the first (ngspice 35.6 min at tt) and 41.2 to 44.6 in the second, against the 15-minute bound on the longest run. Best figures: 26.5 min for the whole run and 17.2 min for a modulator run alone, at 281eda2 before the model and the decimator, on a machine faster a core (int1_settling at tt took 2.2 min there with the cores shared, 2.6 min alone here). A run cannot end before its longest modulator run, so this stays out of reach until a cycle costs fewer time points or fewer devices: step limits of 0.75, 1 and 2 ns stall the fast corner on a timestep too small at the int1 input, and seven changes of solver, tolerance, wire load and integration method (trapezoidal at 1 ns stopped at cycle 236 of 273) only moved the stall (design notes, run time of CI) |
 
 ## ota1 layout
 
