@@ -159,11 +159,12 @@ configuration and pending list, by a whole CI run in a fresh clone and by
        time of CI).
      - The fresh-clone CI run at 281eda2 took 26.5 minutes. The one at
        90c5a7d, with the model and the decimator, took 58.2 minutes on a
-       machine slower a core, with a modulator run at 37.3 to 39.2 minutes,
-       and the one at a21b5af 65.1 minutes with the same figures.
-       Both miss the 15-minute bound on the longest run, and the second
-       misses the 40-minute bound on the whole run, which stays in
-       signoff/pending as ci_time. The README records each bench's time.
+       machine slower a core, with a modulator run at 37.3 to 39.2 minutes;
+       those at a21b5af and 1731993 took 65.1 and 56.5 minutes with the
+       same figures. Every run misses the 15-minute bound on the longest
+       run, and the three with the model miss the 40-minute bound on the
+       whole run, which stays in signoff/pending as ci_time. The README
+       records each bench's time.
    * - D2
      - `make sim CORNER=tt` ran 1024 cycles and gave no SNDR, because the
        record is too short for a 39 kHz band.

@@ -63,7 +63,8 @@ runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
 where a row runs at every corner. doc/datasheet/datasheet.md lists every row
 of the same run. A second fresh-clone run at a21b5af, whose changes are in the
 datasheet script and the documents only, wrote the same values.csv and ended
-with SIGNOFF PASS for both configurations in 65.1 minutes.
+with SIGNOFF PASS for both configurations in 65.1 minutes, and a third at
+1731993, after documents only, did the same in 56.5 minutes.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
