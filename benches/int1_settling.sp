@@ -17,6 +17,11 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vt t0 0 0
 
+* chop = 1 runs the same step with the chopper toggling every cycle, so the
+* core outputs of ota1 reverse as the measured phase begins
+.param chop=0
+vchop chop 0 {chop*vdd}
+
 * the clock starts high, so that the operating point is taken in phase 1.
 * the phase 2 after the step lasts 600 ns instead of 98 ns, so the value
 * that the step settles to is read from the same run; up to the normal end
@@ -41,11 +46,11 @@ rpatref patref_src patref 1k
 
 xbias vdd 0 ibias iota1 iota2 itrim bias
 xtrim vdd 0 itrim t0 t0 t0 t0 t0 trimp trimn trim_dac
-xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen
+xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
 xcomp vdd 0 pat patref p1 d db comparator
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb v1p v1n sum1p sum1n int1
++ dp dpb dn dnb chs chsb chx chxb v1p v1n sum1p sum1n int1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v2p v2n sum2p sum2n int2
 
@@ -54,10 +59,10 @@ xload vdd 0 v2p v2n p1 dl dlb comparator
 
 * summing nodes and outputs start at vcm, the latches in a defined state
 .ic v(sum1p)=1.65 v(sum1n)=1.65 v(v1p)=1.65 v(v1n)=1.65 v(sum2p)=1.65 v(sum2n)=1.65 v(v2p)=1.65 v(v2n)=1.65
-.ic v(d)=0 v(db)={vdd} v(dl)=0 v(dlb)={vdd}
+.ic v(d)=0 v(db)={vdd} v(dl)=0 v(dlb)={vdd} v(xclock.chq)=0 v(xclock.chqb)={vdd}
 
 .control
-save v(vdd) v(v1p) v(v1n) v(p1) v(p2) v(p2e) v(d)
+save v(vdd) v(v1p) v(v1n) v(p1) v(p2) v(p2e) v(d) v(chs)
 tran 0.1n 1700n
 let half = mean(v(vdd))/2
 let v1 = v(v1p) - v(v1n)
@@ -69,6 +74,8 @@ meas tran ton when v(p2)=$&half rise=6
 meas tran toff when v(p2e)=$&half fall=1 td=$&ton
 meas tran tp2 when v(p2)=$&half fall=1 td=$&toff
 meas tran dstep find v(d) at=$&ton
+meas tran chsbefore find v(chs) at=$&tonprev
+meas tran chsstep find v(chs) at=$&ton
 let tend = ton + toffprev - tonprev
 let twin = ton + 80e-9
 let t40 = ton + 40e-9
@@ -95,11 +102,13 @@ let tau = 20 / ln(abs(v40 - vsettled) / abs(v60 - vsettled))
 let window = (tend - twin) * 1e9
 let offstep = (vafter - vbefore) * 1e3
 let dlevel = dstep / v(vdd)[0]
+let flipped = abs(chsstep - chsbefore) / v(vdd)[0]
 echo "error_pct = $&error"
 echo "step_v = $&stepv"
 echo "tau_ns = $&tau"
 echo "window_ns = $&window"
 echo "switch_off_step_mv = $&offstep"
 echo "d_in_phase = $&dlevel"
+echo "chopper_flipped = $&flipped"
 .endc
 .end

@@ -1,17 +1,10 @@
-"""Whole modulator on transistors.
-
-By default the input is a quarter of full scale, and the bench prints
-error_pct (state-corrected mean against the input, share of full scale),
-idd_ma, and model_error_pct, the model fitted at the corner and run with the
-same input for the same cycles, against the transistors. With RAGSUM_INPUT=sine the input is a -6 dBFS sine over
-RAGSUM_CYCLES cycles and only the bitstream is written. RAGSUM_BITSTREAM
-names a copy of the bitstream outside the run folder.
-"""
-
+import argparse
 import os
 import shutil
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -26,7 +19,11 @@ MEASURE = 256
 SINE_RECORD = 1024
 VIN = 0.25
 FULL_SCALE = 1.0
-SIGNALS = ["v1p", "v1n", "d", "idd"]
+SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "idd"]
+# a mode change comes at a seeded cycle after the skipped ones, and is followed
+# for 128 cycles
+TOGGLE_SEED = 7
+AFTER_TOGGLE = 128
 
 
 def sine_hertz(cycles):
@@ -35,38 +32,60 @@ def sine_hertz(cycles):
     return simreport.signal_bin(recorded) / (recorded * stimulus.PERIOD_NS * 1e-9)
 
 
-def body(cycles, sine=False):
+def toggle_cycle(seed=TOGGLE_SEED):
+    return SETTLE + 16 + int(np.random.default_rng(seed).integers(0, 32))
+
+
+def body(cycles, sine=False, chop=False, toggle=None):
     stop = stimulus.rising_edge_ns(cycles) + 100
+    # chop changes in the middle of phase 1, away from the fall of p1e that samples it
+    toggle_ns = None if toggle is None else stimulus.rising_edge_ns(toggle) + 50
+    if sine:
+        sources = stimulus.sources(0.5, sine_hz=sine_hertz(cycles), chop=chop, toggle_ns=toggle_ns)
+    else:
+        sources = stimulus.sources(VIN, chop=chop, toggle_ns=toggle_ns)
     return f"""
-{stimulus.sources(0.5, sine_hz=sine_hertz(cycles)) if sine else stimulus.sources(VIN)}
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 dout modulator
+{sources}
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 chop dout modulator
 cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
 .ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}
 .ic v(xdut.sum2p)={stimulus.VCM} v(xdut.sum2n)={stimulus.VCM} v(xdut.v2p)={stimulus.VCM} v(xdut.v2n)={stimulus.VCM}
+{stimulus.chopper_start("xdut.xclock")}
 * at a 1 or 2 ns step limit the fast corner stopped on a timestep too small
 .control
-save v(xdut.v1p) v(xdut.v1n) v(xdut.d) i(vdd)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) i(vdd)
 tran 0.5n {stop}n
 let idd = -i(vdd)
-wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.d) idd
+wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) idd
 .endc
 """
 
 
-def measure(folder, vdd):
+def record(folder, vdd, first, cycles):
+    """Decisions, chopper states and both integrator states of cycles first to first + cycles - 1.
+
+    The states are taken at the end of each hold phase, one before the first
+    decision, so they number one more than the cycles.
+    """
     data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
     time = data["time"]
-    cycles = range(SETTLE, SETTLE + MEASURE)
-    decision_ns = [stimulus.rising_edge_ns(n) + 100 for n in cycles]
-    state_ns = [stimulus.rising_edge_ns(n) + 95 for n in range(SETTLE, SETTLE + MEASURE + 1)]
-    d = waves.sample(time, data["d"], [t * 1e-9 for t in decision_ns])
-    decisions = [1 if level > vdd / 2 else -1 for level in d]
-    v1 = waves.sample(time, data["v1p"] - data["v1n"], [t * 1e-9 for t in state_ns])
+    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(first, first + cycles)]
+    state_s = [(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(first, first + cycles + 1)]
+    decisions = np.where(waves.sample(time, data["d"], decision_s) > vdd / 2, 1, -1)
+    v1 = waves.sample(time, data["v1p"] - data["v1n"], state_s)
+    v2 = waves.sample(time, data["v2p"] - data["v2n"], state_s)
+    chopper = fit.chopper_states(time, data["chs"], cycles, first)
+    return data, decisions, chopper, v1, v2
+
+
+def measure(folder, data, decisions, v1):
+    decisions, v1 = decisions[:MEASURE], v1[:MEASURE + 1]
     a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
     mean = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF)
-    start, stop = state_ns[0] * 1e-9, state_ns[-1] * 1e-9
-    idd = waves.mean_over(time, data["idd"], start, stop)
+    start = (stimulus.rising_edge_ns(SETTLE) + 95) * 1e-9
+    stop = (stimulus.rising_edge_ns(SETTLE + MEASURE) + 95) * 1e-9
+    idd = waves.mean_over(data["time"], data["idd"], start, stop)
     bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
     return mean, {
         "error_pct": estimate.error_share(mean, VIN, stimulus.VREF, FULL_SCALE),
@@ -76,40 +95,79 @@ def measure(folder, vdd):
     }
 
 
-def model_mean(folder, temperature):
+def model_mean(executable, parameters, folder, chop):
     """State-corrected mean of the model fitted at the corner, over the same cycles."""
-    parameters, _ = fit.parameters(folder, temperature)
-    executable = model.build(folder)
-    bits, v1, _ = model.run(executable, parameters, folder, "model_dc", SETTLE + MEASURE, level=VIN)
+    bits, v1, _ = model.run(executable, parameters, folder, "model_dc", SETTLE + MEASURE, level=VIN, chop=chop)
     bits, v1 = bits[SETTLE:SETTLE + MEASURE], v1[SETTLE:SETTLE + MEASURE + 1]
     a1 = estimate.fit_a1(bits, v1, stimulus.VREF)
     return estimate.state_corrected_mean(bits, v1, a1, stimulus.VREF)
 
 
-def sine_bits(folder, vdd, cycles):
-    data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
-    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(SETTLE, cycles)]
-    decisions = [1 if level > vdd / 2 else -1 for level in waves.sample(data["time"], data["d"], decision_s)]
-    bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
-    return {"cycles": len(decisions)}
+def trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping):
+    """Rms and peak one-step errors of the model driven along the transistors' own states, in uV."""
+    states = np.where(chopping, chopper, 0.0)
+    error1, error2 = model.replay(model.build_replay(folder), parameters, folder, "modulator", vin, decisions,
+                                  states, v1, v2)
+    figures = model.step_errors(error1, error2)
+    return {f"step_{name}_uv": value * 1e6 for name, value in figures.items()}
+
+
+def chopping_by_cycle(first, cycles, chop, toggle):
+    """Whether CHOP is high as each cycle's phase 2 begins, when the clock generator samples it."""
+    levels = np.full(cycles, bool(chop))
+    if toggle is not None:
+        levels[np.arange(first, first + cycles) >= toggle] = not chop
+    return levels
+
+
+def sine_input(first, cycles, record_cycles):
+    """The source's differential input at the end of each sampling phase."""
+    instants = np.array([(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(first, first + cycles)])
+    return 0.5 * np.sin(2 * np.pi * sine_hertz(record_cycles) * instants)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chop", action="store_true", help="CHOP high from the start")
+    parser.add_argument("--toggle", action="store_true", help="CHOP changes at a seeded cycle")
+    options = parser.parse_args()
     env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
-    cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD)) if sine else SETTLE + MEASURE + 1
-    deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine), ["int1", "int2", "modulator"])
-    ngspice.run(deck, "modulator")
+    toggle = toggle_cycle() if options.toggle else None
     if sine:
-        figures = sine_bits(env["SIGNOFF_DIR"], vdd, cycles)
+        cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD))
+    elif toggle is not None:
+        cycles = toggle + AFTER_TOGGLE
     else:
-        mean, figures = measure(env["SIGNOFF_DIR"], vdd)
-        predicted = model_mean(Path(env["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+        cycles = SETTLE + MEASURE + 1
+    deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine, options.chop, toggle),
+                        ["int1", "int2", "modulator"])
+    ngspice.run(deck, "modulator")
+
+    parameters, _ = fit.parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
+    measured = cycles - 1 - SETTLE
+    data, decisions, chopper, v1, v2 = record(folder, vdd, SETTLE, measured)
+    chopping = chopping_by_cycle(SETTLE, measured, options.chop, toggle)
+    vin = sine_input(SETTLE, measured, cycles) if sine else np.full(measured, VIN)
+    figures = trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping)
+    if sine:
+        bitfile.write_bits(folder / "bitstream.txt", decisions)
+        figures["cycles"] = measured
+        figures["v1_peak_v"] = float(abs(v1).max())
+    elif toggle is not None:
+        figures["toggle_cycle"] = toggle
+        figures["recovery_cycles"] = estimate.recovery_cycles(decisions, v1, parameters["a1"], stimulus.VREF, VIN,
+                                                              toggle - SETTLE, FULL_SCALE)
+    else:
+        mean, measured_figures = measure(folder, data, decisions, v1)
+        figures.update(measured_figures)
+        predicted = model_mean(model.build(folder), parameters, folder, options.chop)
         figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
     target = os.environ.get("RAGSUM_BITSTREAM")
     if target:
-        shutil.copyfile(Path(env["SIGNOFF_DIR"]) / "bitstream.txt", target)
+        shutil.copyfile(folder / "bitstream.txt", target)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

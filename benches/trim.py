@@ -3,15 +3,21 @@
 Every code of a sample runs in one ngspice session on one deck, with only
 the TRIM pin sources changed by alterparam, so every code sees the same
 mismatch draw. Prints offset_trimmed_mv, offset_untrimmed_mv, the chosen
-code and the change between two runs of the same code.
+code and the change between two runs of the same code. With --chop the
+chopper runs and the offset at code 0 is printed as offset_chopped_mv,
+with no search, because the trim current is chopped with the OTA's own
+offset.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ragsum import estimate, ngspice, stimulus, trim, waves  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ragsum import estimate, fit, ngspice, stimulus, trim, waves  # noqa: E402
 
 # The summing-node common mode settles from its .ic over the first cycles.
 # With 2 cycles skipped an estimate moved by up to 11 uV, with 6 skipped and
@@ -19,7 +25,7 @@ from ragsum import estimate, ngspice, stimulus, trim, waves  # noqa: E402
 SETTLE = 6
 MEASURE = 8
 CS1 = CD1 = 2.0e-12
-SIGNALS = ["v1p", "v1n", "sump", "sumn", "d"]
+SIGNALS = ["v1p", "v1n", "sump", "sumn", "d", "chs"]
 VECTORS = " ".join(f"v({name})" for name in SIGNALS)
 
 # With the inputs shorted, the sampling switch turns on with no voltage
@@ -33,18 +39,19 @@ def stop_ns():
     return stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
 
 
-def body():
+def body(chop=False):
     return f"""
-{stimulus.sources(0.0, trim.code_bits(0), short_inputs=True)}
+{stimulus.sources(0.0, trim.code_bits(0), short_inputs=True, chop=chop)}
 xbias vdd 0 ibias iota1 iota2 itrim bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 trimp trimn trim_dac
-xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clock_gen
+xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb v1p v1n sump sumn int1
++ dp dpb dn dnb chs chsb chx chxb v1p v1n sump sumn int1
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
+{stimulus.chopper_start("xclock")}
 .save {VECTORS}
 """
 
@@ -71,15 +78,20 @@ def offset_estimate(folder, vdd):
     vx = waves.sample(time, data["sump"] - data["sumn"], state_s)
     a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
     raw = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF) * stimulus.VREF
-    gain = estimate.fit_gain(v1[1:], vx[1:])
+    # a state ends the hold phase that keeps the chopper of the cycle before it
+    chopper = fit.chopper_states(time, data["chs"], MEASURE, SETTLE)
+    gain = estimate.fit_gain(v1[1:], vx[1:], chopper if np.any(chopper < 0) else None)
     return raw + estimate.gain_correction(v1[1:].mean(), gain, CS1, CD1)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chop", action="store_true", help="chopper running, offset at code 0 only")
+    options = parser.parse_args()
     env = ngspice.environment()
     vdd = float(env["SIGNOFF_VDD"])
     root = Path(env["SIGNOFF_DIR"]).resolve()
-    session = ngspice.Session(ngspice.deck("* trim loop", body(), ["int1"]), "trim", root)
+    session = ngspice.Session(ngspice.deck("* trim loop", body(options.chop), ["int1"]), "trim", root)
     runs = []
     limits = {}
     retries = 0
@@ -100,6 +112,13 @@ def main():
             break
         runs.append(code)
         return offset_estimate(folder, vdd)
+
+    if options.chop:
+        offset = measure(0)
+        print(f"offset_chopped_mv = {abs(offset) * 1e3:.6g}")
+        print(f"offset_chopped_signed_mv = {offset * 1e3:.6g}")
+        print(f"retries = {retries}")
+        return
 
     result = trim.search(measure)
     repeat = measure(result.code)

@@ -62,11 +62,13 @@ def state_corrected_mean(bits, v1, a1, vref):
     return bits.mean() + (v1[-1] - v1[0]) / (a1 * bits.size * vref)
 
 
-def fit_gain(v1, vx):
+def fit_gain(v1, vx, chopper=None):
     """The OTA's DC gain from output states against summing-node states.
 
     With vx the OTA's differential input, v1 = A (vx - offset), so the slope
-    of vx against v1 is 1 / A.
+    of vx against v1 is 1 / A. With a chopper around the OTA, its offset
+    changes sign with the chopper state (+1 or -1 for each state), and a
+    term for it is fitted alongside.
     """
     v1 = np.asarray(v1, dtype=float)
     vx = np.asarray(vx, dtype=float)
@@ -74,7 +76,16 @@ def fit_gain(v1, vx):
         raise EstimateError("need matching state series")
     if np.ptp(v1) <= 0:
         raise EstimateError("output never moves, gain cannot be fitted")
-    slope = np.polyfit(v1, vx, 1)[0]
+    if chopper is None:
+        slope = np.polyfit(v1, vx, 1)[0]
+    else:
+        chopper = np.asarray(chopper, dtype=float)
+        if chopper.shape != v1.shape or not np.all(np.isin(chopper, (-1.0, 1.0))):
+            raise EstimateError("need a chopper state of +1 or -1 for every state")
+        matrix = np.column_stack([v1, chopper, np.ones(v1.size)])
+        if v1.size < 4 or np.linalg.matrix_rank(matrix) < 3:
+            raise EstimateError("the states do not separate the gain from the chopped offset")
+        slope = np.linalg.lstsq(matrix, vx, rcond=None)[0][0]
     if slope <= 0:
         raise EstimateError("summing node moves against the output; polarity is wrong")
     return 1.0 / slope
@@ -97,3 +108,17 @@ def error_share(estimate, vin, vref, full_scale):
     if full_scale <= 0:
         raise EstimateError("full scale must be positive")
     return abs(estimate * vref - vin) / full_scale * 100.0
+
+
+def recovery_cycles(bits, v1, a1, vref, vin, start, full_scale, window=32, limit_pct=1.0):
+    """Cycles from start until the state-corrected mean over every later window of
+    window cycles lies within limit_pct of full scale of vin."""
+    bits, v1 = _check(bits, v1)
+    if not 0 <= start <= bits.size - window or window < 2:
+        raise EstimateError(f"need a window of {window} cycles after cycle {start} of {bits.size}")
+    errors = [error_share(state_corrected_mean(bits[j:j + window], v1[j:j + window + 1], a1, vref), vin, vref,
+                          full_scale) for j in range(start, bits.size - window + 1)]
+    if errors[-1] >= limit_pct:
+        raise EstimateError(f"the last window is {errors[-1]:.3g}% off, the loop did not recover")
+    bad = [k for k, error in enumerate(errors) if error >= limit_pct]
+    return bad[-1] + 1 if bad else 0

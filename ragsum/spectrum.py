@@ -58,3 +58,11 @@ def sndr(samples, sample_rate, band, signal_hz=None):
     if signal <= 0 or noise <= 0:
         raise SpectrumError("signal or noise power is zero")
     return 10 * np.log10(signal / noise)
+
+
+def power_mean_db(values):
+    """SNDR of the mean noise and distortion power over several records of one signal, in dB."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise SpectrumError("need one or more finite SNDR values")
+    return float(-10 * np.log10(np.mean(10 ** (-values / 10))))

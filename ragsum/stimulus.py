@@ -10,12 +10,13 @@ def rising_edge_ns(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
 
 
-def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
-    """Supply, input, reference, VCM, IBIAS, CLK and TRIM sources with their impedances.
+def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None, chop=False, toggle_ns=None):
+    """Supply, input, reference, VCM, IBIAS, CLK, TRIM and CHOP sources with their impedances.
 
     The differential input vin is split evenly about VCM, as a DC level or,
     with sine_hz, as the amplitude of a sine. With short_inputs both input
-    pins go to VCM through their own 1 kohm.
+    pins go to VCM through their own 1 kohm. CHOP starts at the level that
+    chop gives and, with toggle_ns, changes to the other level at that time.
     """
     lines = ["vdd vdd 0 {vdd}"]
     if short_inputs:
@@ -32,6 +33,11 @@ def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
               "ibias vdd ibias 10u", "rbias vdd ibias 10meg",
               f"vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE_NS - PERIOD_NS / 2 - 1}n 2n 2n {PERIOD_NS / 2 - 2}n {PERIOD_NS}n)",
               "rclk clk_src clk 100"]
+    start, other = ("{vdd}", "0") if chop else ("0", "{vdd}")
+    if toggle_ns is None:
+        lines.append(f"vchop chop 0 {start}")
+    else:
+        lines.append(f"vchop chop 0 pwl(0 {start} {toggle_ns:.1f}n {start} {toggle_ns + 2:.1f}n {other})")
     # trim pins through parameters, so a session can change the code by alterparam
     for bit, level in enumerate(code_bits):
         lines += [f".param {trim_parameter(bit)}={1 if level else 0}",
@@ -41,3 +47,8 @@ def sources(vin, code_bits=(0, 0, 0, 0, 0), short_inputs=False, sine_hz=None):
 
 def trim_parameter(bit):
     return f"trim_bit{bit}"
+
+
+def chopper_start(instance):
+    """.ic lines that start the clock generator's chopper flip-flop in the straight state."""
+    return f".ic v({instance}.chq)=0 v({instance}.chqb)={{vdd}}"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ragsum.estimate import (EstimateError, error_share, fit_a1, fit_gain, gain_correction,
+from ragsum.estimate import (EstimateError, error_share, fit_a1, fit_gain, gain_correction, recovery_cycles,
                              state_corrected_mean)
 
 CS1, CD1, CI1 = 2.0e-12, 2.0e-12, 5.4e-12
@@ -86,3 +86,43 @@ def test_error_share():
     assert error_share(0.251, 0.25, 1.0, 1.0) == pytest.approx(0.1)
     assert error_share(0.249, 0.25, 1.0, 1.0) == pytest.approx(0.1)
     assert error_share(0.251, 0.25, 1.0, 2.0) == pytest.approx(0.05)
+
+
+def disturbed_loop(first, last):
+    """A clean loop at a quarter of full scale with the decisions of cycles first to last flipped."""
+    bits, v1, _ = first_order_loop(0.25, 200)
+    bits = bits.copy()
+    bits[first:last + 1] *= -1
+    return bits, v1
+
+
+def test_recovery_counts_to_the_last_window_that_holds_the_fault():
+    bits, v1 = disturbed_loop(40, 43)
+    # windows of 32 starting at 43 or earlier hold a flipped decision; from 30, that is 13 starts
+    assert recovery_cycles(bits, v1, A1, 1.0, 0.25, 30, 1.0) == 14
+    assert recovery_cycles(bits, v1, A1, 1.0, 0.25, 44, 1.0) == 0
+    clean, v1_clean, _ = first_order_loop(0.25, 200)
+    assert recovery_cycles(clean, v1_clean, A1, 1.0, 0.25, 30, 1.0) == 0
+
+
+def test_recovery_fails_when_the_loop_never_settles():
+    bits, v1 = disturbed_loop(195, 199)
+    with pytest.raises(EstimateError):
+        recovery_cycles(bits, v1, A1, 1.0, 0.25, 30, 1.0)
+    with pytest.raises(EstimateError):
+        recovery_cycles(bits, v1[:-1], A1, 1.0, 0.25, 30, 1.0)
+    with pytest.raises(EstimateError):
+        recovery_cycles(bits, v1, A1, 1.0, 0.25, 190, 1.0)
+
+
+def test_fit_gain_with_a_chopped_offset():
+    rng = np.random.default_rng(5)
+    v1 = rng.uniform(-0.4, 0.4, 12)
+    chopper = np.where(np.arange(12) % 2 == 0, 1.0, -1.0)
+    # 2 mV of offset that changes sign with the chopper, on a gain of 2000
+    vx = v1 / 2000 + 2e-3 * chopper
+    assert fit_gain(v1, vx, chopper) == pytest.approx(2000, rel=1e-9)
+    with pytest.raises(EstimateError):
+        fit_gain(v1, vx, chopper[:-1])
+    with pytest.raises(EstimateError):
+        fit_gain(v1, vx, np.ones(12))

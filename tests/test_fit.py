@@ -118,10 +118,13 @@ def settling_wave(tau, slew, steps, start_level=0.0):
     return np.concatenate(time), np.concatenate(values), windows
 
 
-def test_settling_of_linear_steps():
-    time, values, windows = settling_wave(6e-9, 1e9, [0.1, -0.2, 0.05, -0.08])
+def test_settling_of_linear_steps_reports_no_slewing():
+    time, values, windows = settling_wave(6e-9, 1e12, [0.1, -0.2, 0.05, -0.8])
     result = fit.settling(time, values, windows)
     assert result["tau"] == pytest.approx(6e-9, rel=0.02)
+    assert result["slew"] is None and result["slewing"] == 0
+    # the largest step reached 0.8 V / 6 ns without slewing
+    assert result["linear_slope"] == pytest.approx(0.8 / 6e-9, rel=0.02)
 
 
 def test_settling_of_slewing_steps():
@@ -129,6 +132,48 @@ def test_settling_of_slewing_steps():
     result = fit.settling(time, values, windows)
     assert result["tau"] == pytest.approx(5e-9, rel=0.03)
     assert result["slew"] == pytest.approx(50e6, rel=0.03)
+    assert result["slewing"] == 3
+
+
+def test_settling_tells_when_each_step_is_within_ten_percent():
+    time, values, windows = settling_wave(5e-9, 1e12, [0.5, 0.001, -0.5])
+    late = fit.settling(time, values, windows)["late"]
+    assert late[1] is None
+    # a single pole is within 10% after tau ln 10
+    assert late[0] == pytest.approx(5e-9 * math.log(10), abs=0.15e-9)
+    assert late[2] == pytest.approx(5e-9 * math.log(10), abs=0.15e-9)
+
+
+def test_slew_bound_of_a_known_load():
+    # 125 uA a side, 0.55 mA/V, beta 0.5, tau 5 ns: C = 2.75 pF a side, 2 x 125 uA / 2.75 pF
+    assert fit.slew_bound(125e-6, 0.55e-3, 0.5, 5e-9) == pytest.approx(250e-6 / 2.75e-12, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.slew_bound(125e-6, 0.55e-3, 1.5, 5e-9)
+    with pytest.raises(fit.FitError):
+        fit.slew_bound(0.0, 0.55e-3, 0.5, 5e-9)
+
+
+def test_output_current_of_a_tanh_pair():
+    vid = np.linspace(-0.5, 0.5, 201)
+    current = 125e-6 * np.tanh(vid / 0.1)
+    result = fit.output_current(vid, current)
+    assert result["transconductance"] == pytest.approx(125e-6 / 0.1, rel=0.01)
+    assert result["current"] == pytest.approx(125e-6, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.output_current(vid, -current)
+    with pytest.raises(fit.FitError):
+        fit.output_current(vid, 125e-6 * np.tanh(vid / 1.0))
+    with pytest.raises(fit.FitError):
+        fit.output_current(vid[::-1], current[::-1])
+
+
+def test_reversal_is_the_median_delay():
+    default = [10e-9, None, 12e-9, 11e-9, 9e-9]
+    chopped = [14e-9, 20e-9, 13e-9, 16e-9, 12e-9]
+    assert fit.reversal(default, chopped) == pytest.approx(3.5e-9)
+    assert fit.reversal(chopped, default) == 0.0
+    with pytest.raises(fit.FitError):
+        fit.reversal(default, chopped[:4])
 
 
 def test_settling_refuses_too_few_steps():
@@ -149,18 +194,66 @@ def test_threshold_midway_and_refusals():
 
 def test_step_noise_of_the_capacitors_alone():
     # 4 kT (cs + cd) / cs^2 at 27 C with 2 pF each is 128.7 uV rms at the input
-    value = fit.step_noise(0.37, 0.37, 2e-12, 2e-12, 27.0, 0.0, 0.0, 5e-9)
+    value = fit.step_noise(0.37, 0.37, 2e-12, 2e-12, 27.0, 0.0, 0.0, 5e-9, 0.15)
     assert value == pytest.approx(0.37 * 128.7e-6, rel=0.002)
 
 
 def test_step_noise_of_a_white_ota():
-    # 10 nV/sqrt(Hz) over 1/(4 tau) = 50 MHz is 70.7 uV, times the noise gain 0.74 x 1.075
-    value = fit.step_noise(0.37, 0.37, 1.0, 1.0, -273.15, 10e-9 * math.sqrt(39e3 - 100), 10e-9, 5e-9)
-    assert value == pytest.approx(0.74 * 1.075 * 70.71e-6, rel=0.002)
+    # 10 nV/sqrt(Hz) over 1/(4 tau) = 50 MHz is 70.7 uV, times the noise gain 0.74 x 1.15
+    value = fit.step_noise(0.37, 0.37, 1.0, 1.0, -273.15, 10e-9 * math.sqrt(39e3 - 100), 10e-9, 5e-9, 0.15)
+    assert value == pytest.approx(0.74 * 1.15 * 70.71e-6, rel=0.002)
+    with pytest.raises(fit.FitError):
+        fit.step_noise(0.37, 0.37, 1.0, 1.0, 27.0, 0.0, 10e-9, 5e-9, -0.1)
+
+
+def test_chopping_keeps_white_noise():
+    frequency = np.geomspace(10, 1e7, 121)
+    result = fit.chopped_noise(frequency, np.full(frequency.size, 10e-9))
+    assert result["density"] == pytest.approx(10e-9, rel=1e-6)
+    assert result["in_band"] == pytest.approx(10e-9 * math.sqrt(39e3 - 100), rel=1e-6)
+
+
+def test_chopping_folds_flicker_from_the_odd_harmonics():
+    # k/f folds to sum over odd n of 8/(pi n)^2 k/(n fc) = 7 zeta(3) k / (pi^2 fc) from every harmonic;
+    # the spectrum reaches 10 MHz, harmonics 1 and 3, and the rest take its last density
+    frequency = np.geomspace(10, 1e7, 601)
+    k = 1e-12
+    result = fit.chopped_noise(frequency, np.sqrt(k / frequency))
+    fc = 2.5e6
+    expected = 8 / math.pi ** 2 * (k / fc + k / (9 * 3 * fc)) + (1 - 8 / math.pi ** 2 * (1 + 1 / 9)) * k / 1e7
+    assert result["density"] ** 2 == pytest.approx(expected, rel=1e-3)
+    assert result["in_band"] ** 2 == pytest.approx(expected * (39e3 - 100), rel=1e-3)
+    # against k ln(390) unchopped
+    assert result["in_band"] ** 2 < 0.01 * k * math.log(39e3 / 100)
+
+
+def test_chopping_needs_the_harmonics():
+    frequency = np.geomspace(10, 5e6, 121)
+    with pytest.raises(fit.FitError):
+        fit.chopped_noise(frequency, np.full(frequency.size, 10e-9))
+    frequency = np.geomspace(10, 1e7, 121)
+    with pytest.raises(fit.FitError):
+        fit.chopped_noise(frequency, np.full(frequency.size, 10e-9), chop_hz=50e3)
+
+
+def test_network_drops_the_ota_and_the_integrating_capacitors():
+    text, ports = fit.network("int1")
+    assert text.splitlines()[0].startswith(".subckt int1_network VDD VSS VINP")
+    assert ports[0] == "VDD" and ports[-2:] == ["SUMP", "SUMN"] and "CHS" in ports
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert "xota" not in names and not any(name.startswith("xci") for name in names)
+    assert "xcs1p" in names and "xs4p" in names
+    with pytest.raises(fit.FitError):
+        fit.network("no_such_integrator")
+
+
+def test_trim_pattern_moves_once():
+    codes = fit.trim_pattern(12)
+    assert list(codes) == [0] * 6 + [fit.FIT_CODE] * 6
 
 
 def test_loop_pattern_stays_inside_the_swing():
-    vin, decisions = fit.loop_pattern()
-    assert vin.size == decisions.size == 10
+    vin, decisions = fit.loop_pattern(12)
+    assert vin.size == decisions.size == 12
     assert set(decisions) <= {-1, 1} and len(set(decisions)) == 2
     assert np.all(np.abs(vin) <= 0.9)

@@ -9,9 +9,10 @@ CASES = Path(__file__).parent / "cases"
 
 # an ideal loop: the plan's coefficients, no resonator, noise or offsets
 IDEAL = {"a1": 0.37, "b1": 0.37, "g": 0.0, "a2": 0.40, "b2": 0.30, "offset1": 0.0, "offset2": 0.0,
-         "vref": 1.0, "gain1": 1e9, "curve1": 0.0, "tau1": 1e-9, "slew1": 1e12, "swing1": 10.0,
-         "gain2": 1e9, "curve2": 0.0, "tau2": 1e-9, "slew2": 1e12, "swing2": 10.0, "noise1": 0.0,
-         "noise2": 0.0, "comparator_offset": 0.0, "integration_time": 92e-9}
+         "vref": 1.0, "trim1": 0.0, "gain1": 1e9, "curve1": 0.0, "tau1": 1e-9, "slew1": 1e12, "swing1": 10.0,
+         "gain2": 1e9, "curve2": 0.0, "tau2": 1e-9, "slew2": 1e12, "swing2": 10.0, "chop_offset1": 0.0,
+         "chop_ripple1": 0.0, "reversal1": 0.0, "noise1": 0.0, "noise1_chop": 0.0, "noise2": 0.0,
+         "comparator_offset": 0.0, "integration_time": 92e-9}
 
 
 def test_record_states_outnumber_decisions():
@@ -77,3 +78,76 @@ def test_missing_parameter_fails(executable, tmp_path):
     del parameters["tau2"]
     with pytest.raises(model.ModelError):
         model.run(executable, parameters, tmp_path, "broken", 10)
+
+
+def test_comparator_decides_against_its_threshold(executable, tmp_path):
+    # from rest, v2 = 0 lies below a +10 mV threshold and above a -10 mV one
+    bits, _, _ = model.run(executable, dict(IDEAL, comparator_offset=0.01), tmp_path, "high", 1)
+    assert bits[0] == -1
+    bits, _, _ = model.run(executable, dict(IDEAL, comparator_offset=-0.01), tmp_path, "low", 1)
+    assert bits[0] == 1
+
+
+def test_trim_moves_the_reading_only_unchopped(executable, tmp_path):
+    # 1 mV of step per code is 1 / 0.37 mV at the input
+    trimmed = dict(IDEAL, trim1=1e-3)
+    readings = {}
+    for chop in (False, True):
+        for code in (0, 10):
+            bits, v1, _ = model.run(executable, trimmed, tmp_path, "trim", 300, level=0.25, code=code, chop=chop)
+            readings[chop, code] = estimate.state_corrected_mean(bits[44:300], v1[44:301], 0.37, 1.0)
+    assert readings[False, 10] - readings[False, 0] == pytest.approx(10e-3 / 0.37, rel=1e-6)
+    # chopped, the offset alternates and the mean over an even count of cycles cancels it
+    assert readings[True, 10] - readings[True, 0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chopped_offset_leaves_a_ripple_at_half_the_clock_rate(executable, tmp_path):
+    rippled = dict(IDEAL, chop_ripple1=1e-3)
+    plain_bits, plain, _ = model.run(executable, IDEAL, tmp_path, "plain", 20, level=0.25, chop=True)
+    bits, chopped, _ = model.run(executable, rippled, tmp_path, "rippled", 20, level=0.25, chop=True)
+    assert np.array_equal(bits, plain_bits)
+    # while the decisions agree, the steps alternate +1 mV and -1 mV about the plain run
+    difference = chopped - plain
+    assert np.allclose(np.abs(np.diff(difference[1:])), 1e-3, rtol=1e-6)
+    assert np.allclose(difference[1::2], difference[1], atol=1e-12)
+    bits, v1, _ = model.run(executable, dict(IDEAL, chop_offset1=1e-3), tmp_path, "constant", 300, level=0.25,
+                            chop=True)
+    assert estimate.state_corrected_mean(bits[44:300], v1[44:301], 0.37, 1.0) == pytest.approx(
+        0.25 + 1e-3 / 0.37, rel=1e-6)
+
+
+def test_reversal_costs_settling_time_at_each_chopper_change(executable, tmp_path):
+    # with 92 ns - 92 ns ln 2 / ln 4 ... a reversal of half the phase leaves exp(-46/20) of every step
+    slow = dict(IDEAL, tau1=20e-9, reversal1=46e-9)
+    _, steady, _ = model.run(executable, slow, tmp_path, "steady", 1, level=0.0)
+    _, chopped, _ = model.run(executable, slow, tmp_path, "chopped", 1, level=0.0, chop=True)
+    assert steady[1] == pytest.approx(-0.37 * (1 - np.exp(-92 / 20)), rel=1e-9)
+    assert chopped[1] == pytest.approx(-0.37 * (1 - np.exp(-46 / 20)), rel=1e-9)
+
+
+def test_mode_change_keeps_the_loop_converting(executable, tmp_path):
+    bits, v1, _ = model.run(executable, dict(IDEAL, chop_ripple1=2e-3), tmp_path, "toggle", 600, level=0.25,
+                            toggle=300)
+    assert estimate.recovery_cycles(bits, v1, 0.37, 1.0, 0.25, 300, 1.0) == 0
+
+
+def test_replay_of_the_model_itself_has_no_error(tmp_path):
+    executable = model.build(tmp_path)
+    replay = model.build_replay(tmp_path)
+    parameters = dict(IDEAL, g=0.002, gain1=3000.0, gain2=1000.0, curve1=0.2, tau1=8e-9, chop_ripple1=5e-4)
+    bits, v1, v2 = model.run(executable, parameters, tmp_path, "run", 80, level=0.25, chop=True)
+    chopper = np.where(np.arange(80) % 2 == 0, -1.0, 1.0)
+    error1, error2 = model.replay(replay, parameters, tmp_path, "self", np.full(80, 0.25), bits, chopper, v1, v2)
+    assert np.max(np.abs(error1)) < 1e-9 and np.max(np.abs(error2)) < 1e-9
+    # the same run replayed unchopped shows the ripple it lost
+    error1, _ = model.replay(replay, parameters, tmp_path, "unchopped", np.full(80, 0.25), bits, np.zeros(80), v1, v2)
+    assert np.max(np.abs(error1)) > 4e-4
+
+
+def test_replay_refuses_a_short_or_broken_trajectory(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.write_trajectory(tmp_path / "t.txt", [0.25, 0.25], [1, -1], [0, 0], [0.0, 0.1], [0.0, 0.1, 0.2])
+    with pytest.raises(model.ModelError):
+        model.write_trajectory(tmp_path / "t.txt", [0.25], [2], [0], [0.0, 0.1], [0.0, 0.1])
+    with pytest.raises(model.ModelError):
+        model.step_errors([1e-6], [1e-6, 2e-6])

@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from ragsum.spectrum import SpectrumError, power_spectrum, sndr
+from ragsum.spectrum import SpectrumError, power_mean_db, power_spectrum, sndr
 
 FS = 5e6
 N = 2 ** 14
@@ -56,3 +58,20 @@ def test_garbled_records_fail(record):
 def test_band_outside_nyquist_fails():
     with pytest.raises(SpectrumError):
         sndr(tone(0.5, 37), FS, 3e6)
+
+
+def test_power_mean_averages_the_noise_power():
+    # noise powers 1e-7 and 2e-7 of the signal average to 1.5e-7, 68.24 dB
+    values = [70.0, 70.0 - 10 * math.log10(2)]
+    assert power_mean_db(values) == pytest.approx(-10 * math.log10(1.5e-7), abs=1e-9)
+    assert power_mean_db(values[::-1]) == pytest.approx(power_mean_db(values), abs=1e-12)
+    # 62.8 dB, nearer the worse record than the plain mean of 66.5 dB
+    assert power_mean_db([73.0, 60.0]) == pytest.approx(-10 * math.log10((10 ** -7.3 + 1e-6) / 2), abs=1e-9)
+    assert power_mean_db([72.5]) == pytest.approx(72.5)
+
+
+def test_power_mean_refuses_an_empty_or_broken_list():
+    with pytest.raises(SpectrumError):
+        power_mean_db([])
+    with pytest.raises(SpectrumError):
+        power_mean_db([70.0, float("nan")])
