@@ -13,7 +13,7 @@ verilator --binary --timing --timescale 1ns/1ps --build-jobs 2 \
 }
 
 "$work/obj/sinc3_tb" > "$work/sim.log" 2>&1 || { cat "$work/sim.log" >&2; exit 1; }
-grep -E '^(mismatch|saturation)' "$work/sim.log" || true
+grep -E '^(mismatch|saturation|valid)' "$work/sim.log" || true
 grep -E '^(words_checked|failures) = [0-9]+$' "$work/sim.log" | sort -u > "$work/figures.txt"
 [ "$(wc -l < "$work/figures.txt")" -eq 2 ] || { cat "$work/sim.log" >&2; exit 1; }
 cat "$work/figures.txt"

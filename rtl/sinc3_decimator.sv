@@ -14,6 +14,7 @@ module sinc3_decimator (
     logic reset_meta, reset_n;
     logic din_sample;
     logic [5:0] phase;
+    logic [1:0] word_count;
     logic signed [WIDTH-1:0] integ1, integ2, integ3;
     logic signed [WIDTH-1:0] comb1_delay, comb2_delay, comb3_delay;
     logic signed [WIDTH-1:0] comb1, comb2, comb3;
@@ -55,6 +56,8 @@ module sinc3_decimator (
     assign comb2 = comb1 - comb2_delay;
     assign comb3 = comb2 - comb3_delay;
 
+    // the first three words after reset span a partly filled window, so they
+    // are loaded on DATA but not marked by VALID
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
             comb1_delay <= '0;
@@ -62,9 +65,12 @@ module sinc3_decimator (
             comb3_delay <= '0;
             DATA <= '0;
             VALID <= 1'b0;
+            word_count <= '0;
         end else begin
-            VALID <= (phase == 6'd63);
+            VALID <= (phase == 6'd63) && (word_count == 2'd3);
             if (phase == 6'd63) begin
+                if (word_count != 2'd3)
+                    word_count <= word_count + 2'd1;
                 comb1_delay <= integ3;
                 comb2_delay <= comb1;
                 comb3_delay <= comb2;

@@ -57,7 +57,7 @@ module sinc3_reset_tb;
 
                 // DIN stays unknown until the synchroniser lets go
                 repeat (2) @(posedge clk);
-                repeat (64 * 8) begin
+                repeat (64 * 11) begin
                     #20 din = $random(seed);
                     @(posedge clk);
                 end

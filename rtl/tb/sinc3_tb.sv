@@ -53,11 +53,15 @@ module sinc3_tb;
 
     // samples as the decimator takes them on the falling edge, 0 before it counts
     int samples[$];
+    int counted_samples = 0;
     int edges_since_release = 0;
     int failures = 0;
     int words_checked = 0;
     int words_at_max = 0;
     int words_at_min = 0;
+    int releases = 0;
+    int first_words = 0;
+    bit first_word_due = 1'b0;
 
     always @(posedge clk)
         if (rst_n) edges_since_release <= edges_since_release + 1;
@@ -76,9 +80,11 @@ module sinc3_tb;
     always @(negedge clk) begin
         int expected;
         int actual;
+        int window;
         if (valid) begin
             expected = expected_word();
             actual = int'($signed(data));
+            window = counted_samples - LATENCY;
             words_checked++;
             if (actual == DATA_MAX) words_at_max++;
             if (actual == DATA_MIN) words_at_min++;
@@ -87,10 +93,36 @@ module sinc3_tb;
                 if (failures <= 10)
                     $display("mismatch at %t: DATA %0d, expected %0d", $time, actual, expected);
             end
+
+            // after a reset the first word marked must be the first whole one
+            if (window < TAPS) begin
+                failures++;
+                $display("valid at %t on a partial word of %0d samples", $time, window);
+            end else if (first_word_due) begin
+                first_word_due = 1'b0;
+                first_words++;
+                if (window >= TAPS + 64) begin
+                    failures++;
+                    $display("valid first at %t after reset, %0d samples in, a whole word late",
+                             $time, window);
+                end
+            end
         end
-        if (!rst_n) samples.delete();
-        if (rst_n && edges_since_release >= 2) samples.push_back(din ? 1 : -1);
-        else samples.push_back(0);
+
+        if (!rst_n) begin
+            samples.delete();
+            counted_samples = 0;
+        end
+        if (rst_n && edges_since_release >= 2) begin
+            if (counted_samples == 0) begin
+                releases++;
+                first_word_due = 1'b1;
+            end
+            samples.push_back(din ? 1 : -1);
+            counted_samples++;
+        end else begin
+            samples.push_back(0);
+        end
     end
 
     // stimulus, one bit a cycle, changing after the rising edge as level_down does
@@ -164,6 +196,10 @@ module sinc3_tb;
         if (words_at_max == 0 || words_at_min == 0) begin
             $display("saturation case never reached full scale (%0d words at the top, %0d at the bottom)",
                      words_at_max, words_at_min);
+            failures++;
+        end
+        if (first_words != releases || releases != 2) begin
+            $display("valid marked a first whole word after %0d of %0d releases", first_words, releases);
             failures++;
         end
         $display("words_checked = %0d", words_checked);
