@@ -21,7 +21,7 @@ standard cells.
 | RST_N | input | asynchronous reset, active low |
 | DIN | input | bitstream from level_down |
 | DATA[18:0] | output | two's complement word |
-| VALID | output | high for one clock when a new word is loaded on DATA |
+| VALID | output | high for one clock when a whole-window word is loaded on DATA |
 
 ## Timing
 
@@ -32,15 +32,18 @@ raises VALID. DATA holds each word for 64 clocks.
 
 RST_N clears every register at once. Its release passes through two
 synchronising flip-flops, and the first sample that counts is taken on the
-falling edge after the second rising edge that follows the release. The
-64th rising edge after that sample raises the first VALID. Samples from before the release count as 0, so
-the first two words after a reset are sums over a partly filled window.
+falling edge after the second rising edge that follows the release. Samples
+from before the release count as 0. Words are loaded on DATA every 64 rising
+edges from that sample, and the first three hold 61, 125 and 189 samples,
+which is less than a whole window. They are loaded with VALID held low. The
+256th rising edge after the first sample loads the first whole-window word
+and raises the first VALID.
 
 ## Verification
 
 | Bench | Tool | Figure | Limit |
 |---|---|---|---|
-| benches/decimator.sh | Verilator | failures (mismatched words) | 0 |
+| benches/decimator.sh | Verilator | failures (mismatched words, misplaced VALID) | 0 |
 | benches/decimator_reset.sh | Icarus Verilog | unknown_outputs | 0 |
 | flow/decimator.sh | ORFS, OpenROAD | violations, setup_slack_ns, hold_slack_ns | 0, at least 0, at least 0 |
 
@@ -57,8 +60,10 @@ compares it with each word that VALID marks. The cases are:
   11.3 kHz for 256 words,
 - a second reset in mid-stream.
 
-A failure is also counted when the full-scale case never produces 262143
-and -262144.
+After the first reset and the mid-stream one, a VALID on any of the three
+partial words counts as a failure, and so does a first VALID that comes
+later than the first whole-window word or never comes. A failure is also
+counted when the full-scale case never produces 262143 and -262144.
 
 The reset test (rtl/tb/sinc3_reset_tb.sv) drives every input unknown and
 then random with a glitching clock, asserts RST_N with DIN unknown, and keeps
