@@ -38,6 +38,7 @@ let hot = 0
 let again = 0
 
 * every code at the trim temperature
+* reset puts back the corner's .temp, so option temp follows every reset
 while code < 16
   let word = code
   if code < 0
@@ -96,13 +97,13 @@ op
 let hot = 1000 * (v(outp) - v(outn)) * refer
 option temp=27
 op
-let again = 1000 * (v(outp) - v(outn)) * refer
+let again = (v(outp) - v(outn)) * refer
 
 let trimmed = 1000 * offsets[best]
 let trimmed_abs = abs(trimmed)
 let cold_abs = abs(cold)
 let hot_abs = abs(hot)
-let repeat = 1000 * abs(again - trimmed)
+let repeat = 1e6 * abs(again - offsets[best])
 echo "trim_code = $&chosen"
 echo "offset_27c_mv = $&trimmed"
 echo "offset_27c_abs_mv = $&trimmed_abs"
