@@ -1,4 +1,4 @@
-.subckt clock_gen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB
+.subckt clock_gen VDD VSS CLK CHOP P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB
 * clock input
 xiap ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the clock pin
 xian ckb CLK VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on the clock pin
@@ -87,6 +87,78 @@ xp2edn P2E p2en VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
 xp2ecp P2EB p2et VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
 xp2ecn P2EB p2et VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
 
+* chopper clock, taken from p1eb so that p1e keeps its own load
+xcke1p cke P1EB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on p1eb
+xcke1n cke P1EB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on p1eb
+xcke2p ckeb cke VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xcke2n ckeb cke VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+
+* toggle input, chop and not q
+xdnpa dn CHOP VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the chop pin
+xdnpb dn chqb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xdnna dn CHOP dnm VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
+xdnnb dnm chqb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
+
+* chopper state flip-flop on the fall of p1e, q high for crossed. chop is
+* sampled at the end of each phase 1, so a change of the pin also waits for
+* a fall of p1e. it has no reset, because a reset from chop would flip the
+* chopper in the middle of phase 1; the benches start chm, chmb, chq and chqb
+* through .ic instead.
+xmtn chm cke dn VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xmtp chm ckeb dn VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xmip chmb chm VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xmin chmb chm VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xmkpa mkp chmb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ keeper, off while the master is open
+xmkpb chm cke mkp VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ keeper, off while the master is open
+xmkna chm ckeb mkn VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ keeper, off while the master is open
+xmknb mkn chmb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ keeper, off while the master is open
+xstn chq ckeb chmb VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xstp chq cke chmb VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xsip chqb chq VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xsin chqb chq VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xskpa skp chqb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ keeper, off while the slave is open
+xskpb chq ckeb skp VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ keeper, off while the slave is open
+xskna chq cke skn VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ keeper, off while the slave is open
+xsknb skn chqb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ keeper, off while the slave is open
+
+* break before make, each chopper state waits for the other to fall
+xnorspa norsm chq VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnorspb xs CHX norsm VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnorsna xs chq VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnorsnb xs CHX VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnorxpa norxm chqb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnorxpb xx CHS norxm VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
+xnorxna xx chqb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xnorxnb xx CHS VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xasp xsb xs VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xasn xsb xs VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xssp ss xsb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xssn ss xsb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+xaxp xxb xx VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xaxn xxb xx VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
+xsxp sx xxb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xsxn sx xxb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+
+* chs and chsb
+xchsip chsn ss VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xchsin chsn ss VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a quarter of the driver
+xchstn chst VDD ss VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xchstp chst VSS ss VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the chopper, 0.3 pf
+xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the chopper, 0.3 pf
+xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the chopper, 0.5 pf
+xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the chopper, 0.5 pf
+
+* chx and chxb
+xchxip chxn sx VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
+xchxin chxn sx VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a quarter of the driver
+xchxtn chxt VDD sx VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xchxtp chxt VSS sx VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the chopper, 0.3 pf
+xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the chopper, 0.3 pf
+xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the chopper, 0.5 pf
+xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the chopper, 0.5 pf
+
 * wire loads
 xw1 ckb VSS cparasitic c=2f
 xw2 ck VSS cparasitic c=2f
@@ -116,4 +188,28 @@ xw25 p2n VSS cparasitic c=3f
 xw26 p2t VSS cparasitic c=3f
 xw27 p2en VSS cparasitic c=3f
 xw28 p2et VSS cparasitic c=3f
+xw29 ckeb VSS cparasitic c=2f
+xw30 cke VSS cparasitic c=2f
+xw31 dn VSS cparasitic c=2f
+xw32 dnm VSS cparasitic c=2f
+xw33 chm VSS cparasitic c=2f
+xw34 chmb VSS cparasitic c=2f
+xw35 mkp VSS cparasitic c=2f
+xw36 mkn VSS cparasitic c=2f
+xw37 chq VSS cparasitic c=2f
+xw38 chqb VSS cparasitic c=2f
+xw39 skp VSS cparasitic c=2f
+xw40 skn VSS cparasitic c=2f
+xw41 norsm VSS cparasitic c=2f
+xw42 xs VSS cparasitic c=2f
+xw43 norxm VSS cparasitic c=2f
+xw44 xx VSS cparasitic c=2f
+xw45 xsb VSS cparasitic c=2f
+xw46 ss VSS cparasitic c=2f
+xw47 xxb VSS cparasitic c=2f
+xw48 sx VSS cparasitic c=2f
+xw49 chsn VSS cparasitic c=3f
+xw50 chst VSS cparasitic c=3f
+xw51 chxn VSS cparasitic c=3f
+xw52 chxt VSS cparasitic c=3f
 .ends
