@@ -19,7 +19,7 @@ cp2b p2b 0 0.5p
 cp2e p2e 0 0.5p
 cp2eb p2eb 0 0.5p
 
-* chopper switches of the first integrator, at the opa inputs and outputs
+* chopper switches of the first integrator, at the ota inputs and outputs
 vcm cm 0 {vdd/2}
 xsin1 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
 xsin2 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
@@ -35,8 +35,10 @@ xxout2 cm cm chx chxb vdd 0 tgate wn=24u wp=48u
 * not find alone at ff, 3.6 V, -40 C with wcs capacitors
 .ic v(p1)=0 v(p1e)=0 v(p1b)={vdd} v(p1eb)={vdd} v(p2)={vdd} v(p2e)={vdd} v(p2b)=0 v(p2eb)=0
 
-* chopper flip-flop in the straight state
-.ic v(xdut.chm)={vdd} v(xdut.chmb)=0 v(xdut.chq)=0 v(xdut.chqb)={vdd}
+* chopper in the straight state; the operating point failed at fast and
+* fast_passives_high with the master's nodes set as well, or without the
+* chopper phases set, so set exactly these
+.ic v(xdut.chq)=0 v(xdut.chqb)={vdd} v(chs)={vdd} v(chsb)=0 v(chx)=0 v(chxb)={vdd}
 
 .control
 save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(chs) v(chsb) v(chx) v(chxb) i(vdd)

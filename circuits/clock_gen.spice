@@ -99,11 +99,9 @@ xdnpb dn chqb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xdnna dn CHOP dnm VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
 xdnnb dnm chqb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
 
-* chopper state flip-flop on the fall of p1e, q high for crossed. chop is
-* sampled at the end of each phase 1, so a change of the pin also waits for
-* a fall of p1e. it has no reset, because a reset from chop would flip the
-* chopper in the middle of phase 1; the benches start chm, chmb, chq and chqb
-* through .ic instead.
+* chopper state, chq high for crossed. chop is sampled at the end of each
+* phase 1, when p1e falls. a reset from chop would flip the chopper in the
+* middle of phase 1, so there is none and the benches start chq through .ic
 xmtn chm cke dn VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xmtp chm ckeb dn VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xmip chmb chm VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
