@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 2n 2n 98n 200n)
 rclk clks clk 100
 
-* chop low for three cycles, then high from the middle of phase 1
+* chop rises in the middle of a phase 1, away from the fall of p1e
 vchop chop 0 pwl(0 0 860n 0 862n {vdd})
 
 xdut vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
@@ -35,9 +35,9 @@ xxout2 cm cm chx chxb vdd 0 tgate wn=24u wp=48u
 * not find alone at ff, 3.6 V, -40 C with wcs capacitors
 .ic v(p1)=0 v(p1e)=0 v(p1b)={vdd} v(p1eb)={vdd} v(p2)={vdd} v(p2e)={vdd} v(p2b)=0 v(p2eb)=0
 
-* chopper in the straight state; the operating point failed at fast and
-* fast_passives_high with the master's nodes set as well, or without the
-* chopper phases set, so set exactly these
+* chopper in the straight state. the operating point failed at fast and
+* fast_passives_high when the master's nodes were set too, or when the
+* chopper phases were left free
 .ic v(xdut.chq)=0 v(xdut.chqb)={vdd} v(chs)={vdd} v(chsb)=0 v(chx)=0 v(chxb)={vdd}
 
 .control
@@ -117,15 +117,7 @@ meas tran slo min v(chs) from=20n to=905n
 meas tran sbhi max v(chsb) from=20n to=905n
 meas tran xhi max v(chx) from=20n to=905n
 meas tran xblo min v(chxb) from=20n to=905n
-let hold_v = vecmax(vsup-slo)
-foreach hh sbhi xhi
-  if $hh > hold_v
-    let hold_v = $hh
-  end
-end
-if vsup-xblo > hold_v
-  let hold_v = vsup-xblo
-end
+let hold_v = max(max(vsup-slo, sbhi), max(xhi, vsup-xblo))
 echo "chop_hold_v = $&hold_v"
 
 * chop high: crossed at the falls of p1e near 913n and 1313n, straight near 1113n
@@ -187,14 +179,9 @@ let bbmb_ns = min(min(n2-n1, n4-n3), n6-n5)*1e9
 echo "chop_bbm_complement_ns = $&bbmb_ns"
 
 * complements of the chopper states
-let csk = abs(n1-m1)
-foreach cc n2-m2 n3-m3 n4-m4 n5-m5 n6-m6
-  let ca = abs($cc)
-  if ca > csk
-    let csk = ca
-  end
-end
-let chop_skew_ns = csk*1e9
+let csk1 = max(max(abs(n1-m1), abs(n2-m2)), abs(n3-m3))
+let csk2 = max(max(abs(n4-m4), abs(n5-m5)), abs(n6-m6))
+let chop_skew_ns = max(csk1, csk2)*1e9
 echo "chop_skew_ns = $&chop_skew_ns"
 
 * two clock cycles a state
