@@ -48,7 +48,7 @@ xe2na s2e x2b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s2
 xe2nb s2e y2b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s2
 
 * p1 and p1b
-xp1ip p1n s1 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
+xp1ip p1n s1 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
 xp1in p1n s1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
 xp1tn p1t VDD s1 VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xp1tp p1t VSS s1 VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
@@ -58,7 +58,7 @@ xp1cp P1B p1t VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true drive
 xp1cn P1B p1t VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
 
 * p1e and p1eb
-xp1eip p1en s1e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
+xp1eip p1en s1e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
 xp1ein p1en s1e VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
 xp1etn p1et VDD s1e VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xp1etp p1et VSS s1e VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
@@ -68,7 +68,7 @@ xp1ecp P1EB p1et VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true dr
 xp1ecn P1EB p1et VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
 
 * p2 and p2b
-xp2ip p2n s2 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
+xp2ip p2n s2 VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
 xp2in p2n s2 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
 xp2tn p2t VDD s2 VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xp2tp p2t VSS s2 VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
@@ -78,7 +78,7 @@ xp2cp P2B p2t VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true drive
 xp2cn P2B p2t VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
 
 * p2e and p2eb
-xp2eip p2en s2e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
+xp2eip p2en s2e VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ predriver, a quarter of the driver
 xp2ein p2en s2e VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ predriver, a quarter of the driver
 xp2etn p2et VDD s2e VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xp2etp p2et VSS s2e VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
