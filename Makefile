@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model layout picture datasheet decimator decimator_flow test signoff lock
+.PHONY: sim trim model chop_temperature mode_change layout picture datasheet decimator decimator_flow test signoff lock
 
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
@@ -23,8 +23,19 @@ trim:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	@grep -E '^(sndr_db|a1|b1|g|a2|b2|gain1_db|gain2_db|tau1_ns|tau2_ns|slew1_v_per_us|slew2_v_per_us|swing1_v|swing2_v|step_noise1_uv|step_noise2_uv|comparator_offset_mv) =' \
+	@grep -E '^(sndr_db|sndr_worst_db|sndr_chop_db|sndr_chop_worst_db|sndr_comparator_offset_db|mode_change_cycles|a1|b1|g|a2|b2|gain1_db|gain2_db|tau1_ns|tau2_ns|slew1_v_per_us|slew2_v_per_us|swing1_v|swing2_v|step_noise1_uv|step_noise1_chop_uv|step_noise2_uv|chop_offset1_uv|chop_ripple1_uv|reversal1_ns|comparator_offset_mv) =' \
 		build/signoff/ragsum.sim.model/spec/model/$(CORNER)/command.log
+
+# the chopped offset row's 10 samples at -40 C and 125 C, outside CI
+chop_temperature:
+	signoff sim benches/temperatures.toml chop_offset --corner tt_cold --samples 10 --out build/signoff/chop_cold
+	signoff sim benches/temperatures.toml chop_offset --corner tt_hot --samples 10 --out build/signoff/chop_hot
+
+# CHOP toggled at a seeded cycle on transistors at tt, outside CI
+mode_change:
+	signoff sim benches/sim.toml modulator_mode_change --corner tt
+	@grep -E '^(toggle_cycle|recovery_cycles|step_v1_rms_uv|step_v2_rms_uv) =' \
+		build/signoff/ragsum_sim.sim.modulator_mode_change/spec/modulator_mode_change/tt/command.log
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

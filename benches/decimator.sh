@@ -7,7 +7,7 @@ mkdir -p "$work"
 
 verilator --binary --timing --timescale 1ns/1ps --build-jobs 2 \
     --top-module sinc3_tb -Mdir "$work/obj" -o sinc3_tb \
-    rtl/sinc3_decimator.sv model/ragsum_model.sv rtl/tb/sinc3_tb.sv > "$work/verilator.log" 2>&1 || {
+    rtl/sinc3_decimator.sv model/ragsum_integrators.sv model/ragsum_model.sv rtl/tb/sinc3_tb.sv > "$work/verilator.log" 2>&1 || {
     tail -30 "$work/verilator.log" >&2
     exit 1
 }

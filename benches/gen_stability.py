@@ -1,13 +1,30 @@
 """Writes benches/ota1_stability.sp and benches/ota2_stability.sp; run from the project root.
 
 The differential loop is broken at the OTA outputs (Tian double injection),
-the CMFB loop at the gate resistor of the top sources.
+the CMFB loop at the gate resistor of the top sources. ota1 sits in its
+chopper, held straight, with the switch sizes of int1.
 """
+
+CHOPPER_IN = "wn=16u wp=32u"
+CHOPPER_OUT = "wn=24u wp=48u"
+
+
+def chopper(k):
+    """Straight switches on, crossed ones off, between the network and the core pins of ota1."""
+    return ["* chopper held straight",
+            f"xchin_sp{k} inp{k} cinp{k} vdd 0 vdd 0 tgate {CHOPPER_IN}",
+            f"xchin_sn{k} inn{k} cinn{k} vdd 0 vdd 0 tgate {CHOPPER_IN}",
+            f"xchin_xp{k} inp{k} cinn{k} 0 vdd vdd 0 tgate {CHOPPER_IN}",
+            f"xchin_xn{k} inn{k} cinp{k} 0 vdd vdd 0 tgate {CHOPPER_IN}",
+            f"xchout_sp{k} outp{k} v1p{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
+            f"xchout_sn{k} outn{k} v1n{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
+            f"xchout_xp{k} outp{k} v1n{k} 0 vdd vdd 0 tgate {CHOPPER_OUT}",
+            f"xchout_xn{k} outn{k} v1p{k} 0 vdd vdd 0 tgate {CHOPPER_OUT}"]
 
 def cap(name, a, b, side):
     return f"x{name} {a} {b} cap_cmim w={side}u l={side}u"
 
-def deck(cell, trim, p2, p1, title):
+def deck(cell, trim, p2, p1, title, chopped=False):
     # p2/p1: dict(cin=[sides to vcm via 300 ohm], cpar=side or None, ci=side, cout=[sides])
     out = [title, "* written by benches/gen_stability.py", "vdd vdd 0 {vdd}", "vcmsrc vcmsrc 0 1.65", "rcm vcmsrc vcm 1k",
            "vbot vbot 0 1.65", ""]
@@ -19,7 +36,8 @@ def deck(cell, trim, p2, p1, title):
         ref = f"iota1_{k}" if trim else f"iota2_{k}"
         spare = [f"iota2_{k}"] if trim else [f"iota1_{k}", f"itrim{k}"]
         out += [f"rspare{k}{j} vdd {node} 100k" for j, node in enumerate(spare)]
-        pins = f"vdda{k} 0 inp{k} inn{k} oap{k} oan{k} vcm {ref}"
+        inputs = f"cinp{k} cinn{k}" if chopped else f"inp{k} inn{k}"
+        pins = f"vdda{k} 0 {inputs} oap{k} oan{k} vcm {ref}"
         if trim:
             out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
             pins += f" trimp{k} trimn{k}"
@@ -27,17 +45,21 @@ def deck(cell, trim, p2, p1, title):
         out += [f"vtp{k} outp{k} oap{k} dc 0 ac 0", f"vtn{k} outn{k} oan{k} dc 0 ac 0 180",
                 f"itip{k} 0 outp{k} dc 0 ac 0", f"itin{k} 0 outn{k} dc 0 ac 0 180",
                 f"ibv{k} xdut{k}.cmfb xdut{k}.topg dc 0 ac 0", f"ibi{k} 0 xdut{k}.cmfb dc 0 ac 0"]
-        out += [cap(f"cip{k}", f"outp{k}", f"inn{k}", ph["ci"]), cap(f"cin{k}", f"outn{k}", f"inp{k}", ph["ci"])]
-        out += [f"rdcp{k} outp{k} inn{k} 1g", f"rdcn{k} outn{k} inp{k} 1g"]
+        # the load side of the outputs, behind the chopper when there is one
+        lp, ln = (f"v1p{k}", f"v1n{k}") if chopped else (f"outp{k}", f"outn{k}")
+        if chopped:
+            out += chopper(k)
+        out += [cap(f"cip{k}", lp, f"inn{k}", ph["ci"]), cap(f"cin{k}", ln, f"inp{k}", ph["ci"])]
+        out += [f"rdcp{k} {lp} inn{k} 1g", f"rdcn{k} {ln} inp{k} 1g"]
         for j, side in enumerate(ph["cin"]):
             for s, node in (("p", f"inp{k}"), ("n", f"inn{k}")):
                 out += [cap(f"cs{s}{j}{k}", node, "vbot", side)]
         if ph.get("cpar"):
             out += [cap(f"cpp{k}", f"inp{k}", "0", ph["cpar"]), cap(f"cpn{k}", f"inn{k}", "0", ph["cpar"])]
         for j, side in enumerate(ph["cout"]):
-            out += [cap(f"clp{j}{k}", f"outp{k}", "0", side), cap(f"cln{j}{k}", f"outn{k}", "0", side)]
+            out += [cap(f"clp{j}{k}", lp, "0", side), cap(f"cln{j}{k}", ln, "0", side)]
         if ph.get("cwire"):
-            out += [f"xwp{k} outp{k} 0 cparasitic c={ph['cwire']}", f"xwn{k} outn{k} 0 cparasitic c={ph['cwire']}"]
+            out += [f"xwp{k} {lp} 0 cparasitic c={ph['cwire']}", f"xwn{k} {ln} 0 cparasitic c={ph['cwire']}"]
         out.append("")
     out += ["* replica of the gate resistor, read at the operating point",
             "irep 0 rep dc 1u", "xrep rep 0 0 rppd w=2u l=8u", ""]
@@ -83,7 +105,7 @@ def deck(cell, trim, p2, p1, title):
 ota1 = deck("ota1", True,
             dict(cin=["36.5", "36.5"], ci="60", cout=["16.3"]),
             dict(cin=[], cpar="8.1", ci="60", cout=["16.3", "20"]),
-            "ota1 differential and cmfb loop phase margins")
+            "ota1 differential and cmfb loop phase margins", chopped=True)
 ota2 = deck("ota2", False,
             dict(cin=["20", "17.3"], ci="31.6", cout=[], cwire="141f"),
             dict(cin=[], ci="31.6", cout=[], cwire="141f"),

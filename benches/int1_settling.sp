@@ -17,8 +17,9 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vt t0 0 0
 
-* chop = 1 runs the same step with the chopper toggling every cycle, so the
-* core outputs of ota1 reverse as the measured phase begins
+* chop = 1 runs the same step with the chopper toggling at the end of every
+* phase 2, so the core outputs of ota1 reverse at the start of each hold
+* phase, after the step too
 .param chop=0
 vchop chop 0 {chop*vdd}
 
@@ -46,11 +47,11 @@ rpatref patref_src patref 1k
 
 xbias vdd 0 ibias iota1 iota2 itrim bias
 xtrim vdd 0 itrim t0 t0 t0 t0 t0 trimp trimn trim_dac
-xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
+xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xcomp vdd 0 pat patref p1 d db comparator
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb chs chsb chx chxb v1p v1n sum1p sum1n int1
++ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v2p v2n sum2p sum2n int2
 
@@ -59,11 +60,13 @@ xload vdd 0 v2p v2n p1 dl dlb comparator
 
 * summing nodes and outputs start at vcm, the latches in a defined state
 .ic v(sum1p)=1.65 v(sum1n)=1.65 v(v1p)=1.65 v(v1n)=1.65 v(sum2p)=1.65 v(sum2n)=1.65 v(v2p)=1.65 v(v2n)=1.65
-.ic v(d)=0 v(db)={vdd} v(dl)=0 v(dlb)={vdd} v(xclock.chq)=0 v(xclock.chqb)={vdd}
+.ic v(d)=0 v(db)={vdd} v(dl)=0 v(dlb)={vdd}
+.ic v(xclock.chm)={vdd} v(xclock.chmb)=0 v(xclock.chq)=0 v(xclock.chqb)={vdd}
+.ic v(chs)={vdd} v(chsb)=0 v(chx)=0 v(chxb)={vdd} v(chso)={vdd} v(chsob)=0 v(chxo)=0 v(chxob)={vdd}
 
 .control
-save v(vdd) v(v1p) v(v1n) v(p1) v(p2) v(p2e) v(d) v(chs)
-tran 0.1n 1700n
+save v(vdd) v(v1p) v(v1n) v(p1) v(p1e) v(p2) v(p2e) v(d) v(chs)
+tran 0.1n 1770n
 let half = mean(v(vdd))/2
 let v1 = v(v1p) - v(v1n)
 
@@ -92,6 +95,18 @@ meas tran v60 find v1 at=$&t60
 meas tran vbefore find v1 at=$&toff
 meas tran vafter find v1 at=$&tafter
 
+* the hold phase after the step, as long as the one before it
+meas tran th1 when v(p1)=$&half rise=5
+meas tran th2 when v(p1e)=$&half fall=1 td=$&th1
+meas tran tp1 when v(p1)=$&half rise=1 td=$&tp2
+let tholdend = tp1 + th2 - th1
+let tholdwin = tholdend - 20e-9
+meas tran vholdend find v1 at=$&tholdend
+meas tran hhigh max v1 from=$&tholdwin to=$&tholdend
+meas tran hlow min v1 from=$&tholdwin to=$&tholdend
+meas tran hpeak max v1 from=$&tp1 to=$&tholdend
+meas tran hdip min v1 from=$&tp1 to=$&tholdend
+
 let stepv = vsettled - vstart
 let deviation = abs(vhigh - vsettled)
 if abs(vsettled - vlow) > deviation
@@ -103,6 +118,11 @@ let window = (tend - twin) * 1e9
 let offstep = (vafter - vbefore) * 1e3
 let dlevel = dstep / v(vdd)[0]
 let flipped = abs(chsstep - chsbefore) / v(vdd)[0]
+let drift = 100 * (hhigh - hlow) / abs(stepv)
+let reversal = hpeak - vholdend
+if abs(hdip - vholdend) > abs(reversal)
+  let reversal = hdip - vholdend
+end
 echo "error_pct = $&error"
 echo "step_v = $&stepv"
 echo "tau_ns = $&tau"
@@ -110,5 +130,7 @@ echo "window_ns = $&window"
 echo "switch_off_step_mv = $&offstep"
 echo "d_in_phase = $&dlevel"
 echo "chopper_flipped = $&flipped"
+echo "hold_drift_pct = $&drift"
+echo "hold_disturbance_v = $&reversal"
 .endc
 .end

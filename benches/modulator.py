@@ -51,7 +51,7 @@ cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
 .ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}
 .ic v(xdut.sum2p)={stimulus.VCM} v(xdut.sum2n)={stimulus.VCM} v(xdut.v2p)={stimulus.VCM} v(xdut.v2n)={stimulus.VCM}
-{stimulus.chopper_start("xdut.xclock")}
+{stimulus.chopper_start("xdut.xclock", "xdut.")}
 * at a 1 or 2 ns step limit the fast corner stopped on a timestep too small
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) i(vdd)

@@ -32,5 +32,10 @@ setplot noise1
 let spot = inoise_spectrum[50]*1e9
 echo "spot_1k_nv = $&spot"
 wrdata noise_density.txt inoise_spectrum
+
+* out to the third chopping harmonic, for the chopped estimate
+noise v(outp,outn) vid dec 20 100 10meg 1
+setplot noise3
+wrdata noise_wide.txt inoise_spectrum
 .endc
 .end

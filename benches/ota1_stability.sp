@@ -12,23 +12,32 @@ xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 bias
 rspare20 vdd iota2_2 100k
 xtrim2 vdd 0 itrim2 0 0 0 0 0 trimp2 trimn2 trim_dac
 vsup2 vdd vdda2 0
-xdut2 vdda2 0 inp2 inn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 ota1
+xdut2 vdda2 0 cinp2 cinn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 ota1
 vtp2 outp2 oap2 dc 0 ac 0
 vtn2 outn2 oan2 dc 0 ac 0 180
 itip2 0 outp2 dc 0 ac 0
 itin2 0 outn2 dc 0 ac 0 180
 ibv2 xdut2.cmfb xdut2.topg dc 0 ac 0
 ibi2 0 xdut2.cmfb dc 0 ac 0
-xcip2 outp2 inn2 cap_cmim w=60u l=60u
-xcin2 outn2 inp2 cap_cmim w=60u l=60u
-rdcp2 outp2 inn2 1g
-rdcn2 outn2 inp2 1g
+* chopper held straight
+xchin_sp2 inp2 cinp2 vdd 0 vdd 0 tgate wn=16u wp=32u
+xchin_sn2 inn2 cinn2 vdd 0 vdd 0 tgate wn=16u wp=32u
+xchin_xp2 inp2 cinn2 0 vdd vdd 0 tgate wn=16u wp=32u
+xchin_xn2 inn2 cinp2 0 vdd vdd 0 tgate wn=16u wp=32u
+xchout_sp2 outp2 v1p2 vdd 0 vdd 0 tgate wn=24u wp=48u
+xchout_sn2 outn2 v1n2 vdd 0 vdd 0 tgate wn=24u wp=48u
+xchout_xp2 outp2 v1n2 0 vdd vdd 0 tgate wn=24u wp=48u
+xchout_xn2 outn2 v1p2 0 vdd vdd 0 tgate wn=24u wp=48u
+xcip2 v1p2 inn2 cap_cmim w=60u l=60u
+xcin2 v1n2 inp2 cap_cmim w=60u l=60u
+rdcp2 v1p2 inn2 1g
+rdcn2 v1n2 inp2 1g
 xcsp02 inp2 vbot cap_cmim w=36.5u l=36.5u
 xcsn02 inn2 vbot cap_cmim w=36.5u l=36.5u
 xcsp12 inp2 vbot cap_cmim w=36.5u l=36.5u
 xcsn12 inn2 vbot cap_cmim w=36.5u l=36.5u
-xclp02 outp2 0 cap_cmim w=16.3u l=16.3u
-xcln02 outn2 0 cap_cmim w=16.3u l=16.3u
+xclp02 v1p2 0 cap_cmim w=16.3u l=16.3u
+xcln02 v1n2 0 cap_cmim w=16.3u l=16.3u
 
 * hold phase
 ibias1 vdd ibias1 10u
@@ -37,23 +46,32 @@ xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 bias
 rspare10 vdd iota2_1 100k
 xtrim1 vdd 0 itrim1 0 0 0 0 0 trimp1 trimn1 trim_dac
 vsup1 vdd vdda1 0
-xdut1 vdda1 0 inp1 inn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 ota1
+xdut1 vdda1 0 cinp1 cinn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 ota1
 vtp1 outp1 oap1 dc 0 ac 0
 vtn1 outn1 oan1 dc 0 ac 0 180
 itip1 0 outp1 dc 0 ac 0
 itin1 0 outn1 dc 0 ac 0 180
 ibv1 xdut1.cmfb xdut1.topg dc 0 ac 0
 ibi1 0 xdut1.cmfb dc 0 ac 0
-xcip1 outp1 inn1 cap_cmim w=60u l=60u
-xcin1 outn1 inp1 cap_cmim w=60u l=60u
-rdcp1 outp1 inn1 1g
-rdcn1 outn1 inp1 1g
+* chopper held straight
+xchin_sp1 inp1 cinp1 vdd 0 vdd 0 tgate wn=16u wp=32u
+xchin_sn1 inn1 cinn1 vdd 0 vdd 0 tgate wn=16u wp=32u
+xchin_xp1 inp1 cinn1 0 vdd vdd 0 tgate wn=16u wp=32u
+xchin_xn1 inn1 cinp1 0 vdd vdd 0 tgate wn=16u wp=32u
+xchout_sp1 outp1 v1p1 vdd 0 vdd 0 tgate wn=24u wp=48u
+xchout_sn1 outn1 v1n1 vdd 0 vdd 0 tgate wn=24u wp=48u
+xchout_xp1 outp1 v1n1 0 vdd vdd 0 tgate wn=24u wp=48u
+xchout_xn1 outn1 v1p1 0 vdd vdd 0 tgate wn=24u wp=48u
+xcip1 v1p1 inn1 cap_cmim w=60u l=60u
+xcin1 v1n1 inp1 cap_cmim w=60u l=60u
+rdcp1 v1p1 inn1 1g
+rdcn1 v1n1 inp1 1g
 xcpp1 inp1 0 cap_cmim w=8.1u l=8.1u
 xcpn1 inn1 0 cap_cmim w=8.1u l=8.1u
-xclp01 outp1 0 cap_cmim w=16.3u l=16.3u
-xcln01 outn1 0 cap_cmim w=16.3u l=16.3u
-xclp11 outp1 0 cap_cmim w=20u l=20u
-xcln11 outn1 0 cap_cmim w=20u l=20u
+xclp01 v1p1 0 cap_cmim w=16.3u l=16.3u
+xcln01 v1n1 0 cap_cmim w=16.3u l=16.3u
+xclp11 v1p1 0 cap_cmim w=20u l=20u
+xcln11 v1n1 0 cap_cmim w=20u l=20u
 
 * replica of the gate resistor, read at the operating point
 irep 0 rep dc 1u

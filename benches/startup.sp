@@ -27,13 +27,14 @@ rinn inn_src vinn 1k
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vt t0 0 0
+vchop chop 0 0
 
 * clock swings to the ramping supply
 vphase phase 0 pulse(0 1 49n 2n 2n 98n 200n)
 bclk clk_src 0 v=v(vdd)*v(phase)
 rclk clk_src clk 100
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 dout modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 chop dout modulator
 cdout dout 0 2p
 
 .control

@@ -1,4 +1,5 @@
 .subckt clock_gen VDD VSS CLK CHOP P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB
++ CHSO CHSOB CHXO CHXOB
 * clock input
 xiap ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the clock pin
 xian ckb CLK VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on the clock pin
@@ -87,9 +88,9 @@ xp2edn P2E p2en VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 0.5 pf in under 1 ns
 xp2ecp P2EB p2et VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ matched to the true driver
 xp2ecn P2EB p2et VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ matched to the true driver
 
-* chopper clock from p1eb, where the load leaves the early lead alone
-xcke1p cke P1EB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on p1eb
-xcke1n cke P1EB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on p1eb
+* chopper clock from p2eb, where the load leaves the early lead alone
+xcke1p cke P2EB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on p2eb
+xcke1n cke P2EB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on p2eb
 xcke2p ckeb cke VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xcke2n ckeb cke VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 
@@ -99,9 +100,11 @@ xdnpb dn chqb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xdnna dn CHOP dnm VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
 xdnnb dnm chqb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series nmos twice as wide
 
-* chopper state, chq high for crossed. chop is sampled at the end of each
-* phase 1, when p1e falls. a reset from chop would flip the chopper in the
-* middle of phase 1, so there is none and the benches start chq through .ic
+* chopper state, chq high for crossed. it changes and chop is sampled when
+* p2e falls, after int1's summing nodes are cut off, so the reversal of the
+* ota1 core outputs settles in the hold phase with no switch closing on
+* them. a reset from chop would flip the chopper at any time, so there is
+* none and the benches start chm and chq through .ic
 xmtn chm cke dn VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xmtp chm ckeb dn VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xmip chmb chm VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
@@ -142,20 +145,61 @@ xchsip chsn ss VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true
 xchsin chsn ss VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
 xchstn chst VDD ss VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xchstp chst VSS ss VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
-xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the chopper, 0.3 pf
-xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the chopper, 0.3 pf
-xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the chopper, 0.5 pf
-xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the chopper, 0.5 pf
+xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
+xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
+xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
+xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
 
 * chx and chxb
 xchxip chxn sx VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
 xchxin chxn sx VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
 xchxtn chxt VDD sx VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xchxtp chxt VSS sx VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
-xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the chopper, 0.3 pf
-xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the chopper, 0.3 pf
-xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the chopper, 0.5 pf
-xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the chopper, 0.5 pf
+xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
+xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
+xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
+xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
+
+* output chopper phases, the input ones delayed by about 3 ns. the output
+* switches inject charge that kicks v1 and the summing nodes, so the input
+* switches must already have changed and closed, and none opens on a kicked
+* summing node.
+xdso1p sod1 ss VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdso1n sod1 ss VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdso2p sod2 sod1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdso2n sod2 sod1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdso3p sod3 sod2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdso3n sod3 sod2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdso4p so sod3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xdso4n so sod3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+xdxo1p xod1 sx VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdxo1n xod1 sx VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdxo2p xod2 xod1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdxo2n xod2 xod1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdxo3p xod3 xod2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdxo3n xod3 xod2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
+xdxo4p xo xod3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
+xdxo4n xo xod3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
+
+* chso and chsob
+xchsoip chson so VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, as for chs
+xchsoin chson so VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
+xchsotn chsot VDD so VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xchsotp chsot VSS so VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xchsodp CHSO chson VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the output chopper, 0.2 pf
+xchsodn CHSO chson VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the output chopper, 0.2 pf
+xchsocp CHSOB chsot VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the output chopper, 0.3 pf
+xchsocn CHSOB chsot VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the output chopper, 0.3 pf
+
+* chxo and chxob
+xchxoip chxon xo VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, as for chx
+xchxoin chxon xo VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
+xchxotn chxot VDD xo VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
+xchxotp chxot VSS xo VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
+xchxodp CHXO chxon VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the output chopper, 0.2 pf
+xchxodn CHXO chxon VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the output chopper, 0.2 pf
+xchxocp CHXOB chxot VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the output chopper, 0.3 pf
+xchxocn CHXOB chxot VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the output chopper, 0.3 pf
 
 * wire loads
 xw1 ckb VSS cparasitic c=2f
@@ -210,4 +254,16 @@ xw49 chsn VSS cparasitic c=3f
 xw50 chst VSS cparasitic c=3f
 xw51 chxn VSS cparasitic c=3f
 xw52 chxt VSS cparasitic c=3f
+xw53 sod1 VSS cparasitic c=2f
+xw54 sod2 VSS cparasitic c=2f
+xw55 sod3 VSS cparasitic c=2f
+xw56 so VSS cparasitic c=2f
+xw57 xod1 VSS cparasitic c=2f
+xw58 xod2 VSS cparasitic c=2f
+xw59 xod3 VSS cparasitic c=2f
+xw60 xo VSS cparasitic c=2f
+xw61 chson VSS cparasitic c=3f
+xw62 chsot VSS cparasitic c=3f
+xw63 chxon VSS cparasitic c=3f
+xw64 chxot VSS cparasitic c=3f
 .ends

@@ -1,7 +1,7 @@
 .include ota1.spice
 .include tgate.spice
 .subckt int1 VDD VSS VINP VINN VREFP VREFN VCM IREF TRIMP TRIMN P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ DP DPB DN DNB CHS CHSB CHX CHXB OUTP OUTN SUMP SUMN
++ DP DPB DN DNB CHS CHSB CHX CHXB CHSO CHSOB CHXO CHXOB OUTP OUTN SUMP SUMN
 
 * every cap_cmim has its plus plate, where the kit's model puts a series
 * resistor, on the switched or driven side and its minus plate toward the
@@ -36,17 +36,18 @@ xcd1n dan dbn cap_cmim w=36.45u l=36.45u
 xci1p OUTP SUMN cap_cmim w=59.95u l=59.95u $ ci1 = 5.4 pF, peak v1 of 1 v differential at -6 dbfs
 xci1n OUTN SUMP cap_cmim w=59.95u l=59.95u $ matched to xci1p
 
-* chopper around ota1, straight while chs is high and crossed while chx is
-* high. ci1 and the trim dac's inputs keep their places, so the trim current
-* is chopped with the ota's own offset.
+* chopper around ota1, straight while chs and chso are high and crossed
+* while chx and chxo are high. the output switches change a few ns after
+* the input ones. ci1 and the trim dac's inputs keep their places, so the
+* trim current is chopped with the ota's own offset.
 xchin_sp SUMP ota_inp CHS CHSB VDD VSS tgate wn=16u wp=32u $ gate charge only, as wide as xs4 so its noise stays under a sixth of ota1's white
 xchin_sn SUMN ota_inn CHS CHSB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp
 xchin_xp SUMP ota_inn CHX CHXB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp
 xchin_xn SUMN ota_inp CHX CHXB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp
-xchout_sp ota_outp OUTP CHS CHSB VDD VSS tgate wn=24u wp=48u $ in series with the output current, 1.5 times xs4
-xchout_sn ota_outn OUTN CHS CHSB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
-xchout_xp ota_outp OUTN CHX CHXB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
-xchout_xn ota_outn OUTP CHX CHXB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
+xchout_sp ota_outp OUTP CHSO CHSOB VDD VSS tgate wn=24u wp=48u $ in series with the output current, 1.5 times xs4
+xchout_sn ota_outn OUTN CHSO CHSOB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
+xchout_xp ota_outp OUTN CHXO CHXOB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
+xchout_xn ota_outn OUTP CHXO CHXOB VDD VSS tgate wn=24u wp=48u $ matched to xchout_sp
 xota VDD VSS ota_inp ota_inn ota_outp ota_outn VCM IREF TRIMP TRIMN ota1
 
 * estimated wire loads

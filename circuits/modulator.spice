@@ -11,11 +11,11 @@
 
 xbias VDD VSS IBIAS iota1 iota2 itrim bias
 xtrim VDD VSS itrim T0 T1 T2 T3 T4 trimp trimn trim_dac
-xclock VDD VSS CLK CHOP p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
+xclock VDD VSS CLK CHOP p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xdac VDD VSS p2 d db dp dpb dn dnb dac_logic
 
 xint1 VDD VSS VINP VINN VREFP VREFN VCM iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb chs chsb chx chxb v1p v1n sum1p sum1n int1
++ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1
 xint2 VDD VSS v1p v1n VREFP VREFN VCM iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v2p v2n sum2p sum2n int2
 

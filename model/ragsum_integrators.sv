@@ -10,10 +10,11 @@
 // chopper running, the part of it inside the chopper changes sign with the
 // chopper state c (+1 straight, -1 crossed):
 //
-//     e1 = chop_offset1 + c (chop_ripple1 + trim1 code)
+//     e1 = chop_offset1 + c (chop_ripple1 + chop_trim1 code)
 //
-// and the core outputs reverse at each change of c, which costs reversal1 of
-// the integration time. Each step settles single-pole with time constant tau
+// where the alternating part also holds the jump of the held output at each
+// change of c. The core outputs reverse at each change, and any of the
+// integration time that the reversal takes is reversal1. Each step settles single-pole with time constant tau
 // after slewing at slew, and each output is clipped at its OTA's swing. n1
 // and n2 are unit Gaussian draws; chopping removes most of ota1's flicker,
 // so its step noise is noise1_chop.
@@ -62,6 +63,7 @@ module ragsum_integrators (
     // chopped first ota
     real chop_offset1 = 0.0;
     real chop_ripple1 = 0.0;
+    real chop_trim1 = 0.0;
     real reversal1 = 0.0;
 
     // step noise rms at each integrator output, comparator
@@ -93,6 +95,7 @@ module ragsum_integrators (
         void'($value$plusargs("swing2=%f", swing2));
         void'($value$plusargs("chop_offset1=%f", chop_offset1));
         void'($value$plusargs("chop_ripple1=%f", chop_ripple1));
+        void'($value$plusargs("chop_trim1=%f", chop_trim1));
         void'($value$plusargs("reversal1=%f", reversal1));
         void'($value$plusargs("noise1=%f", noise1));
         void'($value$plusargs("noise1_chop=%f", noise1_chop));
@@ -131,7 +134,7 @@ module ragsum_integrators (
         real sign;
         sign = crossed ? -1.0 : 1.0;
         if (chopping)
-            return chop_offset1 + sign * (chop_ripple1 + trim1 * code) + noise1_chop * n1;
+            return chop_offset1 + sign * (chop_ripple1 + chop_trim1 * code) + noise1_chop * n1;
         return offset1 + trim1 * code + noise1 * n1;
     endfunction
 

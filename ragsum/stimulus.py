@@ -49,6 +49,14 @@ def trim_parameter(bit):
     return f"trim_bit{bit}"
 
 
-def chopper_start(instance):
-    """.ic lines that start the clock generator's chopper flip-flop in the straight state."""
-    return f".ic v({instance}.chq)=0 v({instance}.chqb)={{vdd}}"
+def chopper_start(instance, prefix=""):
+    """.ic line that starts the clock generator's chopper flip-flop and phases straight.
+
+    prefix leads the names of the nets that carry the chopper phases. The
+    operating point is taken in phase 1, where the master latch holds.
+    """
+    phases = " ".join(f"v({prefix}{name})={level}" for name, level in
+                      (("chs", "{vdd}"), ("chsb", "0"), ("chx", "0"), ("chxb", "{vdd}"),
+                       ("chso", "{vdd}"), ("chsob", "0"), ("chxo", "0"), ("chxob", "{vdd}")))
+    return (f".ic v({instance}.chm)={{vdd}} v({instance}.chmb)=0 v({instance}.chq)=0 v({instance}.chqb)={{vdd}}\n"
+            f".ic {phases}")

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 IDEAL = {"a1": 0.37, "b1": 0.37, "g": 0.0, "a2": 0.40, "b2": 0.30, "offset1": 0.0, "offset2": 0.0,
          "vref": 1.0, "trim1": 0.0, "gain1": 1e9, "curve1": 0.0, "tau1": 1e-9, "slew1": 1e12, "swing1": 10.0,
          "gain2": 1e9, "curve2": 0.0, "tau2": 1e-9, "slew2": 1e12, "swing2": 10.0, "chop_offset1": 0.0,
-         "chop_ripple1": 0.0, "reversal1": 0.0, "noise1": 0.0, "noise1_chop": 0.0, "noise2": 0.0,
+         "chop_ripple1": 0.0, "chop_trim1": 0.0, "reversal1": 0.0, "noise1": 0.0, "noise1_chop": 0.0, "noise2": 0.0,
          "comparator_offset": 0.0, "integration_time": 92e-9}
 
 
@@ -90,7 +90,7 @@ def test_comparator_decides_against_its_threshold(executable, tmp_path):
 
 def test_trim_moves_the_reading_only_unchopped(executable, tmp_path):
     # 1 mV of step per code is 1 / 0.37 mV at the input
-    trimmed = dict(IDEAL, trim1=1e-3)
+    trimmed = dict(IDEAL, trim1=1e-3, chop_trim1=-1.5e-3)
     readings = {}
     for chop in (False, True):
         for code in (0, 10):
@@ -151,3 +151,11 @@ def test_replay_refuses_a_short_or_broken_trajectory(tmp_path):
         model.write_trajectory(tmp_path / "t.txt", [0.25], [2], [0], [0.0, 0.1], [0.0, 0.1])
     with pytest.raises(model.ModelError):
         model.step_errors([1e-6], [1e-6, 2e-6])
+
+
+def test_chopped_trim_takes_its_own_coefficient(executable, tmp_path):
+    _, by_code, _ = model.run(executable, dict(IDEAL, trim1=5e-3, chop_trim1=1e-3), tmp_path, "code", 20,
+                              level=0.25, chop=True, code=2)
+    _, by_ripple, _ = model.run(executable, dict(IDEAL, chop_ripple1=2e-3), tmp_path, "ripple", 20, level=0.25,
+                                chop=True)
+    assert np.allclose(by_code, by_ripple, atol=1e-12)

@@ -20,7 +20,10 @@ module sinc3_tb;
 
     ragsum_model model (
         .clk(clk),
-        .vin(vin),
+        .vinp(1.65 + vin / 2.0),
+        .vinn(1.65 - vin / 2.0),
+        .trim(5'd0),
+        .chop(1'b0),
         .dout(model_dout)
     );
 
