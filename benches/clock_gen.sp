@@ -4,10 +4,10 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 2n 2n 98n 200n)
 rclk clks clk 100
 
-* chop rises in the middle of a phase 1, away from the fall of p1e
+* chop rises in the middle of a phase 1, away from the fall of p2e
 vchop chop 0 pwl(0 0 860n 0 862n {vdd})
 
-xdut vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb clock_gen
+xdut vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 
 * transmission-gate gates on every phase
 cp1 p1 0 0.5p
@@ -23,26 +23,29 @@ cp2eb p2eb 0 0.5p
 vcm cm 0 {vdd/2}
 xsin1 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
 xsin2 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
-xsout1 cm cm chs chsb vdd 0 tgate wn=24u wp=48u
-xsout2 cm cm chs chsb vdd 0 tgate wn=24u wp=48u
+xsout1 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
+xsout2 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
 xxin1 cm cm chx chxb vdd 0 tgate wn=16u wp=32u
 xxin2 cm cm chx chxb vdd 0 tgate wn=16u wp=32u
-xxout1 cm cm chx chxb vdd 0 tgate wn=24u wp=48u
-xxout2 cm cm chx chxb vdd 0 tgate wn=24u wp=48u
+xxout1 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
+xxout2 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
 
 * the clock starts low, in phase 2; starting the phases there gives the
 * operating point the state that the non-overlap latch holds, which it did
 * not find alone at ff, 3.6 V, -40 C with wcs capacitors
 .ic v(p1)=0 v(p1e)=0 v(p1b)={vdd} v(p1eb)={vdd} v(p2)={vdd} v(p2e)={vdd} v(p2b)=0 v(p2eb)=0
 
-* chopper in the straight state. the operating point failed at fast and
+* chopper in the straight state. in phase 2 the master follows its input
+* and the slave holds; the operating point failed at fast and
 * fast_passives_high when the master's nodes were set too, or when the
 * chopper phases were left free
 .ic v(xdut.chq)=0 v(xdut.chqb)={vdd} v(chs)={vdd} v(chsb)=0 v(chx)=0 v(chxb)={vdd}
+.ic v(chso)={vdd} v(chsob)=0 v(chxo)=0 v(chxob)={vdd}
 
 .control
-save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(chs) v(chsb) v(chx) v(chxb) i(vdd)
-tran 0.02n 1420n
+save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(chs) v(chsb) v(chx) v(chxb)
++ v(chso) v(chsob) v(chxo) v(chxob) i(vdd)
+tran 0.02n 1620n
 let vsup = mean(v(vdd))
 let half = vsup/2
 let high = vsup*0.9
@@ -112,73 +115,85 @@ meas tran iavg avg i(vdd) from=410n to=810n
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
 
-* chop low, straight up to the first fall of p1e with chop high
-meas tran slo min v(chs) from=20n to=905n
-meas tran sbhi max v(chsb) from=20n to=905n
-meas tran xhi max v(chx) from=20n to=905n
-meas tran xblo min v(chxb) from=20n to=905n
-let hold_v = max(max(vsup-slo, sbhi), max(xhi, vsup-xblo))
+* chop low, straight up to the first fall of p2e with chop high
+meas tran slo min v(chs) from=20n to=1005n
+meas tran sbhi max v(chsb) from=20n to=1005n
+meas tran xhi max v(chx) from=20n to=1005n
+meas tran xblo min v(chxb) from=20n to=1005n
+meas tran solo min v(chso) from=20n to=1005n
+meas tran sobhi max v(chsob) from=20n to=1005n
+meas tran xohi max v(chxo) from=20n to=1005n
+meas tran xoblo min v(chxob) from=20n to=1005n
+let hold_in = max(max(vsup-slo, sbhi), max(xhi, vsup-xblo))
+let hold_out = max(max(vsup-solo, sobhi), max(xohi, vsup-xoblo))
+let hold_v = max(hold_in, hold_out)
 echo "chop_hold_v = $&hold_v"
 
-* chop high: crossed at the falls of p1e near 913n and 1313n, straight near 1113n
-meas tran tp1 when v(p1e)=$&half fall=1 td=900n
-meas tran tp2 when v(p1e)=$&half fall=1 td=1100n
-meas tran tp3 when v(p1e)=$&half fall=1 td=1300n
-meas tran tq1 when v(p2)=$&half rise=1 td=900n
-meas tran tq2 when v(p2)=$&half rise=1 td=1100n
-meas tran tq3 when v(p2)=$&half rise=1 td=1300n
+* chop high: crossed at the falls of p2e near 1010n and 1410n, straight near 1210n
+meas tran tp1 when v(p2e)=$&half fall=1 td=1000n
+meas tran tp2 when v(p2e)=$&half fall=1 td=1200n
+meas tran tp3 when v(p2e)=$&half fall=1 td=1400n
+meas tran tq1 when v(p1)=$&half rise=1 td=1000n
+meas tran tq2 when v(p1)=$&half rise=1 td=1200n
+meas tran tq3 when v(p1)=$&half rise=1 td=1400n
 
 * first edge of each change, where it leaves the rail by a tenth
-meas tran d1 when v(chs)=$&high fall=1 td=900n
-meas tran d2 when v(chsb)=$&low rise=1 td=900n
-meas tran d3 when v(chx)=$&high fall=1 td=1100n
-meas tran d4 when v(chxb)=$&low rise=1 td=1100n
-meas tran d5 when v(chs)=$&high fall=1 td=1300n
-meas tran d6 when v(chsb)=$&low rise=1 td=1300n
+meas tran d1 when v(chs)=$&high fall=1 td=1000n
+meas tran d2 when v(chsb)=$&low rise=1 td=1000n
+meas tran d3 when v(chx)=$&high fall=1 td=1200n
+meas tran d4 when v(chxb)=$&low rise=1 td=1200n
+meas tran d5 when v(chs)=$&high fall=1 td=1400n
+meas tran d6 when v(chsb)=$&low rise=1 td=1400n
 let dl1 = min(d1, d2) - tp1
 let dl2 = min(d3, d4) - tp2
 let dl3 = min(d5, d6) - tp3
 let delay_ns = min(min(dl1, dl2), dl3)*1e9
 echo "chop_delay_ns = $&delay_ns"
 
-* settled to 90% of the swing, from the rise of p2
-meas tran u1 when v(chx)=$&high rise=1 td=900n
-meas tran u2 when v(chxb)=$&low fall=1 td=900n
-meas tran u3 when v(chs)=$&low fall=1 td=900n
-meas tran u4 when v(chsb)=$&high rise=1 td=900n
-meas tran u5 when v(chs)=$&high rise=1 td=1100n
-meas tran u6 when v(chsb)=$&low fall=1 td=1100n
-meas tran u7 when v(chx)=$&low fall=1 td=1100n
-meas tran u8 when v(chxb)=$&high rise=1 td=1100n
-meas tran u9 when v(chx)=$&high rise=1 td=1300n
-meas tran u10 when v(chxb)=$&low fall=1 td=1300n
-meas tran u11 when v(chs)=$&low fall=1 td=1300n
-meas tran u12 when v(chsb)=$&high rise=1 td=1300n
-let st1 = max(max(u1, u2), max(u3, u4)) - tq1
-let st2 = max(max(u5, u6), max(u7, u8)) - tq2
-let st3 = max(max(u9, u10), max(u11, u12)) - tq3
+* output phases settled to 90% of the swing, against the rise of p1
+meas tran u1 when v(chxo)=$&high rise=1 td=1000n
+meas tran u2 when v(chxob)=$&low fall=1 td=1000n
+meas tran u3 when v(chso)=$&high rise=1 td=1200n
+meas tran u4 when v(chsob)=$&low fall=1 td=1200n
+meas tran u5 when v(chxo)=$&high rise=1 td=1400n
+meas tran u6 when v(chxob)=$&low fall=1 td=1400n
+let st1 = max(u1, u2) - tq1
+let st2 = max(u3, u4) - tq2
+let st3 = max(u5, u6) - tq3
 let settle_ns = max(max(st1, st2), st3)*1e9
 echo "chop_settle_ns = $&settle_ns"
 
 * break before make, each state through half before the other
-meas tran m1 when v(chs)=$&half fall=1 td=900n
-meas tran m2 when v(chx)=$&half rise=1 td=900n
-meas tran m3 when v(chx)=$&half fall=1 td=1100n
-meas tran m4 when v(chs)=$&half rise=1 td=1100n
-meas tran m5 when v(chs)=$&half fall=1 td=1300n
-meas tran m6 when v(chx)=$&half rise=1 td=1300n
+meas tran m1 when v(chs)=$&half fall=1 td=1000n
+meas tran m2 when v(chx)=$&half rise=1 td=1000n
+meas tran m3 when v(chx)=$&half fall=1 td=1200n
+meas tran m4 when v(chs)=$&half rise=1 td=1200n
+meas tran m5 when v(chs)=$&half fall=1 td=1400n
+meas tran m6 when v(chx)=$&half rise=1 td=1400n
 let bbm_ns = min(min(m2-m1, m4-m3), m6-m5)*1e9
 echo "chop_bbm_ns = $&bbm_ns"
-meas tran n1 when v(chsb)=$&half rise=1 td=900n
-meas tran n2 when v(chxb)=$&half fall=1 td=900n
-meas tran n3 when v(chxb)=$&half rise=1 td=1100n
-meas tran n4 when v(chsb)=$&half fall=1 td=1100n
-meas tran n5 when v(chsb)=$&half rise=1 td=1300n
-meas tran n6 when v(chxb)=$&half fall=1 td=1300n
+meas tran n1 when v(chsb)=$&half rise=1 td=1000n
+meas tran n2 when v(chxb)=$&half fall=1 td=1000n
+meas tran n3 when v(chxb)=$&half rise=1 td=1200n
+meas tran n4 when v(chsb)=$&half fall=1 td=1200n
+meas tran n5 when v(chsb)=$&half rise=1 td=1400n
+meas tran n6 when v(chxb)=$&half fall=1 td=1400n
 let bbmb_ns = min(min(n2-n1, n4-n3), n6-n5)*1e9
 echo "chop_bbm_complement_ns = $&bbmb_ns"
+meas tran o1 when v(chso)=$&half fall=1 td=1000n
+meas tran o2 when v(chxo)=$&half rise=1 td=1000n
+meas tran o3 when v(chxo)=$&half fall=1 td=1200n
+meas tran o4 when v(chso)=$&half rise=1 td=1200n
+meas tran o5 when v(chso)=$&half fall=1 td=1400n
+meas tran o6 when v(chxo)=$&half rise=1 td=1400n
+let bbmo_ns = min(min(o2-o1, o4-o3), o6-o5)*1e9
+echo "chop_bbm_output_ns = $&bbmo_ns"
 
-* complements of the chopper states
+* the output switches open only after the input ones have closed
+let lag_ns = min(min(o1-m2, o3-m4), o5-m6)*1e9
+echo "chop_output_lag_ns = $&lag_ns"
+
+* complements of the input chopper states
 let csk1 = max(max(abs(n1-m1), abs(n2-m2)), abs(n3-m3))
 let csk2 = max(max(abs(n4-m4), abs(n5-m5)), abs(n6-m6))
 let chop_skew_ns = max(csk1, csk2)*1e9
@@ -189,7 +204,7 @@ let period_ns = (m6-m2)*1e9
 echo "chop_period_ns = $&period_ns"
 
 * two whole cycles with chop high, one change each way
-meas tran ichop avg i(vdd) from=1010n to=1410n
+meas tran ichop avg i(vdd) from=1110n to=1510n
 let idd_chop_ua = -ichop*1e6
 echo "idd_chop_ua = $&idd_chop_ua"
 let idd_extra = idd_chop_ua-idd_ua
