@@ -12,6 +12,7 @@ sim:
 	RAGSUM_INPUT=sine $(if $(CYCLES),RAGSUM_CYCLES=$(CYCLES)) RAGSUM_BITSTREAM=$(CURDIR)/build/bitstream_$(CORNER).txt \
 		signoff sim benches/sim.toml modulator_sine --corner $(CORNER)
 	@echo "bitstream in build/bitstream_$(CORNER).txt"
+	@grep -E '^step_v[12]_(rms|peak)_uv =' build/signoff/ragsum_sim.sim.modulator_sine/spec/modulator_sine/$(CORNER)/command.log
 	$(PYTHON) -m ragsum.simreport build/bitstream_$(CORNER).txt
 
 # signoff draws sample k with seed k and runs samples 1 to N together,

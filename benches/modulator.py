@@ -19,7 +19,9 @@ MEASURE = 256
 SINE_RECORD = 1024
 VIN = 0.25
 FULL_SCALE = 1.0
-SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "idd"]
+SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "sap", "san", "p1e", "idd"]
+VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) v(xdut.xint1.sap) v(xdut.xint1.san) "
+           "v(xdut.p1e)")
 # a mode change comes at a seeded cycle after the skipped ones, and is followed
 # for 128 cycles
 TOGGLE_SEED = 7
@@ -54,19 +56,21 @@ cdout dout 0 2p
 {stimulus.chopper_start("xdut.xclock", "xdut.")}
 * at a 1 or 2 ns step limit the fast corner stopped on a timestep too small
 .control
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) i(vdd)
+save {VECTORS} i(vdd)
 tran 0.5n {stop}n
 let idd = -i(vdd)
-wrdata waves.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) idd
+wrdata waves.txt {VECTORS} idd
 .endc
 """
 
 
 def record(folder, vdd, first, cycles):
-    """Decisions, chopper states and both integrator states of cycles first to first + cycles - 1.
+    """Inputs, decisions, chopper states and both integrator states of cycles first to first + cycles - 1.
 
-    The states are taken at the end of each hold phase, one before the first
-    decision, so they number one more than the cycles.
+    The input of a cycle is the differential voltage on the left plates of
+    Cs1 as P1E falls and they are sampled. The states are taken at the end
+    of each hold phase, one before the first decision, so they number one
+    more than the cycles.
     """
     data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
     time = data["time"]
@@ -76,7 +80,16 @@ def record(folder, vdd, first, cycles):
     v1 = waves.sample(time, data["v1p"] - data["v1n"], state_s)
     v2 = waves.sample(time, data["v2p"] - data["v2n"], state_s)
     chopper = fit.chopper_states(time, data["chs"], cycles, first)
-    return data, decisions, chopper, v1, v2
+    falls = waves.edges(time, data["p1e"], vdd / 2, rising=False)
+    sampled = []
+    for n in range(first, first + cycles):
+        start = stimulus.rising_edge_ns(n) * 1e-9
+        inside = falls[(falls > start) & (falls < start + stimulus.PERIOD_NS * 1e-9)]
+        if inside.size != 1:
+            raise waves.WaveError(f"cycle {n}: {inside.size} falls of P1E")
+        sampled.append(inside[0])
+    vin = waves.sample(time, data["sap"] - data["san"], sampled)
+    return data, vin, decisions, chopper, v1, v2
 
 
 def measure(folder, data, decisions, v1):
@@ -113,17 +126,15 @@ def trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping):
 
 
 def chopping_by_cycle(first, cycles, chop, toggle):
-    """Whether CHOP is high as each cycle's phase 2 begins, when the clock generator samples it."""
+    """Whether CHOP was high at the end of the phase 2 before each cycle, where the clock generator samples it.
+
+    CHOP changes in the hold phase of cycle toggle, so the change first
+    counts for cycle toggle + 1.
+    """
     levels = np.full(cycles, bool(chop))
     if toggle is not None:
-        levels[np.arange(first, first + cycles) >= toggle] = not chop
+        levels[np.arange(first, first + cycles) > toggle] = not chop
     return levels
-
-
-def sine_input(first, cycles, record_cycles):
-    """The source's differential input at the end of each sampling phase."""
-    instants = np.array([(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(first, first + cycles)])
-    return 0.5 * np.sin(2 * np.pi * sine_hertz(record_cycles) * instants)
 
 
 def main():
@@ -147,10 +158,10 @@ def main():
     ngspice.run(deck, "modulator")
 
     parameters, _ = fit.parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
+    model.write_parameters(folder / "model_parameters.txt", parameters)
     measured = cycles - 1 - SETTLE
-    data, decisions, chopper, v1, v2 = record(folder, vdd, SETTLE, measured)
+    data, vin, decisions, chopper, v1, v2 = record(folder, vdd, SETTLE, measured)
     chopping = chopping_by_cycle(SETTLE, measured, options.chop, toggle)
-    vin = sine_input(SETTLE, measured, cycles) if sine else np.full(measured, VIN)
     figures = trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping)
     if sine:
         bitfile.write_bits(folder / "bitstream.txt", decisions)

@@ -44,8 +44,15 @@ continuous-time common-mode feedback senses the outputs through
 rppd-degenerated NMOS pairs, which stay linear over the 2 Vpp output swing
 without loading the outputs. The second integrator uses the same topology at
 lower current, and the comparator is a StrongARM latch followed by an SR
-latch. The trim DAC steers (2c + 1) units of about 0.19 uA into the sinks of
+latch. The trim DAC steers (2c + 1) units of about 0.24 uA into the sinks of
 ota1 for code c.
+
+With CHOP high, ota1 is chopped at half the clock rate by switches at its
+inputs and outputs, which moves its flicker noise and offset out of the
+band. The chopper changes state at the end of each integration phase, and
+the reversal of the OTA's outputs settles in the hold phase that follows.
+The trim current enters ota1 inside the chopper, so the trim acts with CHOP
+low only.
 """
 
 PINS = [
@@ -56,6 +63,7 @@ PINS = [
     ("IBIAS", "input", "bias current, 10 uA into the pin"),
     ("CLK", "input", "5 MHz clock, 0 to VDD"),
     ("T0 to T4", "input", "trim code, two's complement with T4 as the sign, 0 to VDD"),
+    ("CHOP", "input", "chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2"),
     ("DOUT", "output", "bitstream, drives 2 pF"),
     ("DVDD", "supply", "1.08 to 1.32 V, level shifter output and decimator"),
     ("CLK of the decimator", "input", "the 5 MHz clock at DVDD level"),
@@ -82,6 +90,7 @@ The testbenches feed VINP and VINN through 1 kΩ each, VREFP and VREFN through
 200 Ω, VCM through 1 kΩ and CLK through 100 Ω with 2 ns edges. IBIAS comes
 from a current source with 10 MΩ in parallel. The start-up figure holds VCM,
 the references, IBIAS and the inputs at their full values while VDD ramps.
+CHOP is driven from a source like the trim pins.
 DVDD supplies the output stage of the level shifter and the decimator.
 """
 

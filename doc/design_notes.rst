@@ -375,29 +375,73 @@ tolerances, and the step limit stays at 0.5 ns with gear.
 Real-number model
 -----------------
 
-The model (model/ragsum_model.sv) advances both integrators once a clock
-edge by the charge transfer of their capacitors. Each step passes through a
-single-pole settling with slewing over the integration time, the state
-leaks by (a + b)/A(v) with the OTA's gain falling as A0 (1 - curve v^2), and
-the output is clipped at the OTA's swing. The comparator decides on V2 plus
-its offset. ragsum/fit.py takes every parameter from four runs at the
-corner, made by the bench itself through the sign-off header:
+The model advances both integrators once a clock edge by the charge
+transfer of their capacitors (model/ragsum_integrators.sv, one cycle of
+both integrators, and model/ragsum_model.sv, the macro at its pins). Each
+step passes through a single-pole settling with slewing over the
+integration time, the state leaks by (a + b)/A(v) with the OTA's gain
+falling as A0 (1 - curve v^2), and the output is clipped at the OTA's
+swing. The comparator decides high where V2 exceeds its threshold, the
+input at which the fitted comparator's decision turns high. ragsum/fit.py
+takes every parameter from block runs at the corner, made by the bench
+itself through the sign-off header:
 
 * a DC sweep of each OTA open loop, for its gain at zero output, its fall
   at ±0.8 V and its swing;
 * a .noise run of each OTA with a unity DC loop, for its in-band rms from
-  100 Hz to 39 kHz and its white density at 1 MHz;
-* a transient of int1 and int2 over 10 cycles with the resonator and the
-  comparator as the load of V2, and the decision driven from a source; a
-  least-squares fit of the end states gives a1, b1, g, a2 and b2, and each
-  integration phase gives the settling time constant and the slew rate;
-* 41 single comparator decisions from -10 to +10 mV, for its offset.
+  100 Hz to 39 kHz, its white density at 1 MHz and, folded at the odd
+  harmonics of 2.5 MHz, its in-band noise with chopping;
+* a DC sweep of each OTA with its outputs held at VCM, for the output
+  current per volt of input and the most current an output gives;
+* an AC run at 1 MHz of each OTA's input and of its integrator's network
+  without the OTA and the integrating capacitors, held in the hold and in
+  the integration phase, for the summing-node parasitic (the OTA's input
+  and what the hold phase leaves on the node) as a share of the capacitors
+  that the integration phase adds;
+* two transients of int1 and int2 over 12 cycles with the resonator and the
+  comparator as the load of V2 and the decision driven from a source, with
+  CHOP low and high and the trim code moved from 0 to +15 halfway; a
+  least-squares fit of the end states gives a1, b1, g, a2 and b2, the
+  offsets, the trim's effect in each mode and, with CHOP high, the part of
+  the first integrator's offset that changes sign with the chopper, and
+  each integration phase gives the settling time constant and the slew;
+* 41 single comparator decisions from -10 to +10 mV, for its threshold.
 
 The noise of a step is an estimate from .noise, because ngspice's devices
 are silent in transient. It holds the kT/C noise of the sampling and DAC
 capacitors, the OTA's white noise over the closed-loop noise bandwidth
 1/(4 tau), and the in-band excess of flicker over white spread over the
-Nyquist band, and it is drawn from a seeded generator, so runs repeat.
+Nyquist band, each OTA term raised by the noise gain (a + b)(1 + share).
+It is drawn from a seeded generator, so runs repeat. With chopping the
+in-band excess is that of the folded spectrum, so the flicker that the
+chopper moves out of the band is gone.
+
+A step slews where its pass from 70% to 30% of the way takes more than 1.2
+times tau ln(7/3), the time a single pole takes. Where none slews, the
+model takes the largest slew the OTA can give in its loop: the most
+current an output gives, over the load that the closed-loop time constant
+implies (C = 2 G beta tau a side, G the output current per volt of input).
+That load also holds the switches' resistance, so the bound lies low.
+
+The model bench reports the SNDR as the mean noise and distortion power of
+8 records of 2^16 cycles with noise seeds 1 to 8, against the signal, and
+the worst seed beside it. It also gives the SNDR with the comparator's
+threshold at ±40 mV (the limit of the comparator offset row, which every
+sample that passes the row lies within), the chopped SNDR with trim code
++15 inside the chopper, and the cycles that a change of CHOP at a seeded
+cycle costs the state-corrected mean of a quarter-scale input (32-cycle
+windows within 1%).
+
+The modulator bench runs the macro on transistors, by default at a quarter
+of full scale for 16 + 256 cycles, and prints error_pct, idd_ma and
+model_error_pct, the model fitted at the corner over the same cycles. It
+also replays its own run through the model: from the input, the decision,
+the chopper state and both integrator states at the end of each hold phase,
+the model's next states are compared with the ones the transistors reached,
+with the model's noise off. The rms and the peak of those one-step errors
+of V1 and V2 are the trajectory figures. --chop runs it with CHOP high,
+--toggle changes CHOP at a seeded cycle and prints the recovery, and
+RAGSUM_INPUT=sine gives make sim's -6 dBFS record.
 
 Three failures were met while the fit was brought up, each on the model
 bench at tt:
@@ -486,3 +530,120 @@ with the bare header, so the tests passed. The reader now takes the column
 names before the first comma, the test case carries the header as the
 model bench writes it, and a header whose names are split by a comma still
 fails.
+
+Chopped first integrator
+------------------------
+
+With CHOP high the chopper around ota1 changes state once a cycle. Its input
+switches (16/32 um) sit between the summing nodes and the input pair, and
+its output switches (24/48 um) between the OTA's core outputs and V1, so Ci1
+and the trim DAC's inputs keep their places and the trim current is chopped
+with the OTA's own offset. With CHOP low the chopper rests straight, and
+every bench of today's mode runs through its closed switches.
+
+The first cut changed state at the fall of P1E, at the start of phase 2,
+with both choppers on the same phases. int1_settling with CHOP high
+(schematic clock_gen, tt) started its step from V1 = 0.192 V where the
+unchopped run had 0.371 V, and a run that wrote V1 at every phase end showed
+about +2.5 mV of V1 added at every change. Moving the change to the fall of
+P2E, at the end of phase 2, left it (+3.8 mV and +1.1 mV at two changes).
+The output switches inject channel charge onto V1 while both choppers are
+open, which kicked V1 by 0.19 V and, through Ci1, the summing nodes by
+180 mV apart, at the moment the input switches opened. The difference of
+their channel charges stayed on the summing nodes. The output chopper now
+takes its own phases, a copy of the input ones delayed by four inverters
+(2.4 ns at tt, 1.6 ns at fast from the input switches closing to the output
+ones opening, clock_gen bench), so no input switch opens on a kicked
+summing node. With that, the step started from 0.370 V against 0.371 V
+unchopped after four changes, and the chopped offset of the first two
+mismatch samples read 0.026 and 0.152 mV (chop_offset, tt).
+
+The change stays at the fall of P2E. The summing nodes are then cut off
+from the sampling and DAC capacitors, and the reversal of the core outputs
+(V1 dipped from 1.11 V to 0.35 V and came back in the hold phase after the
+full-scale step, int1_settling at tt) settles while no switch closes on
+them. int2 takes V1 only at the fall of P1E, about 90 ns later. At the
+start of phase 2 the summing-node switches would close during the reversal
+and keep a charge that depends on V1; that case was not run with the
+delayed output phases. The row int1_hold_chop holds the change of V1 over
+the last 20 ns of that hold phase.
+
+The chopper flip-flop is clocked from P2EB and samples CHOP there, so a
+change of the pin takes effect at the end of a phase 2, never in the middle
+of a phase. It has no reset, and the benches start it straight through .ic
+on its latches and the eight phases. In the operating point, taken in
+phase 1, its master latch holds, so the master's nodes are set too.
+
+Chopper phases of clock_gen
+---------------------------
+
+Three faults came up while the chopper phases were first added, each on the
+clock_gen bench (schematic):
+
+* The chopper phases skewed by 0.156 ns at tt against their complements,
+  because the predriver's pull-up was too weak for the driver gate. It is
+  now 3 um wide, and the skew is 0.063 ns.
+* Clocking the flip-flop from P1E itself moved P1E's early lead by 2 ps. The
+  clock now comes from the complement through two small inverters.
+* At fast, with the master's nodes and the slave's set by .ic in an
+  operating point taken in phase 2, gmin and source stepping failed and the
+  transient operating point started the chopper crossed. The bench now sets
+  the slave and the phases only, since in phase 2 the master follows its
+  input.
+
+Model fit with the trim and the chopper
+---------------------------------------
+
+The first fit with the trim code moved halfway through the open-loop run
+gave g = -0.00244 and an rms residual of 1.3 mV at tt, and the SNDR fell to
+64.9 dB. A new code shifts the held V1 at once, in the hold phase before its
+first integration, and that jump was no column of the fit. The fit now has
+a column for it, with the chopper state of that hold phase. g then read
+0.00228, the residual 19 uV (27 uV chopped), and with CHOP high the trim
+left 3.6 uV a code outside the chopper against 245 uV a code unchopped
+(model bench, tt).
+
+The slew check first refused the fit at tt, because the bound from the
+OTA's current and load (57 V/us) lay below step/tau of the largest step.
+tau is taken from the tail of the steps, which the switches' resistance
+slows, so step/tau is no lower bound on the slew rate, and the check was
+dropped.
+
+Verilator 5.046 left a loop counter at zero after a while loop whose body
+held a `continue` and a delay (#1), although the body had counted. The
+replay testbench has no `continue`.
+
+Offset over temperature
+-----------------------
+
+offset_temperature takes ota1 with its bias and trim DAC in unity feedback,
+as trim_step does, finds the code nearest zero offset at 27 C from all 32
+codes, and takes the offset with that code at -40 C and 125 C. Three faults
+came up while it was written:
+
+* A vector made after the first operating point belongs to that analysis's
+  plot and is gone after the next one, so the summary could not be
+  computed. Every working vector is now made before the first operating
+  point.
+* `reset` puts back the deck's own temperature, so after `option temp=125`
+  and a reset the operating point was at 27 C. The deck sets the
+  temperature after every reset.
+* The repeat at 27 C read 5.6e-14 uV, a rounding difference of two
+  scalings. Both values are now compared in volts with one expression.
+
+Over the 20 mismatch samples at tt (extracted ota1, 3.3 V), the worst offset
+with the chosen code was 1.108 mV at -40 C, 0.450 mV at 27 C and 0.984 mV at
+125 C (design run before the chopper). Sample 8 lay beyond the trim range
+in this deck (untrimmed +10.9 mV). By a line fitted to the 20 samples, the
+change from 27 C is about +0.09 mV a code at 125 C and -0.05 mV a code at
+-40 C, so a code of +14 leaves about 1.3 mV hot, below the 2 mV that the
+step alone suggested.
+
+Decimator words after reset
+---------------------------
+
+VALID is now held low for the three words after a reset whose window is
+only partly filled. The reset test then stopped with too few words, because
+its 64 x 8 clocks after the release held only four marked words. It runs
+64 x 11 clocks and sees seven. The flow's worst hold path is now the word
+counter into VALID at fast (0.117 ns).

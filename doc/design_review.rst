@@ -309,8 +309,11 @@ logic paragraphs, and by the runs named in each row.
      - The noise of each step is drawn from a seeded generator, scaled from
        the .noise run of each OTA at the corner and the kT/C noise of the
        capacitors (design notes, real-number model).
-     - tests/test_fit.py; row sndr at every corner, and the cs2_halved
-       fault moves it below 70 dB.
+     - tests/test_fit.py checks the step noise on known spectra. Row sndr
+       at every corner judges the model's SNDR with that noise, and the
+       cs2_halved fault moves it below 70 dB. No row compares the model's
+       noise with the transistors, which have none in transient, so the
+       noise stays an estimate from .noise.
    * - M2
      - The resonator coefficient g fitted from 10 cycles reads 0.00235 at tt
        against 0.00204 from the capacitor ratio.
@@ -323,8 +326,13 @@ logic paragraphs, and by the runs named in each row.
        still give a good SNDR.
      - serious
      - The modulator bench fits the model at its own corner and compares the
-       two state-corrected means over the same 256 cycles.
-     - Row model_agreement at every corner.
+       two state-corrected means over the same 256 cycles, and replays its
+       own run through the model one cycle at a time (finding E1).
+     - Row model_agreement covers the first integrator's charge balance at a
+       quarter-scale DC input (a1, b1, the offsets and g), not the
+       dynamics that set SNDR. The trajectory rows model_step_v1_rms,
+       model_step_v1_peak, model_step_v2_rms and model_step_v2_peak at every
+       corner cover the one-step response of both integrators.
    * - L1
      - A run of ones fills the window to +262144, which does not fit 19
        bits, and a 19-bit sum would wrap to -262144.
@@ -341,15 +349,168 @@ logic paragraphs, and by the runs named in each row.
      - Rows level_down_delay and level_down_margin; the flow's 40 ns input
        delay on DIN.
    * - L3
-     - After a reset the first two words are sums over a partly filled
-       window.
+     - After a reset the first three words are sums over a partly filled
+       window (61, 125 and 189 samples).
      - minor
-     - Stated in the decimator's reference page, so that the controller
-       that reads DATA can drop them.
-     - The mid-stream reset case of the decimator bench checks those words
-       against the partial sums.
+     - VALID is held low for those three words, so the first word it marks
+       is the first whole-window word.
+     - The decimator bench counts any VALID on a partial word after the
+       first and the mid-stream reset as a failure, and checks that the
+       first VALID is the first whole-window word.
 
 Of the cases that the review did not check, the trim step at 125 C was
 measured at two crossings (0.78 to 0.86 mV with mismatch, design notes,
 crossing runs). The hold-phase recovery at slow, the 40% clock duty and the
 reference applied before VDD were not run.
+
+Review of the model, the logic and the drawn ota1
+-------------------------------------------------
+
+The built specification was reviewed by a whole CI run in a fresh clone and
+by reading the model, its fit, the SNDR measurement, the level shifter, the
+decimator, the layout script and the finger merging, with the model run in
+Verilator and its noise budget measured over seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - model_agreement compares the fit nearly with itself: in the model at
+       tt, noise1 x10, swing1 at 0.9 V, tau1 x4, a2 halved and ota2 gain at
+       30 dB move the state-corrected mean by 0.036%, 0.0000%, 0.0002%,
+       0.0085% and 0.0073% against the 0.3% row.
+     - serious
+     - The modulator bench saves V2 and replays its own run through the
+       model from the transistors' input, decisions and states at each
+       phase end, and prints the rms and peak one-step errors of V1 and V2.
+     - Rows model_step_v1_rms, model_step_v1_peak, model_step_v2_rms and
+       model_step_v2_peak at every corner; tests/test_model.py shows each
+       limit failing on a recorded tt trajectory with tau1 x4, a2 halved
+       and ota2 gain at 30 dB; make sim's -6 dBFS record at tt in the
+       README.
+   * - E2
+     - fit.settling returned 0.47 step/tau as the slew rate of steps that
+       never slewed, so the model slewed every step above about half the
+       largest.
+     - moderate
+     - A step slews only where its 70% to 30% pass takes visibly longer
+       than a single pole's; where none does, the slew is the bound from the
+       OTA's largest output current and the load its time constant implies.
+     - tests/test_fit.py (a linear case reports no slewing, a slewing case
+       its slew, the bound on a known load); the model bench prints the
+       bound and the count of slewing steps at every corner.
+   * - E3
+     - The model decided on v2 + offset with the nominal comparator, where
+       the threshold is the input at which the decision turns high and the
+       mismatch row reads 13.5 mV worst.
+     - minor
+     - The model decides high where V2 exceeds the threshold, and the model
+       bench prints the SNDR with the threshold at ±40 mV, the limit of the
+       comparator offset row.
+     - tests/test_model.py (a +10 mV and a -10 mV threshold from rest); the
+       figure sndr_comparator_offset_db at every corner.
+   * - E4
+     - The summing-node parasitic in the noise gain was typed in as 0.075
+       of Cs1 + Cd1, while the input pair alone holds about 0.12.
+     - minor
+     - The share is measured at the corner from the OTA's input and the
+       integrator's network in AC (design notes, real-number model). Once
+       int1's network is drawn it comes from its extracted netlist.
+     - The model bench prints parasitic1_pf and share1 at every corner
+       (0.83 pF and 0.19 at tt, schematic network and extracted ota1).
+   * - E5
+     - The first three decimator words after a reset are partial, where the
+       reference page said two.
+     - minor
+     - VALID is held low for the three partial words.
+     - Row decimator_bench (review row L3).
+   * - E6
+     - One 2^16-cycle record spreads 0.41 dB rms with the noise seed, as
+       much as the gap between corners.
+     - moderate
+     - The sndr figure is the mean noise and distortion power of 8 seeds,
+       with the worst seed printed. The stretch row stays as it is.
+     - Row sndr at every corner; tests/test_spectrum.py for the mean.
+   * - E7
+     - The trimmed offset was never measured away from 27 C, while the trim
+       step is 0.78 to 0.86 mV at 125 C.
+     - moderate
+     - offset_temperature finds the code nearest zero at 27 C and prints
+       the offset with it at -40 C and 125 C over 20 samples, and the
+       chopped first integrator takes its offset out of the trim's hands.
+     - Stretch rows offset_trimmed_cold, offset_trimmed_27c and
+       offset_trimmed_hot, 20 samples at tt; row offset_chopped.
+
+Review of the plan for the chopped and power-down modes
+-------------------------------------------------------
+
+The plan for the chopped first integrator and for power-down with three more
+drawn blocks was reviewed by reading and hand arithmetic. The chopped mode
+is built; power-down and the drawn blocks are not, so P1, P3, P6 and P7 have
+no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The power-down current row would count the bench's own IBIAS source,
+       which hangs from VDD.
+     - serious
+     - The IBIAS source is fed apart from VDD and switched off with PD.
+     - Not built: power-down comes with its own work.
+   * - P2
+     - In chopped mode the trim has no effect, and the summing-node
+       switches outside the chopper leave about 0.1 to 0.2 mV rms at VIN.
+     - serious
+     - The chopped offset row is at most 0.25 mV over 10 samples, and the
+       documents say that the trim acts with CHOP low only.
+     - Row offset_chopped (10 samples at tt); the model bench's chop fit
+       shows the trim's effect outside the chopper (chop_trim_left_uv);
+       make chop_temperature at -40 C and 125 C.
+   * - P3
+     - A 100 us supply ramp makes the locked start-up row unreachable.
+     - serious
+     - The locked row stays; a slow ramp becomes a recorded make target.
+     - Not built: comes with power-down.
+   * - P4
+     - Every new row in CI would take the run past its bound.
+     - serious
+     - The chopped offset at -40 C and 125 C and the mode change on
+       transistors are make targets; the chopper fault is aimed at
+       int1_settling with one sample.
+     - The CI time and its ratio to int1_settling in the README.
+   * - P5
+     - The chopped SNDR row cannot fail, and the core outputs reverse about
+       1 V a side at each chopper change while int2 samples V1 in phase 1.
+     - moderate
+     - The chopper changes at the end of phase 2, its output switches after
+       its input ones, so the reversal settles in the hold phase with the
+       summing nodes cut off (design notes, chopped first integrator).
+       int1_settling runs with CHOP high at every corner, and the model's
+       chopped mode takes its offset, ripple and reversal from a chopped fit
+       run at the corner.
+     - Rows int1_settling_chop and int1_hold_chop at every corner, row
+       sndr_chop at every corner, and the chopper_out_of_step fault.
+   * - P6
+     - The power-down current row never meets the leakiest case.
+     - moderate
+     - The row runs at 125 C at every process and supply corner.
+     - Not built: comes with power-down.
+   * - P7
+     - A gain row from the kit's capacitor mismatch passes trivially.
+     - minor
+     - The extracted nominal ratio is judged, and the layout script checks
+       the centroids.
+     - Not built: comes with the drawn int1 network.

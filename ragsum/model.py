@@ -159,3 +159,32 @@ def step_errors(error1, error2):
         figures[f"{name}_rms"] = float(np.sqrt(np.mean(error ** 2)))
         figures[f"{name}_peak"] = float(np.max(np.abs(error)))
     return figures
+
+
+def write_parameters(path, parameters):
+    """Model parameters as name value lines, in the order the model reads them."""
+    missing = [p for p in PARAMETERS if p not in parameters]
+    if missing:
+        raise ModelError("parameters missing: " + ", ".join(missing))
+    Path(path).write_text("".join(f"{name} {parameters[name]:.12g}\n" for name in PARAMETERS))
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if len(fields) != 2 or fields[0] not in PARAMETERS:
+                raise ValueError
+            parameters[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a model parameter") from None
+    missing = [p for p in PARAMETERS if p not in parameters]
+    if missing:
+        raise ModelError(f"{path}: parameters missing: " + ", ".join(missing))
+    return parameters

@@ -159,3 +159,56 @@ def test_chopped_trim_takes_its_own_coefficient(executable, tmp_path):
     _, by_ripple, _ = model.run(executable, dict(IDEAL, chop_ripple1=2e-3), tmp_path, "ripple", 20, level=0.25,
                                 chop=True)
     assert np.allclose(by_code, by_ripple, atol=1e-12)
+
+
+def step_limits():
+    """The trajectory rows' limits, in uV, from the sign-off configuration."""
+    import tomllib
+    config = tomllib.loads((CASES.parent.parent / "signoff" / "ragsum.toml").read_text())
+    limits = {row["figure"].split(".")[1]: row["max"] for row in config["spec"] if row["name"].startswith("model_step_")}
+    assert len(limits) == 4
+    return limits
+
+
+def read_trajectory(path):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    data = np.array(rows, dtype=float)
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+
+
+@pytest.fixture(scope="module")
+def recorded(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("replay")
+    vin, decisions, chopper, v1, v2 = read_trajectory(CASES / "modulator_trajectory_tt.txt")
+    parameters = model.read_parameters(CASES / "model_parameters_tt.txt")
+    return model.build_replay(folder), folder, parameters, (vin, decisions, chopper, v1, v2)
+
+
+def replayed_figures(recorded, name, **changes):
+    replay, folder, parameters, (vin, decisions, chopper, v1, v2) = recorded
+    # the file holds the states before each cycle; the last cycle's end state is its final row
+    error1, error2 = model.replay(replay, dict(parameters, **changes), folder, name, vin[:-1], decisions[:-1],
+                                  chopper[:-1], v1, v2)
+    return {f"step_{key}_uv": value * 1e6 for key, value in model.step_errors(error1, error2).items()}
+
+
+def test_recorded_trajectory_meets_the_step_limits(recorded):
+    limits = step_limits()
+    figures = replayed_figures(recorded, "fitted")
+    assert all(figures[name] <= limit for name, limit in limits.items()), figures
+
+
+@pytest.mark.parametrize("change, integrator", [
+    ({"tau1": "x4"}, "v1"),
+    ({"a2": "half"}, "v2"),
+    ({"gain2": 10 ** (30 / 20)}, "v2"),
+])
+def test_each_changed_model_misses_its_step_limits(recorded, change, integrator):
+    parameters = recorded[2]
+    name, value = next(iter(change.items()))
+    value = {"x4": 4 * parameters[name], "half": parameters[name] / 2}.get(value, value)
+    limits = step_limits()
+    figures = replayed_figures(recorded, f"changed_{name}", **{name: value})
+    for statistic in ("rms", "peak"):
+        key = f"step_{integrator}_{statistic}_uv"
+        assert figures[key] > limits[key], (name, figures)

@@ -15,6 +15,16 @@ continuous-time common-mode feedback made of two rppd-degenerated NMOS sense
 pairs with split tail sinks, which stay linear over the 2 Vpp output swing
 without loading the outputs.
 
+With CHOP high, the first OTA is chopped at half the clock rate by switches
+at its inputs and outputs inside the first integrator, with the integrating
+capacitors outside the chopper. Its flicker noise and offset move to
+2.5 MHz, out of the band. The chopper changes state at the end of each
+integration phase, its output switches a few nanoseconds after its input
+ones, and the reversal of the OTA's outputs settles in the hold phase that
+follows. The trim current enters the OTA inside the chopper, so the trim
+acts with CHOP low only. CHOP low is the default mode, in which the chopper
+rests straight.
+
 ## Block diagram
 
 ```
@@ -29,7 +39,8 @@ without loading the outputs.
                   ^   ^                               ^                       +------------+  |
  TRIM[4:0] -> trim_dac |          IBIAS -> bias ------+------------------------------^        |
                        +----------------------------------------------------------------------+
- CLK -> clock_gen -> P1 P1E P2 P2E with complements -> switches; dac_logic(P2, D) -> Cd1, Cd2
+ CLK, CHOP -> clock_gen -> P1 P1E P2 P2E with complements -> switches; dac_logic(P2, D) -> Cd1, Cd2
+                        -> CHS CHX (input chopper), CHSO CHXO (output chopper) of ota1
 ```
 
 | Pin | Direction | Use |
@@ -41,6 +52,7 @@ without loading the outputs.
 | IBIAS | input | 10 uA into the pin |
 | CLK | input | 5 MHz, 0 to VDD |
 | T0 to T4 | input | trim code, two's complement, 0 to VDD |
+| CHOP | input | chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2 |
 | DOUT | output | bitstream, drives 2 pF |
 | DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
 | RST_N | input | decimator reset, active low, DVDD domain |
@@ -146,6 +158,16 @@ runs outside CI (`signoff sim`, schematic).
 Crossings of the supply, temperature and passives ranges were run once
 outside CI on the schematic (design notes, crossing runs).
 
+offset_temperature chooses its code from DC operating points of ota1 alone
+in unity feedback, taking all 32 codes at 27 C and keeping the one with the
+smallest offset at VIN, and then holds that code at -40 C and 125 C. The
+production search in benches/trim.py estimates the offset from the
+bitstream of a first-order switched-capacitor loop, corrected by the
+integrator's end states, and measures only the few codes around a predicted
+crossing. Its estimate also carries the switches' charge injection, and the
+two benches draw different mismatch for the devices after ota1 in their
+netlists, so they can choose different codes for the same seed.
+
 ## Bench run times
 
 Times of single runs at tt in the CI run, one ngspice thread each, with the
@@ -195,8 +217,10 @@ installs the same packages, runs `make test` and `make layout`, and then
 
 | Target | Does |
 |---|---|
-| make sim CORNER=tt | whole modulator with a -6 dBFS sine, writes build/bitstream_CORNER.txt and prints its in-band spectrum, with the SNDR where the record is long enough (at least 1667 decisions) |
-| make model CORNER=tt | fits the real-number model at the corner from its own block runs and prints its parameters and the SNDR of a 2^16-cycle record |
+| make sim CORNER=tt | whole modulator with a -6 dBFS sine, writes build/bitstream_CORNER.txt and prints its in-band spectrum, with the SNDR where the record is long enough (at least 1667 decisions), and the model's one-step errors along the record |
+| make model CORNER=tt | fits the real-number model at the corner from its own block runs and prints its parameters and the SNDR of both modes over 8 seeds of 2^16 cycles |
+| make chop_temperature | the chopped offset bench on 10 mismatch samples at -40 C and at 125 C, typical process and supply |
+| make mode_change | the whole modulator on transistors at tt with CHOP toggled at a seeded cycle, and the cycles until the state-corrected mean is back within 1% |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
 | make layout | draws ota1 into build/ota1.gds, checks LU.b and wide-metal spacing, extracts it |
 | make picture | the layout plot doc/ota1_layout.png |
