@@ -647,3 +647,68 @@ only partly filled. The reset test then stopped with too few words, because
 its 64 x 8 clocks after the release held only four marked words. It runs
 64 x 11 clocks and sees seven. The flow's worst hold path is now the word
 counter into VALID at fast (0.117 ns).
+
+Trajectory rows
+---------------
+
+The limits of the trajectory rows come from design runs of the modulator
+bench at the four corners and with CHOP high at tt (extracted ota1, the rest
+schematic), replayed through the model fitted at each corner, and from the
+tt run replayed again with one parameter changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - V1 rms
+     - V1 peak
+     - V2 rms
+     - V2 peak
+   * - tt
+     - 70 uV
+     - 159 uV
+     - 40 uV
+     - 69 uV
+   * - slow
+     - 95 uV
+     - 262 uV
+     - 30 uV
+     - 68 uV
+   * - fast
+     - 97 uV
+     - 199 uV
+     - 37 uV
+     - 65 uV
+   * - slow_cold
+     - 58 uV
+     - 124 uV
+     - 39 uV
+     - 56 uV
+   * - tt, CHOP high
+     - 99 uV
+     - 201 uV
+     - 40 uV
+     - 73 uV
+   * - tt, tau1 x4
+     - 3890 uV
+     - 5113 uV
+     - 40 uV
+     - 69 uV
+   * - tt, a2 halved
+     - 70 uV
+     - 159 uV
+     - 62.9 mV
+     - 148 mV
+   * - tt, ota2 gain 30 dB
+     - 70 uV
+     - 159 uV
+     - 4087 uV
+     - 9015 uV
+
+The limits are 400 uV and 1500 uV on V1 and 200 uV and 1000 uV on V2, about
+four times the worst corner and a tenth of the changed models' errors.
+tests/test_model.py replays the recorded tt run (tests/cases) with each
+changed model and checks that both its limits fail. With tau1 only doubled
+V1 reads 59 uV rms, below the fitted model's 70 uV, because 10.8 ns over
+97 ns leaves under 0.02% of a step, so the rows see settling only once it
+costs a step about a tenth of a millivolt.
