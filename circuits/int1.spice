@@ -13,8 +13,8 @@ xs1n VINN san P1 P1B VDD VSS tgate wn=8u wp=16u $ matched to xs1p
 xs2p sbp VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ opens first, charge at vcm is common mode
 xs2n sbn VCM P1E P1EB VDD VSS tgate wn=4u wp=8u $ matched to xs2p
 xs3 sap san P2 P2B VDD VSS tgate wn=16u wp=32u $ shorting the left plates rejects the input common mode
-xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=16u wp=32u $ 530 ohm at slow, in series with the integration
-xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=16u wp=32u $ matched to xs4p
+xs4p sbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ its charge is left on the summing node outside the chopper, so it is kept small
+xs4n sbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u $ matched to xs4p
 xcs1p sap sbp cap_cmim w=36.45u l=36.45u $ cs1 = 2.0 pF, a1 = 0.37, kt/c at 125 c
 xcs1n san sbn cap_cmim w=36.45u l=36.45u $ matched to xcs1p
 
@@ -27,8 +27,8 @@ xd1p dap VREFP DP DPB VDD VSS tgate wn=16u wp=32u $ with the 200 ohm reference s
 xd2p dap VREFN DN DNB VDD VSS tgate wn=16u wp=32u $ same as xd1p, either reference can be the one
 xd1n dan VREFN DP DPB VDD VSS tgate wn=16u wp=32u $ matched to xd1p
 xd2n dan VREFP DN DNB VDD VSS tgate wn=16u wp=32u $ matched to xd1p
-xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=16u wp=32u $ in series with the integration like xs4p
-xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=16u wp=32u $ matched to xd4p
+xd4p dbp SUMN P2E P2EB VDD VSS tgate wn=8u wp=16u $ small like xs4p, for the same reason
+xd4n dbn SUMP P2E P2EB VDD VSS tgate wn=8u wp=16u $ matched to xd4p
 xcd1p dap dbp cap_cmim w=36.45u l=36.45u $ cd1 = cs1, full scale equals the reference
 xcd1n dan dbn cap_cmim w=36.45u l=36.45u
 
@@ -40,7 +40,7 @@ xci1n OUTN SUMP cap_cmim w=59.95u l=59.95u $ matched to xci1p
 * while chx and chxo are high. the output switches change a few ns after
 * the input ones. ci1 and the trim dac's inputs keep their places, so the
 * trim current is chopped with the ota's own offset.
-xchin_sp SUMP ota_inp CHS CHSB VDD VSS tgate wn=16u wp=32u $ gate charge only, as wide as xs4 so its noise stays under a sixth of ota1's white
+xchin_sp SUMP ota_inp CHS CHSB VDD VSS tgate wn=16u wp=32u $ gate charge only, wide enough that its noise stays under a sixth of ota1's white
 xchin_sn SUMN ota_inn CHS CHSB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp
 xchin_xp SUMP ota_inn CHX CHXB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp
 xchin_xn SUMN ota_inp CHX CHXB VDD VSS tgate wn=16u wp=32u $ matched to xchin_sp

@@ -712,3 +712,36 @@ changed model and checks that both its limits fail. With tau1 only doubled
 V1 reads 59 uV rms, below the fitted model's 70 uV, because 10.8 ns over
 97 ns leaves under 0.02% of a step, so the rows see settling only once it
 costs a step about a tenth of a millivolt.
+
+Chopped offset
+--------------
+
+The chopped offset row (at most 0.25 mV over 10 samples at tt) was missed
+at first, and the summing-node switches were made smaller. Each attempt ran
+chop_offset on the 10 samples at tt (extracted ota1, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest of 10
+     - Sigma, signed
+   * - xs4 and xd4 16/32 um, input chopper 16/32 um
+     - 0.259 mV, 2 samples above 0.25 mV
+     - 0.144 mV
+   * - input chopper 8/16 um, samples 1 to 3 only
+     - 0.220 mV where the first read 0.259 mV
+     -
+   * - xs4 and xd4 8/16 um, input chopper 16/32 um
+     - 0.231 mV
+     - 0.128 mV
+
+The charge that the switches on the summing nodes leave there lies outside
+the chopper, and its mismatch part falls with the square root of their
+area. xs4 and xd4 carried the larger share (samples 1 to 3 moved by 0.04 to
+0.05 mV when they were halved, against 0.01 to 0.04 mV for the input
+chopper), so they went back to 8/16 um, which the first integrator's
+settling now affords with the 250 uA tail: int1_settling read 0.024% at
+slow (schematic network, extracted ota1) against 0.1%. The input chopper
+stays 16/32 um, because at 8/16 um its on-resistance would add about a third
+to ota1's white noise power in every mode, which the model does not carry.
