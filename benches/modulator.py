@@ -159,7 +159,8 @@ def main():
 
     parameters, _ = fit.parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
     model.write_parameters(folder / "model_parameters.txt", parameters)
-    measured = cycles - 1 - SETTLE
+    # the run ends 100 ns after its last rising edge, past the last hold phase
+    measured = cycles - SETTLE
     data, vin, decisions, chopper, v1, v2 = record(folder, vdd, SETTLE, measured)
     chopping = chopping_by_cycle(SETTLE, measured, options.chop, toggle)
     figures = trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping)
