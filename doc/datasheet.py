@@ -95,6 +95,17 @@ DVDD supplies the output stage of the level shifter and the decimator.
 """
 
 
+MODEL_NOTE = """\
+The SNDR rows of the model are the mean noise and distortion power of 8
+records of 2^16 cycles with noise seeds 1 to 8, against the signal. The
+model fits its noise to .noise runs of each OTA, because ngspice's devices
+are silent in transient, so the SNDR is an estimate. The chopped SNDR runs
+with trim code +15, which puts the largest offset that the trim DAC can add
+inside the chopper. The trajectory rows replay the modulator's own
+transistor run through the model one cycle at a time.
+"""
+
+
 # benches that simulate no corner: the level they run at and their corner column
 LOGIC_LEVELS = {
     "decimator": ("RTL in Verilator, around the model", "no analog corner"),
@@ -424,6 +435,7 @@ def build(args):
                  f"wire loads, as the cell lists of its run folders show. The {config.name} report marks these rows "
                  "as met on the schematic, so both are given.", ""]
     text += [table(["Row", "Limit", "Value", "Corner", "Netlist", "Status", "Run"], results), ""]
+    text += [MODEL_NOTE.strip(), ""]
 
     own = [(key, reason) for key, reason in pending if ":" not in key]
     if own:

@@ -100,9 +100,9 @@ def settling(time, values, windows, smallest=0.02):
     70% to 30% of the way in tau ln(7/3); a step that takes visibly longer
     slews there, at the slope it keeps. slew is the largest such slope, or
     None when no step slewed, and linear_slope the largest step/tau of a
-    step that did not slew. late is,
-    for each window, the time from its start after which the error stays
-    under 10% (None where the step is too small).
+    step that did not slew. late is, for each window, the time from its
+    start after which the error stays under 10% (None where the step is too
+    small).
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
