@@ -26,6 +26,10 @@ VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs
 # for 128 cycles
 TOGGLE_SEED = 7
 AFTER_TOGGLE = 128
+# The input pins are driven through 1 kohm, and now and then ngspice stops on
+# a timestep too small at node vinp as a sampling switch turns on, wherever
+# the time points fall. Such a run is made again at the next step limit.
+STEP_LIMITS_NS = (0.5, 0.4, 0.3)
 
 
 def sine_hertz(cycles):
@@ -38,7 +42,7 @@ def toggle_cycle(seed=TOGGLE_SEED):
     return SETTLE + 16 + int(np.random.default_rng(seed).integers(0, 32))
 
 
-def body(cycles, sine=False, chop=False, toggle=None):
+def body(cycles, sine=False, chop=False, toggle=None, step_ns=STEP_LIMITS_NS[0]):
     stop = stimulus.rising_edge_ns(cycles) + 100
     # chop changes in the middle of phase 1, away from the fall of p1e that samples it
     toggle_ns = None if toggle is None else stimulus.rising_edge_ns(toggle) + 50
@@ -57,7 +61,7 @@ cdout dout 0 2p
 * at a 1 or 2 ns step limit the fast corner stopped on a timestep too small
 .control
 save {VECTORS} i(vdd)
-tran 0.5n {stop}n
+tran {step_ns}n {stop}n
 let idd = -i(vdd)
 wrdata waves.txt {VECTORS} idd
 .endc
@@ -153,9 +157,16 @@ def main():
         cycles = toggle + AFTER_TOGGLE
     else:
         cycles = SETTLE + MEASURE + 1
-    deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine, options.chop, toggle),
-                        ["int1", "int2", "modulator"])
-    ngspice.run(deck, "modulator")
+    for retries, step in enumerate(STEP_LIMITS_NS):
+        deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}",
+                            body(cycles, sine, options.chop, toggle, step), ["int1", "int2", "modulator"])
+        try:
+            ngspice.run(deck, "modulator")
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in error.log.lower() or step == STEP_LIMITS_NS[-1]:
+                raise
+            continue
+        break
 
     parameters, _ = fit.parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
     model.write_parameters(folder / "model_parameters.txt", parameters)
@@ -177,6 +188,7 @@ def main():
         figures.update(measured_figures)
         predicted = model_mean(model.build(folder), parameters, folder, options.chop)
         figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
+    figures["retries"] = retries
     target = os.environ.get("RAGSUM_BITSTREAM")
     if target:
         shutil.copyfile(folder / "bitstream.txt", target)
