@@ -1,6 +1,7 @@
 import argparse
 import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -141,13 +142,51 @@ def chopping_by_cycle(first, cycles, chop, toggle):
     return levels
 
 
+def start_chopped(folder):
+    """The same bench with CHOP high in a folder of its own, as a second process.
+
+    The sign-off command runs benches in the order of the rows that use them,
+    and the chopped rows come last, so the chopped run starts with the first
+    one to keep it off the end of the run.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(Path(__file__).resolve()), "--chop"]
+    log, errors = open(folder / "command.log", "w"), open(folder / "command.err", "w")
+    process = subprocess.Popen(command, env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log, stderr=errors)
+    return process, (log, errors), folder
+
+
+def finish_chopped(chopped):
+    process, logs, folder = chopped
+    status = process.wait()
+    for log in logs:
+        log.close()
+    text = (folder / "command.log").read_text()
+    if status != 0:
+        raise ngspice.SimulationError(f"chopped run exited with {status} (log in {folder / 'command.err'})",
+                                      (folder / "command.err").read_text())
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split(" = ")
+        if len(fields) != 2:
+            raise ngspice.SimulationError(f"chopped run: unread line {line!r}", text)
+        figures[fields[0]] = float(fields[1])
+    if "error_pct" not in figures:
+        raise ngspice.SimulationError("chopped run printed no error_pct", text)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--chop", action="store_true", help="CHOP high from the start")
     parser.add_argument("--toggle", action="store_true", help="CHOP changes at a seeded cycle")
+    parser.add_argument("--chopped-corner", help="at this corner, also run with CHOP high, beside the first run")
     options = parser.parse_args()
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
+    chopped = None
+    if options.chopped_corner == env["SIGNOFF_CORNER"] and not options.chop:
+        chopped = start_chopped(folder / "chop")
     vdd = float(env["SIGNOFF_VDD"])
     sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
     toggle = toggle_cycle() if options.toggle else None
@@ -189,6 +228,8 @@ def main():
         predicted = model_mean(model.build(folder), parameters, folder, options.chop)
         figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
     figures["retries"] = retries
+    if chopped is not None:
+        figures.update({f"chop_{name}": value for name, value in finish_chopped(chopped).items()})
     target = os.environ.get("RAGSUM_BITSTREAM")
     if target:
         shutil.copyfile(folder / "bitstream.txt", target)

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -163,9 +164,9 @@ def test_chopped_trim_takes_its_own_coefficient(executable, tmp_path):
 
 def step_limits():
     """The trajectory rows' limits, in uV, from the sign-off configuration."""
-    import tomllib
     config = tomllib.loads((CASES.parent.parent / "signoff" / "ragsum.toml").read_text())
-    limits = {row["figure"].split(".")[1]: row["max"] for row in config["spec"] if row["name"].startswith("model_step_")}
+    limits = {row["figure"].split(".")[1]: row["max"] for row in config["spec"]
+              if row["name"].startswith("model_step_") and not row["name"].endswith("_chop")}
     assert len(limits) == 4
     return limits
 
