@@ -28,6 +28,10 @@ def deck(cell, trim, p2, p1, title, chopped=False):
     # p2/p1: dict(cin=[sides to vcm via 300 ohm], cpar=side or None, ci=side, cout=[sides])
     out = [title, "* written by benches/gen_stability.py", "vdd vdd 0 {vdd}", "vcmsrc vcmsrc 0 1.65", "rcm vcmsrc vcm 1k",
            "vbot vbot 0 1.65", ""]
+    # through the chopper's switches gmin and source stepping failed with 1 gohm
+    # across ci at tt, fast and slow_cold; with 100 mohm the operating point
+    # converges and the margins move by under 0.02 deg, its pole lying near 300 hz
+    rdc = "100meg" if chopped else "1g"
     for k, ph in (("2", p2), ("1", p1)):
         label = "integration phase" if k == "2" else "hold phase"
         out.append(f"* {label}")
@@ -50,7 +54,7 @@ def deck(cell, trim, p2, p1, title, chopped=False):
         if chopped:
             out += chopper(k)
         out += [cap(f"cip{k}", lp, f"inn{k}", ph["ci"]), cap(f"cin{k}", ln, f"inp{k}", ph["ci"])]
-        out += [f"rdcp{k} {lp} inn{k} 1g", f"rdcn{k} {ln} inp{k} 1g"]
+        out += [f"rdcp{k} {lp} inn{k} {rdc}", f"rdcn{k} {ln} inp{k} {rdc}"]
         for j, side in enumerate(ph["cin"]):
             for s, node in (("p", f"inp{k}"), ("n", f"inn{k}")):
                 out += [cap(f"cs{s}{j}{k}", node, "vbot", side)]

@@ -30,8 +30,8 @@ xchout_xp2 outp2 v1n2 0 vdd vdd 0 tgate wn=24u wp=48u
 xchout_xn2 outn2 v1p2 0 vdd vdd 0 tgate wn=24u wp=48u
 xcip2 v1p2 inn2 cap_cmim w=60u l=60u
 xcin2 v1n2 inp2 cap_cmim w=60u l=60u
-rdcp2 v1p2 inn2 1g
-rdcn2 v1n2 inp2 1g
+rdcp2 v1p2 inn2 100meg
+rdcn2 v1n2 inp2 100meg
 xcsp02 inp2 vbot cap_cmim w=36.5u l=36.5u
 xcsn02 inn2 vbot cap_cmim w=36.5u l=36.5u
 xcsp12 inp2 vbot cap_cmim w=36.5u l=36.5u
@@ -64,8 +64,8 @@ xchout_xp1 outp1 v1n1 0 vdd vdd 0 tgate wn=24u wp=48u
 xchout_xn1 outn1 v1p1 0 vdd vdd 0 tgate wn=24u wp=48u
 xcip1 v1p1 inn1 cap_cmim w=60u l=60u
 xcin1 v1n1 inp1 cap_cmim w=60u l=60u
-rdcp1 v1p1 inn1 1g
-rdcn1 v1n1 inp1 1g
+rdcp1 v1p1 inn1 100meg
+rdcn1 v1n1 inp1 100meg
 xcpp1 inp1 0 cap_cmim w=8.1u l=8.1u
 xcpn1 inn1 0 cap_cmim w=8.1u l=8.1u
 xclp01 v1p1 0 cap_cmim w=16.3u l=16.3u

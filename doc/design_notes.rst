@@ -707,8 +707,9 @@ tt run replayed again with one parameter changed:
 
 The limits are 400 uV and 1500 uV on V1 and 200 uV and 1000 uV on V2, about
 four times the worst corner and a tenth of the changed models' errors.
-tests/test_model.py replays the recorded tt run (tests/cases) with each
-changed model and checks that both its limits fail. With tau1 only doubled
+tests/test_model.py replays a recorded tt run (tests/cases, from the CI run
+at e2be560 with the final switch sizes: 53 uV and 122 uV on V1, 41 uV and
+77 uV on V2) with each changed model and checks that both its limits fail. With tau1 only doubled
 V1 reads 59 uV rms, below the fitted model's 70 uV, because 10.8 ns over
 97 ns leaves under 0.02% of a step, so the rows see settling only once it
 costs a step about a tenth of a millivolt.
@@ -745,3 +746,19 @@ settling now affords with the 250 uA tail: int1_settling read 0.024% at
 slow (schematic network, extracted ota1) against 0.1%. The input chopper
 stays 16/32 um, because at 8/16 um its on-resistance would add about a third
 to ota1's white noise power in every mode, which the model does not carry.
+
+Stability benches with the chopper
+----------------------------------
+
+ota1_stability now holds ota1 in its chopper, straight, with the switch
+sizes of int1 between the feedback network and the OTA's pins, so the
+output switches' resistance sits in both loops. The margins moved by under
+2 deg (fast, schematic chopper): 86.9 to 85.1 deg differential and 68.1 to
+69.8 deg common mode in the integration phase. In the first CI run with the
+chopper, gmin and source stepping failed at tt, fast and slow_cold and the
+operating point came from ngspice's transient fallback. A run with more
+iterations converged directly at tt and gave the same margins within
+0.03 deg, but failed at fast. The DC feedback across Ci1 is now 100 Mohm in
+place of 1 Gohm in this bench, which puts its pole near 300 Hz, far below the
+crossovers. The operating point converges directly at the four corners and
+the margins moved by under 0.02 deg at fast.
