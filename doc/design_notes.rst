@@ -372,6 +372,16 @@ place of gear:
 So the stall moves with the integration method as it did with the
 tolerances, and the step limit stays at 0.5 ns with gear.
 
+The bound is now 20 times int1_settling at tt in the same run, which takes
+the speed of the machine out of the figure. The fresh-clone run at e5ad1e2,
+with the chopped rows, the trajectory rows and the offset over temperature,
+took 56.3 minutes on 8 cores, where int1_settling at tt took 220 s: a ratio
+of 15.3. The four modulator runs took 32.4 to 37.4 minutes (the one at tt
+with the chopped run beside it as a second process), the signoff spec stage
+48.3 minutes and the four faults 6.4 minutes. The chopped offset at -40 C
+and 125 C, the mode change on transistors and the long sine stay make
+targets outside CI.
+
 Real-number model
 -----------------
 

@@ -423,7 +423,8 @@ Verilator and its noise budget measured over seeds.
        integrator's network in AC (design notes, real-number model). Once
        int1's network is drawn it comes from its extracted netlist.
      - The model bench prints parasitic1_pf and share1 at every corner
-       (0.83 pF and 0.19 at tt, schematic network and extracted ota1).
+       (0.81 pF and 0.19 at tt in the CI run at e5ad1e2, schematic network
+       and extracted ota1).
    * - E5
      - The first three decimator words after a reset are partial, where the
        reference page said two.
@@ -490,7 +491,8 @@ no run yet.
      - The chopped offset at -40 C and 125 C and the mode change on
        transistors are make targets; the chopper fault is aimed at
        int1_settling with one sample.
-     - The CI time and its ratio to int1_settling in the README.
+     - The CI time and its ratio to int1_settling in the README (56.3
+       minutes, 15.3 times int1_settling at tt, at e5ad1e2).
    * - P5
      - The chopped SNDR row cannot fail, and the core outputs reverse about
        1 V a side at each chopper change while int2 samples V1 in phase 1.

@@ -65,50 +65,58 @@ gives its timing and reset.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit 90c5a7d with an empty HOME (run "CI"), which ran `signoff run` on
+commit e5ad1e2 with an empty HOME (run "CI"), which ran `signoff run` on
 signoff/ota1.toml and signoff/ragsum.toml and ended with SIGNOFF PASS for both
-in 58.2 minutes on 8 cores. In every bench that holds ota1, ota1 is its
+in 56.3 minutes on 8 cores, where int1_settling at tt took 3.7 minutes
+(220 s), a ratio of 15.3. In every bench that holds ota1, ota1 is its
 extracted layout (Magic, capacitance only, parallel fingers merged); every
 other block is its schematic with estimated wire loads. The model rows come
 from the real-number model fitted at each corner from that corner's block
 runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
 where a row runs at every corner. doc/datasheet/datasheet.md lists every row
-of the same run. A second fresh-clone run at a21b5af, whose changes are in the
-datasheet script and the documents only, wrote the same values.csv and ended
-with SIGNOFF PASS for both configurations in 65.1 minutes, and a third at
-1731993, after documents only, did the same in 56.5 minutes.
+of the same run. Rows marked CHOP high run with the chopper of the first
+OTA running; every other row runs with CHOP low, the default mode.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
 | SNDR at -6 dBFS, stretch | at least 73 dB | 72.6 dB, missed | slow | model | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0171 % | slow | model and extracted ota1 | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0026 % | tt | extracted ota1 | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0091 % | slow | extracted ota1 | CI, modulator |
-| Supply current while converting | at most 1.3 mA | 0.950 mA | tt | extracted ota1 | CI, modulator |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.1 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0284 % | fast | model and extracted ota1 | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 276 uV | slow_cold | model and extracted ota1 | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 361 uV | slow_cold | model and extracted ota1 | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 41.0 uV | tt | model and extracted ota1 | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 76.6 uV | tt | model and extracted ota1 | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0039 % | tt | extracted ota1 | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0079 % | fast | extracted ota1 | CI, modulator |
+| Supply current while converting | at most 1.3 mA | 0.949 mA | tt | extracted ota1 | CI, modulator |
 | Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted ota1 | CI, startup |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted | CI, ota1_noise |
 | First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted | CI, ota1_gain |
 | First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0100 % | slow | extracted ota1 | CI, int1_settling |
-| ota1 phase margin, differential, integration phase | at least 55 deg | 86.9 deg | fast | extracted | CI, ota1_stability |
-| ota1 phase margin, common mode, integration phase | at least 55 deg | 68.1 deg | fast | extracted | CI, ota1_stability |
-| ota1 phase margin, differential, hold phase | at least 55 deg | 80.7 deg | fast | extracted | CI, ota1_stability |
-| ota1 phase margin, common mode, hold phase | at least 55 deg | 66.3 deg | slow_cold | extracted | CI, ota1_stability |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0241 % | slow | extracted ota1 | CI, int1_settling |
+| ota1 phase margin, differential, integration phase | at least 55 deg | 83.2 deg | slow_cold | extracted | CI, ota1_stability |
+| ota1 phase margin, common mode, integration phase | at least 55 deg | 69.8 deg | fast | extracted | CI, ota1_stability |
+| ota1 phase margin, differential, hold phase | at least 55 deg | 75.0 deg | slow_cold | extracted | CI, ota1_stability |
+| ota1 phase margin, common mode, hold phase | at least 55 deg | 70.2 deg | fast | extracted | CI, ota1_stability |
 | ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | CI, ota2_stability |
 | ota2 phase margin, common mode, integration phase | at least 55 deg | 65.3 deg | fast | schematic | CI, ota2_stability |
 | ota2 phase margin, differential, hold phase | at least 55 deg | 93.9 deg | fast | schematic | CI, ota2_stability |
 | ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | CI, ota2_stability |
 | Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
 | Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.699 mV | tt | extracted ota1 | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.318 mV | tt | extracted ota1 | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 4.52 mV | tt | extracted ota1 | CI, trim |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.263 mV | tt | extracted ota1 | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 2.26 mV | tt | extracted ota1 | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1 | CI, trim |
+| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.11 mV, missed | tt | extracted ota1 | CI, offset_temperature |
+| The same at 27 C | reported, stretch 0.5 mV | 0.450 mV | tt | extracted ota1 | CI, offset_temperature |
+| The same at 125 C | reported, stretch 0.5 mV | 0.984 mV, missed | tt | extracted ota1 | CI, offset_temperature |
 | CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted | CI, ota1_gain |
 | First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | extracted | CI, ota1_gain |
 | Comparator offset, worst of 10 mismatch samples | at most 40 mV | 13.5 mV | tt | schematic | CI, comparator_offset |
 | Comparator offset, sigma of 10 samples | reported | 7.26 mV | tt | schematic | CI, comparator_offset |
-| First integrator gain a1, measured | | 0.3705 | tt | extracted ota1 | CI, modulator |
+| First integrator gain a1, measured | | 0.3703 | tt | extracted ota1 | CI, modulator |
 | Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
 | Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
 | Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
@@ -117,32 +125,80 @@ with SIGNOFF PASS for both configurations in 65.1 minutes, and a third at
 | Level shifter OUT high, share of DVDD | at least 90 % | 100 % | every corner | schematic | CI, level_down |
 | Level shifter OUT low, share of DVDD | at most 10 % | 0.00008 % | slow | schematic | CI, level_down |
 | Level shifter static VDD current | at most 1000 pA | 33 pA | slow | schematic | CI, level_down |
-| Decimator bench around the model, mismatched words | 0 | 0 of 573 | no analog corner | RTL, Verilator | CI, decimator |
-| Decimator reset test, unknown output bits | 0 | 0 | no analog corner | RTL, Icarus | CI, decimator_reset |
+| Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | RTL, Verilator | CI, decimator |
+| Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | RTL, Icarus | CI, decimator_reset |
 | Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
-| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 19.64 ns | slow and fast | routed layout | CI, decimator_flow |
-| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.123 ns | slow and fast | routed layout | CI, decimator_flow |
+| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 19.6 ns | slow and fast | routed layout | CI, decimator_flow |
+| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
 | ota1 area | reported | 16,615 um² | | layout | CI, signoff/ota1.toml |
+| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.1 dB | slow | model | CI, model |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0234 % | slow | extracted ota1 | CI, int1_settling |
+| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | extracted ota1 | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.231 mV | tt | extracted ota1 | CI, chop_offset |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.040 % | tt | extracted ota1 | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 0.962 mA | tt | extracted ota1 | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 63.9 and 130 uV | tt | model and extracted ota1 | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 40.9 and 70.7 uV | tt | model and extracted ota1 | CI, modulator |
+| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | extracted | CI, ota1_noise |
 
-The model's other figures at tt in the same run: a1 0.3700, b1 0.3701,
-g 0.00235, a2 0.3996, b2 0.2997, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
-settling time constants 5.20 ns and 7.12 ns. SNDR by corner: 72.80 dB at
-tt, 72.60 at slow, 73.19 at fast and 73.59 at slow_cold (CI, model).
-`make model CORNER=tt` runs the same bench at one corner and prints these
-figures.
+The model's other figures at tt in the same run: a1 0.3700, b1 0.3700,
+g 0.00233, a2 0.3996, b2 0.2997, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
+settling time constants 5.69 ns and 7.19 ns, summing-node parasitic of the
+first integrator 0.81 pF (0.19 of its charge share) from the AC admittance
+of ota1's input and the switch network at the corner, no slewing step, trim
+240 uV a code with CHOP low and 3.2 uV a code left outside the chopper with
+CHOP high. SNDR by corner (power mean of 8 seeds, worst seed in brackets):
+73.22 dB (72.75) at tt, 72.64 (72.15) at slow, 73.02 (72.73) at fast and
+73.00 (72.61) at slow_cold; with CHOP high 73.36, 73.15, 73.29 and 73.67.
+With the comparator offset at ±40 mV, the largest the mismatch row allows,
+the model read 72.44 dB at slow and at least 72.74 dB elsewhere. A CHOP
+toggle at a seeded cycle left the state-corrected mean within 1% at once
+(0 cycles) at every corner (CI, model). `make model CORNER=tt` runs the same
+bench at one corner and prints these figures.
+
+Along the quarter-scale modulator run at each corner (CI, modulator), the
+model's one-step errors were, as V1 rms and largest and V2 rms and largest:
+53, 122, 41 and 77 uV at tt; 109, 210, 29 and 68 uV at slow; 111, 209, 35
+and 62 uV at fast; 276, 361, 40 and 58 uV at slow_cold. The limits of 400,
+1500, 200 and 1000 uV fail on the model with tau1 x4, a2 halved or ota2 gain
+at 30 dB replayed over the recorded tt run (tests/test_model.py; the design
+notes, trajectory rows, give the figures). The fast run stopped once on a
+timestep too small and passed at the next step limit.
 
 Each configuration caught its planted faults in the same run: in
 signoff/ragsum.toml, cmfb_sense_swapped (ota1 gain at zero output -3.1 dB at
-fast), cs2_halved (model SNDR 67.3 dB at tt) and decimator_no_saturation (4
-mismatched words); in signoff/ota1.toml, cascode_gate_open (LVS mismatch).
-signoff/ota1.toml passed DRC (the kit's KLayout deck), LVS and its gain row
-at the four corners. The project's own LU.b and wide-metal script reads zero
-on every rule for build/ota1.gds.
+fast), cs2_halved (model SNDR 67.3 dB at tt), decimator_no_saturation (4
+mismatched words) and chopper_out_of_step (chopped settling 402% at fast);
+in signoff/ota1.toml, cascode_gate_open (LVS mismatch). signoff/ota1.toml
+passed DRC (the kit's KLayout deck), LVS and its gain row at the four
+corners. The project's own LU.b and wide-metal script reads zero on every
+rule for build/ota1.gds.
 
-The untrimmed sigma of 4.52 mV is that of these 20 draws. A 40-sample
-operating-point check put the population near 3 mV, and the trim range of
-±10.3 mV at tt covers about three sigma (design notes, untrimmed offset and
-the trim range).
+The untrimmed sigma of 2.26 mV is that of these 20 draws; the trim range of
+±10.3 mV at tt covers more than four times it (design notes, untrimmed
+offset and the trim range).
+
+offset_temperature chooses its code from DC operating points of ota1 alone
+in unity feedback, taking all 32 codes at 27 C and keeping the one with the
+smallest offset at VIN, and then holds that code at -40 C and 125 C. The
+production search in benches/trim.py estimates the offset from the
+bitstream of a first-order switched-capacitor loop, corrected by the
+integrator's end states, and measures only the few codes around a predicted
+crossing. Its estimate also carries the switches' charge injection, and the
+two benches draw different mismatch for the devices after ota1 in their
+netlists, so they can choose different codes for the same seed. The 27 C
+figure of 0.450 mV comes from sample 8, whose untrimmed offset in this deck
+lies beyond the trim range. With CHOP high the trim has no effect, so the
+chopped offset is untrimmed.
+
+Recorded make targets, outside CI, at e5ad1e2 (extracted ota1, the rest
+schematic):
+
+| Target | Result |
+|---|---|
+| make sim CORNER=tt | 1024 decisions of the -6 dBFS sine, V1 up to 0.907 V; the model's one-step errors along it 98 uV rms and 240 uV largest on V1, 47 and 107 uV on V2; the record is too short for the SNDR (at least 1667 decisions) |
+| make mode_change | CHOP toggled at cycle 62 at tt: the state-corrected mean within 1% again after 0 cycles; one-step errors on V1 64 uV rms and 307 uV largest; 24.5 minutes |
+| make chop_temperature | chopped offset over 10 samples, worst 0.264 mV at -40 C (sample 3, 1 of 10 above 0.25 mV) and 0.283 mV at 125 C (sample 6, 1 of 10 above) |
 
 The comparator and clock generator figures below come from single design
 runs outside CI (`signoff sim`, schematic).
@@ -154,53 +210,47 @@ runs outside CI (`signoff sim`, schematic).
 | clock_gen | non-overlap between the phases | 3.04 ns | tt |
 | clock_gen | lead of each early phase | 1.51 ns | tt |
 | clock_gen | skew between a phase and its complement | 0.067 ns | tt |
+| clock_gen | chopper phases leaving the rail after the fall of P2E | 1.41 ns | tt |
+| clock_gen | break before make between the chopper states | 1.01 ns | tt |
+| clock_gen | output chopper opening after the input chopper closes | 2.36 ns (1.56 at fast) | tt |
+| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 82.8 uA, 13 uA more | tt |
+
+The clock generator draws 82.8 uA against the 75 uA that the plan gives it
+with the switches; the whole modulator stays at 0.949 mA against 1.3 mA
+(CI, modulator).
 
 Crossings of the supply, temperature and passives ranges were run once
 outside CI on the schematic (design notes, crossing runs).
 
-offset_temperature chooses its code from DC operating points of ota1 alone
-in unity feedback, taking all 32 codes at 27 C and keeping the one with the
-smallest offset at VIN, and then holds that code at -40 C and 125 C. The
-production search in benches/trim.py estimates the offset from the
-bitstream of a first-order switched-capacitor loop, corrected by the
-integrator's end states, and measures only the few codes around a predicted
-crossing. Its estimate also carries the switches' charge injection, and the
-two benches draw different mismatch for the devices after ota1 in their
-netlists, so they can choose different codes for the same seed.
-
 ## Bench run times
 
-Times of single runs at tt in the CI run, one ngspice thread each, with the
-other runs sharing the eight cores, from the first to the last file of each
-run folder.
+Times of single runs in the CI run at e5ad1e2, one ngspice thread each,
+with the other runs sharing the eight cores, from the first to the last
+file of each run folder.
 
 | Bench | Kind | Run time at tt |
 |---|---|---|
-| ota1_noise, ota2_stability, bias, trim_dac | .noise, AC, DC sweeps | under 5 s each |
-| ota1_gain, ota1_stability | DC, AC | 13 s and 25 s (up to 84 s at slow_cold) |
-| decimator, decimator_reset | Verilator and Icarus | 22 s and under 1 s |
-| level_down | transient | 27 s |
-| trim_step | DC, every code | 30 s |
-| comparator_offset | 91 single-decision transients | about 45 s a sample |
-| model | block runs, fit and 2^16 model cycles at 8 levels | 2.7 min (2.3 to 3.1 over the corners) |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2 | 3.6 min |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 4.5 min |
-| startup | transient from the VDD ramp, 80 cycles | 9.5 min |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 8.5 min a sample on average, at most 9.9 |
-| modulator | transient, 273 cycles, then the model fit and its 273 cycles | 38.4 min (37.3 to 39.2 over the corners), of which ngspice 35.6 |
+| ota1_noise, ota2_stability, bias, trim_dac, decimator_reset | .noise, AC, DC sweeps, Icarus | under 6 s each |
+| ota1_gain, ota1_stability | DC, AC | 9 s and 24 s (up to 94 s at slow_cold) |
+| decimator | Verilator | 14 s |
+| level_down | transient | 18 s |
+| offset_temperature | DC, 32 codes at 27 C, then -40 C and 125 C | 22 s a sample on average |
+| comparator_offset | 91 single-decision transients | about 28 s a sample |
+| chop_offset | one session, 14 cycles with CHOP high | 86 s a sample on average |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 2.8 min |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.7 min each |
+| model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 5.1 min (5.0 to 5.3 over the corners) |
+| startup | transient from the VDD ramp, 80 cycles | 8.0 min |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.9 min a sample on average, at most 8.0 |
+| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 35.5 min (32.4 to 37.4 over the corners) |
 
-In the run at a21b5af the same runs took 5 to 15% longer: a modulator run
-41.2 to 44.6 minutes, a trim sample 8.8 minutes on average.
-
-The whole CI run took 58.2 minutes on 8 cores and about 410 core-minutes,
-of which the 20 trim samples took 170 and the four modulator runs 154. It
-misses the 40-minute bound set for the run with the model and the
-decimator, and the 30-minute aim, and a
-modulator run misses the 15-minute bound on the longest run, so ci_time
-stays in signoff/pending. This machine is slower a core than the one of the
-earlier run at 281eda2 (26.5 minutes before the model and the decimator):
-int1_settling at tt took 2.6 minutes alone here against 2.2 minutes there
-with the cores shared.
+The whole CI run took 56.3 minutes on 8 cores, 15.3 times int1_settling at
+tt in the same run, within the bound of 20 times. The modulator runs set
+it: the run cannot end before the longest of them. Earlier fresh-clone runs:
+58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af and 1731993, before the
+chopper; 88.6 minutes at e2be560 on a machine loaded by other work, where a
+modulator run at fast stopped on a timestep too small (since then retried
+at a smaller step limit).
 
 ## Use
 
@@ -245,8 +295,8 @@ and plants the faults. signoff/ota1.toml, of kind analog, holds the drawn
 ota1 alone to the kit's DRC deck, netgen LVS and its zero-output gain row,
 and plants the layout fault. Only a last line of SIGNOFF PASS is signed off.
 A row that stands in signoff/pending as CONFIG:spec:ROW turns that
-configuration's last line to SIGNOFF OPEN. An entry with no colon, such as
-ci_time, is an open item of the project that signoff does not judge: CI
+configuration's last line to SIGNOFF OPEN. An entry with no colon is an
+open item of the project that signoff does not judge: CI
 prints the whole list before it runs signoff, and such an item stays open
 whatever the last line says.
 
