@@ -1,0 +1,157 @@
+# drawing procedures shared by the block scripts, sourced after parts is set
+# to the name of the cell that the devices are placed in
+
+proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc cut {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc m2 {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+proc tag {name layer x y {port 0}} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# every device is drawn by the kit's generator in a cell of its own, then
+# placed by its centre in the cell named by parts; the top is flattened
+# before writing
+proc place {name x y} {
+    global parts
+    load $parts
+    box 0 0 0 0
+    getcell dev_$name child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc newcell {name} {
+    cellname create dev_$name
+    load dev_$name
+    box 0 0 0 0
+}
+
+# only top gate contacts, so that source and drain leave at the bottom.
+# With these settings the generator puts the metal2 of the source and drain
+# stripes 0.065 um below the active area, the gate strap 0.19 um above it,
+# and the stripes at the gate length plus 0.38 um.
+proc mos {name kind w l nf x yb} {
+    global dev
+    newcell $name
+    set defaults [sg13g2::sg13_hv_${kind}mos_defaults]
+    set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 doports 0]
+    sg13g2::sg13_hv_${kind}mos_draw [dict merge $defaults $params]
+    set cy [expr {$yb + $w / 2.0 + 0.065}]
+    place $name $x $cy
+    set dev($name) [dict create x $x yb $yb w $w l $l nf $nf pitch [expr {$l + 0.38}] \
+        gate [expr {$yb + $w + 0.19}]]
+}
+
+proc width {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
+
+proc stripe {name k} {
+    global dev
+    set d $dev($name)
+    return [expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+
+# tracks are horizontal metal3 lines, one for a net in a channel, drawn
+# at the end over every x that reaches them
+proc track {key y} {
+    global tracks
+    dict set tracks $key [list $y {}]
+}
+
+proc reach {key x} {
+    global tracks
+    lassign [dict get $tracks $key] y xs
+    lappend xs $x
+    dict set tracks $key [list $y $xs]
+    return $y
+}
+
+proc drop {x yfrom key} {
+    set y [reach $key $x]
+    if {$yfrom > $y} { m2 $x [expr {$y - 0.15}] $yfrom } else { m2 $x [expr {$y + 0.15}] $yfrom }
+    cut via2 $x $y
+}
+
+proc sd {name parity key} {
+    global dev
+    set nf [dict get $dev($name) nf]
+    set yb [dict get $dev($name) yb]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        drop [stripe $name $k] [expr {$yb + 0.1}] $key
+    }
+}
+
+proc src {name key} { sd $name 0 $key }
+proc drn {name key} { sd $name 1 $key }
+
+# the gate leaves through a via on the contact strap over a finger, clear
+# of the source and drain metal2 below the strap
+proc gate {name key} {
+    global dev
+    set d $dev($name)
+    set x [dict get $d x]
+    if {[dict get $d nf] % 2 == 0} { set x [expr {$x + [dict get $d pitch] / 2.0}] }
+    set y [dict get $d gate]
+    cut via1 $x $y
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    m2 $x [expr {$y - 0.15}] $y
+    drop $x $y $key
+}
+
+proc trunk {x keys {ytop ""}} {
+    set ys $ytop
+    foreach key $keys {
+        set y [reach $key $x]
+        lappend ys $y
+        cut via3 $x $y
+    }
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+}
+
+proc ptie {x1 x2 y} {
+    box [snap $x1]um [snap [expr {$y - 0.15}]]um [snap $x2]um [snap [expr {$y + 0.15}]]um
+    sg13g2::hvsubconn_draw
+}
+
+proc ntie {x1 x2 y} {
+    rect hvnsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
+    rect hvnsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
+}
+
+proc tap {x ytie key} {
+    cut via1 $x $ytie
+    drop $x [expr {$ytie + 0.15}] $key
+}
+
+# tracks below a row (sources and drains) are listed from the row down,
+# those above (gates) from the row up
+proc below {ch yb nets} {
+    set y [expr {$yb - 1.8}]
+    foreach net $nets {
+        track $ch.$net $y
+        set y [expr {$y - 0.7}]
+    }
+}
+
+proc above {ch y nets} {
+    foreach net $nets {
+        track $ch.$net $y
+        set y [expr {$y + 0.7}]
+    }
+}
