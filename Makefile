@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model chop_temperature mode_change layout picture datasheet decimator decimator_flow test signoff lock
+.PHONY: sim trim model chop_temperature mode_change pd_pulse slow_ramp layout picture datasheet decimator decimator_flow test signoff lock
 
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
@@ -37,6 +37,17 @@ mode_change:
 	signoff sim benches/sim.toml modulator_mode_change --corner tt
 	@grep -E '^(toggle_cycle|recovery_cycles|step_v1_rms_uv|step_v2_rms_uv) =' \
 		build/signoff/ragsum_sim.sim.modulator_mode_change/spec/modulator_mode_change/tt/command.log
+
+# a 5 us power-down during conversion at tt, outside CI
+pd_pulse:
+	signoff sim benches/sim.toml pd_pulse --corner tt
+	@grep -E '^(wake_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.pd_pulse/spec/pd_pulse/tt/run.log
+
+# VDD over 100 us with the references and inputs rising with it, at
+# slow_cold, outside CI
+slow_ramp:
+	signoff sim benches/sim.toml slow_ramp --corner slow_cold
+	@grep -E '^(settle_after_ramp_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.slow_ramp/spec/slow_ramp/slow_cold/run.log
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

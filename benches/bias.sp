@@ -6,7 +6,7 @@ ibias vdd ibias_feed dc 10u
 rbias vdd ibias_feed 10meg
 vibias ibias_feed ibias dc 0
 
-xdut vdd 0 ibias iota1 iota2 itrim bias
+xdut vdd 0 ibias iota1 iota2 itrim 0 bias
 
 * outputs held 1.0 V below the supply
 vota1 vdd iota1 dc 1.0

@@ -7,7 +7,7 @@ rclk clks clk 100
 * chop rises in the middle of a phase 1, away from the fall of p2e
 vchop chop 0 pwl(0 0 860n 0 862n {vdd})
 
-xdut vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
+xdut vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 
 * transmission-gate gates on every phase
 cp1 p1 0 0.5p

@@ -36,7 +36,7 @@ def deck(cell, trim, p2, p1, title, chopped=False):
         label = "integration phase" if k == "2" else "hold phase"
         out.append(f"* {label}")
         out += [f"ibias{k} vdd ibias{k} 10u", f"rbias{k} vdd ibias{k} 10meg",
-                f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} bias"]
+                f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} 0 bias"]
         ref = f"iota1_{k}" if trim else f"iota2_{k}"
         spare = [f"iota2_{k}"] if trim else [f"iota1_{k}", f"itrim{k}"]
         out += [f"rspare{k}{j} vdd {node} 100k" for j, node in enumerate(spare)]

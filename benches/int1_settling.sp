@@ -45,9 +45,9 @@ rpat pat_src pat 1k
 vpatref patref_src 0 1.65
 rpatref patref_src patref 1k
 
-xbias vdd 0 ibias iota1 iota2 itrim bias
+xbias vdd 0 ibias iota1 iota2 itrim 0 bias
 xtrim vdd 0 itrim t0 t0 t0 t0 t0 trimp trimn trim_dac
-xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
+xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xcomp vdd 0 pat patref p1 d db comparator
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb

@@ -16,7 +16,7 @@ vfclk fclks 0 pulse(0 {dvdd} 99.5n 1n 1n 99n 200n)
 rfclk fclks fclk 100
 
 * out_buffer into the dout pin load
-xbuf vdd 0 d in out_buffer
+xbuf vdd 0 d 0 in out_buffer
 cdout in 0 2p
 
 xdut dvdd 0 vddl in out level_down

@@ -53,7 +53,7 @@ def body(cycles, sine=False, chop=False, toggle=None, step_ns=STEP_LIMITS_NS[0])
         sources = stimulus.sources(VIN, chop=chop, toggle_ns=toggle_ns)
     return f"""
 {sources}
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 chop dout modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 chop pd dout modulator
 cdout dout 0 2p
 .ic v(xdut.d)=0 v(xdut.db)={{vdd}}
 .ic v(xdut.sum1p)={stimulus.VCM} v(xdut.sum1n)={stimulus.VCM} v(xdut.v1p)={stimulus.VCM} v(xdut.v1n)={stimulus.VCM}

@@ -10,7 +10,7 @@ rcm vcmsrc vcm 1k
 .include $ROOT/circuits/trim_dac.spice
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias vdd 0 ibias iref iota2 itrim bias
+xbias vdd 0 ibias iref iota2 itrim 0 bias
 riota2 vdd iota2 100k
 xtrim vdd 0 itrim 0 0 0 0 0 trimp trimn trim_dac
 

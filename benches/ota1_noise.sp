@@ -6,7 +6,7 @@ rcm vcmsrc vcm 1k
 * bias and trim dac at code 0, as in the macro
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias vdd 0 ibias iref iota2 itrim bias
+xbias vdd 0 ibias iref iota2 itrim 0 bias
 riota2 vdd iota2 100k
 xtrim vdd 0 itrim 0 0 0 0 0 trimp trimn trim_dac
 

@@ -8,7 +8,7 @@ vbot vbot 0 1.65
 * integration phase
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
-xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 bias
+xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 0 bias
 rspare20 vdd iota2_2 100k
 xtrim2 vdd 0 itrim2 0 0 0 0 0 trimp2 trimn2 trim_dac
 vsup2 vdd vdda2 0
@@ -42,7 +42,7 @@ xcln02 v1n2 0 cap_cmim w=16.3u l=16.3u
 * hold phase
 ibias1 vdd ibias1 10u
 rbias1 vdd ibias1 10meg
-xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 bias
+xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 0 bias
 rspare10 vdd iota2_1 100k
 xtrim1 vdd 0 itrim1 0 0 0 0 0 trimp1 trimn1 trim_dac
 vsup1 vdd vdda1 0

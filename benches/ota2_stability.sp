@@ -8,7 +8,7 @@ vbot vbot 0 1.65
 * integration phase
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
-xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 bias
+xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 0 bias
 rspare20 vdd iota1_2 100k
 rspare21 vdd itrim2 100k
 vsup2 vdd vdda2 0
@@ -33,7 +33,7 @@ xwn2 outn2 0 cparasitic c=141f
 * hold phase
 ibias1 vdd ibias1 10u
 rbias1 vdd ibias1 10meg
-xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 bias
+xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 0 bias
 rspare10 vdd iota1_1 100k
 rspare11 vdd itrim1 100k
 vsup1 vdd vdda1 0

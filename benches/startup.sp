@@ -24,8 +24,9 @@ vinp inp_src 0 1.775
 rinp inp_src vinp 1k
 vinn inn_src 0 1.525
 rinn inn_src vinn 1k
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
+vbias bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+rbias bias_supply ibias 10meg
 vt t0 0 0
 vchop chop 0 0
 
@@ -34,7 +35,7 @@ vphase phase 0 pulse(0 1 49n 2n 2n 98n 200n)
 bclk clk_src 0 v=v(vdd)*v(phase)
 rclk clk_src clk 100
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 chop dout modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 chop 0 dout modulator
 cdout dout 0 2p
 
 .control

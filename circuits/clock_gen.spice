@@ -1,8 +1,14 @@
-.subckt clock_gen VDD VSS CLK CHOP P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB
+.subckt clock_gen VDD VSS CLK CHOP PD P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB
 + CHSO CHSOB CHXO CHXOB
-* clock input
+* clock input, stopped by PD at this first gate with phase 2 held, where
+* the comparator sits in reset. the clock's nmos is at the bottom of the
+* stack, so a running clock moves no charge from VDD.
+xpdp pdb PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xpdn pdb PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xiap ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the clock pin
-xian ckb CLK VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small load on the clock pin
+xiapd ckb pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ holds ckb high in power-down
+xian ckb pdb nand_mid VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
+xianc nand_mid CLK VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
 xibp ck ckb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xibn ck ckb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 

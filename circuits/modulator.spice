@@ -7,11 +7,11 @@
 .include tgate.spice
 .include int1.spice
 .include int2.spice
-.subckt modulator VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK T0 T1 T2 T3 T4 CHOP DOUT
+.subckt modulator VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK T0 T1 T2 T3 T4 CHOP PD DOUT
 
-xbias VDD VSS IBIAS iota1 iota2 itrim bias
+xbias VDD VSS IBIAS iota1 iota2 itrim PD bias
 xtrim VDD VSS itrim T0 T1 T2 T3 T4 trimp trimn trim_dac
-xclock VDD VSS CLK CHOP p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
+xclock VDD VSS CLK CHOP PD p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xdac VDD VSS p2 d db dp dpb dn dnb dac_logic
 
 xint1 VDD VSS VINP VINN VREFP VREFN VCM iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
@@ -31,7 +31,7 @@ xcgp gap gbp cap_cmim w=2.65u l=2.65u $ cg = 11 fF, g = 0.002
 xcgn gan gbn cap_cmim w=2.65u l=2.65u $ matched to xcgp
 
 xcomp VDD VSS v2p v2n p1 d db comparator
-xout VDD VSS d DOUT out_buffer
+xout VDD VSS d PD DOUT out_buffer
 
 xwd d VSS cparasitic c=20f
 xwdb db VSS cparasitic c=20f

@@ -9,15 +9,18 @@ module model_tb;
     real vin = 0.0;
     logic [4:0] trim = 5'd0;
     logic chop = 1'b0;
+    logic pd = 1'b0;
     logic dout;
 
     ragsum_model dut (.clk(clk), .vinp(VCM + vin / 2.0), .vinn(VCM - vin / 2.0), .trim(trim), .chop(chop),
-                      .dout(dout));
+                      .pd(pd), .dout(dout));
 
     int cycles = 65536;
     int code = 0;
     int chopping = 0;
     int toggle = -1;
+    int pd_start = -1;
+    int pd_cycles = 0;
     real level = 0.0;
     real amplitude = 0.0;
     real frequency = 0.0;
@@ -33,6 +36,8 @@ module model_tb;
         void'($value$plusargs("code=%d", code));
         void'($value$plusargs("chop=%d", chopping));
         void'($value$plusargs("toggle=%d", toggle));
+        void'($value$plusargs("pd_start=%d", pd_start));
+        void'($value$plusargs("pd_cycles=%d", pd_cycles));
         void'($value$plusargs("record=%s", record));
         if (code < -16 || code > 15) $fatal(1, "trim code %0d outside -16..15", code);
         trim = 5'(code);
@@ -45,6 +50,7 @@ module model_tb;
             vin = level + amplitude * $sin(6.283185307179586 * frequency * n / sample_rate);
             // CHOP changes in the middle of a cycle, as a pin would
             if (n == toggle) chop = ~chop;
+            pd = (n >= pd_start && n < pd_start + pd_cycles);
             #5 clk = 1'b1;
             #5 clk = 1'b0;
             $fwrite(fd, "%0d %0.12e %0.12e\n", dout, dut.v1, dut.v2);

@@ -1,7 +1,9 @@
 // Real-number model of the Ragsum macro at its pins, one conversion a rising
 // CLK edge. VINP and VINN are the pin voltages, TRIM the two's complement
 // trim code and CHOP the chopper mode, sampled at each edge as the clock
-// generator samples it at the end of phase 1.
+// generator samples it at the end of phase 1. With PD high the clock is
+// stopped, DOUT is low and both states are held, as the integrating
+// capacitors hold their charge while leakage is small.
 
 module ragsum_model (
     input  logic       clk,
@@ -9,6 +11,7 @@ module ragsum_model (
     input  real        vinn,
     input  logic [4:0] trim,
     input  logic       chop,
+    input  logic       pd,
     output logic       dout
 );
 
@@ -60,12 +63,16 @@ module ragsum_model (
     end
 
     always @(posedge clk) begin
-        v1 <= next1;
-        v2 <= next2;
-        crossed <= crossing;
-        dout <= (decided > 0.0);
-        n1 <= gaussian();
-        n2 <= gaussian();
+        if (pd) begin
+            dout <= 1'b0;
+        end else begin
+            v1 <= next1;
+            v2 <= next2;
+            crossed <= crossing;
+            dout <= (decided > 0.0);
+            n1 <= gaussian();
+            n2 <= gaussian();
+        end
     end
 
 endmodule

@@ -284,7 +284,7 @@ def _ota_deck(cell):
     """
     def bias(k):
         lines = [f"ibias{k} vdd ibias{k} 10u", f"rbias{k} vdd ibias{k} 10meg",
-                 f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} bias"]
+                 f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} 0 bias"]
         if cell == "ota1":
             lines += [f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
             return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k}"
@@ -425,9 +425,9 @@ def _loop_deck(vin, decisions, codes, chop, name):
         lines.append(_pwl(f"vt{bit}", f"t{bit}", levels, 40, lambda b: "{vdd}" if b else "0", levels[0]))
     stop = stimulus.rising_edge_ns(cycles) + 100
     lines += [
-        "xbias vdd 0 ibias iota1 iota2 itrim bias",
+        "xbias vdd 0 ibias iota1 iota2 itrim 0 bias",
         "xtrim vdd 0 itrim t0 t1 t2 t3 t4 trimp trimn trim_dac",
-        "xclock vdd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen",
+        "xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen",
         "xdac vdd 0 p2 d db dp dpb dn dnb dac_logic",
         "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
         "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1",

@@ -80,16 +80,19 @@ def _arguments(parameters):
 
 
 def run(executable, parameters, folder, name, cycles, level=0.0, amplitude=0.0, frequency=0.0, seed=1,
-        code=0, chop=False, toggle=None):
+        code=0, chop=False, toggle=None, power_down=None):
     """Run the model and return its record.
 
-    toggle is the cycle at which CHOP changes from its starting level.
+    toggle is the cycle at which CHOP changes from its starting level, and
+    power_down the first cycle and the count of cycles with PD high.
     """
     record = Path(folder) / f"{name}.txt"
     arguments = _arguments(parameters)
     arguments += [f"+cycles={cycles}", f"+level={level:.9g}", f"+amplitude={amplitude:.9g}",
                   f"+frequency={frequency:.9g}", f"+seed={seed}", f"+code={code}", f"+chop={int(chop)}",
                   f"+toggle={-1 if toggle is None else toggle}", f"+record={record}"]
+    if power_down is not None:
+        arguments += [f"+pd_start={power_down[0]}", f"+pd_cycles={power_down[1]}"]
     result = subprocess.run([str(executable)] + arguments, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"model run {name} failed: {result.stderr.strip()[-300:]}")

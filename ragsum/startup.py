@@ -18,7 +18,21 @@ def settle_time(time, vdd, cm1, cm2, d, supply, instants):
     start = waves.edges(time, vdd, 0.9 * supply, rising=True)
     if start.size == 0:
         raise waves.WaveError("supply never reaches 90%")
-    start = start[0]
+    return settled_after(start[0], time, cm1, cm2, d, supply, instants)
+
+
+def wake_time(time, pd, cm1, cm2, d, supply, instants):
+    """Seconds from the last fall of PD through half the supply to the same
+    condition as settle_time."""
+    falls = waves.edges(time, pd, supply / 2, rising=False)
+    if falls.size == 0:
+        raise waves.WaveError("PD never falls")
+    return settled_after(falls[-1], time, cm1, cm2, d, supply, instants)
+
+
+def settled_after(start, time, cm1, cm2, d, supply, instants):
+    """Seconds from start until both common modes stay within the window and
+    every later stretch of TOGGLE_CYCLES clock cycles holds both bit values."""
     instants = np.asarray(instants, dtype=float)
     if instants.size == 0:
         raise waves.WaveError("no sampling instants")

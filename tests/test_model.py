@@ -132,6 +132,16 @@ def test_mode_change_keeps_the_loop_converting(executable, tmp_path):
     assert estimate.recovery_cycles(bits, v1, 0.37, 1.0, 0.25, 300, 1.0) == 0
 
 
+def test_power_down_holds_the_states_and_dout_low(executable, tmp_path):
+    bits, v1, v2 = model.run(executable, IDEAL, tmp_path, "pd", 600, level=0.25, power_down=(300, 50))
+    # record entry n + 1 is the state after cycle n
+    assert np.all(bits[300:350] == -1)
+    assert np.all(v1[301:351] == v1[300]) and np.all(v2[301:351] == v2[300])
+    assert not np.all(bits[250:300] == -1)
+    mean = estimate.state_corrected_mean(bits[350:600], v1[350:601], 0.37, 1.0)
+    assert mean == pytest.approx(0.25, abs=0.005)
+
+
 def test_replay_of_the_model_itself_has_no_error(tmp_path):
     executable = model.build(tmp_path)
     replay = model.build_replay(tmp_path)

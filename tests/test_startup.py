@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ragsum.startup import conversion, settle_time
+from ragsum.startup import conversion, settle_time, wake_time
 from ragsum.waves import WaveError
 
 SUPPLY = 3.3
@@ -107,3 +107,29 @@ def test_short_record_fails():
     time, v1, d = loop_record(0.25, cycles=40)
     with pytest.raises(WaveError):
         conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
+
+
+def wake_record(wake_s, cm_settle_s, toggle_start_s, stop_s=16e-6):
+    time, _, cm, cm2, d = record(cm_settle_s, toggle_start_s, stop_s)
+    pd = np.where(time < wake_s, SUPPLY, 0.0)
+    # the bitstream toggled before power-down, then held low through it
+    d = np.where((time > 0.5e-6) & (time < toggle_start_s), 0.0, d)
+    return time, pd, cm, cm2, d
+
+
+def test_wake_time_counts_from_the_fall_of_pd():
+    t = wake_record(wake_s=2e-6, cm_settle_s=5e-6, toggle_start_s=3e-6)
+    assert wake_time(*t, SUPPLY, phase_ends()) == pytest.approx(5.045e-6 - 2e-6, abs=5e-9)
+    t = wake_record(wake_s=2e-6, cm_settle_s=3e-6, toggle_start_s=6e-6)
+    assert wake_time(*t, SUPPLY, phase_ends()) == pytest.approx(6.05e-6 - 2e-6, abs=0.2e-6)
+
+
+def test_settled_before_the_wake_reads_zero():
+    t = wake_record(wake_s=4e-6, cm_settle_s=1e-6, toggle_start_s=3e-6)
+    assert wake_time(*t, SUPPLY, phase_ends()) == pytest.approx(0.0, abs=0.2e-6)
+
+
+def test_pd_that_never_falls_fails():
+    time, pd, cm, cm2, d = wake_record(wake_s=2e-6, cm_settle_s=3e-6, toggle_start_s=4e-6)
+    with pytest.raises(WaveError, match="PD never falls"):
+        wake_time(time, np.full_like(pd, SUPPLY), cm, cm2, d, SUPPLY, phase_ends())

@@ -24,6 +24,7 @@ module sinc3_tb;
         .vinn(1.65 - vin / 2.0),
         .trim(5'd0),
         .chop(1'b0),
+        .pd(1'b0),
         .dout(model_dout)
     );
 

@@ -1,0 +1,80 @@
+"""ngspice binary raw files of one real plot, and node excursions read from them."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class RawError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Vectors of the first plot of a binary raw file, by name, with their types.
+
+    Returns {name: (type, values)}. Only real plots are read; a complex plot,
+    a header line that does not parse or a data block of the wrong length
+    raises RawError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path}: missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RawError(f"{path}: no binary data block")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields, names, types = {}, [], []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise RawError(f"{path}: variable line {line!r} does not parse")
+            names.append(parts[1])
+            types.append(parts[2])
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        elif key:
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: no variable or point count") from None
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise RawError(f"{path}: flags {fields.get('Flags')!r}, only real plots are read")
+    if len(names) != count:
+        raise RawError(f"{path}: {len(names)} variables listed, {count} counted")
+    block = data[marker + len(b"Binary:\n"):]
+    if len(block) < 8 * count * points:
+        raise RawError(f"{path}: {len(block)} bytes of data, {8 * count * points} expected")
+    values = np.frombuffer(block[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise RawError(f"{path}: values that are not finite")
+    return {name: (kind, values[:, index].copy()) for index, (name, kind) in enumerate(zip(names, types))}
+
+
+def excursion(vectors, supply, ground=0.0):
+    """Largest excursion of any node voltage above supply or below ground.
+
+    Returns (volts, node), volts being negative when every node stays
+    inside the rails by that much. supply is a level or the name of a vector.
+    """
+    rail = supply if isinstance(supply, str) else None
+    if rail is not None:
+        if rail not in vectors:
+            raise RawError(f"no vector {rail}")
+        supply = vectors[rail][1]
+    worst, node = None, None
+    for name, (kind, values) in vectors.items():
+        if kind != "voltage" or name == rail:
+            continue
+        beyond = float(np.max(np.maximum(values - supply, ground - values)))
+        if worst is None or beyond > worst:
+            worst, node = beyond, name
+    if worst is None:
+        raise RawError("no node voltage")
+    return worst, node
