@@ -34,18 +34,4 @@ xbp2 QB Q VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ pull-up of qb
 xbn1 QB op2 bs VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair
 xbn2 bs Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair
 
-* wire loads
-xw1 tail VSS cparasitic c=3f
-xw2 dm VSS cparasitic c=3f
-xw3 dp VSS cparasitic c=3f
-xw4 om VSS cparasitic c=4f
-xw5 op VSS cparasitic c=4f
-xw6 Q VSS cparasitic c=5f
-xw7 QB VSS cparasitic c=5f
-xw8 qs VSS cparasitic c=1f
-xw9 bs VSS cparasitic c=1f
-xw10 om1 VSS cparasitic c=2f
-xw11 op1 VSS cparasitic c=2f
-xw12 om2 VSS cparasitic c=2f
-xw13 op2 VSS cparasitic c=2f
 .ends
