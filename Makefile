@@ -50,9 +50,16 @@ layout:
 	$(PYTHON) layout/rules.py build/ota1.gds ota1
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice build/ota1_merged.spice
+	rm -f build/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/comparator_magic.log 2>&1
+	test -s build/comparator.gds || { tail -20 build/comparator_magic.log >&2; exit 1; }
+	$(PYTHON) layout/rules.py build/comparator.gds comparator
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice build/comparator_merged.spice
 
 picture: layout
 	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
+	$(PYTHON) layout/picture.py build/comparator.gds doc/comparator_layout.png
 
 # reads the last signoff reports in build/signoff and fails on any missing plot input
 datasheet:

@@ -11,31 +11,35 @@ set pitch 0.9
 
 # rows and channels
 set yb1 5.0
-set yb2 [expr {$yb1 + 10.5}]
-set yb3 [expr {$yb2 + 11.4}]
+set yb2 [expr {$yb1 + 9.8}]
+set yb3 [expr {$yb2 + 10.7}]
 
 below ch0 $yb1 {VSS tail dm}
-track ch0.dp [lindex [dict get $tracks ch0.dm] 0]
 above ch1g [expr {$yb1 + 3.1}] {VSS INP CLK}
-track ch1g.INN [lindex [dict get $tracks ch1g.INP] 0]
-below ch1 $yb2 {VSS om dm om1 om2 op2}
+below ch1 $yb2 {VSS om dm om1 om2}
 above ch2g [expr {$yb2 + 2.6}] {om1 VSS om op VSS.2}
-below ch2 $yb3 {VDD om dm om1 om2 op2}
-above ch3g [expr {$yb3 + 2.1}] {om1 CLK VDD om op VDD.2}
+below ch2 $yb3 {VDD om dm om1 om2}
+above ch3g [expr {$yb3 + 2.1}] {om1 CLK VDD op om VDD.2}
+above top [expr {$yb3 + 6.3}] {Q QB}
 
-# the latch sides share their channels, om and dm on the left and op and dp
-# on the right, at the same heights
-foreach {ch left right} {ch1 om op  ch1 dm dp  ch1 om1 op1  ch2g om1 op1
-                         ch2 om op  ch2 dm dp  ch2 om1 op1  ch3g om1 op1} {
-    track $ch.$right [lindex [dict get $tracks $ch.$left] 0]
+# the two sides of the latch share their channels at the same heights, om
+# on the left and op on the right, and the halves of the sr latch beyond
+# them likewise
+proc twin {ch left right {from ""}} {
+    global tracks
+    if {$from eq ""} { set from $left }
+    set y [lindex [dict get $tracks $ch.$from] 0]
+    track $ch.$left $y
+    track $ch.$right $y
 }
-
-# the sr latch takes the same heights right of the spine
-foreach {key from} {ch1.Q ch1.om  ch1.QB ch1.dm  ch1.qs ch1.om1  ch1.bs ch1.om1
-                    ch2g.om2 ch2g.om1  ch2g.op2 ch2g.VSS  ch2g.Q ch2g.om  ch2g.QB ch2g.op
-                    ch2.Q ch2.om  ch2.QB ch2.dm
-                    ch3g.om2 ch3g.om1  ch3g.op2 ch3g.CLK  ch3g.Q ch3g.VDD  ch3g.QB ch3g.om} {
-    track $key [lindex [dict get $tracks $from] 0]
+foreach {ch left right} {ch0 dm dp  ch1g INP INN
+                         ch1 om op  ch1 dm dp  ch1 om1 op1  ch1 om2 op2  ch2g om1 op1
+                         ch2 om op  ch2 dm dp  ch2 om1 op1  ch2 om2 op2  ch3g om1 op1} {
+    twin $ch $left $right
+}
+foreach {ch left right from} {ch1 Q QB om  ch1 qs bs dm  ch2g om2 op2 om1  ch2g QB Q VSS
+                              ch2 Q QB om  ch3g om2 op2 om1  ch3g QB Q CLK} {
+    twin $ch $left $right $from
 }
 
 # a row centred on the axis from a list that mirrors about it; gives the
@@ -117,7 +121,8 @@ wire xd6   ch2 VDD VDD ch3g VDD
 wire xip1p ch2 op1 VDD ch3g op
 wire xip2p ch2 op2 VDD ch3g op1
 
-# spines of metal4 trunks either side, mirrored
+# spines of metal4 trunks either side, mirrored, then the halves of the sr
+# latch; q and qb cross over the top
 set spine {
     dm {ch0.dm ch1.dm ch2.dm}
     om {ch1.om ch2g.om ch2.om ch3g.om}
@@ -125,50 +130,48 @@ set spine {
     CLK {ch1g.CLK ch3g.CLK}
     VSS {ch0.VSS ch1g.VSS ch1.VSS ch2g.VSS ch2g.VSS.2}
     VDD {ch2.VDD ch3g.VDD ch3g.VDD.2}
+    om2 {ch1.om2 ch2.om2 ch2g.om2 ch3g.om2}
+    Q {ch1.Q ch2.Q top.Q}
+    QB {ch2g.QB ch3g.QB top.QB}
 }
-set mirror {dm dp om op om1 op1 CLK CLK VSS VSS VDD VDD}
 set k 0
 foreach {net keys} $spine {
     set offset [expr {$axis - $left3 + 1.0 + $k * $pitch}]
-    trunk [expr {$axis - $offset}] $keys
-    set twin [dict get $mirror $net]
     set mirrored {}
-    foreach key $keys { lappend mirrored [string map [list .$net .$twin] $key] }
-    trunk [expr {$axis + $offset}] $mirrored
+    set ys {}
+    foreach key $keys {
+        set twin [string map {.QB .Q .Q .QB .om2 .op2 .om1 .op1 .om .op .dm .dp} $key]
+        lappend mirrored $twin
+        lappend ys [lindex [dict get $tracks $key] 0] [lindex [dict get $tracks $twin] 0]
+    }
+    set ytop [lindex [lsort -real $ys] end]
+    trunk [expr {$axis - $offset}] $keys $ytop
+    trunk [expr {$axis + $offset}] $mirrored $ytop
     incr k
 }
 set outer [expr {$axis - $left3 + 1.0 + ($k - 1) * $pitch}]
 
-# inputs out to the spine ends
-reach ch1g.INP [expr {$axis - $outer}]
-reach ch1g.INN [expr {$axis + $outer}]
+# inputs out to the supply trunks
+reach ch1g.INP [expr {$left3 - 1.0 - 5 * $pitch}]
+reach ch1g.INN [expr {$right3 + 1.0 + 5 * $pitch}]
 
-# sr latch right of the spine, its own trunks first
-set xsr [expr {$axis + $outer + $pitch}]
-set k 0
-foreach {net keys} {
-    om2 {ch1.om2 ch2.om2 ch2g.om2 ch3g.om2}
-    op2 {ch1.op2 ch2.op2 ch2g.op2 ch3g.op2}
-    Q {ch1.Q ch2g.Q ch2.Q ch3g.Q}
-    QB {ch1.QB ch2g.QB ch2.QB ch3g.QB}
-} {
-    trunk [expr {$xsr + $k * $pitch}] $keys
-    incr k
-}
-
-set xsrl [expr {$xsr + ($k - 1) * $pitch + 1.5}]
-proc srrow {kind yb l devices} {
-    global xsrl gap
-    set x $xsrl
-    foreach name $devices {
+# sr latch halves, each from the spine outwards
+proc outwards {kind yb l names side} {
+    global axis outer gap
+    set x [expr {$outer + 1.5}]
+    foreach name $names {
         set size [width $l 1]
-        mos $name $kind 1 $l 1 [expr {$x + $size / 2.0}] $yb
+        mos $name $kind 1 $l 1 [expr {$axis + $side * ($x + $size / 2.0)}] $yb
         set x [expr {$x + $size + $gap}]
     }
-    return [expr {$x - $gap}]
+    return [expr {$axis + $side * ($x - $gap)}]
 }
-set xsrn [srrow n $yb2 0.6 {xqn2 xqn1 xbn1 xbn2}]
-set xsrp [srrow p $yb3 0.5 {xqp2 xqp1 xbp1 xbp2}]
+set srl2 [outwards n $yb2 0.6 {xqn1 xqn2} -1]
+outwards n $yb2 0.6 {xbn1 xbn2} 1
+set srl3 [outwards p $yb3 0.5 {xqp1 xqp2} -1]
+outwards p $yb3 0.5 {xbp1 xbp2} 1
+set srr2 [expr {2 * $axis - $srl2}]
+set srr3 [expr {2 * $axis - $srl3}]
 
 wire xqn2 ch1 VSS qs  ch2g QB
 wire xqn1 ch1 qs  Q   ch2g om2
@@ -180,12 +183,16 @@ wire xbp1 ch2 VDD QB  ch3g op2
 wire xbp2 ch2 QB  VDD ch3g Q
 
 # substrate ties under the nmos rows, one well and its tie under the pmos
-ptie [expr {$left2 - 1.0}] [expr {$xsrn + 1.0}] [expr {$yb2 - 1.0}]
-foreach xt [list [expr {$left2 - 0.5}] [expr {$right2 + 0.5}] [expr {$xsrn + 0.5}]] { tap $xt [expr {$yb2 - 1.0}] ch1.VSS }
+ptie [expr {$srl2 - 1.0}] [expr {$srr2 + 1.0}] [expr {$yb2 - 1.0}]
+foreach xt [list [expr {$srl2 - 0.5}] [expr {$left2 - 0.5}] [expr {$right2 + 0.5}] [expr {$srr2 + 0.5}]] {
+    tap $xt [expr {$yb2 - 1.0}] ch1.VSS
+}
 
-ntie [expr {$left3 - 1.0}] [expr {$xsrp + 1.0}] [expr {$yb3 - 1.0}]
-foreach xt [list [expr {$left3 - 0.5}] [expr {$right3 + 0.5}] [expr {$xsrp + 0.5}]] { tap $xt [expr {$yb3 - 1.0}] ch2.VDD }
-rect nwell [expr {$left3 - 2.0}] [expr {$yb3 - 2.0}] [expr {$xsrp + 2.0}] [expr {$yb3 + 2.0}]
+ntie [expr {$srl3 - 1.0}] [expr {$srr3 + 1.0}] [expr {$yb3 - 1.0}]
+foreach xt [list [expr {$srl3 - 0.5}] [expr {$left3 - 0.5}] [expr {$right3 + 0.5}] [expr {$srr3 + 0.5}]] {
+    tap $xt [expr {$yb3 - 1.0}] ch2.VDD
+}
+rect nwell [expr {$srl3 - 2.0}] [expr {$yb3 - 2.0}] [expr {$srr3 + 2.0}] [expr {$yb3 + 2.0}]
 
 # tracks, then a label on every net at its left end
 dict for {key entry} $tracks {
