@@ -19,6 +19,9 @@ above ch1g [expr {$yb1 + 3.1}] {VSS INP CLK}
 below ch1 $yb2 {VSS om dm om1 om2}
 above ch2g [expr {$yb2 + 2.6}] {om1 VSS om op VSS.2}
 below ch2 $yb3 {VDD om dm om1 om2}
+# om runs below op over row 2 and above it over row 3, so that the gate
+# drops of both come out the same length. A tenth of a femtofarad more on om
+# than on op moves the threshold by about 2 mV.
 above ch3g [expr {$yb3 + 2.1}] {om1 CLK VDD op om VDD.2}
 above top [expr {$yb3 + 6.3}] {Q QB}
 
@@ -57,8 +60,8 @@ proc mirrored {kind yb devices} {
     return [list [expr {$axis - $span / 2.0}] [expr {$axis + $span / 2.0}]]
 }
 
-# even and odd stripes and the gate; a device right of the axis takes its
-# gate on the left finger, so that a pair mirrors
+# even and odd stripes and the gate. The gate of a two-finger device right
+# of the axis is taken on its left finger, so that the input pair mirrors.
 proc wire {name ch even odd chg input} {
     global dev axis
     src $name $ch.$even
@@ -137,16 +140,17 @@ set spine {
 set k 0
 foreach {net keys} $spine {
     set offset [expr {$axis - $left3 + 1.0 + $k * $pitch}]
-    set mirrored {}
+    set twins {}
     set ys {}
     foreach key $keys {
         set twin [string map {.QB .Q .Q .QB .om2 .op2 .om1 .op1 .om .op .dm .dp} $key]
-        lappend mirrored $twin
+        lappend twins $twin
         lappend ys [lindex [dict get $tracks $key] 0] [lindex [dict get $tracks $twin] 0]
     }
+    # both trunks of a pair run to the higher end
     set ytop [lindex [lsort -real $ys] end]
     trunk [expr {$axis - $offset}] $keys $ytop
-    trunk [expr {$axis + $offset}] $mirrored $ytop
+    trunk [expr {$axis + $offset}] $twins $ytop
     incr k
 }
 set outer [expr {$axis - $left3 + 1.0 + ($k - 1) * $pitch}]

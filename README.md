@@ -280,8 +280,8 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make test | tests of the measurements and scripts |
 | make signoff | `signoff run signoff/ragsum.toml` |
 
-benches/sim.toml holds the long sine run and the comparator and clock
-generator design benches. benches/crossings.toml adds the crossings of the
+benches/sim.toml holds the long sine run and the clock generator design
+bench, and signoff/comparator.toml the comparator's. benches/crossings.toml adds the crossings of the
 supply, temperature and passives ranges that the locked corners leave out,
 for runs outside CI such as
 `signoff sim benches/crossings.toml int1_settling --corner fast_hot_low`.
