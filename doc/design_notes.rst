@@ -772,3 +772,20 @@ iterations converged directly at tt and gave the same margins within
 place of 1 Gohm in this bench, which puts its pole near 300 Hz, far below the
 crossovers. The operating point converges directly at the four corners and
 the margins moved by under 0.02 deg at fast.
+
+Comparator layout
+-----------------
+
+The first layout of the comparator put the whole SR latch to the right of
+the StrongARM. Its threshold at nominal came out at -4.8 mV, so the ±1 mV
+decisions of the comparator bench found nothing at any corner. op carried
+about 0.25 fF more than om, from om2 crossing the block to the latch, the
+substrate tie and the n-well reaching under the right spine only, and op's
+gate tracks lying above om's in both channels. The latch moves its
+threshold by about 2.3 mV for 0.1 fF on om and 3.6 mV for 0.1 fF on dm
+(extracted, tt). The SR latch is now split into mirrored halves beyond each
+spine, the ties and the well are symmetric, the om and op track order is
+swapped between the two gate channels and each pair of mirrored trunks runs
+to the same height. The extracted wiring then reads 18.264 fF on om against
+18.251 fF on op and 9.57 fF on both dm and dp, and the threshold +0.1 mV,
+the resolution of the search (design runs, extracted comparator, tt).
