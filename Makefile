@@ -40,19 +40,23 @@ mode_change:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+DRAWN = ota1 ota2
+
 # magic carries on past a script error, so a stale layout is removed first
 layout:
 	mkdir -p build
-	rm -f build/ota1.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/ota1_magic.log 2>&1
-	test -s build/ota1.gds || { tail -20 build/ota1_magic.log >&2; exit 1; }
-	$(PYTHON) layout/extblock.py build/ota1.gds
-	$(PYTHON) layout/rules.py build/ota1.gds ota1
-	signoff extract signoff/ota1.toml ota1
-	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice build/ota1_merged.spice
+	set -e; for cell in $(DRAWN); do \
+		rm -f build/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$${cell}_magic.log 2>&1; \
+		test -s build/$$cell.gds || { tail -20 build/$${cell}_magic.log >&2; exit 1; }; \
+		$(PYTHON) layout/extblock.py build/$$cell.gds; \
+		$(PYTHON) layout/rules.py build/$$cell.gds $$cell; \
+		signoff extract signoff/$$cell.toml $$cell; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/$${cell}_merged.spice; \
+	done
 
 picture: layout
-	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # reads the last signoff reports in build/signoff and fails on any missing plot input
 datasheet:

@@ -28,6 +28,10 @@ def deck(cell, trim, p2, p1, title, chopped=False):
     # p2/p1: dict(cin=[sides to vcm via 300 ohm], cpar=side or None, ci=side, cout=[sides])
     out = [title, "* written by benches/gen_stability.py", "vdd vdd 0 {vdd}", "vcmsrc vcmsrc 0 1.65", "rcm vcmsrc vcm 1k",
            "vbot vbot 0 1.65", ""]
+    # the cells around the ota, as in the macro; a configuration that supplies
+    # them drops these copies
+    needed = ["bias"] + (["trim_dac"] if trim else []) + (["tgate"] if chopped else [])
+    out[6:6] = [""] + [f".include $ROOT/circuits/{name}.spice" for name in needed]
     # through the chopper's switches gmin and source stepping failed with 1 gohm
     # across ci at tt, fast and slow_cold; with 100 mohm the operating point
     # converges and the margins move by under 0.02 deg, its pole lying near 300 hz

@@ -5,6 +5,10 @@ vcmsrc vcmsrc 0 1.65
 rcm vcmsrc vcm 1k
 vbot vbot 0 1.65
 
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/tgate.spice
+
 * integration phase
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg

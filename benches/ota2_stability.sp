@@ -5,6 +5,8 @@ vcmsrc vcmsrc 0 1.65
 rcm vcmsrc vcm 1k
 vbot vbot 0 1.65
 
+.include $ROOT/circuits/bias.spice
+
 * integration phase
 ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg

@@ -57,15 +57,4 @@ xcc1 OUTP ccp cap_cmim w=14u l=14u $ 0.3 pF
 xcc2 OUTN ccn cap_cmim w=14u l=14u $ 0.3 pF
 xrz1 ccp cmfb VSS rppd w=1u l=12u $ 3 kohm
 xrz2 ccn cmfb VSS rppd w=1u l=12u $ 3 kohm
-
-* wire loads
-xw1 tail VSS cparasitic c=5f
-xw2 OUTPF VSS cparasitic c=3f
-xw3 OUTNF VSS cparasitic c=3f
-xw4 topp VSS cparasitic c=2f
-xw5 topn VSS cparasitic c=2f
-xw6 cmfb VSS cparasitic c=3f
-xw7 cml VSS cparasitic c=2f
-xw8 OUTP VSS cparasitic c=5f
-xw9 OUTN VSS cparasitic c=5f
 .ends
