@@ -15,7 +15,7 @@ set yb3 [expr {$yb2 + 17.8}]
 set yb4 [expr {$yb3 + 32.7}]
 set yb5 [expr {$yb4 + 17.1}]
 
-below ch0 $yb1 {VSS OUTP OUTN OUTPF OUTNF nbc nbias nref pbc}
+below ch0 $yb1 {VSS OUTPF nbc OUTP nbias OUTN nref OUTNF pbc}
 above ch1g [expr {$yb1 + 11.1}] {nbc nbias}
 below ch1 $yb2 {VSS s1a s1b csb s2a s2b}
 above ch2g [expr {$yb2 + 11.1}] {csb}
@@ -23,7 +23,7 @@ below ch2 $yb3 {VSS s1a s1b s2a s2b cml cmfb}
 above ch3g [expr {$yb3 + 18.3}] {OUTP VCM OUTN topg ccp ccn}
 below ch3 $yb4 {VDD pbc IREF nbias nbc csb cml cmfb OUTP topp tail topn OUTN}
 above ch4g [expr {$yb4 + 11.1}] {pbc IREF cml topg}
-below ch4 $yb5 {tail OUTNF OUTPF}
+below ch4 $yb5 {OUTNF tail OUTPF}
 above ch5g [expr {$yb5 + 11.1}] {INP INN tail}
 
 # a row of devices of their own sizes from x0, with a tap in every gap;
@@ -61,10 +61,10 @@ src xm6 ch0.OUTNF;  drn xm6 ch0.OUTN;   gate xm6 ch1g.nbc
 ptie [expr {$x0 - 1.0}] [expr {$end1 + 1.0}] [expr {$yb1 - 1.0}]
 foreach xt $taps1 { tap $xt [expr {$yb1 - 1.0}] ch0.VSS }
 
-# row 2: cmfb tail sinks, the diode in the middle
+# row 2: cmfb tail sinks, the two of each pair either side of the diode
 set x $x0
 set taps2 {}
-foreach name {xc5 xc6 xc9 xc7 xc8} {
+foreach name {xc5 xc7 xc9 xc8 xc6} {
     lappend taps2 [expr {$x - $gap / 2.0}]
     set span [width 2 4]
     mos $name n 10 2 4 [expr {$x + $span / 2.0}] $yb2
@@ -83,13 +83,13 @@ drn xc8 ch1.s2b
 ptie [expr {$x0 - 1.0}] [expr {$end2 + 1.0}] [expr {$yb2 - 1.0}]
 foreach xt $taps2 { tap $xt [expr {$yb2 - 1.0}] ch1.VSS }
 
-# row 3: cmfb sense pairs, each device split in single fingers about the
-# centre of its pair
+# row 3: cmfb sense pairs, every device split in single fingers about one
+# centre
 set x $x0
 set taps3 {}
 set sense {
-    xc1a s1a cml OUTP  xc2a s1b cmfb VCM  xc2b s1b cmfb VCM  xc1b s1a cml OUTP
-    xc3a s2a cml OUTN  xc4a s2b cmfb VCM  xc4b s2b cmfb VCM  xc3b s2a cml OUTN
+    xc1a s1a cml OUTP  xc3a s2a cml OUTN  xc2a s1b cmfb VCM  xc4a s2b cmfb VCM
+    xc4b s2b cmfb VCM  xc2b s1b cmfb VCM  xc3b s2a cml OUTN  xc1b s1a cml OUTP
 }
 set gap3 1.0
 foreach {name source drain input} $sense {
@@ -259,15 +259,17 @@ foreach {end key} [list [plate $xcap1 -1] ch3.OUTP [plate $xcap2 1] ch3.OUTN \
     trunk $x [list $key] $y
 }
 
-# spine of vertical metal4 trunks left of the rows
+# spine of vertical metal4 trunks left of the rows, with a bias net between
+# any two of the outputs and folding nodes, which would otherwise couple
+# over the whole height
 set spine {
     VSS {ch0.VSS ch1.VSS ch2.VSS}
-    nbc {ch0.nbc ch1g.nbc ch3.nbc}
-    nbias {ch0.nbias ch1g.nbias ch3.nbias}
-    pbc {ch0.pbc ch3.pbc ch4g.pbc}
-    OUTP {ch0.OUTP ch3g.OUTP ch3.OUTP}
-    OUTN {ch0.OUTN ch3g.OUTN ch3.OUTN}
     OUTPF {ch0.OUTPF ch4.OUTPF}
+    nbc {ch0.nbc ch1g.nbc ch3.nbc}
+    OUTP {ch0.OUTP ch3g.OUTP ch3.OUTP}
+    nbias {ch0.nbias ch1g.nbias ch3.nbias}
+    OUTN {ch0.OUTN ch3g.OUTN ch3.OUTN}
+    pbc {ch0.pbc ch3.pbc ch4g.pbc}
     OUTNF {ch0.OUTNF ch4.OUTNF}
     csb {ch1.csb ch2g.csb ch3.csb}
     s1a {ch1.s1a ch2.s1a}
