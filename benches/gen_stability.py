@@ -47,7 +47,7 @@ def deck(cell, trim, p2, p1, title, chopped=False):
         inputs = f"cinp{k} cinn{k}" if chopped else f"inp{k} inn{k}"
         pins = f"vdda{k} 0 {inputs} oap{k} oan{k} vcm {ref}"
         if trim:
-            out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
+            out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
             pins += f" trimp{k} trimn{k}"
         out += [f"vsup{k} vdd vdda{k} 0", f"xdut{k} {pins} {cell}"]
         out += [f"vtp{k} outp{k} oap{k} dc 0 ac 0", f"vtn{k} outn{k} oan{k} dc 0 ac 0 180",

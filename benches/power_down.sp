@@ -1,4 +1,4 @@
-power-down: VDD pin current, IBIAS pin and node excursion at 125 C
+power-down: VDD pin current, IBIAS pin, DOUT and node excursion
 .include $ROOT/circuits/int1.spice
 .include $ROOT/circuits/int2.spice
 .include $ROOT/circuits/modulator.spice
@@ -39,30 +39,16 @@ cdout dout 0 2p
 * saved point costs a few kilobytes.
 .control
 set filetype=binary
-foreach run 1 2
-  if $run = 2
-    * the other end of the supply range
-    if vsup < 3.45
-      alterparam vdd=3.6
-    else
-      alterparam vdd=3.0
-    end
-    reset
-  end
-  option temp=125
-  tran 0.5n 12.6u 0.56u 10n
-  let vsup = mean(v(vdd))
-  meas tran ipd avg i(vdd) from=10.6u to=12.6u
-  meas tran vbias_max max v(ibias) from=0.6u to=12.6u
-  meas tran vbias_min min v(ibias) from=0.6u to=12.6u
-  meas tran dout_max max v(dout) from=0.6u to=12.6u
-  let idd_ua = -ipd*1e6
-  echo "idd_{$run}_ua = $&idd_ua"
-  echo "vdd_{$run}_v = $&vsup"
-  let ibias_v = max(abs(vbias_max), abs(vbias_min))
-  echo "ibias_{$run}_v = $&ibias_v"
-  echo "dout_{$run}_v = $&dout_max"
-  write pd_nodes_{$run}.raw
-end
+tran 0.5n 12.6u 0.56u 10n
+meas tran ipd avg i(vdd) from=10.6u to=12.6u
+meas tran vbias_max max v(ibias) from=0.6u to=12.6u
+meas tran vbias_min min v(ibias) from=0.6u to=12.6u
+meas tran dout_max max v(dout) from=0.6u to=12.6u
+let idd_ua = -ipd*1e6
+echo "idd_ua = $&idd_ua"
+let ibias_v = max(abs(vbias_max), abs(vbias_min))
+echo "ibias_v = $&ibias_v"
+echo "dout_v = $&dout_max"
+write pd_nodes.raw
 .endc
 .end

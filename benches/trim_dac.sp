@@ -18,7 +18,7 @@ rt2 t2_drive t2 1k
 rt3 t3_drive t3 1k
 rt4 t4_drive t4 1k
 
-xdut vdd 0 iref t0 t1 t2 t3 t4 outp outn trim_dac
+xdut vdd 0 iref t0 t1 t2 t3 t4 0 outp outn trim_dac
 
 * outputs held at the ota1 sink level
 voutp outp 0 dc 0.6

@@ -22,6 +22,13 @@ xoff1 IOTA1 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds ota
 xoff2 IOTA2 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ the same for ota2
 xoff3 ITRIM pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ the same for the trim dac
 
+* the clamp's step couples the middle nodes below VSS through the gate
+* capacitance of the upper devices, where nothing else holds them
+xmid_ref ref_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
+xmid_ota1 ota1_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
+xmid_ota2 ota2_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
+xmid_trim trim_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
+
 * wire loads
 xc_gate IBIAS VSS cparasitic c=20f
 xc_ref ref_mid VSS cparasitic c=2f

@@ -1,14 +1,15 @@
 .subckt clock_gen VDD VSS CLK CHOP PD P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB
 + CHSO CHSOB CHXO CHXOB
 * clock input, stopped by PD at this first gate with phase 2 held, where
-* the comparator sits in reset. the clock's nmos is at the bottom of the
-* stack, so a running clock moves no charge from VDD.
+* the comparator sits in reset. the clock's nmos is at the top of the
+* stack: at the bottom, each fall of a running clock coupled the node
+* between the two 0.2 V below VSS.
 xpdp pdb PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xpdn pdb PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xiap ckb CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small load on the clock pin
 xiapd ckb pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ holds ckb high in power-down
-xian ckb pdb nand_mid VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
-xianc nand_mid CLK VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
+xianc ckb CLK nand_mid VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
+xian nand_mid pdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ series pair, twice the inverter's width
 xibp ck ckb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xibn ck ckb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 
@@ -17,6 +18,7 @@ xnor1pa nor1m ckb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as w
 xnor1pb x1 P2 nor1m VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
 xnor1na x1 ckb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
 xnor1nb x1 P2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size
+xhold_nor1m nor1m pdb VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 $ both series pmos are off in power-down, where entering it lifted this node 0.14 V above VDD
 xnor2pa nor2m ck VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
 xnor2pb x2 P1 nor2m VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ series pmos twice as wide
 xnor2na x2 ck VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic size

@@ -1,4 +1,4 @@
-.subckt trim_dac VDD VSS IREF T0 T1 T2 T3 T4 OUTP OUTN
+.subckt trim_dac VDD VSS IREF T0 T1 T2 T3 T4 PD OUTP OUTN
 * reference diode, self-cascode
 * the unit is the iref current over the reference finger count (10 uA / 42 = 0.238 uA). retune it through
 * w and ng of both reference devices together and leave the units alone, so that they stay matched.
@@ -61,6 +61,17 @@ xu4_low u4 IREF VDD VDD sg13_hv_pmos w=16u l=16u ng=16 $ 16 unit fingers, long f
 xu4_high bit4 IREF u4 VDD sg13_hv_pmos w=16u l=1u ng=16 $ cascode, copy of xref_high per finger
 xsw4_p OUTP T4_b bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
 xsw4_n OUTN T4_n bit4 VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ steering switch, gate swings the full supply
+
+* power-down holds the nodes between the unit devices at VDD, where the
+* gate step of IREF going to VDD would couple them above it
+xpdn pdb PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xpdp pdb PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xhold_ref ref_mid pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
+xhold0 u0 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
+xhold1 u1 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
+xhold2 u2 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
+xhold3 u3 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
+xhold4 u4 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
 
 * wire loads
 xc_iref IREF VSS cparasitic c=30f

@@ -53,6 +53,15 @@ band. The chopper changes state at the end of each integration phase, and
 the reversal of the OTA's outputs settles in the hold phase that follows.
 The trim current enters ota1 inside the chopper, so the trim acts with CHOP
 low only.
+
+With PD high the macro is powered down. The bias block clamps its gate line
+to VSS and holds every reference current of the OTAs and the trim DAC at
+VDD, so both OTAs and the trim DAC carry no current. The clock is stopped at
+its first gate with phase 2 held, where the comparator rests in reset, and
+DOUT is held low. CLK may keep running. The integrating capacitors keep
+their charge only as long as leakage allows, and the loop starts again from
+whatever state they hold when PD falls. The source that feeds IBIAS must be
+switched off with PD, because the clamp sinks whatever it delivers.
 """
 
 PINS = [
@@ -64,6 +73,7 @@ PINS = [
     ("CLK", "input", "5 MHz clock, 0 to VDD"),
     ("T0 to T4", "input", "trim code, two's complement with T4 as the sign, 0 to VDD"),
     ("CHOP", "input", "chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2"),
+    ("PD", "input", "power-down, high to power down, 0 to VDD, low in normal operation"),
     ("DOUT", "output", "bitstream, drives 2 pF"),
     ("DVDD", "supply", "1.08 to 1.32 V, level shifter output and decimator"),
     ("CLK of the decimator", "input", "the 5 MHz clock at DVDD level"),
@@ -88,9 +98,13 @@ CONDITIONS = [
 SOURCES = """\
 The testbenches feed VINP and VINN through 1 kΩ each, VREFP and VREFN through
 200 Ω, VCM through 1 kΩ and CLK through 100 Ω with 2 ns edges. IBIAS comes
-from a current source with 10 MΩ in parallel. The start-up figure holds VCM,
-the references, IBIAS and the inputs at their full values while VDD ramps.
-CHOP is driven from a source like the trim pins.
+from a current source with 10 MΩ in parallel. In the benches that measure
+the VDD pin (the modulator, start-up and power-down benches) that source
+hangs from a supply of its own, as a bias block on the chip would, and it
+is switched off with PD. The start-up figure holds VCM, the references,
+IBIAS and the inputs at their full values while VDD ramps. CHOP and PD are
+driven from sources like the trim pins. The power-down rows run at 125 C
+with the process of each corner at 3.0 V and at 3.6 V.
 DVDD supplies the output stage of the level shifter and the decimator.
 """
 

@@ -57,24 +57,26 @@ def read_raw(path):
     return {name: (kind, values[:, index].copy()) for index, (name, kind) in enumerate(zip(names, types))}
 
 
-def excursion(vectors, supply, ground=0.0):
-    """Largest excursion of any node voltage above supply or below ground.
+def node_excursions(vectors, supply, ground=0.0):
+    """Excursion of every node voltage above supply or below ground, by node.
 
-    Returns (volts, node), volts being negative when every node stays
-    inside the rails by that much. supply is a level or the name of a vector.
+    A value is negative when the node stays inside the rails by that much.
+    supply is a level or the name of a vector, which is left out itself.
     """
     rail = supply if isinstance(supply, str) else None
     if rail is not None:
         if rail not in vectors:
             raise RawError(f"no vector {rail}")
         supply = vectors[rail][1]
-    worst, node = None, None
-    for name, (kind, values) in vectors.items():
-        if kind != "voltage" or name == rail:
-            continue
-        beyond = float(np.max(np.maximum(values - supply, ground - values)))
-        if worst is None or beyond > worst:
-            worst, node = beyond, name
-    if worst is None:
+    beyond = {name: float(np.max(np.maximum(values - supply, ground - values)))
+              for name, (kind, values) in vectors.items() if kind == "voltage" and name != rail}
+    if not beyond:
         raise RawError("no node voltage")
-    return worst, node
+    return beyond
+
+
+def excursion(vectors, supply, ground=0.0):
+    """Largest excursion of any node voltage above supply or below ground, as (volts, node)."""
+    beyond = node_excursions(vectors, supply, ground)
+    node = max(beyond, key=beyond.get)
+    return beyond[node], node
