@@ -74,7 +74,7 @@ def test_missing_truncated_and_garbled_files_fail(tmp_path):
 
 
 def test_reads_an_ngspice_file():
-    path = Path(__file__).parent / "cases" / "rc_step.raw"
+    path = Path(__file__).parent / "cases" / "rc_pulse.raw"
     vectors = rawfile.read_raw(path)
     assert [name for name in vectors] == ["time", "v(a)", "v(b)", "i(v1)"]
     # a 1 V pulse of 5 ns through 1 kohm into 1 pF: b charges to 1 - exp(-5)

@@ -1,11 +1,7 @@
-rc step, the binary raw file of tests/test_rawfile.py
-* generator of rc_step.raw: run ngspice -b rc_step.sp in this folder
-v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
-r1 a b 1k
-c1 b 0 1p
-.control
-set filetype=binary
-tran 0.1n 20n
-write rc_step.raw
-.endc
+* rc step for the session tests
+vin in 0 pulse(0 1 10n 1n 1n 1 2)
+r1 in out 1k
+c1 out 0 10p
+.param rload=1e12
+rl out 0 {rload}
 .end
