@@ -789,3 +789,36 @@ swapped between the two gate channels and each pair of mirrored trunks runs
 to the same height. The extracted wiring then reads 18.264 fF on om against
 18.251 fF on op and 9.57 fF on both dm and dp, and the threshold +0.1 mV,
 the resolution of the search (design runs, extracted comparator, tt).
+
+Power-down
+----------
+
+PD is buffered in each block that uses it. The bias block clamps its gate
+line to VSS and pulls the reference line of each user (ota1, ota2 and the
+trim DAC) to VDD, so every PMOS mirror of the OTAs and the trim DAC is off
+whatever the IBIAS pin does. The OTAs themselves carry no power-down
+device. clock_gen gates CLK with PD in a NAND at its input, so phase 2 is
+held and the comparator rests in reset, and out_buffer gates D with PD, so
+DOUT is low.
+
+The first power_down run at fast, 125 C (schematic blocks, extracted ota1)
+read 0.37 uA at the VDD pin, but a node excursion of 266 mV below VSS on the
+bias block's ref_mid, the node between the two devices of the reference.
+The clamp's step on the gate line couples it down through the upper
+device's gate capacitance, and with both devices off nothing brings it
+back. Each middle node of the bias mirrors now has an NMOS to VSS on PD.
+The next run showed three more nodes of the same kind:
+
+* the node between the two series NMOS of the clock NAND, 221 mV below VSS,
+  kicked at every fall of the running clock while the NMOS on PD was off.
+  The clock's NMOS is now on top of the stack, next to the output.
+* the nodes between the unit devices of the trim DAC, 183 mV above VDD,
+  coupled up as IREF went to VDD. A PMOS on the inverted PD holds each at
+  VDD, and the trim DAC has a PD pin for it.
+* the node between the series PMOS of the clock's first NOR, 141 mV above
+  VDD, where both are off in phase 2 with the clock held. A PMOS on the
+  inverted PD holds it.
+
+The largest excursion then read 62 mV at 3.0 V and 73 mV at 3.6 V, on the
+inner source node of the trim DAC's reference device as PD rises, and the
+VDD pin 0.36 and 0.37 uA (design runs, fast at 125 C).

@@ -25,6 +25,15 @@ follows. The trim current enters the OTA inside the chopper, so the trim
 acts with CHOP low only. CHOP low is the default mode, in which the chopper
 rests straight.
 
+With PD high the macro is powered down. The bias block clamps its gate line
+to VSS and holds the reference current of each OTA and of the trim DAC at
+VDD, so neither OTA nor the trim DAC carries current. The clock is stopped
+at its first gate with phase 2 held, where the comparator rests in reset,
+and DOUT is held low. CLK may keep running. The source that feeds IBIAS must
+be switched off with PD, because the clamp sinks whatever it delivers. The
+nodes that power-down would leave floating between two devices that are
+both off are held at a rail. PD low is the default mode.
+
 ## Block diagram
 
 ```
@@ -271,9 +280,11 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make model CORNER=tt | fits the real-number model at the corner from its own block runs and prints its parameters and the SNDR of both modes over 8 seeds of 2^16 cycles |
 | make chop_temperature | the chopped offset bench on 10 mismatch samples at -40 C and at 125 C, typical process and supply |
 | make mode_change | the whole modulator on transistors at tt with CHOP toggled at a seeded cycle, and the cycles until the state-corrected mean is back within 1% |
+| make pd_pulse | the whole modulator at tt with PD high for 5 us during conversion, and the time from PD falling to the start-up condition |
+| make slow_ramp | the whole modulator at slow_cold with VDD, the references and the inputs rising over 100 us, and the time from the end of the ramp to the start-up condition |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
-| make layout | draws ota1 into build/ota1.gds, checks LU.b and wide-metal spacing, extracts it |
-| make picture | the layout plot doc/ota1_layout.png |
+| make layout | draws ota1, ota2, the comparator and the first integrator's network into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them and merges their parallel fingers |
+| make picture | the layout plots doc/NAME_layout.png |
 | make decimator | the decimator's self-checking Verilator bench and its Icarus reset test |
 | make decimator_flow | the decimator through the stock ORFS flow, then slow and fast timing with a 5% derate |
 | make datasheet | doc/datasheet from the last reports in build/signoff |
