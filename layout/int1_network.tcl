@@ -11,24 +11,26 @@ set gap 1.5
 # switch rows and their channels
 set yb1 18.0
 set yb2 47.5
-set sdnets {SUMP SUMN OTAINP OTAINN OUTP OUTN OTAOUTP OTAOUTN sbp sbn dbp dbn VCM sap san dap dan VINP VINN VREFP VREFN}
+# the driven plates and the summing-side plates are kept at the two ends
+# of every channel, the summing side away from the clock tracks
+set sdnets {sap dap dan san VINP VINN VREFP VREFN VCM OTAINP SUMP SUMN OTAINN OUTP OUTN OTAOUTP OTAOUTN sbp dbp dbn sbn}
 below n $yb1 [concat VSS $sdnets]
 above ng [expr {$yb1 + 5.1}] {P1 P1E P2 P2E DP DN CHS CHX CHSO CHXO}
-below p $yb2 [concat VDD $sdnets]
+below p $yb2 [concat VDD [lreverse $sdnets]]
 above pg [expr {$yb2 + 9.1}] {P1B P1EB P2B P2EB DPB DNB CHSB CHXB CHSOB CHXOB}
 
 # one column for each switch, nmos below pmos, 4 um nmos and 8 um pmos
 # fingers; the summing-node switches and the chopper at the right end,
 # next to ci1
 set switches {
-    xs1p  VINP sap P1 P1B 2   xs1n VINN san P1 P1B 2   xs3 sap san P2 P2B 4
-    xs2p  sbp VCM P1E P1EB 1  xs2n sbn VCM P1E P1EB 1
-    xr1p  dap VCM P1 P1B 1    xr1n dan VCM P1 P1B 1
-    xr2p  dbp VCM P1E P1EB 1  xr2n dbn VCM P1E P1EB 1
-    xd1p  dap VREFP DP DPB 4  xd2p dap VREFN DN DNB 4
-    xd1n  dan VREFN DP DPB 4  xd2n dan VREFP DN DNB 4
-    xs4p  sbp SUMN P2E P2EB 2 xd4p dbp SUMN P2E P2EB 2
-    xd4n  dbn SUMP P2E P2EB 2 xs4n sbn SUMP P2E P2EB 2
+    xs2p sbp VCM P1E P1EB 1   xs1p VINP sap P1 P1B 2   xs3 sap san P2 P2B 4
+    xs1n VINN san P1 P1B 2    xs2n VCM sbn P1E P1EB 1
+    xr1p VCM dap P1 P1B 1     xr1n dan VCM P1 P1B 1
+    xd1p dap VREFP DP DPB 4   xd2p dap VREFN DN DNB 4
+    xd1n dan VREFN DP DPB 4   xd2n dan VREFP DN DNB 4
+    xr2p VCM dbp P1E P1EB 1   xr2n dbn VCM P1E P1EB 1
+    xs4p sbp SUMN P2E P2EB 2  xd4p dbp SUMN P2E P2EB 2
+    xd4n dbn SUMP P2E P2EB 2  xs4n sbn SUMP P2E P2EB 2
     xchin_sp SUMP OTAINP CHS CHSB 4  xchin_sn SUMN OTAINN CHS CHSB 4
     xchin_xp SUMP OTAINN CHX CHXB 4  xchin_xn SUMN OTAINP CHX CHXB 4
     xchout_sp OTAOUTP OUTP CHSO CHSOB 6  xchout_sn OTAOUTN OUTN CHSO CHSOB 6
@@ -63,9 +65,9 @@ rect nwell [expr {$x0 - 2.0}] [expr {$yb2 - 2.0}] [expr {$end + 2.0}] [expr {$yb
 set unit 18.2
 set plate [expr {$unit / 2.0 + 0.6}]
 set pitch [expr {2.0 * $plate + 2.0}]
-set xa0 29.0
+set xa0 34.0
 set rowy {75.0}
-foreach space {8.0 14.0 14.0 14.0 6.5} {
+foreach space {8.0 18.0 18.0 18.0 6.5} {
     lappend rowy [expr {[lindex $rowy end] + 2.0 * $plate + $space}]
 }
 set pattern {
@@ -118,8 +120,8 @@ for {set k 0} {$k < 5} {incr k} {
         foreach net $topnets { track c$k.$net $y; set y [expr {$y - 1.0}] }
     }
     if {$k > 0 && $k < 4} {
-        track c$k.VSS $y
-        set y [expr {$y - 1.0}]
+        track c$k.VSS [expr {$y - 2.5}]
+        set y [expr {$y - 5.0}]
     }
     if {$k > 0} {
         if {$k == 4} { set y [expr {$ylo + 5.0}] }
@@ -182,7 +184,8 @@ foreach net {VINP VINN VREFP VREFN VCM} {
     set xs [expr {$xs + 0.7}]
 }
 set xs 5.0
-foreach net {sap dap san dan VSS sbp dbp sbn dbn} {
+foreach net {sap dap dan san VSS sbp dbp dbn sbn} {
+    if {$net in {VSS sbp}} { set xs [expr {$xs + 2.5}] }
     set keys {}
     foreach key [dict keys $tracks] {
         if {[lindex [split $key .] 1] eq $net} { lappend keys $key }
@@ -249,6 +252,13 @@ dict for {key entry} $tracks {
     if {[llength $xs] == 0} { continue }
     set xs [lsort -real $xs]
     rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+}
+
+# the vss tracks between driven and summing-side plates are shields, 3 um
+# wide over the whole array
+for {set k 1} {$k < 4} {incr k} {
+    set y [lindex [dict get $tracks c$k.VSS] 0]
+    rect m3 [expr {[colx 0] - $plate}] [expr {$y - 1.5}] [expr {[colx 5] + $plate}] [expr {$y + 1.5}]
 }
 
 set ports {VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB
