@@ -50,9 +50,16 @@ layout:
 	$(PYTHON) layout/rules.py build/ota1.gds ota1
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice build/ota1_merged.spice
+	rm -f build/int1_network.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_network.tcl < /dev/null > build/int1_network_magic.log 2>&1
+	test -s build/int1_network.gds || { tail -20 build/int1_network_magic.log >&2; exit 1; }
+	$(PYTHON) layout/rules.py build/int1_network.gds int1_network
+	signoff extract signoff/int1_network.toml int1_network
+	$(PYTHON) layout/merge_fingers.py build/extracted/int1_network.spice build/int1_network_merged.spice
 
 picture: layout
 	$(PYTHON) layout/picture.py build/ota1.gds doc/ota1_layout.png
+	$(PYTHON) layout/picture.py build/int1_network.gds doc/int1_network_layout.png
 
 # reads the last signoff reports in build/signoff and fails on any missing plot input
 datasheet:
