@@ -21,7 +21,7 @@ SINE_RECORD = 1024
 VIN = 0.25
 FULL_SCALE = 1.0
 SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "sap", "san", "p1e", "idd"]
-VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) v(xdut.xint1.sap) v(xdut.xint1.san) "
+VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) v(xdut.xint1.xnet.sap) v(xdut.xint1.xnet.san) "
            "v(xdut.p1e)")
 # a mode change comes at a seeded cycle after the skipped ones, and is followed
 # for 128 cycles
