@@ -227,10 +227,13 @@ INTEGRATOR = {"ota1": "int1", "ota2": "int2"}
 
 
 def network(integrator):
-    """The integrator's subcircuit without its OTA and integrating capacitors, as integrator_network.
+    """The integrator's subcircuit without its OTA and integrating capacitors, as integrator_switched.
 
     What is left on the summing nodes is the switches' and the wiring's own
     capacitance, and in phase 2 the sampling and DAC capacitors as well.
+    Where the integrating capacitors sit inside a drawn network cell, they
+    stay, and the instance drives each output with its summing node's own
+    signal, so that they carry no current.
     """
     path = ngspice.ROOT / "circuits" / f"{integrator}.spice"
     if not path.is_file():
@@ -241,7 +244,7 @@ def network(integrator):
         lower = line.lower()
         if lower.startswith(f".subckt {integrator} "):
             inside = True
-            line = f".subckt {integrator}_network " + line.split(None, 2)[2]
+            line = f".subckt {integrator}_switched " + line.split(None, 2)[2]
         if not inside:
             continue
         if lower.startswith("xota ") or lower.startswith("xci"):
@@ -266,13 +269,13 @@ def _network_instance(name, integrator, ports, phase):
     closed = {1: ("P1", "P1E"), 2: ("P2", "P2E", "DP")}[phase]
     levels = {"VDD": high, "VSS": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
               "CHX": low, "CHXB": high, "CHSO": high, "CHSOB": low, "CHXO": low, "CHXOB": high,
-              "SUMP": f"sump{name}", "SUMN": f"sumn{name}"}
+              "SUMP": f"sump{name}", "SUMN": f"sumn{name}", "OUTP": f"sumn{name}", "OUTN": f"sump{name}"}
     for switch in ("P1", "P1E", "P2", "P2E", "DP", "DN"):
         levels[switch] = high if switch in closed else low
         levels[switch + "B"] = low if switch in closed else high
     nodes = [levels.get(port.upper(), "vcm" if port.upper().startswith(("V", "OUT")) else f"open{name}")
              for port in ports]
-    return "\n".join([f"x{name} {' '.join(nodes)} {integrator}_network",
+    return "\n".join([f"x{name} {' '.join(nodes)} {integrator}_switched",
                       f"vsump{name} sump{name} vcm dc 0 ac 0.5", f"vsumn{name} sumn{name} vcm dc 0 ac 0.5 180",
                       f"ropen{name} open{name} 0 1g"])
 

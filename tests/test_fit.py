@@ -237,14 +237,30 @@ def test_chopping_needs_the_harmonics():
 
 
 def test_network_drops_the_ota_and_the_integrating_capacitors():
-    text, ports = fit.network("int1")
-    assert text.splitlines()[0].startswith(".subckt int1_network VDD VSS VINP")
-    assert ports[0] == "VDD" and ports[-2:] == ["SUMP", "SUMN"] and "CHS" in ports
+    text, ports = fit.network("int2")
+    assert text.splitlines()[0].startswith(".subckt int2_switched VDD VSS V1P")
+    assert ports[0] == "VDD" and ports[-2:] == ["SUMP", "SUMN"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
     assert "xota" not in names and not any(name.startswith("xci") for name in names)
-    assert "xcs1p" in names and "xs4p" in names
+    assert "xcs2p" in names and "xs4p" in names
     with pytest.raises(fit.FitError):
         fit.network("no_such_integrator")
+
+
+def test_network_keeps_a_drawn_network_cell():
+    text, ports = fit.network("int1")
+    assert text.splitlines()[0].startswith(".subckt int1_switched VDD VSS VINP")
+    assert "CHS" in ports and ports[-2:] == ["SUMP", "SUMN"]
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert "xota" not in names and "xnet" in names
+
+
+def test_network_outputs_follow_their_summing_nodes():
+    _, ports = fit.network("int1")
+    line = fit._network_instance("dump", "int1", ports, 2).splitlines()[0].split()
+    nodes = dict(zip(ports, line[1:-1]))
+    assert nodes["OUTP"] == nodes["SUMN"] == "sumndump"
+    assert nodes["OUTN"] == nodes["SUMP"] == "sumpdump"
 
 
 def test_trim_pattern_moves_once():
