@@ -12,8 +12,11 @@ set gap 1.5
 set yb1 18.0
 set yb2 47.5
 # the driven plates and the summing-side plates are kept at the two ends
-# of every channel, the summing side away from the clock tracks
-set sdnets {sap dap dan san VINP VINN VREFP VREFN VCM OTAINP SUMP SUMN OTAINN OUTP OUTN OTAOUTP OTAOUTN sbp dbp dbn sbn}
+# of every channel, the summing side away from the clock tracks. ota1's
+# input pins lie between quiet lines, never beside the integrator outputs:
+# 9 fF from OUTP to OTAINN, which the chopper does not reverse, gave 1 mV
+# of chopped offset.
+set sdnets {sap dap dan san VINP VINN OUTP OUTN OTAOUTP OTAOUTN VREFP OTAINP SUMP SUMN OTAINN VREFN VCM sbp dbp dbn sbn}
 below n $yb1 [concat VSS $sdnets]
 above ng [expr {$yb1 + 5.1}] {P1 P1E P2 P2E DP DN CHS CHX CHSO CHXO}
 below p $yb2 [concat VDD [lreverse $sdnets]]
@@ -211,7 +214,7 @@ foreach net {sap dap dan san VSS sbp dbp dbn sbn} {
 set ci 59.95
 set ciplate [expr {$ci / 2.0 + 0.6}]
 set xspine [expr {[colx 5] + $plate + 2.0}]
-set spine {OTAINP OTAINN OTAOUTP OTAOUTN OUTN OUTP SUMP SUMN}
+set spine {OTAOUTP OTAINP SUMP SUMN OTAINN OTAOUTN OUTP OUTN}
 set xci [expr {$xspine + 1.5 * ([llength $spine] - 1) + 2.0 + $ciplate}]
 set yci1n [expr {[lindex $rowy 0] - $plate + $ciplate}]
 set yci1p [expr {$yci1n + 2.0 * $ciplate + 3.0}]
