@@ -13,9 +13,9 @@ set yb1 18.0
 set yb2 47.5
 # the driven plates and the summing-side plates are kept at the two ends
 # of every channel, the summing side away from the clock tracks. ota1's
-# input pins lie between quiet lines, never beside the integrator outputs:
-# 9 fF from OUTP to OTAINN, which the chopper does not reverse, gave 1 mV
-# of chopped offset.
+# inputs must never run beside the integrator outputs: 9 fF from OUTP to
+# OTAINN, a path that the chopper does not reverse, gave 1 mV of chopped
+# offset.
 set sdnets {sap dap dan san VINP VINN OUTP OUTN OTAOUTP OTAOUTN VREFP OTAINP SUMP SUMN OTAINN VREFN VCM sbp dbp dbn sbn}
 below n $yb1 [concat VSS $sdnets]
 above ng [expr {$yb1 + 5.1}] {P1 P1E P2 P2E DP DN CHS CHX CHSO CHXO}
@@ -257,8 +257,9 @@ dict for {key entry} $tracks {
     rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
 }
 
-# the vss tracks between driven and summing-side plates are shields, 3 um
-# wide over the whole array
+# the vss tracks between driven and summing-side plates are widened to
+# 3 um over the whole array. As plain tracks they let 2.7 fF through from
+# san to sbp, 0.13 % of cs1p.
 for {set k 1} {$k < 4} {incr k} {
     set y [lindex [dict get $tracks c$k.VSS] 0]
     rect m3 [expr {[colx 0] - $plate}] [expr {$y - 1.5}] [expr {[colx 5] + $plate}] [expr {$y + 1.5}]
