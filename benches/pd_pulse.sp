@@ -3,6 +3,11 @@ power-down pulse of 5 us during conversion at tt, time to the start-up condition
 .include $ROOT/circuits/int2.spice
 .include $ROOT/circuits/modulator.spice
 
+* the switched-capacitor nodes have no dc path with their switches open;
+* 100 gohm from every node gives the operating point one, as in the
+* modulator bench
+.option rshunt=1e11
+
 * pins as in the modulator bench, quarter-scale input; PD and the IBIAS
 * source with its own supply change at 2.15 us and 7.15 us
 vdd vdd 0 {vdd}
