@@ -822,3 +822,34 @@ The next run showed three more nodes of the same kind:
 The largest excursion then read 62 mV at 3.0 V and 73 mV at 3.6 V, on the
 inner source node of the trim DAC's reference device as PD rises, and the
 VDD pin 0.36 and 0.37 uA (design runs, fast at 125 C).
+
+ota2 layout
+-----------
+
+In the first cut of ota2's layout the OUTP and OUTN trunks and tracks ran
+side by side in the spine and the channels (12 fF between them), as did the
+two folding nodes (18 fF), and OUTN also ran next to outpf (12.5 fF). The
+hold-phase differential margin fell from 95.4 to 91.2 deg and the model's
+SNDR from 73.22 to 72.98 dB at tt, below the 73 dB stretch row. A quiet bias
+net now runs between every two of OUTP, OUTN, outpf and outnf in the spine
+and the first row's tracks, and tail between the folding nodes above the
+input pair. The coupling between them is gone, and the hold-phase margin
+reads 93.5 deg and the SNDR 73.17 dB (design runs, extracted ota2, tt).
+Refitting the model with tau2 moved by 1% either way moved the SNDR of 8
+seeds by 0.1 to 0.2 dB, so the stretch row's margin at tt lies within the
+fit's own spread.
+
+Magic extracts the 11.875 um rppd segments of ota2's degeneration
+resistors as 11.88 um, so each resistor reads 190.08 um (0.04% long), well
+within LVS's tolerance.
+
+Run at 5247aea
+--------------
+
+The fresh-clone run at 5247aea, which changed only documents and made
+offset_temperature_repeat a row, ended SIGNOFF FAIL: the four modulator runs
+stopped at the bench's 45-minute time-out. The machine was loaded by the
+layout and power-down work of the next change running beside it, and
+int1_settling at tt took 350 s where the run at e5ad1e2 had 220 s. Every
+other row passed and the four faults were caught. The modulator bench's
+time-out is now 90 minutes, which still ends a whole run inside 120.

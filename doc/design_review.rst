@@ -452,9 +452,8 @@ Review of the plan for the chopped and power-down modes
 -------------------------------------------------------
 
 The plan for the chopped first integrator and for power-down with three more
-drawn blocks was reviewed by reading and hand arithmetic. The chopped mode
-is built; power-down and the drawn blocks are not, so P1, P3, P6 and P7 have
-no run yet.
+drawn blocks was reviewed by reading and hand arithmetic. Both are now
+built.
 
 .. list-table::
    :header-rows: 1
@@ -469,8 +468,11 @@ no run yet.
      - The power-down current row would count the bench's own IBIAS source,
        which hangs from VDD.
      - serious
-     - The IBIAS source is fed apart from VDD and switched off with PD.
-     - Not built: power-down comes with its own work.
+     - The IBIAS source is fed apart from VDD and switched off with PD, the
+       bias block clamps its gate line, and CLK is gated at its first gate.
+     - Rows power_down_current (the VDD pin alone), power_down_ibias and
+       power_down_excursion at every corner; the fault
+       ota2_bias_on_in_power_down.
    * - P2
      - In chopped mode the trim has no effect, and the summing-node
        switches outside the chopper leave about 0.1 to 0.2 mV rms at VIN.
@@ -484,7 +486,7 @@ no run yet.
      - A 100 us supply ramp makes the locked start-up row unreachable.
      - serious
      - The locked row stays; a slow ramp becomes a recorded make target.
-     - Not built: comes with power-down.
+     - make slow_ramp at slow_cold, its result in the README.
    * - P4
      - Every new row in CI would take the run past its bound.
      - serious
@@ -509,10 +511,13 @@ no run yet.
      - The power-down current row never meets the leakiest case.
      - moderate
      - The row runs at 125 C at every process and supply corner.
-     - Not built: comes with power-down.
+     - Row power_down_current at 125 C with each corner's process at 3.0 V
+       and 3.6 V.
    * - P7
      - A gain row from the kit's capacitor mismatch passes trivially.
      - minor
      - The extracted nominal ratio is judged, and the layout script checks
        the centroids.
-     - Not built: comes with the drawn int1 network.
+     - Row int1_network_gain at every corner in signoff/ragsum.toml and
+       signoff/int1_network.toml; layout/int1_network.tcl stops unless the
+       units of Cs1 and Cd1 of both sides share one centroid.
