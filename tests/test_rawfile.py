@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -73,9 +74,12 @@ def test_missing_truncated_and_garbled_files_fail(tmp_path):
         rawfile.excursion({"i(v)": ("current", np.zeros(2))}, 3.3)
 
 
-def test_reads_an_ngspice_file():
-    path = Path(__file__).parent / "cases" / "rc_pulse.raw"
-    vectors = rawfile.read_raw(path)
+def test_reads_an_ngspice_file(tmp_path):
+    # the deck writes its raw file where it runs, so it runs in a copy
+    deck = tmp_path / "rc_pulse.sp"
+    deck.write_text((Path(__file__).parent / "cases" / "rc_pulse.sp").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    vectors = rawfile.read_raw(tmp_path / "rc_pulse.raw")
     assert [name for name in vectors] == ["time", "v(a)", "v(b)", "i(v1)"]
     # a 1 V pulse of 5 ns through 1 kohm into 1 pF: b charges to 1 - exp(-5)
     # or a little more, and a itself sits on the 1 V rail
