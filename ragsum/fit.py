@@ -232,8 +232,9 @@ def network(integrator):
     What is left on the summing nodes is the switches' and the wiring's own
     capacitance, and in phase 2 the sampling and DAC capacitors as well.
     Where the integrating capacitors sit inside a drawn network cell, they
-    stay, and the instance drives each output with its summing node's own
-    signal, so that they carry no current.
+    stay, and each output is driven with its summing node's signal from a
+    source of its own, so that they carry no current and the output's other
+    loads are not counted.
     """
     path = ngspice.ROOT / "circuits" / f"{integrator}.spice"
     if not path.is_file():
@@ -269,7 +270,7 @@ def _network_instance(name, integrator, ports, phase):
     closed = {1: ("P1", "P1E"), 2: ("P2", "P2E", "DP")}[phase]
     levels = {"VDD": high, "VSS": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
               "CHX": low, "CHXB": high, "CHSO": high, "CHSOB": low, "CHXO": low, "CHXOB": high,
-              "SUMP": f"sump{name}", "SUMN": f"sumn{name}", "OUTP": f"sumn{name}", "OUTN": f"sump{name}"}
+              "SUMP": f"sump{name}", "SUMN": f"sumn{name}", "OUTP": f"outp{name}", "OUTN": f"outn{name}"}
     for switch in ("P1", "P1E", "P2", "P2E", "DP", "DN"):
         levels[switch] = high if switch in closed else low
         levels[switch + "B"] = low if switch in closed else high
@@ -277,6 +278,7 @@ def _network_instance(name, integrator, ports, phase):
              for port in ports]
     return "\n".join([f"x{name} {' '.join(nodes)} {integrator}_switched",
                       f"vsump{name} sump{name} vcm dc 0 ac 0.5", f"vsumn{name} sumn{name} vcm dc 0 ac 0.5 180",
+                      f"voutp{name} outp{name} vcm dc 0 ac 0.5 180", f"voutn{name} outn{name} vcm dc 0 ac 0.5",
                       f"ropen{name} open{name} 0 1g"])
 
 

@@ -257,10 +257,12 @@ def test_network_keeps_a_drawn_network_cell():
 
 def test_network_outputs_follow_their_summing_nodes():
     _, ports = fit.network("int1")
-    line = fit._network_instance("dump", "int1", ports, 2).splitlines()[0].split()
-    nodes = dict(zip(ports, line[1:-1]))
-    assert nodes["OUTP"] == nodes["SUMN"] == "sumndump"
-    assert nodes["OUTN"] == nodes["SUMP"] == "sumpdump"
+    lines = fit._network_instance("dump", "int1", ports, 2).splitlines()
+    nodes = dict(zip(ports, lines[0].split()[1:-1]))
+    sources = {line.split()[1]: line.split(None, 3)[3] for line in lines[1:] if line.startswith("v")}
+    assert nodes["OUTP"] != nodes["SUMN"] and nodes["OUTN"] != nodes["SUMP"]
+    assert sources[nodes["OUTP"]] == sources[nodes["SUMN"]]
+    assert sources[nodes["OUTN"]] == sources[nodes["SUMP"]]
 
 
 def test_trim_pattern_moves_once():
