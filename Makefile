@@ -41,13 +41,13 @@ mode_change:
 # a 5 us power-down during conversion at tt, outside CI
 pd_pulse:
 	signoff sim benches/sim.toml pd_pulse --corner tt
-	@grep -E '^(wake_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.pd_pulse/spec/pd_pulse/tt/run.log
+	@grep -E '^(wake_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.pd_pulse/spec/pd_pulse/tt/post.log
 
 # VDD over 100 us with the references and inputs rising with it, at
 # slow_cold, outside CI
 slow_ramp:
 	signoff sim benches/sim.toml slow_ramp --corner slow_cold
-	@grep -E '^(settle_after_ramp_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.slow_ramp/spec/slow_ramp/slow_cold/run.log
+	@grep -E '^(settle_after_ramp_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.slow_ramp/spec/slow_ramp/slow_cold/post.log
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
