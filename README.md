@@ -208,6 +208,8 @@ schematic):
 | make sim CORNER=tt | 1024 decisions of the -6 dBFS sine, V1 up to 0.907 V; the model's one-step errors along it 98 uV rms and 240 uV largest on V1, 47 and 107 uV on V2; the record is too short for the SNDR (at least 1667 decisions) |
 | make mode_change | CHOP toggled at cycle 62 at tt: the state-corrected mean within 1% again after 0 cycles; one-step errors on V1 64 uV rms and 307 uV largest; 24.5 minutes |
 | make chop_temperature | chopped offset over 10 samples, worst 0.264 mV at -40 C (sample 3, 1 of 10 above 0.25 mV) and 0.283 mV at 125 C (sample 6, 1 of 10 above) |
+| make pd_pulse, at 3f07e53 with ota1, ota2, the comparator and the first integrator's network extracted | PD high for 5 us during conversion at tt: the start-up condition 0.394 us after PD falls, against the 20 us of the wake-up row; the state-corrected mean of the last 32 cycles 0.0035% of full scale from the input; 13.9 minutes |
+| make slow_ramp, at 07c1712 with ota1, ota2 and the comparator extracted and the first integrator's network schematic | VDD, the references and the inputs rising over 100 us at slow_cold: the start-up condition already met at the end of the ramp (0 us); the state-corrected mean of the last 32 cycles 0.0011% of full scale from the input; 47.2 minutes on a loaded machine |
 
 The comparator and clock generator figures below come from single design
 runs outside CI (`signoff sim`, schematic).
