@@ -853,3 +853,50 @@ layout and power-down work of the next change running beside it, and
 int1_settling at tt took 350 s where the run at e5ad1e2 had 220 s. Every
 other row passed and the four faults were caught. The modulator bench's
 time-out is now 90 minutes, which still ends a whole run inside 120.
+
+First integrator's network
+--------------------------
+
+The switches and capacitors of the first integrator form the drawn leaf
+cell int1_network, and int1 holds ota1, that cell and the wire loads of the
+lines between them. Cs1 and Cd1 of each side are four units of 18.2 um
+(0.49977 pF each with the kit's area and perimeter terms, so 1.99909 pF a
+capacitor, 0.05% low), placed in a 4 by 4 common-centroid array in a ring
+of dummy units tied to VSS. Ci1 of each side is one 59.95 um device beside
+the array. The layout script computes the centroid of the units of each of
+Cs1 and Cd1 of both sides and stops unless all four are one point (82.5,
+152.5 um).
+
+Four faults came up on the way, each on the gain bench on the network
+alone or on a design run at tt (extracted network and ota1):
+
+* The gain row read 0.36%. The track order in the channels and the spine
+  put dap beside both left plates, 17 fF from dap to san against 5 fF from
+  dan to sap, and that charge reaches the summing nodes through the
+  floating sampling plates. Every channel and the spine now carry the
+  mirrored order sap dap dan san and sbp dbp dbn sbn.
+* The gain row read 0.09%, from 2.7 fF between san and sbp across a
+  0.3 um VSS shield in the array channels. The shield is 3 um wide over the
+  whole array, and the row reads 0.03%.
+* The chopped offset read about ±1 mV, because the line to ota1's inverting
+  input ran beside OUTP in the switch channels (9 fF), a path that the
+  chopper does not reverse. ota1's input lines now lie only between quiet
+  tracks (0.3 fF), and the offset read 0.03 to 0.18 mV on three samples.
+* The model fit wrote its own copy of the network named int1_network,
+  which clashed with the new cell. The copy is now int1_switched, and each
+  integrator output is driven from a source of its own that follows its
+  summing node, so Ci1 carries no current and the output's other loads are
+  not counted in the summing-node capacitance (0.345 pF in the hold phase,
+  where a shared source had read 0.87 pF).
+
+With the network extracted, the gain row reads -0.034% on the P side and
+-0.002% on the N side at tt, and -0.038% at fast. int1_settling reads
+0.00094% at tt against 0.00068% on the schematic network and
+int1_hold_chop 0%, chop_offset 0.226 mV worst of 10 against 0.231 mV,
+and a1 in the modulator 0.3710 against 0.3703 (design runs at tt). The
+model's one-step error on V1 along the modulator run then read 410.8 uV
+rms and 527 uV largest (442.5 uV rms with CHOP high) against the 400 uV
+row, where the schematic network gave 52.7 uV. The rms close to the peak
+points to a steady bias in every step of about 0.04% of the reference; the
+cause was not found in this work and the two rows stand in the pending
+list.
