@@ -900,3 +900,8 @@ row, where the schematic network gave 52.7 uV. The rms close to the peak
 points to a steady bias in every step of about 0.04% of the reference; the
 cause was not found in this work and the two rows stand in the pending
 list.
+
+The kit's Magic generator for cap_cmim gives 30 um as its largest side, but
+it drew the 59.95 um Ci1 and LVS matched it. A side that is not a multiple
+of 0.01 um (18.205 um) is drawn 5 nm larger without a message, so the unit
+is 18.2 um.
