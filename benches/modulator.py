@@ -20,8 +20,8 @@ MEASURE = 256
 SINE_RECORD = 1024
 VIN = 0.25
 FULL_SCALE = 1.0
-SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "sap", "san", "p1e", "idd"]
-VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) v(xdut.xint1.xnet.sap) v(xdut.xint1.xnet.san) "
+SIGNALS = ["v1p", "v1n", "v2p", "v2n", "d", "chs", "inp", "inn", "p1e", "idd"]
+VECTORS = ("v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.chs) v(inp_src) v(inn_src) "
            "v(xdut.p1e)")
 # a mode change comes at a seeded cycle after the skipped ones, and is followed
 # for 128 cycles
@@ -72,8 +72,11 @@ wrdata waves.txt {VECTORS} idd
 def record(folder, vdd, first, cycles):
     """Inputs, decisions, chopper states and both integrator states of cycles first to first + cycles - 1.
 
-    The input of a cycle is the differential voltage on the left plates of
-    Cs1 as P1E falls and they are sampled. The states are taken at the end
+    The input of a cycle is the differential voltage of the input sources,
+    before the 1 kohm of each pin, as P1E falls and Cs1 is sampled: the
+    input that the model's fit takes its a1 against. On the left plates of
+    Cs1 of the extracted network it read 0.39% low, which the replay would
+    take for a step error of about 0.4 mV. The states are taken at the end
     of each hold phase, one before the first decision, so they number one
     more than the cycles.
     """
@@ -93,7 +96,7 @@ def record(folder, vdd, first, cycles):
         if inside.size != 1:
             raise waves.WaveError(f"cycle {n}: {inside.size} falls of P1E")
         sampled.append(inside[0])
-    vin = waves.sample(time, data["sap"] - data["san"], sampled)
+    vin = waves.sample(time, data["inp"] - data["inn"], sampled)
     return data, vin, decisions, chopper, v1, v2
 
 

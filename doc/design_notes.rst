@@ -896,10 +896,17 @@ int1_hold_chop 0%, chop_offset 0.226 mV worst of 10 against 0.231 mV,
 and a1 in the modulator 0.3710 against 0.3703 (design runs at tt). The
 model's one-step error on V1 along the modulator run then read 410.8 uV
 rms and 527 uV largest (442.5 uV rms with CHOP high) against the 400 uV
-row, where the schematic network gave 52.7 uV. The rms close to the peak
-points to a steady bias in every step of about 0.04% of the reference; the
-cause was not found in this work and the two rows stand in the pending
-list.
+row, where the schematic network gave 52.7 uV. The error was a steady
+-407 uV in every step. The replay took each cycle's input from the left
+plates of Cs1 as P1E falls, and there the quarter-scale input read
+0.24903 V, 0.39% below the source, while the model's a1 is fitted against
+the source voltage in the open-loop run; a1 times the difference is
+359 uV. The converter itself read the input within 0.0029% of full scale
+in the same run, so the low reading lies in the probe, not in the
+transfer, and its cause on the plates was not looked into. The replay now
+takes the input from the sources before the 1 kohm of each pin, the input
+that the fit uses. Recomputed from the same run, the error reads 70.5 uV
+rms and 165 uV largest, and 110.5 uV and 274 uV with CHOP high.
 
 The kit's Magic generator for cap_cmim gives 30 um as its largest side, but
 it drew the 59.95 um Ci1 and LVS matched it. A side that is not a multiple
