@@ -50,6 +50,7 @@ both off are held at a rail. PD low is the default mode.
                        +----------------------------------------------------------------------+
  CLK, CHOP -> clock_gen -> P1 P1E P2 P2E with complements -> switches; dac_logic(P2, D) -> Cd1, Cd2
                         -> CHS CHX (input chopper), CHSO CHXO (output chopper) of ota1
+ PD -> bias (gate line clamped, reference lines to VDD), trim_dac, clock_gen (CLK gated), out_buffer (DOUT low)
 ```
 
 | Pin | Direction | Use |
@@ -62,7 +63,8 @@ both off are held at a rail. PD low is the default mode.
 | CLK | input | 5 MHz, 0 to VDD |
 | T0 to T4 | input | trim code, two's complement, 0 to VDD |
 | CHOP | input | chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2 |
-| DOUT | output | bitstream, drives 2 pF |
+| PD | input | power-down, high to power down, 0 to VDD |
+| DOUT | output | bitstream, drives 2 pF, low in power-down |
 | DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
 | RST_N | input | decimator reset, active low, DVDD domain |
 | DATA[18:0] | output | decimated word, two's complement, DVDD domain |
@@ -304,9 +306,13 @@ for runs outside CI such as
 `signoff` is a tool the project needs. signoff/ragsum.toml runs every bench
 at every locked corner, holds each figure to the specification's limits in
 signoff/ragsum.limits.toml (a copy of the locked file, included unchanged)
-and plants the faults. signoff/ota1.toml, of kind analog, holds the drawn
-ota1 alone to the kit's DRC deck, netgen LVS and its zero-output gain row,
-and plants the layout fault. Only a last line of SIGNOFF PASS is signed off.
+and plants the faults. Each drawn block has a configuration of kind analog
+that holds it alone to the kit's DRC deck, netgen LVS and one row:
+signoff/ota1.toml its zero-output gain (and plants the layout fault),
+signoff/ota2.toml its integration-phase differential phase margin,
+signoff/comparator.toml its decision time for ±1 mV and
+signoff/int1_network.toml the ratio of Cs1 to Cd1. Only a last line of
+SIGNOFF PASS is signed off.
 A row that stands in signoff/pending as CONFIG:spec:ROW turns that
 configuration's last line to SIGNOFF OPEN. An entry with no colon is an
 open item of the project that signoff does not judge: CI
@@ -318,12 +324,12 @@ whatever the last line says.
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
-| benches | ngspice decks, and the Python command benches for the modulator and the trim |
-| layout | Magic script of ota1, the LU.b and wide-metal rule script, the finger merge and the picture script |
+| benches | ngspice decks, their post scripts, and the Python command benches for the modulator, the model and the trim |
+| layout | Magic scripts of ota1, ota2, the comparator and the first integrator's network with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge and the picture script |
 | model | real-number model of the modulator and its Verilator testbench |
 | rtl | sinc3 decimator, its testbenches and reference page |
 | flow | ORFS configuration, constraints and final timing of the decimator |
-| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search, comparator threshold, model fit, flow reports, ngspice session |
+| ragsum | bitstream reading, state-corrected mean, spectrum and SNDR, offset estimate, trim search, comparator threshold, model fit, start-up and wake-up times, raw files and node excursions, flow reports, ngspice session |
 | tests | tests of the measurements and scripts, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
-| doc | design review, design notes, the layout plot and the datasheet with its generator |
+| doc | design review, design notes, the layout plots and the datasheet with its generator |
