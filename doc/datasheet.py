@@ -64,6 +64,13 @@ whatever state they hold when PD falls. The source that feeds IBIAS must be
 switched off with PD, because the clamp sinks whatever it delivers.
 """
 
+BLOCKS = {
+    "ota1": "The first OTA with its common-mode feedback and bias mirrors",
+    "ota2": "The second OTA with its common-mode feedback and bias mirrors",
+    "comparator": "The StrongARM comparator with its SR latch",
+    "int1_network": "The first integrator's sampling, DAC and chopper switches with Cs1, Cd1 and Ci1 of both sides",
+}
+
 PINS = [
     ("VDD, VSS", "supply", "3.0 to 3.6 V"),
     ("VINP, VINN", "input", "differential input, ±1.0 V full scale around VCM"),
@@ -397,20 +404,24 @@ def corner_rows(config):
 def build(args):
     build_folder = ROOT / args.build
     output = ROOT / args.output
-    picture = ROOT / args.picture
+    pictures = ROOT / args.pictures
     config = report.load_config(ROOT / args.config)
-    layout_config = report.load_config(ROOT / args.layout_config)
     pending = report.read_pending(ROOT / args.pending)
 
     spec_folder = build_folder / config.name / "spec"
-    layout_spec = build_folder / layout_config.name / "spec"
     run = report.read_report(build_folder / config.name / "report.json")
-    layout_run = report.read_report(build_folder / layout_config.name / "report.json")
     values = report.read_values(spec_folder / "values.csv")
-    layout_values = report.read_values(layout_spec / "values.csv")
-
     results = report.result_rows(config, run, values, spec_folder, pending, LOGIC_LEVELS)
-    results += report.result_rows(layout_config, layout_run, layout_values, layout_spec, pending, LOGIC_LEVELS)
+
+    # each drawn block's own configuration
+    layouts = []
+    for path in args.layout_config:
+        layout_config = report.load_config(ROOT / path)
+        layout_spec = build_folder / layout_config.name / "spec"
+        layout_run = report.read_report(build_folder / layout_config.name / "report.json")
+        layout_values = report.read_values(layout_spec / "values.csv")
+        results += report.result_rows(layout_config, layout_run, layout_values, layout_spec, pending, LOGIC_LEVELS)
+        layouts.append((path, layout_config, layout_run))
     commit = commit_text(output)
     compared, changed = changed_inputs(run)
 
@@ -426,10 +437,11 @@ def build(args):
     text += [SOURCES.strip(), ""]
 
     text += ["## Performance", ""]
+    runs = [f"`signoff run {args.config}` (last line {run.verdict_line})"]
+    runs += [f"`signoff run {path}` (last line {layout_run.verdict_line})" for path, _, layout_run in layouts]
     provenance = (
         f"The figures are read from the last reports in {relative(build_folder)}, those of "
-        f"`signoff run {args.config}` (last line {run.verdict_line}) and `signoff run {args.layout_config}` "
-        f"(last line {layout_run.verdict_line}). This page and its plots were written by `make datasheet` "
+        f"{', '.join(runs[:-1])} and {runs[-1]}. This page and its plots were written by `make datasheet` "
         f"({GENERATOR}) at commit {commit}."
     )
     if not compared:
@@ -440,14 +452,15 @@ def build(args):
     else:
         provenance += f" The {compared} committed files that the {config.name} run read are unchanged in this tree."
     text += [provenance, ""]
+    names = [f"{config.name} is {relative(ROOT / args.config)}"]
+    names += [f"{layout_config.name} is {relative(ROOT / path)}" for path, layout_config, _ in layouts]
     text += ["Where a row runs at several corners or samples, the worst value is given with the number of values. "
-             f"The Run column gives the configuration ({config.name} is {relative(ROOT / args.config)} and "
-             f"{layout_config.name} is {relative(ROOT / args.layout_config)}) and the bench.", ""]
+             f"The Run column gives the configuration ({', '.join(names)}) and the bench.", ""]
     if any("(report: schematic)" in row[4] for row in results):
-        text += ["A bench marked extracted ota1 simulated ota1 from its extracted layout (Magic, capacitance only, "
-                 "parallel fingers merged by `make layout`) and every other block from its schematic with estimated "
-                 f"wire loads, as the cell lists of its run folders show. The {config.name} report marks these rows "
-                 "as met on the schematic, so both are given.", ""]
+        text += ["A bench marked extracted simulated the blocks it names from their extracted layouts (Magic, "
+                 "capacitance only, parallel fingers merged by `make layout`) and every other block from its "
+                 "schematic with estimated wire loads, as the cell lists of its run folders show. The "
+                 f"{config.name} report marks these rows as met on the schematic, so both are given.", ""]
     text += [table(["Row", "Limit", "Value", "Corner", "Netlist", "Status", "Run"], results), ""]
     text += [MODEL_NOTE.strip(), ""]
 
@@ -456,23 +469,28 @@ def build(args):
         text += ["## Open items", "", "These parts of the design are listed in signoff/pending and are not built "
                  "or not met yet.", "", table(["Item", "State"], own), ""]
 
-    text += ["## ota1 layout", "",
-             "The first OTA with its common-mode feedback and bias mirrors is the drawn block. "
-             f"{relative(ROOT / args.layout_config)} checks it alone against the PDK's DRC deck and netgen LVS.", "",
-             layout_section(layout_config, layout_run), ""]
-    if picture.is_file():
-        text += [f"![ota1 layout]({os.path.relpath(picture, output)})", "",
-                 f"The picture is {relative(picture)}, written by `make picture` from the drawn layout.", ""]
-    else:
-        text += [f"The layout picture {relative(picture)} is missing. `make picture` writes it.", ""]
+    missing = []
+    for path, layout_config, layout_run in layouts:
+        for cell in layout_config.drawn:
+            text += [f"## {cell} layout", "",
+                     f"{BLOCKS.get(cell, f'The block {cell}')} is drawn. {relative(ROOT / path)} checks it alone "
+                     "against the PDK's DRC deck and netgen LVS.", ""]
+        text += [layout_section(layout_config, layout_run), ""]
+        for cell in layout_config.drawn:
+            picture = pictures / f"{cell}_layout.png"
+            if picture.is_file():
+                text += [f"![{cell} layout]({os.path.relpath(picture, output)})", "",
+                         f"The picture is {relative(picture)}, written by `make picture` from the drawn layout.", ""]
+            else:
+                text += [f"The layout picture {relative(picture)} is missing. `make picture` writes it.", ""]
+                missing.append(f"{relative(picture)}: missing")
 
-    faults = fault_rows([run, layout_run])
+    faults = fault_rows([run] + [layout_run for _, _, layout_run in layouts])
     if faults:
         text += ["## Planted faults", "", "Each fault is a deliberate slip planted in a copy of the project, which "
                  "the run must catch.", "", table(["Fault", "Run", "Result", "Report"], faults), ""]
 
     text += ["## Plots", ""]
-    missing = [] if picture.is_file() else [f"{relative(picture)}: missing"]
     for title, name, caption, error in drawn:
         text += [f"### {title}", ""]
         if name:
@@ -492,9 +510,11 @@ def main(argv=None):
     parser.add_argument("--build", default="build/signoff")
     parser.add_argument("--output", default="doc/datasheet")
     parser.add_argument("--config", default="signoff/ragsum.toml")
-    parser.add_argument("--layout-config", default="signoff/ota1.toml")
+    parser.add_argument("--layout-config", nargs="+", default=["signoff/ota1.toml", "signoff/ota2.toml",
+                                                                "signoff/comparator.toml",
+                                                                "signoff/int1_network.toml"])
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--picture", default="doc/ota1_layout.png")
+    parser.add_argument("--pictures", default="doc")
     parser.add_argument("--noise-corners", nargs="+", default=["tt", "slow"])
     args = parser.parse_args(argv)
 
