@@ -3,6 +3,12 @@ power-down: VDD pin current, IBIAS pin, DOUT and node excursion
 .include $ROOT/circuits/int2.spice
 .include $ROOT/circuits/modulator.spice
 
+* the switched-capacitor nodes have no dc path with their switches open;
+* 100 gohm from every node gives the operating point one, as in the
+* modulator bench. At ss, 3.0 V and 125 C the operating point failed
+* without it. It adds at most about 30 pa a node to the VDD current.
+.option rshunt=1e11
+
 * pins as in the modulator bench, quarter-scale input. PD rises at 0.55 us,
 * after two cycles, and the IBIAS source with its own supply goes off with it
 vdd vdd 0 {vdd}
