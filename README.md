@@ -76,118 +76,135 @@ gives its timing and reset.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit e5ad1e2 with an empty HOME (run "CI"), which ran `signoff run` on
-signoff/ota1.toml and signoff/ragsum.toml and ended with SIGNOFF PASS for both
-in 56.3 minutes on 8 cores, where int1_settling at tt took 3.7 minutes
-(220 s), a ratio of 15.3. In every bench that holds ota1, ota1 is its
-extracted layout (Magic, capacitance only, parallel fingers merged); every
-other block is its schematic with estimated wire loads. The model rows come
-from the real-number model fitted at each corner from that corner's block
-runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
-where a row runs at every corner. doc/datasheet/datasheet.md lists every row
-of the same run. Rows marked CHOP high run with the chopper of the first
-OTA running; every other row runs with CHOP low, the default mode.
+commit 84edbd7 with an empty HOME (run "CI"), which ran `signoff run` on
+signoff/comparator.toml, signoff/int1_network.toml, signoff/ota1.toml,
+signoff/ota2.toml and signoff/ragsum.toml in 67.1 minutes on 8 cores, where
+int1_settling at tt took 186 s, a ratio of 21.6. The four block
+configurations ended SIGNOFF PASS. signoff/ragsum.toml ended SIGNOFF FAIL:
+the chopped offset missed its row on one of 10 samples, the operating point
+of the power-down bench failed at ss, 3.0 V and 125 C (so its fault could
+catch nothing), and both stand in signoff/pending or are mended as said
+below. In every bench, ota1, ota2, the comparator and the first
+integrator's network are their extracted layouts (Magic, capacitance only,
+parallel fingers merged); every other block is its schematic with estimated
+wire loads. The model rows come from the real-number model fitted at each
+corner from that corner's block runs. The worst of the four corners (tt,
+slow, fast, slow_cold) is given where a row runs at every corner.
+doc/datasheet/datasheet.md lists every row of the same run. Rows marked
+CHOP high run with the chopper of the first OTA running, and the
+power-down rows with PD high; every other row runs with CHOP and PD low, the
+default mode.
 
-| Figure | Limit | Value | Corner | Netlist | Run |
-|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, stretch | at least 73 dB | 72.6 dB, missed | slow | model | CI, model |
-| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.1 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | model | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0284 % | fast | model and extracted ota1 | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 276 uV | slow_cold | model and extracted ota1 | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 361 uV | slow_cold | model and extracted ota1 | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 41.0 uV | tt | model and extracted ota1 | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 76.6 uV | tt | model and extracted ota1 | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0039 % | tt | extracted ota1 | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0079 % | fast | extracted ota1 | CI, modulator |
-| Supply current while converting | at most 1.3 mA | 0.949 mA | tt | extracted ota1 | CI, modulator |
-| Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted ota1 | CI, startup |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted | CI, ota1_noise |
-| First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted | CI, ota1_gain |
-| First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0241 % | slow | extracted ota1 | CI, int1_settling |
-| ota1 phase margin, differential, integration phase | at least 55 deg | 83.2 deg | slow_cold | extracted | CI, ota1_stability |
-| ota1 phase margin, common mode, integration phase | at least 55 deg | 69.8 deg | fast | extracted | CI, ota1_stability |
-| ota1 phase margin, differential, hold phase | at least 55 deg | 75.0 deg | slow_cold | extracted | CI, ota1_stability |
-| ota1 phase margin, common mode, hold phase | at least 55 deg | 70.2 deg | fast | extracted | CI, ota1_stability |
-| ota2 phase margin, differential, integration phase | at least 55 deg | 89.7 deg | fast | schematic | CI, ota2_stability |
-| ota2 phase margin, common mode, integration phase | at least 55 deg | 65.3 deg | fast | schematic | CI, ota2_stability |
-| ota2 phase margin, differential, hold phase | at least 55 deg | 93.9 deg | fast | schematic | CI, ota2_stability |
-| ota2 phase margin, common mode, hold phase | at least 55 deg | 69.7 deg | slow_cold | schematic | CI, ota2_stability |
-| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.699 mV | tt | extracted ota1 | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.263 mV | tt | extracted ota1 | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 2.26 mV | tt | extracted ota1 | CI, trim |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1 | CI, trim |
-| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.11 mV, missed | tt | extracted ota1 | CI, offset_temperature |
-| The same at 27 C | reported, stretch 0.5 mV | 0.450 mV | tt | extracted ota1 | CI, offset_temperature |
-| The same at 125 C | reported, stretch 0.5 mV | 0.984 mV, missed | tt | extracted ota1 | CI, offset_temperature |
-| CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted | CI, ota1_gain |
-| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | extracted | CI, ota1_gain |
-| Comparator offset, worst of 10 mismatch samples | at most 40 mV | 13.5 mV | tt | schematic | CI, comparator_offset |
-| Comparator offset, sigma of 10 samples | reported | 7.26 mV | tt | schematic | CI, comparator_offset |
-| First integrator gain a1, measured | | 0.3703 | tt | extracted ota1 | CI, modulator |
-| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
-| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
-| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
-| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | schematic | CI, level_down |
-| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.4 ns | slow | schematic | CI, level_down |
-| Level shifter OUT high, share of DVDD | at least 90 % | 100 % | every corner | schematic | CI, level_down |
-| Level shifter OUT low, share of DVDD | at most 10 % | 0.00008 % | slow | schematic | CI, level_down |
-| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | schematic | CI, level_down |
-| Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | RTL, Verilator | CI, decimator |
-| Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | RTL, Icarus | CI, decimator_reset |
-| Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
-| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 19.6 ns | slow and fast | routed layout | CI, decimator_flow |
-| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
-| ota1 area | reported | 16,615 um² | | layout | CI, signoff/ota1.toml |
-| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.1 dB | slow | model | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0234 % | slow | extracted ota1 | CI, int1_settling |
-| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | extracted ota1 | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.231 mV | tt | extracted ota1 | CI, chop_offset |
-| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.040 % | tt | extracted ota1 | CI, modulator |
-| CHOP high: supply current while converting | at most 1.3 mA | 0.962 mA | tt | extracted ota1 | CI, modulator |
-| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 63.9 and 130 uV | tt | model and extracted ota1 | CI, modulator |
-| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 40.9 and 70.7 uV | tt | model and extracted ota1 | CI, modulator |
-| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | extracted | CI, ota1_noise |
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.5 dB | slow | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.5 dB, missed | slow | CI, model |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 71.8 dB | slow | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0205 % | fast | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 101 uV | slow | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 272 uV | slow | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 40.3 uV | tt | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.8 uV | fast | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0029 % | tt | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0077 % | fast | CI, modulator |
+| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.939 mA | tt | CI, modulator |
+| Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | CI, startup |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | CI, ota1_noise |
+| First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | CI, ota1_gain |
+| First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | CI, ota1_gain |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0304 % | slow | CI, int1_settling |
+| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 83.2 and 69.8 deg | slow_cold, fast | CI, ota1_stability |
+| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 75.0 and 70.2 deg | slow_cold, fast | CI, ota1_stability |
+| ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.3 and 70.9 deg | fast | CI, ota2_stability |
+| ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.9 and 77.5 deg | fast, slow_cold | CI, ota2_stability |
+| Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.038 % | fast | CI, int1_network_gain |
+| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | CI, trim_step |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.698 mV | tt | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.331 mV | tt | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 2.68 mV | tt | CI, trim |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | CI, trim |
+| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.07 mV, missed | tt | CI, offset_temperature |
+| The same at 27 C | reported, stretch 0.5 mV | 0.342 mV | tt | CI, offset_temperature |
+| The same at 125 C | reported, stretch 0.5 mV | 1.46 mV, missed | tt | CI, offset_temperature |
+| CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | CI, ota1_gain |
+| Comparator offset, worst of 10 mismatch samples | at most 40 mV | 14.5 mV | tt | CI, comparator_offset |
+| Comparator offset, sigma of 10 samples | reported | 8.53 mV | tt | CI, comparator_offset |
+| Comparator decision for ±1 mV, clock edge to 90% of the output | at most 95 ns | 4.54 ns | slow | CI, signoff/comparator.toml |
+| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | CI, trim_dac |
+| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | CI, trim_dac |
+| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | CI, bias |
+| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | CI, level_down |
+| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.5 ns | slow | CI, level_down |
+| Level shifter OUT high and low, share of DVDD | at least 90 %, at most 10 % | 100 %, 0.00008 % | every corner, slow | CI, level_down |
+| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | CI, level_down |
+| Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | CI, decimator |
+| Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | CI, decimator_reset |
+| Routed decimator, routing and DRC violations | 0 | 0 | | CI, decimator_flow |
+| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | CI, decimator_flow |
+| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 72.9 dB | slow | CI, model |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0301 % | slow | CI, int1_settling |
+| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.387 mV, missed on 1 sample | tt | CI, chop_offset |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.052 % | tt | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 0.951 mA | tt | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 110 and 274 uV | tt | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 39.7 and 66.0 uV | tt | CI, modulator |
+| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | CI, ota1_noise |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.429 uA (6 of 8 runs), 0.475 uA at slow | slow_cold 3.6 V; slow in a design run | CI, power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 0.3 mV or less | every run | CI, power_down |
+| PD high: largest node excursion beyond the rails | at most 100 mV | 72.7 mV | fast 3.6 V | CI, power_down |
+| PD high: DOUT | at most 0.3 V | under 1 uV | every run | CI, power_down |
+| Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | slow | CI, wake_up |
+| ota1, ota2, comparator and first integrator network areas | reported | 16,615, 9,483, 1,633 and 56,153 um² | | CI, the block configurations |
 
-The model's other figures at tt in the same run: a1 0.3700, b1 0.3700,
-g 0.00233, a2 0.3996, b2 0.2997, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
-settling time constants 5.69 ns and 7.19 ns, summing-node parasitic of the
-first integrator 0.81 pF (0.19 of its charge share) from the AC admittance
-of ota1's input and the switch network at the corner, no slewing step, trim
-240 uV a code with CHOP low and 3.2 uV a code left outside the chopper with
-CHOP high. SNDR by corner (power mean of 8 seeds, worst seed in brackets):
-73.22 dB (72.75) at tt, 72.64 (72.15) at slow, 73.02 (72.73) at fast and
-73.00 (72.61) at slow_cold; with CHOP high 73.36, 73.15, 73.29 and 73.67.
-With the comparator offset at ±40 mV, the largest the mismatch row allows,
-the model read 72.44 dB at slow and at least 72.74 dB elsewhere. A CHOP
-toggle at a seeded cycle left the state-corrected mean within 1% at once
-(0 cycles) at every corner (CI, model). `make model CORNER=tt` runs the same
-bench at one corner and prints these figures.
+In CI at 84edbd7 the power-down bench's operating point failed at ss, 3.0 V
+and 125 C (the slow and slow_cold corners run there at 125 C), which voids
+those two of its eight runs and, with them, the check of the fault
+ota2_bias_on_in_power_down. The bench now gives every node the modulator
+bench's 100 Gohm DC path; a design run at slow after that change (commit
+7416282, `signoff sim signoff/ragsum.toml power_down --corner slow`)
+read 0.460 uA at 3.0 V and 0.475 uA at 3.6 V, an excursion of 61 mV and
+0.2 mV on the IBIAS pin. No whole run has been made since.
+
+The model's other figures at tt in the same run: a1 0.3706, b1 0.3707,
+g 0.00235, a2 0.3996, b2 0.2998, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
+settling time constants 5.85 ns and 7.29 ns, summing-node parasitic of the
+first integrator 0.85 pF (0.20 of its charge share) from the AC admittance
+of ota1's input and the extracted network at the corner, no slewing step,
+trim 249 uV a code with CHOP low and 2.6 uV a code left outside the chopper
+with CHOP high. SNDR by corner (power mean of 8 seeds, worst seed in
+brackets): 72.69 dB (72.20) at tt, 72.53 (71.75) at slow, 73.17 (72.67) at
+fast and 73.17 (72.32) at slow_cold; with CHOP high 73.40, 72.90, 73.28 and
+73.32. With the comparator offset at ±40 mV, the largest the mismatch row
+allows, the model read 72.41 dB at slow and at least 73.00 dB elsewhere. A
+CHOP toggle at a seeded cycle left the state-corrected mean within 1% at
+once (0 cycles) at every corner (CI, model). `make model CORNER=tt` runs the
+same bench at one corner and prints these figures.
 
 Along the quarter-scale modulator run at each corner (CI, modulator), the
 model's one-step errors were, as V1 rms and largest and V2 rms and largest:
-53, 122, 41 and 77 uV at tt; 109, 210, 29 and 68 uV at slow; 111, 209, 35
-and 62 uV at fast; 276, 361, 40 and 58 uV at slow_cold. The limits of 400,
-1500, 200 and 1000 uV fail on the model with tau1 x4, a2 halved or ota2 gain
-at 30 dB replayed over the recorded tt run (tests/test_model.py; the design
-notes, trajectory rows, give the figures). The fast run stopped once on a
-timestep too small and passed at the next step limit.
+70, 164, 40 and 66 uV at tt; 101, 272, 28 and 69 uV at slow; 72, 159, 37
+and 69 uV at fast; 67, 161, 38 and 61 uV at slow_cold. The replay takes
+each cycle's input from the input sources, the input that the model's fit
+uses (design notes, first integrator's network). The limits of 400, 1500,
+200 and 1000 uV fail on the model with tau1 x4, a2 halved or ota2 gain at
+30 dB replayed over the recorded tt run (tests/test_model.py; the design
+notes, trajectory rows, give the figures).
 
-Each configuration caught its planted faults in the same run: in
-signoff/ragsum.toml, cmfb_sense_swapped (ota1 gain at zero output -3.1 dB at
-fast), cs2_halved (model SNDR 67.3 dB at tt), decimator_no_saturation (4
-mismatched words) and chopper_out_of_step (chopped settling 402% at fast);
-in signoff/ota1.toml, cascode_gate_open (LVS mismatch). signoff/ota1.toml
-passed DRC (the kit's KLayout deck), LVS and its gain row at the four
-corners. The project's own LU.b and wide-metal script reads zero on every
-rule for build/ota1.gds.
+Each configuration caught its planted faults in the same run, but one: in
+signoff/ragsum.toml, cmfb_sense_swapped, cs2_halved, decimator_no_saturation
+and chopper_out_of_step were caught, and ota2_bias_on_in_power_down could
+not be judged, because its row failed without it at ss, 3.0 V; in
+signoff/ota1.toml, cascode_gate_open (LVS mismatch). The drawn blocks passed
+DRC (the kit's KLayout deck) and LVS in their own configurations, and the
+project's own LU.b and wide-metal script reads zero on every rule for each
+of them.
 
-The untrimmed sigma of 2.26 mV is that of these 20 draws; the trim range of
-±10.3 mV at tt covers more than four times it (design notes, untrimmed
-offset and the trim range).
+The untrimmed sigma of 2.68 mV is that of these 20 draws; the trim range of
+±10.3 mV at tt covers about four times it (design notes, untrimmed offset
+and the trim range).
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
@@ -197,29 +214,27 @@ bitstream of a first-order switched-capacitor loop, corrected by the
 integrator's end states, and measures only the few codes around a predicted
 crossing. Its estimate also carries the switches' charge injection, and the
 two benches draw different mismatch for the devices after ota1 in their
-netlists, so they can choose different codes for the same seed. The 27 C
-figure of 0.450 mV comes from sample 8, whose untrimmed offset in this deck
-lies beyond the trim range. With CHOP high the trim has no effect, so the
-chopped offset is untrimmed.
+netlists, so they can choose different codes for the same seed. With CHOP
+high the trim has no effect, so the chopped offset is untrimmed.
 
-Recorded make targets, outside CI, at e5ad1e2 (extracted ota1, the rest
-schematic):
+Recorded make targets, outside CI:
 
 | Target | Result |
 |---|---|
-| make sim CORNER=tt | 1024 decisions of the -6 dBFS sine, V1 up to 0.907 V; the model's one-step errors along it 98 uV rms and 240 uV largest on V1, 47 and 107 uV on V2; the record is too short for the SNDR (at least 1667 decisions) |
-| make mode_change | CHOP toggled at cycle 62 at tt: the state-corrected mean within 1% again after 0 cycles; one-step errors on V1 64 uV rms and 307 uV largest; 24.5 minutes |
-| make chop_temperature | chopped offset over 10 samples, worst 0.264 mV at -40 C (sample 3, 1 of 10 above 0.25 mV) and 0.283 mV at 125 C (sample 6, 1 of 10 above) |
-| make pd_pulse, at 3f07e53 with ota1, ota2, the comparator and the first integrator's network extracted | PD high for 5 us during conversion at tt: the start-up condition 0.394 us after PD falls, against the 20 us of the wake-up row; the state-corrected mean of the last 32 cycles 0.0035% of full scale from the input; 13.9 minutes |
+| make sim CORNER=tt, at e5ad1e2 with ota1 extracted | 1024 decisions of the -6 dBFS sine, V1 up to 0.907 V; the model's one-step errors along it 98 uV rms and 240 uV largest on V1, 47 and 107 uV on V2, with the input then taken from the sampling plates; the record is too short for the SNDR (at least 1667 decisions) |
+| make mode_change, at e5ad1e2 with ota1 extracted | CHOP toggled at cycle 62 at tt: the state-corrected mean within 1% again after 0 cycles; one-step errors on V1 64 uV rms and 307 uV largest; 24.5 minutes |
+| make chop_temperature, at e5ad1e2 with ota1 extracted | chopped offset over 10 samples, worst 0.264 mV at -40 C (sample 3, 1 of 10 above 0.25 mV) and 0.283 mV at 125 C (sample 6, 1 of 10 above) |
+| make pd_pulse, at 3f07e53 with the four blocks extracted | PD high for 5 us during conversion at tt: the start-up condition 0.394 us after PD falls, against the 20 us of the wake-up row; the state-corrected mean of the last 32 cycles 0.0035% of full scale from the input; 13.9 minutes |
 | make slow_ramp, at 07c1712 with ota1, ota2 and the comparator extracted and the first integrator's network schematic | VDD, the references and the inputs rising over 100 us at slow_cold: the start-up condition already met at the end of the ramp (0 us); the state-corrected mean of the last 32 cycles 0.0011% of full scale from the input; 47.2 minutes on a loaded machine |
 
 The comparator and clock generator figures below come from single design
-runs outside CI (`signoff sim`, schematic).
+runs outside CI (`signoff sim`, schematic comparator before it was drawn,
+schematic clock generator before the power-down gate).
 
 | Block | Figure | Value | Corner |
 |---|---|---|---|
-| comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns | tt |
-| comparator | kickback at the inputs through 1 kohm | 6.0 mV | tt |
+| comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns (2.79 ns extracted) | tt |
+| comparator | kickback at the inputs through 1 kohm | 6.0 mV (3.6 mV extracted) | tt |
 | clock_gen | non-overlap between the phases | 3.04 ns | tt |
 | clock_gen | lead of each early phase | 1.51 ns | tt |
 | clock_gen | skew between a phase and its complement | 0.067 ns | tt |
@@ -229,7 +244,7 @@ runs outside CI (`signoff sim`, schematic).
 | clock_gen | VDD current with CHOP low, and the rise with CHOP high | 82.8 uA, 13 uA more | tt |
 
 The clock generator draws 82.8 uA against the 75 uA that the plan gives it
-with the switches; the whole modulator stays at 0.949 mA against 1.3 mA
+with the switches; the whole modulator stays at 0.939 mA against 1.3 mA
 (CI, modulator).
 
 Crossings of the supply, temperature and passives ranges were run once
@@ -237,33 +252,34 @@ outside CI on the schematic (design notes, crossing runs).
 
 ## Bench run times
 
-Times of single runs in the CI run at e5ad1e2, one ngspice thread each,
+Times of single runs in the CI run at 84edbd7, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
 file of each run folder.
 
-| Bench | Kind | Run time at tt |
+| Bench | Kind | Run time |
 |---|---|---|
-| ota1_noise, ota2_stability, bias, trim_dac, decimator_reset | .noise, AC, DC sweeps, Icarus | under 6 s each |
-| ota1_gain, ota1_stability | DC, AC | 9 s and 24 s (up to 94 s at slow_cold) |
-| decimator | Verilator | 14 s |
-| level_down | transient | 18 s |
-| offset_temperature | DC, 32 codes at 27 C, then -40 C and 125 C | 22 s a sample on average |
-| comparator_offset | 91 single-decision transients | about 28 s a sample |
-| chop_offset | one session, 14 cycles with CHOP high | 86 s a sample on average |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 2.8 min |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.7 min each |
-| model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 5.1 min (5.0 to 5.3 over the corners) |
-| startup | transient from the VDD ramp, 80 cycles | 8.0 min |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.9 min a sample on average, at most 8.0 |
-| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 35.5 min (32.4 to 37.4 over the corners) |
+| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain | .noise, AC, DC sweeps, Icarus | under 4 s each |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 9 s, 14 s and 50 s on average (up to 90 s) |
+| decimator | Verilator | 11 s |
+| level_down, trim_step, offset_temperature | transient, DC | 19 s, 21 s, 22 s a sample |
+| comparator_offset | 91 single-decision transients | 29 s a sample |
+| chop_offset | one session, 14 cycles with CHOP high | 63 s a sample |
+| power_down | transient, 2 cycles and 12 us with PD high | 82 s a run on average, at most 110 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 2.4 min |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 2.9 min on average, 3.1 at tt |
+| model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 3.8 min on average, at most 4.0 |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 4.9 min a sample on average, at most 5.8 |
+| startup | transient from the VDD ramp, 80 cycles | 6.9 min on average |
+| wake_up | transient from an operating point in power-down, 51 cycles | 8.8 min on average |
+| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 28.6 min on average, at most 29.6 |
 
-The whole CI run took 56.3 minutes on 8 cores, 15.3 times int1_settling at
-tt in the same run, within the bound of 20 times. The modulator runs set
-it: the run cannot end before the longest of them. Earlier fresh-clone runs:
-58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af and 1731993, before the
-chopper; 88.6 minutes at e2be560 on a machine loaded by other work, where a
-modulator run at fast stopped on a timestep too small (since then retried
-at a smaller step limit).
+The whole CI run took 67.1 minutes on 8 cores, 21.6 times int1_settling at
+tt in the same run, over the bound of 20 times, so ci_time stands in
+signoff/pending. The run at e5ad1e2, before power-down and the three newly
+drawn blocks, took 56.3 minutes, 15.3 times int1_settling at tt (220 s).
+Earlier fresh-clone runs: 58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af
+and 1731993, before the chopper; 88.6 minutes at e2be560 on a machine
+loaded by other work.
 
 ## Use
 
