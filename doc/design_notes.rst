@@ -912,3 +912,26 @@ The kit's Magic generator for cap_cmim gives 30 um as its largest side, but
 it drew the 59.95 um Ci1 and LVS matched it. A side that is not a multiple
 of 0.01 um (18.205 um) is drawn 5 nm larger without a message, so the unit
 is 18.2 um.
+
+Run at 84edbd7
+--------------
+
+The fresh-clone run at 84edbd7, the first with power-down and with ota2,
+the comparator and the first integrator's network extracted, ended SIGNOFF
+PASS for the four block configurations and SIGNOFF FAIL for ragsum:
+
+* The power-down bench's operating point failed at ss, 3.0 V and 125 C
+  (the slow and slow_cold corners, which run there at 125 C), so two of its
+  eight runs gave no value and the fault ota2_bias_on_in_power_down could
+  not be judged. The other six read at most 0.429 uA at the VDD pin and
+  73 mV of excursion. The bench now carries the modulator bench's 100 Gohm
+  DC path, and a design run at slow read 0.475 uA and 61 mV.
+* The chopped offset read 0.387 mV on sample 3 against the 0.25 mV row, one
+  of 10 outside. A design run on the extracted network at fe1c533, before
+  the power-down devices were added, had read 0.226 mV worst of 10; the
+  devices of the netlist and their order changed in between, so the draws
+  are not the same. The row stands in the pending list.
+* The run took 67.1 minutes, 21.6 times int1_settling at tt (186 s),
+  against 20. The power-down and wake-up benches add about 46
+  core-minutes; the modulator runs took 28.6 minutes on average against
+  35.5 at e5ad1e2.
