@@ -166,7 +166,13 @@ ota2_bias_on_in_power_down. The bench now gives every node the modulator
 bench's 100 Gohm DC path; a design run at slow after that change (commit
 7416282, `signoff sim signoff/ragsum.toml power_down --corner slow`)
 read 0.460 uA at 3.0 V and 0.475 uA at 3.6 V, an excursion of 61 mV and
-0.2 mV on the IBIAS pin. No whole run has been made since.
+0.2 mV on the IBIAS pin. A `signoff run signoff/ragsum.toml --only faults`
+in a fresh clone of 89ee4d3 ran the power-down bench with the fault
+ota2_bias_on_in_power_down at all eight corner and supply points, every one
+of which converged, and read 2.67 to 5.00 mA at the VDD pin against the
+1 uA row. It was stopped before its run without faults, which repeats every
+row, had ended, so the fault's verdict was not printed. No whole run has been
+made since.
 
 The model's other figures at tt in the same run: a1 0.3706, b1 0.3707,
 g 0.00235, a2 0.3996, b2 0.2998, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
