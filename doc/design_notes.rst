@@ -925,7 +925,10 @@ PASS for the four block configurations and SIGNOFF FAIL for ragsum:
   eight runs gave no value and the fault ota2_bias_on_in_power_down could
   not be judged. The other six read at most 0.429 uA at the VDD pin and
   73 mV of excursion. The bench now carries the modulator bench's 100 Gohm
-  DC path, and a design run at slow read 0.475 uA and 61 mV.
+  DC path, and a design run at slow read 0.475 uA and 61 mV. With the
+  fault's patch applied, all eight corner and supply points converged and
+  read 2.67 to 5.00 mA (faults run in a fresh clone of 89ee4d3, stopped
+  before its verdict).
 * The chopped offset read 0.387 mV on sample 3 against the 0.25 mV row, one
   of 10 outside. A design run on the extracted network at fe1c533, before
   the power-down devices were added, had read 0.226 mV worst of 10; the
