@@ -199,26 +199,8 @@ foreach xt [list [expr {$srl3 - 0.5}] [expr {$left3 - 0.5}] [expr {$right3 + 0.5
 rect nwell [expr {$srl3 - 2.0}] [expr {$yb3 - 2.0}] [expr {$srr3 + 2.0}] [expr {$yb3 + 2.0}]
 
 # tracks, then a label on every net at its left end
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    if {[llength $xs] == 0} { continue }
-    set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
-}
+paint_tracks
 
-set ports {VDD VSS INP INN CLK Q QB}
-set labelled {}
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    set net [lindex [split $key .] 1]
-    if {[llength $xs] == 0 || $net in $labelled} { continue }
-    lappend labelled $net
-    tag $net m3 [expr {[lindex [lsort -real $xs] 0] - 0.1}] $y [expr {$net in $ports}]
-}
+label_tracks {VDD VSS INP INN CLK Q QB}
 
-flatten comparator
-load comparator
-select top cell
-puts "comparator bounding box [box values] um"
-gds write build/comparator.gds
-quit -noprompt
+write_block comparator

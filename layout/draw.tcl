@@ -155,3 +155,84 @@ proc above {ch y nets} {
         set y [expr {$y + 0.7}]
     }
 }
+
+# every track as one metal3 line over the x that reach it
+proc paint_tracks {} {
+    global tracks
+    dict for {key entry} $tracks {
+        lassign $entry y xs
+        if {[llength $xs] == 0} { continue }
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+# a label on every net at the left end of its first track, a port for
+# those in ports
+proc label_tracks {ports} {
+    global tracks
+    set labelled {}
+    dict for {key entry} $tracks {
+        lassign $entry y xs
+        set net [lindex [split $key .] 1]
+        if {[llength $xs] == 0 || $net in $labelled} { continue }
+        lappend labelled $net
+        tag $net m3 [expr {[lindex [lsort -real $xs] 0] - 0.1}] $y [expr {$net in $ports}]
+    }
+}
+
+# flatten, so that implants and thick oxide are derived once over the block
+proc write_block {name} {
+    flatten $name
+    load $name
+    select top cell
+    puts "$name bounding box [box values] um"
+    gds write build/$name.gds
+    quit -noprompt
+}
+
+# procedures that read the script's own globals: x0 and gap for mosrow,
+# ycap and cw for plate and bottom, rcx, strips and rpitch for strip
+
+# a row of devices of their own sizes from x0, with a tap in every gap;
+# gives the tap positions and the row's right end
+proc mosrow {kind yb devices} {
+    global x0 gap
+    set x $x0
+    set taps {}
+    foreach {name w l nf} $devices {
+        lappend taps [expr {$x - $gap / 2.0}]
+        set span [width $l $nf]
+        mos $name $kind $w $l $nf [expr {$x + $span / 2.0}] $yb
+        set x [expr {$x + $span + $gap}]
+    }
+    set end [expr {$x - $gap}]
+    lappend taps [expr {$end + $gap / 2.0}]
+    return [list $taps $end]
+}
+
+# top plate: topmetal1 tab out to the side, down to metal4 through metal5
+proc plate {xc side} {
+    global ycap cw
+    set edge [expr {$xc + $side * ($cw / 2.0 - 0.2)}]
+    set xv [expr {$xc + $side * ($cw / 2.0 + 3.0)}]
+    rect m6 [expr {min($edge, $xv) - 1.0}] [expr {$ycap - 1.0}] [expr {max($edge, $xv) + 1.0}] [expr {$ycap + 1.0}]
+    rect via5 [expr {$xv - 0.32}] [expr {$ycap - 0.32}] [expr {$xv + 0.32}] [expr {$ycap + 0.32}]
+    rect m5 [expr {$xv - 0.4}] [expr {$ycap - 2.0}] [expr {$xv + 0.4}] [expr {$ycap + 0.4}]
+    cut via4 $xv [expr {$ycap - 1.6}]
+    return [list $xv [expr {$ycap - 1.6}]]
+}
+
+# bottom plate: metal5 tab down to metal4
+proc bottom {xc} {
+    global ycap cw
+    set yedge [expr {$ycap - $cw / 2.0 - 0.4}]
+    rect m5 [expr {$xc - 0.5}] [expr {$yedge - 2.5}] [expr {$xc + 0.5}] [expr {$yedge + 0.2}]
+    cut via4 $xc [expr {$yedge - 2.1}]
+    return [list $xc [expr {$yedge - 2.1}]]
+}
+
+proc strip {k} {
+    global rcx strips rpitch
+    return [expr {$rcx + ($k - ($strips - 1) / 2.0) * $rpitch}]
+}

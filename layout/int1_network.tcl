@@ -250,12 +250,7 @@ foreach net $spine {
 }
 
 # tracks, then a label on every net at its left end
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    if {[llength $xs] == 0} { continue }
-    set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
-}
+paint_tracks
 
 # the vss tracks between driven and summing-side plates are widened to
 # 3 um over the whole array. As plain tracks they let 2.7 fF through from
@@ -265,20 +260,7 @@ for {set k 1} {$k < 4} {incr k} {
     rect m3 [expr {[colx 0] - $plate}] [expr {$y - 1.5}] [expr {[colx 5] + $plate}] [expr {$y + 1.5}]
 }
 
-set ports {VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB
+label_tracks {VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB
     CHS CHSB CHX CHXB CHSO CHSOB CHXO CHXOB OTAINP OTAINN OTAOUTP OTAOUTN OUTP OUTN SUMP SUMN}
-set labelled {}
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    set net [lindex [split $key .] 1]
-    if {[llength $xs] == 0 || $net in $labelled} { continue }
-    lappend labelled $net
-    tag $net m3 [expr {[lindex [lsort -real $xs] 0] - 0.1}] $y [expr {$net in $ports}]
-}
 
-flatten int1_network
-load int1_network
-select top cell
-puts "int1_network bounding box [box values] um"
-gds write build/int1_network.gds
-quit -noprompt
+write_block int1_network

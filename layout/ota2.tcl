@@ -26,22 +26,6 @@ above ch4g [expr {$yb4 + 11.1}] {pbc IREF cml topg}
 below ch4 $yb5 {OUTNF tail OUTPF}
 above ch5g [expr {$yb5 + 11.1}] {INP INN tail}
 
-# a row of devices of their own sizes from x0, with a tap in every gap;
-# gives the tap positions and the row's right end
-proc mosrow {kind yb devices} {
-    global x0 gap
-    set x $x0
-    set taps {}
-    foreach {name w l nf} $devices {
-        lappend taps [expr {$x - $gap / 2.0}]
-        set span [width $l $nf]
-        mos $name $kind $w $l $nf [expr {$x + $span / 2.0}] $yb
-        set x [expr {$x + $span + $gap}]
-    }
-    set end [expr {$x - $gap}]
-    lappend taps [expr {$end + $gap / 2.0}]
-    return [list $taps $end]
-}
 
 # row 1: nmos bias, folded sinks and cascodes
 lassign [mosrow n $yb1 {
@@ -120,10 +104,6 @@ place rdeg $rcx $rcy
 
 load ota2_parts
 set pad [expr {$seglen / 2.0 + 0.24}]
-proc strip {k} {
-    global rcx strips rpitch
-    return [expr {$rcx + ($k - ($strips - 1) / 2.0) * $rpitch}]
-}
 
 # xr1 takes the even strips and links on metal1, xr2 the odd strips and
 # links on metal2 further out, so the links cross without touching
@@ -232,26 +212,7 @@ foreach {name xc} [list xcc1 $xcap1 xcc2 $xcap2] {
 }
 load ota2_parts
 
-# top plate: topmetal1 tab out to the side, down to metal4 through metal5
-proc plate {xc side} {
-    global ycap cw
-    set edge [expr {$xc + $side * ($cw / 2.0 - 0.2)}]
-    set xv [expr {$xc + $side * ($cw / 2.0 + 3.0)}]
-    rect m6 [expr {min($edge, $xv) - 1.0}] [expr {$ycap - 1.0}] [expr {max($edge, $xv) + 1.0}] [expr {$ycap + 1.0}]
-    rect via5 [expr {$xv - 0.32}] [expr {$ycap - 0.32}] [expr {$xv + 0.32}] [expr {$ycap + 0.32}]
-    rect m5 [expr {$xv - 0.4}] [expr {$ycap - 2.0}] [expr {$xv + 0.4}] [expr {$ycap + 0.4}]
-    cut via4 $xv [expr {$ycap - 1.6}]
-    return [list $xv [expr {$ycap - 1.6}]]
-}
 
-# bottom plate: metal5 tab down to metal4
-proc bottom {xc} {
-    global ycap cw
-    set yedge [expr {$ycap - $cw / 2.0 - 0.4}]
-    rect m5 [expr {$xc - 0.5}] [expr {$yedge - 2.5}] [expr {$xc + 0.5}] [expr {$yedge + 0.2}]
-    cut via4 $xc [expr {$yedge - 2.1}]
-    return [list $xc [expr {$yedge - 2.1}]]
-}
 
 foreach {end key} [list [plate $xcap1 -1] ch3.OUTP [plate $xcap2 1] ch3.OUTN \
                         [bottom $xcap1] ch3g.ccp [bottom $xcap2] ch3g.ccn] {
@@ -289,27 +250,8 @@ foreach {net keys} $spine {
 }
 
 # tracks, then a label on every net at its left end
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    if {[llength $xs] == 0} { continue }
-    set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
-}
+paint_tracks
 
-set ports {VDD VSS INP INN OUTP OUTN VCM IREF}
-set labelled {}
-dict for {key entry} $tracks {
-    lassign $entry y xs
-    set net [lindex [split $key .] 1]
-    if {[llength $xs] == 0 || $net in $labelled} { continue }
-    lappend labelled $net
-    tag $net m3 [expr {[lindex [lsort -real $xs] 0] - 0.1}] $y [expr {$net in $ports}]
-}
+label_tracks {VDD VSS INP INN OUTP OUTN VCM IREF}
 
-# flatten, so that implants and thick oxide are derived once over the block
-flatten ota2
-load ota2
-select top cell
-puts "ota2 bounding box [box values] um"
-gds write build/ota2.gds
-quit -noprompt
+write_block ota2
