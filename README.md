@@ -93,71 +93,73 @@ slow, fast, slow_cold) is given where a row runs at every corner.
 doc/datasheet/datasheet.md lists every row of the same run. Rows marked
 CHOP high run with the chopper of the first OTA running, and the
 power-down rows with PD high; every other row runs with CHOP and PD low, the
-default mode.
+default mode. In the Netlist column, extracted blocks means ota1, ota2, the
+comparator and the first integrator's network extracted and the rest
+schematic.
 
-| Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.5 dB | slow | CI, model |
-| SNDR at -6 dBFS, stretch | at least 73 dB | 72.5 dB, missed | slow | CI, model |
-| SNDR at -6 dBFS, worst of the 8 seeds | reported | 71.8 dB | slow | CI, model |
-| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0205 % | fast | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 101 uV | slow | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 272 uV | slow | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 40.3 uV | tt | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.8 uV | fast | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0029 % | tt | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0077 % | fast | CI, modulator |
-| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.939 mA | tt | CI, modulator |
-| Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | CI, startup |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | CI, ota1_noise |
-| First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | CI, ota1_gain |
-| First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0304 % | slow | CI, int1_settling |
-| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 83.2 and 69.8 deg | slow_cold, fast | CI, ota1_stability |
-| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 75.0 and 70.2 deg | slow_cold, fast | CI, ota1_stability |
-| ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.3 and 70.9 deg | fast | CI, ota2_stability |
-| ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.9 and 77.5 deg | fast, slow_cold | CI, ota2_stability |
-| Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.038 % | fast | CI, int1_network_gain |
-| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | CI, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.698 mV | tt | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.331 mV | tt | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 2.68 mV | tt | CI, trim |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | CI, trim |
-| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.07 mV, missed | tt | CI, offset_temperature |
-| The same at 27 C | reported, stretch 0.5 mV | 0.342 mV | tt | CI, offset_temperature |
-| The same at 125 C | reported, stretch 0.5 mV | 1.46 mV, missed | tt | CI, offset_temperature |
-| CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | CI, ota1_gain |
-| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | CI, ota1_gain |
-| Comparator offset, worst of 10 mismatch samples | at most 40 mV | 14.5 mV | tt | CI, comparator_offset |
-| Comparator offset, sigma of 10 samples | reported | 8.53 mV | tt | CI, comparator_offset |
-| Comparator decision for ±1 mV, clock edge to 90% of the output | at most 95 ns | 4.54 ns | slow | CI, signoff/comparator.toml |
-| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | CI, trim_dac |
-| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | CI, trim_dac |
-| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | CI, bias |
-| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | CI, level_down |
-| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.5 ns | slow | CI, level_down |
-| Level shifter OUT high and low, share of DVDD | at least 90 %, at most 10 % | 100 %, 0.00008 % | every corner, slow | CI, level_down |
-| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | CI, level_down |
-| Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | CI, decimator |
-| Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | CI, decimator_reset |
-| Routed decimator, routing and DRC violations | 0 | 0 | | CI, decimator_flow |
-| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | CI, decimator_flow |
-| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 72.9 dB | slow | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0301 % | slow | CI, int1_settling |
-| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.387 mV, missed on 1 sample | tt | CI, chop_offset |
-| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.052 % | tt | CI, modulator |
-| CHOP high: supply current while converting | at most 1.3 mA | 0.951 mA | tt | CI, modulator |
-| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 110 and 274 uV | tt | CI, modulator |
-| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 39.7 and 66.0 uV | tt | CI, modulator |
-| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | CI, ota1_noise |
-| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.429 uA (6 of 8 runs), 0.475 uA at slow | slow_cold 3.6 V; slow in a design run | CI, power_down |
-| PD high: IBIAS pin voltage | at most 0.1 V | 0.3 mV or less | every run | CI, power_down |
-| PD high: largest node excursion beyond the rails | at most 100 mV | 72.7 mV | fast 3.6 V | CI, power_down |
-| PD high: DOUT | at most 0.3 V | under 1 uV | every run | CI, power_down |
-| Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | slow | CI, wake_up |
-| ota1, ota2, comparator and first integrator network areas | reported | 16,615, 9,483, 1,633 and 56,153 um² | | CI, the block configurations |
+| Figure | Limit | Value | Corner | Netlist | Run |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.5 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.5 dB, missed | slow | model | CI, model |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 71.8 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0205 % | fast | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 101 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 272 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 40.3 uV | tt | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.8 uV | fast | model and extracted blocks | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0029 % | tt | extracted blocks | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0077 % | fast | extracted blocks | CI, modulator |
+| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.939 mA | tt | extracted blocks | CI, modulator |
+| Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted blocks | CI, startup |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted ota1 | CI, ota1_noise |
+| First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted ota1 | CI, ota1_gain |
+| First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted ota1 | CI, ota1_gain |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0304 % | slow | extracted blocks | CI, int1_settling |
+| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 83.2 and 69.8 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 75.0 and 70.2 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.3 and 70.9 deg | fast | extracted ota2 | CI, ota2_stability |
+| ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.9 and 77.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
+| Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.038 % | fast | extracted network | CI, int1_network_gain |
+| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.698 mV | tt | extracted ota1 | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.331 mV | tt | extracted ota1, comparator and network | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 2.68 mV | tt | extracted ota1, comparator and network | CI, trim |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1, comparator and network | CI, trim |
+| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.07 mV, missed | tt | extracted ota1 | CI, offset_temperature |
+| The same at 27 C | reported, stretch 0.5 mV | 0.342 mV | tt | extracted ota1 | CI, offset_temperature |
+| The same at 125 C | reported, stretch 0.5 mV | 1.46 mV, missed | tt | extracted ota1 | CI, offset_temperature |
+| CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted ota1 | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | extracted ota1 | CI, ota1_gain |
+| Comparator offset, worst of 10 mismatch samples | at most 40 mV | 14.5 mV | tt | extracted comparator | CI, comparator_offset |
+| Comparator offset, sigma of 10 samples | reported | 8.53 mV | tt | extracted comparator | CI, comparator_offset |
+| Comparator decision for ±1 mV, clock edge to 90% of the output | at most 95 ns | 4.54 ns | slow | extracted comparator | CI, signoff/comparator.toml |
+| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
+| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
+| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
+| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | schematic | CI, level_down |
+| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.5 ns | slow | schematic | CI, level_down |
+| Level shifter OUT high and low, share of DVDD | at least 90 %, at most 10 % | 100 %, 0.00008 % | every corner, slow | schematic | CI, level_down |
+| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | schematic | CI, level_down |
+| Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | RTL | CI, decimator |
+| Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | RTL | CI, decimator_reset |
+| Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
+| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
+| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 72.9 dB | slow | model | CI, model |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0301 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.387 mV, missed on 1 sample | tt | extracted ota1, comparator and network | CI, chop_offset |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.052 % | tt | extracted blocks | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 0.951 mA | tt | extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 110 and 274 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 39.7 and 66.0 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | extracted ota1 | CI, ota1_noise |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.429 uA (6 of 8 runs), 0.475 uA at slow | slow_cold 3.6 V; slow in a design run | extracted blocks | CI, power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 0.3 mV or less | every run | extracted blocks | CI, power_down |
+| PD high: largest node excursion beyond the rails | at most 100 mV | 72.7 mV | fast 3.6 V | extracted blocks | CI, power_down |
+| PD high: DOUT | at most 0.3 V | under 1 uV | every run | extracted blocks | CI, power_down |
+| Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | slow | extracted blocks | CI, wake_up |
+| ota1, ota2, comparator and first integrator network areas | reported | 16,615, 9,483, 1,633 and 56,153 um² | | layout | CI, the block configurations |
 
 In CI at 84edbd7 the power-down bench's operating point failed at ss, 3.0 V
 and 125 C (the slow and slow_cold corners run there at 125 C), which voids
