@@ -19,14 +19,15 @@ cp2b p2b 0 0.5p
 cp2e p2e 0 0.5p
 cp2eb p2eb 0 0.5p
 
-* chopper switches of the first integrator, at the ota inputs and outputs
+* chopper switches of the first integrator, at the ota inputs (nmos alone,
+* so chsb and chxb carry only their wiring) and outputs
 vcm cm 0 {vdd/2}
-xsin1 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
-xsin2 cm cm chs chsb vdd 0 tgate wn=16u wp=32u
+xsin1 cm chs cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xsin2 cm chs cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xsout1 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
 xsout2 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
-xxin1 cm cm chx chxb vdd 0 tgate wn=16u wp=32u
-xxin2 cm cm chx chxb vdd 0 tgate wn=16u wp=32u
+xxin1 cm chx cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xxin2 cm chx cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xxout1 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
 xxout2 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
 

@@ -5,17 +5,18 @@ the CMFB loop at the gate resistor of the top sources. ota1 sits in its
 chopper, held straight, with the switch sizes of int1.
 """
 
-CHOPPER_IN = "wn=16u wp=32u"
+# the input chopper is nmos alone, the output chopper a transmission gate
+CHOPPER_IN = "w=12u l=0.45u ng=1"
 CHOPPER_OUT = "wn=24u wp=48u"
 
 
 def chopper(k):
     """Straight switches on, crossed ones off, between the network and the core pins of ota1."""
     return ["* chopper held straight",
-            f"xchin_sp{k} inp{k} cinp{k} vdd 0 vdd 0 tgate {CHOPPER_IN}",
-            f"xchin_sn{k} inn{k} cinn{k} vdd 0 vdd 0 tgate {CHOPPER_IN}",
-            f"xchin_xp{k} inp{k} cinn{k} 0 vdd vdd 0 tgate {CHOPPER_IN}",
-            f"xchin_xn{k} inn{k} cinp{k} 0 vdd vdd 0 tgate {CHOPPER_IN}",
+            f"xchin_sp{k} inp{k} vdd cinp{k} 0 sg13_hv_nmos {CHOPPER_IN}",
+            f"xchin_sn{k} inn{k} vdd cinn{k} 0 sg13_hv_nmos {CHOPPER_IN}",
+            f"xchin_xp{k} inp{k} 0 cinn{k} 0 sg13_hv_nmos {CHOPPER_IN}",
+            f"xchin_xn{k} inn{k} 0 cinp{k} 0 sg13_hv_nmos {CHOPPER_IN}",
             f"xchout_sp{k} outp{k} v1p{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
             f"xchout_sn{k} outn{k} v1n{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
             f"xchout_xp{k} outp{k} v1n{k} 0 vdd vdd 0 tgate {CHOPPER_OUT}",

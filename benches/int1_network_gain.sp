@@ -19,8 +19,8 @@ vrefpa vrefpa 0 2.15
 vrefna vrefna 0 1.15
 vsumpa sumpa 0 1.65
 vsumna sumna 0 1.65
-xa vdd 0 vinpa vinna vrefpa vrefna vcm hi 0 0 hi 0 hi hi 0
-+ 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi vcm vcm vcm vcm vcm vcm sumpa sumna int1_network
+xa vdd 0 vinpa vinna vrefpa vrefna vcm hi 0 0 hi 0 hi hi
++ 0 hi 0 hi 0 0 0 hi 0 hi vcm vcm vcm vcm vcm vcm sumpa sumna int1_network
 
 * reference copy: phase 2 with d high, vrefp on the p side
 vinpb vinpb 0 1.65
@@ -29,8 +29,8 @@ vrefpb vrefpb 0 dc 2.15 ac 1
 vrefnb vrefnb 0 dc 1.15 ac 1 180
 vsumpb sumpb 0 1.65
 vsumnb sumnb 0 1.65
-xb vdd 0 vinpb vinnb vrefpb vrefnb vcm 0 hi 0 hi hi 0 hi 0
-+ hi 0 0 hi 0 hi 0 hi 0 hi 0 hi vcm vcm vcm vcm vcm vcm sumpb sumnb int1_network
+xb vdd 0 vinpb vinnb vrefpb vrefnb vcm 0 hi 0 hi hi 0 hi
++ hi 0 0 hi 0 0 0 hi 0 hi vcm vcm vcm vcm vcm vcm sumpb sumnb int1_network
 
 .control
 ac lin 1 100k 100k

@@ -24,10 +24,10 @@ itin2 0 outn2 dc 0 ac 0 180
 ibv2 xdut2.cmfb xdut2.topg dc 0 ac 0
 ibi2 0 xdut2.cmfb dc 0 ac 0
 * chopper held straight
-xchin_sp2 inp2 cinp2 vdd 0 vdd 0 tgate wn=16u wp=32u
-xchin_sn2 inn2 cinn2 vdd 0 vdd 0 tgate wn=16u wp=32u
-xchin_xp2 inp2 cinn2 0 vdd vdd 0 tgate wn=16u wp=32u
-xchin_xn2 inn2 cinp2 0 vdd vdd 0 tgate wn=16u wp=32u
+xchin_sp2 inp2 vdd cinp2 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_sn2 inn2 vdd cinn2 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_xp2 inp2 0 cinn2 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_xn2 inn2 0 cinp2 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchout_sp2 outp2 v1p2 vdd 0 vdd 0 tgate wn=24u wp=48u
 xchout_sn2 outn2 v1n2 vdd 0 vdd 0 tgate wn=24u wp=48u
 xchout_xp2 outp2 v1n2 0 vdd vdd 0 tgate wn=24u wp=48u
@@ -58,10 +58,10 @@ itin1 0 outn1 dc 0 ac 0 180
 ibv1 xdut1.cmfb xdut1.topg dc 0 ac 0
 ibi1 0 xdut1.cmfb dc 0 ac 0
 * chopper held straight
-xchin_sp1 inp1 cinp1 vdd 0 vdd 0 tgate wn=16u wp=32u
-xchin_sn1 inn1 cinn1 vdd 0 vdd 0 tgate wn=16u wp=32u
-xchin_xp1 inp1 cinn1 0 vdd vdd 0 tgate wn=16u wp=32u
-xchin_xn1 inn1 cinp1 0 vdd vdd 0 tgate wn=16u wp=32u
+xchin_sp1 inp1 vdd cinp1 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_sn1 inn1 vdd cinn1 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_xp1 inp1 0 cinn1 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchin_xn1 inn1 0 cinp1 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchout_sp1 outp1 v1p1 vdd 0 vdd 0 tgate wn=24u wp=48u
 xchout_sn1 outn1 v1n1 vdd 0 vdd 0 tgate wn=24u wp=48u
 xchout_xp1 outp1 v1n1 0 vdd vdd 0 tgate wn=24u wp=48u

@@ -38,7 +38,7 @@ cdout dout 0 2p
 
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(pd) v(vcm)
-tran 0.5n 10.2u
+tran 0.5n 8.2u
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
 let v1 = v(xdut.v1p) - v(xdut.v1n)

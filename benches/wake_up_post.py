@@ -26,7 +26,10 @@ def main():
     # each phase ends 5 ns before a clock edge
     ends = np.arange(FIRST_EDGE - 5e-9, data["time"][-1], 100e-9)
     seconds = wake_time(data["time"], data["pd"], data["cm1"], data["cm2"], data["d"], supply, ends)
-    error, peak = conversion(data["time"], data["v1"], data["d"], supply, VIN, VREF, FIRST_EDGE, CYCLES)
+    # the conversion is judged only on cycles after the start-up condition holds
+    fall = waves.edges(data["time"], data["pd"], supply / 2, rising=False)[-1]
+    error, peak = conversion(data["time"], data["v1"], data["d"], supply, VIN, VREF, FIRST_EDGE, CYCLES,
+                             not_before=fall + seconds)
     print(f"mean_error_pct = {error:.4g}")
     print(f"v1_peak_v = {peak:.4g}")
     print(f"wake_us = {seconds * 1e6:.4g}")

@@ -153,20 +153,20 @@ xchsip chsn ss VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true
 xchsin chsn ss VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
 xchstn chst VDD ss VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xchstp chst VSS ss VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
-xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
-xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
-xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
-xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
+xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
+xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
+xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
+xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
 
 * chx and chxb
 xchxip chxn sx VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
 xchxin chxn sx VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ predriver, a third of the driver
 xchxtn chxt VDD sx VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the predriver delay
 xchxtp chxt VSS sx VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
-xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
-xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.1 pf and wiring
-xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
-xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the input chopper, 0.15 pf and wiring
+xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
+xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
+xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
+xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
 
 * output chopper phases, the input ones delayed by about 3 ns. the output
 * switches inject charge that kicks v1 and the summing nodes, so the input

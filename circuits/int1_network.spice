@@ -1,5 +1,9 @@
-.subckt int1_network VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ DP DPB DN DNB CHS CHSB CHX CHXB CHSO CHSOB CHXO CHXOB OTAINP OTAINN OTAOUTP OTAOUTN OUTP OUTN SUMP SUMN
+.subckt int1_network VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E
++ DP DPB DN DNB CHS CHX CHSO CHSOB CHXO CHXOB OTAINP OTAINN OTAOUTP OTAOUTN OUTP OUTN SUMP SUMN
+
+* the switches on the summing nodes and ota1's inputs are nmos alone, so
+* P2EB and the input chopper's complements CHSB and CHXB reach no device
+* here and are not pins of this cell
 
 * every cap_cmim has its plus plate, where the kit's model puts a series
 * resistor, on the switched or driven side and its minus plate toward the
@@ -16,10 +20,8 @@ xs2n_n sbn P1E VCM VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ matched to xs2p
 xs2n_p sbn P1EB VCM VDD sg13_hv_pmos w=8u l=0.5u ng=1
 xs3_n sap P2 san VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ shorting the left plates rejects the input common mode
 xs3_p sap P2B san VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xs4p_n sbp P2E SUMN VSS sg13_hv_nmos w=8u l=0.6u ng=1 $ its charge is left on the summing node outside the chopper, so it is kept small
-xs4p_p sbp P2EB SUMN VDD sg13_hv_pmos w=16u l=0.5u ng=1
-xs4n_n sbn P2E SUMP VSS sg13_hv_nmos w=8u l=0.6u ng=1 $ matched to xs4p
-xs4n_p sbn P2EB SUMP VDD sg13_hv_pmos w=16u l=0.5u ng=1
+xs4p_n sbp P2E SUMN VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ nmos alone at the virtual ground, shortest length: the charge it leaves outside the chopper grows with width times overdrive
+xs4n_n sbn P2E SUMP VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ matched to xs4p
 
 * cs1 = 2.0 pF as four 18.2 um units, 0.49977 pF each with the kit's area
 * and perimeter terms, 1.99909 pF in all; a1 = cs1/ci1 = 0.3702
@@ -49,10 +51,8 @@ xd1n_n dan DP VREFN VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ matched to xd1p
 xd1n_p dan DPB VREFN VDD sg13_hv_pmos w=32u l=0.5u ng=1
 xd2n_n dan DN VREFP VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ matched to xd1p
 xd2n_p dan DNB VREFP VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xd4p_n dbp P2E SUMN VSS sg13_hv_nmos w=8u l=0.6u ng=1 $ small like xs4p, for the same reason
-xd4p_p dbp P2EB SUMN VDD sg13_hv_pmos w=16u l=0.5u ng=1
-xd4n_n dbn P2E SUMP VSS sg13_hv_nmos w=8u l=0.6u ng=1 $ matched to xd4p
-xd4n_p dbn P2EB SUMP VDD sg13_hv_pmos w=16u l=0.5u ng=1
+xd4p_n dbp P2E SUMN VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ as xs4p, for the same reason
+xd4n_n dbn P2E SUMP VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ matched to xd4p
 
 * cd1 = cs1 in the same units, full scale equals the reference
 xcd1p_1 dap dbp cap_cmim w=18.2u l=18.2u
@@ -72,15 +72,11 @@ xci1n OUTN SUMP cap_cmim w=59.95u l=59.95u $ matched to xci1p
 * while chx and chxo are high. the output switches change a few ns after
 * the input ones. ci1 and the trim dac's inputs keep their places, so the
 * trim current is chopped with the ota's own offset.
-xchin_sp_n SUMP CHS OTAINP VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ gate charge only, wide enough that its noise stays under a sixth of ota1's white
-xchin_sp_p SUMP CHSB OTAINP VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xchin_sn_n SUMN CHS OTAINN VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ matched to xchin_sp
-xchin_sn_p SUMN CHSB OTAINN VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xchin_xp_n SUMP CHX OTAINN VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ matched to xchin_sp
-xchin_xp_p SUMP CHXB OTAINN VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xchin_xn_n SUMN CHX OTAINP VSS sg13_hv_nmos w=16u l=0.6u ng=1 $ matched to xchin_sp
-xchin_xn_p SUMN CHXB OTAINP VDD sg13_hv_pmos w=32u l=0.5u ng=1
-xchout_sp_n OTAOUTP CHSO OUTP VSS sg13_hv_nmos w=24u l=0.6u ng=1 $ in series with the output current, 1.5 times xs4
+xchin_sp_n SUMP CHS OTAINP VSS sg13_hv_nmos w=12u l=0.45u ng=1 $ gate charge only; nmos alone, shortest length, as xs4: its noise stays under a quarter of ota1's white
+xchin_sn_n SUMN CHS OTAINN VSS sg13_hv_nmos w=12u l=0.45u ng=1 $ matched to xchin_sp
+xchin_xp_n SUMP CHX OTAINN VSS sg13_hv_nmos w=12u l=0.45u ng=1 $ matched to xchin_sp
+xchin_xn_n SUMN CHX OTAINP VSS sg13_hv_nmos w=12u l=0.45u ng=1 $ matched to xchin_sp
+xchout_sp_n OTAOUTP CHSO OUTP VSS sg13_hv_nmos w=24u l=0.6u ng=1 $ in series with the output current, so three times xs4
 xchout_sp_p OTAOUTP CHSOB OUTP VDD sg13_hv_pmos w=48u l=0.5u ng=1
 xchout_sn_n OTAOUTN CHSO OUTN VSS sg13_hv_nmos w=24u l=0.6u ng=1 $ matched to xchout_sp
 xchout_sn_p OTAOUTN CHSOB OUTN VDD sg13_hv_pmos w=48u l=0.5u ng=1

@@ -938,3 +938,110 @@ PASS for the four block configurations and SIGNOFF FAIL for ragsum:
   against 20. The power-down and wake-up benches add about 46
   core-minutes; the modulator runs took 28.6 minutes on average against
   35.5 at e5ad1e2.
+
+Chopped offset with the extracted network
+-----------------------------------------
+
+The chopped offset row (at most 0.25 mV over 10 samples at tt) read
+0.387 mV on sample 3 with the first integrator's network extracted. To find
+where it comes from, each of the 10 chop_offset sample folders at 67ec29d
+(tt, extracted ota1, comparator and network) was rerun with copies of its
+netlist, by a script kept outside the project. In the copies the kit's MOS
+subcircuits are copied under new names with every mismatch draw still made
+but multiplied by zero, and the chosen devices take those names, so every
+other device keeps its own draw. The built design read +0.026, -0.085,
+-0.387, -0.124, -0.001, -0.063, -0.044, -0.008, -0.162 and +0.217 mV on
+samples 1 to 10 (signed). The part of a group is the built value less the
+value with that group quiet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices quiet
+     - Their part, rms over the samples
+   * - the input chopper (8 devices)
+     - 112 uV (8 samples); its length draws 120 uV and its threshold
+       draws 73 uV (4 samples), its width and mobility draws under 6 uV
+   * - xs4 and xd4 (8 devices)
+     - 68 uV (9 samples); length 61 uV, threshold 67 uV (4 samples)
+   * - xs2 and xr2
+     - 21 uV
+   * - ota1
+     - 19 uV
+   * - the output chopper
+     - 4 uV
+   * - clock_gen
+     - 3 uV
+
+With every MOS device quiet the offset reads -54 to -60 uV, -57.8 uV on
+average (6 samples, the capacitors and resistors still drawn), where the
+same runs with the schematic network read -11 uV (samples 1 and 3), so the
+layout adds about -46 uV to the nominal offset. Its cause was not found:
+the couplings to both summing nodes from the clock lines are equal (0.95 fF
+from each of P2EB, CHSB and CHXB, 0.59 fF from P2E, CHS and CHX), and the
+largest differences between the two sides are on the bottom plates (15 fF
+from sbp to VCM against 3.6 fF from sbn, 8.5 fF from sbn to VDD against
+1.5 fF from sbp), where both are quiet rails.
+
+The kit draws a length error of 3 nm for every device, whatever its area,
+so a switch's charge error grows with its width and its overdrive and not
+with the square root of its area. Sample 3 with the input chopper quiet,
+against the built design, differs in V1 by a step of -128 uV at each change
+from crossed to straight (CHS rising, V1 near 0 V after a -1 decision) and
+by under 0.1 uV at each change from straight to crossed (V1 near 0.37 V).
+In the trim bench with its inputs shorted the decisions alternate in step
+with the chopper, so each kind of change always meets the same V1.
+
+Three attempts were run on the same 10 samples as what-if netlists (the
+layout unchanged, the device lines edited in the extracted netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest of 10
+   * - input-chopper drivers in clock_gen 8 times weaker, CHS edges 0.23 ns
+       to 0.98 ns (10 to 90%)
+     - 0.387 mV at sample 3; every sample within 0.04 mV of the built
+       design, so the edge rate does not set the charge that stays
+   * - input chopper as an nmos alone, 24/0.45 um, the on-conductance of the
+       present pair at tt, its pmos kept as an idle device so the other
+       draws stay in step
+     - 0.436 mV at sample 10, which read 0.217 mV; sample 3 read 0.273 mV
+   * - xs4 and xd4 at the kit's shortest lengths, 6/0.45 and 12.8/0.4 um,
+       the same W/L; then with the nmos-only chopper as well
+     - 0.331 mV at sample 3; with both changes 0.425 mV at sample 10
+
+None reaches 0.25 mV on all 10 samples. The length draw moves a switch's
+charge by its width times its overdrive times 3 nm, so for a given
+on-conductance the error grows with the length and falls with the
+mobility: the nmos of a transmission gate carries the conductance at
+about a third of the pmos's charge error per siemens, and the shortest
+length cuts both terms. The second attempt sized the nmos-only chopper at 24 um,
+a third more conductance than the pair it replaced. Two more what-if runs
+on the same samples: the input chopper as an nmos alone at 12/0.45 um read
+0.237 mV worst (sample 10); with xs4 and xd4 as nmos alone at 9.2/0.45 um
+as well, 0.197 mV worst, every sample within 0.25 mV.
+
+Built, as the fourth attempt: xs4 and xd4 are nmos alone at 8/0.45 um (two
+4 um fingers, 13% less conductance at tt than the 8/0.6 and 16/0.5 um
+pair), and the input chopper nmos alone at 12/0.45 um (three fingers, two
+thirds of the pair's conductance, so its noise is about a quarter of
+ota1's white instead of a sixth). The summing nodes sit at the virtual
+ground near VCM, where an nmos alone conducts at every corner. P2EB, CHSB
+and CHXB then reach no device in the network and are no longer its pins;
+int1 and clock_gen keep them, and the drivers of CHSB and CHXB now load
+only their wiring. Redrawn and extracted, the network passes DRC, LVS and
+its gain row (0.039% worst, signoff/int1_network.toml). Design runs with
+the extracted network (signoff sim, chop_offset at tt, the others at every
+corner they run at):
+
+* chop_offset: 0.181 mV worst of 10 (sample 6), signed sigma 0.135 mV,
+  against 0.387 mV before;
+* int1_settling: 0.0456% at slow against 0.0304% in the run at 84edbd7, and
+  0.0431% with CHOP high; int1_hold_chop unchanged at 0.000135%;
+* ota1_stability: differential phase margin 82.2 deg worst (slow_cold)
+  against 83.2 deg, 72.1 deg in the hold phase against 75.0 deg;
+* power_down at slow and slow_cold: 0.474 uA and 61 mV of excursion.
+
+The whole run on it is in the README.

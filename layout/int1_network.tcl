@@ -24,7 +24,11 @@ above pg [expr {$yb2 + 9.1}] {P1B P1EB P2B P2EB DPB DNB CHSB CHXB CHSOB CHXOB}
 
 # one column for each switch, nmos below pmos, 4 um nmos and 8 um pmos
 # fingers; the summing-node switches and the chopper at the right end,
-# next to ci1
+# next to ci1. The switches on the summing nodes and ota1's inputs are
+# nmos alone at the shortest length (their charge outside the chopper
+# grows with width times overdrive), the others 0.6 um nmos with 0.5 um
+# pmos.
+set nmos_only {xs4p xd4p xd4n xs4n xchin_sp xchin_sn xchin_xp xchin_xn}
 set switches {
     xs2p sbp VCM P1E P1EB 1   xs1p VINP sap P1 P1B 2   xs3 sap san P2 P2B 4
     xs1n VINN san P1 P1B 2    xs2n VCM sbn P1E P1EB 1
@@ -34,8 +38,8 @@ set switches {
     xr2p VCM dbp P1E P1EB 1   xr2n dbn VCM P1E P1EB 1
     xs4p sbp SUMN P2E P2EB 2  xd4p dbp SUMN P2E P2EB 2
     xd4n dbn SUMP P2E P2EB 2  xs4n sbn SUMP P2E P2EB 2
-    xchin_sp SUMP OTAINP CHS CHSB 4  xchin_sn SUMN OTAINN CHS CHSB 4
-    xchin_xp SUMP OTAINN CHX CHXB 4  xchin_xn SUMN OTAINP CHX CHXB 4
+    xchin_sp SUMP OTAINP CHS CHSB 3  xchin_sn SUMN OTAINN CHS CHSB 3
+    xchin_xp SUMP OTAINN CHX CHXB 3  xchin_xn SUMN OTAINP CHX CHXB 3
     xchout_sp OTAOUTP OUTP CHSO CHSOB 6  xchout_sn OTAOUTN OUTN CHSO CHSOB 6
     xchout_xp OTAOUTP OUTN CHXO CHXOB 6  xchout_xn OTAOUTN OUTP CHXO CHXOB 6
 }
@@ -43,12 +47,15 @@ set x $x0
 set taps {}
 foreach {name a b en enb nf} $switches {
     lappend taps [expr {$x - $gap / 2.0}]
-    set span [width 0.6 $nf]
+    set ln [expr {$name in $nmos_only ? 0.45 : 0.6}]
+    set span [width $ln $nf]
     set xc [expr {$x + $span / 2.0}]
-    mos ${name}_n n 4 0.6 $nf $xc $yb1
-    mos ${name}_p p 8 0.5 $nf $xc $yb2
+    mos ${name}_n n 4 $ln $nf $xc $yb1
     src ${name}_n n.$a;  drn ${name}_n n.$b;  gate ${name}_n ng.$en
-    src ${name}_p p.$a;  drn ${name}_p p.$b;  gate ${name}_p pg.$enb
+    if {$name ni $nmos_only} {
+        mos ${name}_p p 8 0.5 $nf $xc $yb2
+        src ${name}_p p.$a;  drn ${name}_p p.$b;  gate ${name}_p pg.$enb
+    }
     set x [expr {$x + $span + $gap}]
 }
 set end [expr {$x - $gap}]
@@ -239,11 +246,15 @@ foreach {yc top bottom} [list $yci1p OUTP SUMN $yci1n OUTN SUMP] {
     cut via4 $xbottom $yb
     dict set tabs $bottom $yb
 }
+# the summing nodes and ota1's inputs reach no pmos: the summing nodes'
+# trunks join the nmos row's track to ci1 alone, and ota1's inputs need no
+# trunk
 set xs $xspine
 foreach net $spine {
     if {[dict exists $tabs $net]} {
-        trunk $xs [list n.$net p.$net] [dict get $tabs $net]
-    } else {
+        set keys [expr {$net in {SUMP SUMN} ? [list n.$net] : [list n.$net p.$net]}]
+        trunk $xs $keys [dict get $tabs $net]
+    } elseif {$net ni {OTAINP OTAINN}} {
         trunk $xs [list n.$net p.$net]
     }
     set xs [expr {$xs + 1.5}]
@@ -260,7 +271,7 @@ for {set k 1} {$k < 4} {incr k} {
     rect m3 [expr {[colx 0] - $plate}] [expr {$y - 1.5}] [expr {[colx 5] + $plate}] [expr {$y + 1.5}]
 }
 
-label_tracks {VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB
-    CHS CHSB CHX CHXB CHSO CHSOB CHXO CHXOB OTAINP OTAINN OTAOUTP OTAOUTN OUTP OUTN SUMP SUMN}
+label_tracks {VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E DP DPB DN DNB
+    CHS CHX CHSO CHSOB CHXO CHXOB OTAINP OTAINN OTAOUTP OTAOUTN OUTP OUTN SUMP SUMN}
 
 write_block int1_network

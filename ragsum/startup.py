@@ -58,7 +58,7 @@ MEAN_TOLERANCE_PCT = 1.0
 V1_BOUND = 1.0
 
 
-def conversion(time, v1, d, supply, vin, vref, first_edge, cycles):
+def conversion(time, v1, d, supply, vin, vref, first_edge, cycles, not_before=None):
     """State-corrected mean and the first integrator's largest state over the
     last `cycles` clock cycles of a start-up run.
 
@@ -67,13 +67,18 @@ def conversion(time, v1, d, supply, vin, vref, first_edge, cycles):
     the error against vin as a share of full scale (vref) in percent and the
     largest |V1|. Raises WaveError when the mean misses the input by more than
     MEAN_TOLERANCE_PCT or V1 leaves +-V1_BOUND, which a first integrator that
-    does not integrate would do.
+    does not integrate would do, and when the first cycle of the window starts
+    before not_before (seconds), the instant from which the loop is taken to
+    be converting.
     """
     last = int(np.floor((time[-1] - first_edge - 95e-9) / PERIOD))
     first = last - cycles
     if first < 0:
         raise waves.WaveError(f"the run holds fewer than {cycles + 1} cycles")
     edges = first_edge + PERIOD * np.arange(first, last + 1)
+    if not_before is not None and edges[0] < not_before:
+        raise waves.WaveError(f"the last {cycles} cycles start at {edges[0] * 1e6:.3f} us, "
+                              f"before {not_before * 1e6:.3f} us")
     decisions = np.where(waves.sample(time, d, edges[:-1] + 100e-9) > supply / 2, 1, -1)
     states = waves.sample(time, v1, edges + 95e-9)
     peak = float(np.abs(states).max())

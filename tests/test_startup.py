@@ -109,6 +109,14 @@ def test_short_record_fails():
         conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64)
 
 
+def test_window_before_the_start_fails():
+    time, v1, d = loop_record(0.25)
+    # 80 cycles from 50 ns: the last 64 start at 3.05 us
+    assert conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64, not_before=3.0e-6)[0] < 0.01
+    with pytest.raises(WaveError):
+        conversion(time, v1, d, SUPPLY, 0.25, 1.0, 50e-9, 64, not_before=3.1e-6)
+
+
 def wake_record(wake_s, cm_settle_s, toggle_start_s, stop_s=16e-6):
     time, _, cm, cm2, d = record(cm_settle_s, toggle_start_s, stop_s)
     pd = np.where(time < wake_s, SUPPLY, 0.0)
