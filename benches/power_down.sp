@@ -3,15 +3,20 @@ power-down: VDD pin current, IBIAS pin, DOUT and node excursion
 .include $ROOT/circuits/int2.spice
 .include $ROOT/circuits/modulator.spice
 
-* the switched-capacitor nodes have no dc path with their switches open;
-* 100 gohm from every node gives the operating point one, as in the
-* modulator bench. At ss, 3.0 V and 125 C the operating point failed
-* without it. It adds at most about 30 pa a node to the VDD current.
+* the run starts from a supply ramp with no operating point (uic), as the
+* start-up bench does: the operating point of the converting macro needed
+* source stepping at every corner, and with the fault's patch applied it
+* failed at ff, 3.6 V and 125 C. 100 gohm from every node gives the
+* switched-capacitor nodes a dc path, as in the modulator bench; it adds at
+* most about 30 pa a node to the VDD current.
 .option rshunt=1e11
 
-* pins as in the modulator bench, quarter-scale input. PD rises at 0.55 us,
-* after two cycles, and the IBIAS source with its own supply goes off with it
-vdd vdd 0 {vdd}
+* pins as in the modulator bench, quarter-scale input. VDD reaches 90% at
+* 0.9 us, and the start-up condition holds about 0.25 us later (startup
+* bench). PD rises at 1.65 us, after two more cycles, and the IBIAS source
+* with its own supply goes off with it. The clock swings to the ramping
+* supply.
+vdd vdd 0 pwl(0 0 1u {vdd})
 vinp inp_src 0 1.775
 rinp inp_src vinp 1k
 vinn inn_src 0 1.525
@@ -22,22 +27,18 @@ vrefn refn_src 0 1.15
 rrefn refn_src vrefn 200
 vcm vcm_src 0 1.65
 rvcm vcm_src vcm 1k
-vclk clk_src 0 pulse({vdd} 0 49n 2n 2n 98n 200n)
+vphase phase 0 pulse(0 1 49n 2n 2n 98n 200n)
+bclk clk_src 0 v=v(vdd)*v(phase)
 rclk clk_src clk 100
-vpd pd 0 pwl(0 0 550n 0 552n {vdd})
-vbias bias_supply 0 pwl(0 {vdd} 550n {vdd} 552n 0)
-ibias bias_supply ibias pwl(0 10u 550n 10u 552n 0)
+vpd pd 0 pwl(0 0 1650n 0 1652n {vdd})
+vbias bias_supply 0 pwl(0 0 1u {vdd} 1650n {vdd} 1652n 0)
+ibias bias_supply ibias pwl(0 0 1u 10u 1650n 10u 1652n 0)
 rbias bias_supply ibias 10meg
 vchop chop 0 0
 vt t0 0 0
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 chop pd dout modulator
 cdout dout 0 2p
-.ic v(xdut.d)=0 v(xdut.db)={vdd}
-.ic v(xdut.sum1p)=1.65 v(xdut.sum1n)=1.65 v(xdut.v1p)=1.65 v(xdut.v1n)=1.65
-.ic v(xdut.sum2p)=1.65 v(xdut.sum2n)=1.65 v(xdut.v2p)=1.65 v(xdut.v2n)=1.65
-.ic v(xdut.xclock.chm)={vdd} v(xdut.xclock.chmb)=0 v(xdut.xclock.chq)=0 v(xdut.xclock.chqb)={vdd}
-.ic v(xdut.chs)={vdd} v(xdut.chsb)=0 v(xdut.chx)=0 v(xdut.chxb)={vdd} v(xdut.chso)={vdd} v(xdut.chsob)=0 v(xdut.chxo)=0 v(xdut.chxob)={vdd}
 
 * the current is the mean over 10.05 to 12.05 us after PD rises; every
 * node is saved from 10 ns after it rises for the excursion. the step is
@@ -45,11 +46,11 @@ cdout dout 0 2p
 * saved point costs a few kilobytes.
 .control
 set filetype=binary
-tran 0.5n 12.6u 0.56u 10n
-meas tran ipd avg i(vdd) from=10.6u to=12.6u
-meas tran vbias_max max v(ibias) from=0.6u to=12.6u
-meas tran vbias_min min v(ibias) from=0.6u to=12.6u
-meas tran dout_max max v(dout) from=0.6u to=12.6u
+tran 0.5n 13.7u 1.66u 10n uic
+meas tran ipd avg i(vdd) from=11.7u to=13.7u
+meas tran vbias_max max v(ibias) from=1.7u to=13.7u
+meas tran vbias_min min v(ibias) from=1.7u to=13.7u
+meas tran dout_max max v(dout) from=1.7u to=13.7u
 let idd_ua = -ipd*1e6
 echo "idd_ua = $&idd_ua"
 let ibias_v = max(abs(vbias_max), abs(vbias_min))

@@ -478,7 +478,11 @@ built.
        switches outside the chopper leave about 0.1 to 0.2 mV rms at VIN.
      - serious
      - The chopped offset row is at most 0.25 mV over 10 samples, and the
-       documents say that the trim acts with CHOP low only.
+       documents say that the trim acts with CHOP low only. With the
+       network extracted the spread came from the kit's length mismatch of
+       the input chopper and of xs4 and xd4; both are now NMOS alone at the
+       shortest length (design notes, chopped offset with the extracted
+       network).
      - Row offset_chopped (10 samples at tt); the model bench's chop fit
        shows the trim's effect outside the chopper (chop_trim_left_uv);
        make chop_temperature at -40 C and 125 C.

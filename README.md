@@ -23,7 +23,11 @@ integration phase, its output switches a few nanoseconds after its input
 ones, and the reversal of the OTA's outputs settles in the hold phase that
 follows. The trim current enters the OTA inside the chopper, so the trim
 acts with CHOP low only. CHOP low is the default mode, in which the chopper
-rests straight.
+rests straight. The input chopper and the switches that join the sampling
+and DAC capacitors to the summing nodes are NMOS alone at the kit's
+shortest length, because the charge they leave on the summing nodes lies
+outside the chopper and the kit's length mismatch moves it with their
+width.
 
 With PD high the macro is powered down. The bias block clamps its gate line
 to VSS and holds the reference current of each OTA and of the trim DAC at
@@ -278,7 +282,7 @@ file of each run folder.
 | model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 3.8 min on average, at most 4.0 |
 | trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 4.9 min a sample on average, at most 5.8 |
 | startup | transient from the VDD ramp, 80 cycles | 6.9 min on average |
-| wake_up | transient from an operating point in power-down, 51 cycles | 8.8 min on average |
+| wake_up | transient from an operating point in power-down, 41 cycles | 8.8 min on average |
 | modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 28.6 min on average, at most 29.6 |
 
 The whole CI run took 67.1 minutes on 8 cores, 21.6 times int1_settling at
