@@ -1045,3 +1045,82 @@ corner they run at):
 * power_down at slow and slow_cold: 0.474 uA and 61 mV of excursion.
 
 The whole run on it is in the README.
+
+Run at 3d80061
+--------------
+
+The fresh-clone run at 3d80061, with the nmos-only switches on the summing
+nodes and the shorter wake-up run, took 68.3 minutes on 8 cores, where
+int1_settling at tt took 226 s: 18.1 times it. Every row of
+signoff/ragsum.toml passed (63 of 63) and the four block configurations
+ended SIGNOFF PASS. The faults check failed on one item: with the patch of
+ota2_bias_on_in_power_down applied, the power-down bench's operating point
+failed at ff, 3.6 V and 125 C (gmin and source stepping both failed), so
+that one of its eight runs gave no value and the row could not go from
+pass to fail, though the other seven read 2.67 to 4.47 mA. The same bench
+without the fault had needed source stepping at every corner. It now
+starts from a supply ramp with no operating point, as the start-up bench
+does: VDD rises over 1 us with IBIAS's own supply, the clock swings to the
+ramping supply, and PD rises at 1.65 us, two cycles after the start-up
+condition holds. The current is still the mean over 10.05 to 12.05 us
+after PD rises. Design runs of the new bench (signoff sim, every corner
+and both supplies) read 0.466 uA worst, 72.7 mV of excursion and 0.2 mV
+on IBIAS; with the fault's patch applied to a copy, all eight points read
+2.64 to 4.97 mA.
+
+In the same run the untrimmed offset's sigma over 20 samples read
+3.69 mV against 2.65 mV at 84edbd7. One sample read +9.49 mV and took code
+-15 of the trim's -16 to +15; without it the other 19 have 3.0 mV rms. The
+devices of the network changed in number, so every later device drew
+anew, and the spread of the unchopped offset was not broken down by
+device here.
+
+Run at f46d0c0
+--------------
+
+The fresh-clone run at f46d0c0, with the power-down bench starting from
+its supply ramp, ended SIGNOFF PASS for all five configurations: every row
+of signoff/ragsum.toml met (63 of 63) and every planted fault caught,
+ota2_bias_on_in_power_down at all eight points (2.64 to 4.97 mA). Every
+figure outside the power-down rows repeated the run at 3d80061 to the last
+digit. The run took 62.8 minutes, where int1_settling at tt took 184 s:
+20.5 times it, against 18.1 in the run at 3d80061 (68.3 minutes, 226 s).
+The spec stage took 47.4 minutes for about 380 core-minutes with the
+chopped modulator run beside the one at tt, close to its bound on eight
+cores, and the faults 12.6 minutes, where the model and chopped settling
+runs took up to twice their time in the spec stage (6.2 against 3.8
+minutes for the model bench). ci_time stays in signoff/pending.
+
+What each extracted block adds to a run of the whole modulator
+--------------------------------------------------------------
+
+The wake-up bench (an operating point in power-down, then 8.2 us of the
+whole modulator converting) was run at tt six times side by side on the
+eight cores at f46d0c0, each with its own copy of signoff/ragsum.toml that
+kept the layout keys of some drawn blocks and simulated the others from
+their schematics (the copies were deleted after the runs). Run times, from
+the first to the last file of each run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted
+     - Run time
+   * - none
+     - 397 s
+   * - ota1 alone
+     - 401 s
+   * - ota2 alone
+     - 406 s
+   * - the comparator alone
+     - 384 s
+   * - the first integrator's network alone
+     - 388 s
+   * - all four
+     - 449 s
+
+Each block alone moves the run by less than the spread between runs
+(about 3%), and the four together add 13%, about 3.5 minutes of a 27-minute
+modulator run if the share holds there. The extracted networks have their
+parallel fingers merged (make layout); the parasitic capacitances are what
+is left to add.

@@ -80,15 +80,13 @@ gives its timing and reset.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit 84edbd7 with an empty HOME (run "CI"), which ran `signoff run` on
+commit f46d0c0 with an empty HOME (run "CI"), which ran `signoff run` on
 signoff/comparator.toml, signoff/int1_network.toml, signoff/ota1.toml,
-signoff/ota2.toml and signoff/ragsum.toml in 67.1 minutes on 8 cores, where
-int1_settling at tt took 186 s, a ratio of 21.6. The four block
-configurations ended SIGNOFF PASS. signoff/ragsum.toml ended SIGNOFF FAIL:
-the chopped offset missed its row on one of 10 samples, the operating point
-of the power-down bench failed at ss, 3.0 V and 125 C (so its fault could
-catch nothing), and both stand in signoff/pending or are mended as said
-below. In every bench, ota1, ota2, the comparator and the first
+signoff/ota2.toml and signoff/ragsum.toml in 62.8 minutes on 8 cores, where
+int1_settling at tt took 184 s, a ratio of 20.5 against the bound of 20
+(ci_time in signoff/pending). All five configurations ended SIGNOFF PASS:
+every row of signoff/ragsum.toml was met (63 of 63) and every planted fault
+was caught. In every bench, ota1, ota2, the comparator and the first
 integrator's network are their extracted layouts (Magic, capacitance only,
 parallel fingers merged); every other block is its schematic with estimated
 wire loads. The model rows come from the real-number model fitted at each
@@ -103,32 +101,32 @@ schematic.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.5 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, stretch | at least 73 dB | 72.5 dB, missed | slow | model | CI, model |
-| SNDR at -6 dBFS, worst of the 8 seeds | reported | 71.8 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.4 dB | slow | model | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0205 % | fast | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 101 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 272 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 40.3 uV | tt | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.8 uV | fast | model and extracted blocks | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0029 % | tt | extracted blocks | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0077 % | fast | extracted blocks | CI, modulator |
-| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.939 mA | tt | extracted blocks | CI, modulator |
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.6 dB, missed | slow | model | CI, model |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.1 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.5 dB | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0197 % | fast | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 102 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 274 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 39.6 uV | tt | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.4 uV | slow | model and extracted blocks | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0047 % | tt | extracted blocks | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0086 % | slow_cold | extracted blocks | CI, modulator |
+| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.938 mA | tt | extracted blocks | CI, modulator |
 | Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted blocks | CI, startup |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted ota1 | CI, ota1_noise |
 | First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted ota1 | CI, ota1_gain |
 | First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted ota1 | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0304 % | slow | extracted blocks | CI, int1_settling |
-| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 83.2 and 69.8 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
-| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 75.0 and 70.2 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0456 % | slow | extracted blocks | CI, int1_settling |
+| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.2 and 69.9 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 72.1 and 69.8 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
 | ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.3 and 70.9 deg | fast | extracted ota2 | CI, ota2_stability |
 | ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.9 and 77.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
-| Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.038 % | fast | extracted network | CI, int1_network_gain |
+| Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.039 % | fast | extracted network | CI, int1_network_gain |
 | Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
 | Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.698 mV | tt | extracted ota1 | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.331 mV | tt | extracted ota1, comparator and network | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 2.68 mV | tt | extracted ota1, comparator and network | CI, trim |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.305 mV | tt | extracted ota1, comparator and network | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 3.69 mV | tt | extracted ota1, comparator and network | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1, comparator and network | CI, trim |
 | Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.07 mV, missed | tt | extracted ota1 | CI, offset_temperature |
 | The same at 27 C | reported, stretch 0.5 mV | 0.342 mV | tt | extracted ota1 | CI, offset_temperature |
@@ -150,73 +148,72 @@ schematic.
 | Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
 | CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 72.9 dB | slow | model | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0301 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0431 % | slow | extracted blocks | CI, int1_settling |
 | CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.387 mV, missed on 1 sample | tt | extracted ota1, comparator and network | CI, chop_offset |
-| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.052 % | tt | extracted blocks | CI, modulator |
-| CHOP high: supply current while converting | at most 1.3 mA | 0.951 mA | tt | extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 110 and 274 uV | tt | model and extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 39.7 and 66.0 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.181 mV | tt | extracted ota1, comparator and network | CI, chop_offset |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.056 % | tt | extracted blocks | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 0.949 mA | tt | extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 85.7 and 186 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 40.1 and 69.0 uV | tt | model and extracted blocks | CI, modulator |
 | CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | extracted ota1 | CI, ota1_noise |
-| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.429 uA (6 of 8 runs), 0.475 uA at slow | slow_cold 3.6 V; slow in a design run | extracted blocks | CI, power_down |
-| PD high: IBIAS pin voltage | at most 0.1 V | 0.3 mV or less | every run | extracted blocks | CI, power_down |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.466 uA | slow and slow_cold, 3.6 V | extracted blocks | CI, power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 0.2 mV | slow, 3.0 V | extracted blocks | CI, power_down |
 | PD high: largest node excursion beyond the rails | at most 100 mV | 72.7 mV | fast 3.6 V | extracted blocks | CI, power_down |
 | PD high: DOUT | at most 0.3 V | under 1 uV | every run | extracted blocks | CI, power_down |
 | Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | slow | extracted blocks | CI, wake_up |
 | ota1, ota2, comparator and first integrator network areas | reported | 16,615, 9,483, 1,633 and 56,153 um² | | layout | CI, the block configurations |
 
-In CI at 84edbd7 the power-down bench's operating point failed at ss, 3.0 V
-and 125 C (the slow and slow_cold corners run there at 125 C), which voids
-those two of its eight runs and, with them, the check of the fault
-ota2_bias_on_in_power_down. The bench now gives every node the modulator
-bench's 100 Gohm DC path; a design run at slow after that change (commit
-7416282, `signoff sim signoff/ragsum.toml power_down --corner slow`)
-read 0.460 uA at 3.0 V and 0.475 uA at 3.6 V, an excursion of 61 mV and
-0.2 mV on the IBIAS pin. A `signoff run signoff/ragsum.toml --only faults`
-in a fresh clone of 89ee4d3 ran the power-down bench with the fault
-ota2_bias_on_in_power_down at all eight corner and supply points, every one
-of which converged, and read 2.67 to 5.00 mA at the VDD pin against the
-1 uA row. It was stopped before its run without faults, which repeats every
-row, had ended, so the fault's verdict was not printed. No whole run has been
-made since.
+The power-down bench starts from a supply ramp with no operating point, as
+the start-up bench does, and PD rises at 1.65 us, two cycles after the
+start-up condition holds. In the run at 3d80061, the same circuits with the
+bench still starting from an operating point, the fault
+ota2_bias_on_in_power_down could not be judged: with its patch applied the
+operating point failed at ff, 3.6 V and 125 C (design notes, run at
+3d80061). In CI the fault read 2.64 to 4.97 mA at all eight points.
 
-The model's other figures at tt in the same run: a1 0.3706, b1 0.3707,
-g 0.00235, a2 0.3996, b2 0.2998, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
-settling time constants 5.85 ns and 7.29 ns, summing-node parasitic of the
-first integrator 0.85 pF (0.20 of its charge share) from the AC admittance
+The model's other figures at tt in the same run: a1 0.3706, b1 0.3706,
+g 0.00241, a2 0.3996, b2 0.2999, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
+settling time constants 5.56 ns and 7.31 ns, summing-node parasitic of the
+first integrator 0.66 pF (0.16 of its charge share) from the AC admittance
 of ota1's input and the extracted network at the corner, no slewing step,
-trim 249 uV a code with CHOP low and 2.6 uV a code left outside the chopper
-with CHOP high. SNDR by corner (power mean of 8 seeds, worst seed in
-brackets): 72.69 dB (72.20) at tt, 72.53 (71.75) at slow, 73.17 (72.67) at
-fast and 73.17 (72.32) at slow_cold; with CHOP high 73.40, 72.90, 73.28 and
-73.32. With the comparator offset at ±40 mV, the largest the mismatch row
-allows, the model read 72.41 dB at slow and at least 73.00 dB elsewhere. A
+trim 245 uV a code with CHOP low and 2.8 uV a code left outside the chopper
+with CHOP high. The model's ota1 noise comes from .noise on ota1 alone, so
+it does not carry the thermal noise of the input chopper's on-resistance,
+which is under a quarter of ota1's white noise. SNDR by corner (power mean
+of 8 seeds, worst seed in brackets): 73.02 dB (72.34) at tt, 72.57 (72.08)
+at slow, 73.01 (72.51) at fast and 73.29 (72.13) at slow_cold; with CHOP
+high 73.38, 72.94, 73.45 and 73.27. With the comparator offset at ±40 mV,
+the largest the mismatch row allows, the model read 72.52 dB at slow and at
+least 72.97 dB elsewhere. A
 CHOP toggle at a seeded cycle left the state-corrected mean within 1% at
 once (0 cycles) at every corner (CI, model). `make model CORNER=tt` runs the
 same bench at one corner and prints these figures.
 
 Along the quarter-scale modulator run at each corner (CI, modulator), the
 model's one-step errors were, as V1 rms and largest and V2 rms and largest:
-70, 164, 40 and 66 uV at tt; 101, 272, 28 and 69 uV at slow; 72, 159, 37
-and 69 uV at fast; 67, 161, 38 and 61 uV at slow_cold. The replay takes
+74, 173, 40 and 65 uV at tt; 102, 274, 28 and 68 uV at slow; 72, 159, 37
+and 63 uV at fast; 73, 173, 39 and 59 uV at slow_cold. The replay takes
 each cycle's input from the input sources, the input that the model's fit
 uses (design notes, first integrator's network). The limits of 400, 1500,
 200 and 1000 uV fail on the model with tau1 x4, a2 halved or ota2 gain at
 30 dB replayed over the recorded tt run (tests/test_model.py; the design
 notes, trajectory rows, give the figures).
 
-Each configuration caught its planted faults in the same run, but one: in
-signoff/ragsum.toml, cmfb_sense_swapped, cs2_halved, decimator_no_saturation
-and chopper_out_of_step were caught, and ota2_bias_on_in_power_down could
-not be judged, because its row failed without it at ss, 3.0 V; in
+Each configuration caught its planted faults in the same run: in
+signoff/ragsum.toml, cmfb_sense_swapped (ota1_gain_zero, -3.1 dB),
+cs2_halved (sndr, 67.6 dB), decimator_no_saturation (4 mismatched words),
+chopper_out_of_step (int1_settling_chop, 405%) and
+ota2_bias_on_in_power_down (power_down_current, 2.64 to 4.97 mA); in
 signoff/ota1.toml, cascode_gate_open (LVS mismatch). The drawn blocks passed
 DRC (the kit's KLayout deck) and LVS in their own configurations, and the
 project's own LU.b and wide-metal script reads zero on every rule for each
 of them.
 
-The untrimmed sigma of 2.68 mV is that of these 20 draws; the trim range of
-±10.3 mV at tt covers about four times it (design notes, untrimmed offset
-and the trim range).
+The untrimmed sigma of 3.69 mV is that of these 20 draws; the trim range of
+±10.3 mV at tt covers 2.8 times it. One sample read +9.49 mV and took code
+-15 of -16 to +15; the other 19 have 3.0 mV rms, and the run at 84edbd7,
+before the network's switches changed and with it every later device's
+draw, had 2.68 mV (design notes, run at 3d80061).
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
@@ -256,7 +253,7 @@ schematic clock generator before the power-down gate).
 | clock_gen | VDD current with CHOP low, and the rise with CHOP high | 82.8 uA, 13 uA more | tt |
 
 The clock generator draws 82.8 uA against the 75 uA that the plan gives it
-with the switches; the whole modulator stays at 0.939 mA against 1.3 mA
+with the switches; the whole modulator stays at 0.938 mA against 1.3 mA
 (CI, modulator).
 
 Crossings of the supply, temperature and passives ranges were run once
@@ -264,34 +261,43 @@ outside CI on the schematic (design notes, crossing runs).
 
 ## Bench run times
 
-Times of single runs in the CI run at 84edbd7, one ngspice thread each,
+Times of single runs in the CI run at f46d0c0, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
 file of each run folder.
 
 | Bench | Kind | Run time |
 |---|---|---|
 | ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain | .noise, AC, DC sweeps, Icarus | under 4 s each |
-| ota1_gain, ota2_stability, ota1_stability | DC, AC | 9 s, 14 s and 50 s on average (up to 90 s) |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 8 s, 14 s and 49 s on average (up to 91 s) |
 | decimator | Verilator | 11 s |
-| level_down, trim_step, offset_temperature | transient, DC | 19 s, 21 s, 22 s a sample |
-| comparator_offset | 91 single-decision transients | 29 s a sample |
-| chop_offset | one session, 14 cycles with CHOP high | 63 s a sample |
-| power_down | transient, 2 cycles and 12 us with PD high | 82 s a run on average, at most 110 |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 2.4 min |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 2.9 min on average, 3.1 at tt |
+| level_down, trim_step, offset_temperature | transient, DC | 16 s, 19 s, 19 s a sample |
+| comparator_offset | 91 single-decision transients | 27 s a sample |
+| chop_offset | one session, 14 cycles with CHOP high | 67 s a sample |
+| power_down | transient from the supply ramp, 8 cycles and 12 us with PD high | 91 s a run on average, at most 100 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 2.2 min |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.0 min on average, 3.1 at tt |
 | model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 3.8 min on average, at most 4.0 |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 4.9 min a sample on average, at most 5.8 |
-| startup | transient from the VDD ramp, 80 cycles | 6.9 min on average |
-| wake_up | transient from an operating point in power-down, 41 cycles | 8.8 min on average |
-| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 28.6 min on average, at most 29.6 |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.0 min a sample on average, at most 5.5 |
+| startup | transient from the VDD ramp, 80 cycles | 6.7 min on average |
+| wake_up | transient from an operating point in power-down, 41 cycles | 6.7 min on average |
+| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 27.6 min on average, at most 29.1 |
 
-The whole CI run took 67.1 minutes on 8 cores, 21.6 times int1_settling at
-tt in the same run, over the bound of 20 times, so ci_time stands in
-signoff/pending. The run at e5ad1e2, before power-down and the three newly
-drawn blocks, took 56.3 minutes, 15.3 times int1_settling at tt (220 s).
-Earlier fresh-clone runs: 58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af
-and 1731993, before the chopper; 88.6 minutes at e2be560 on a machine
-loaded by other work.
+With the four blocks extracted a run of the whole modulator takes about 13%
+longer than with their schematics, and no block alone moves it by more than
+the 3% spread between runs (wake-up bench at tt, six runs side by side;
+design notes, what each extracted block adds).
+
+The whole CI run took 62.8 minutes on 8 cores, 20.5 times int1_settling at
+tt in the same run (184 s), over the bound of 20 times, so ci_time stands
+in signoff/pending: the spec stage of signoff/ragsum.toml took 47.4
+minutes, about 380 core-minutes, and its faults 12.6 minutes, in which the
+runs took up to twice their time in the spec stage. The run at 3d80061,
+with the same circuits, took 68.3 minutes, where int1_settling at tt took
+226 s: 18.1 times. The run at 84edbd7 took 67.1 minutes (21.6 times), and
+the one at e5ad1e2, before power-down and the three newly drawn blocks,
+56.3 minutes, 15.3 times int1_settling at tt (220 s). Earlier fresh-clone
+runs: 58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af and 1731993, before
+the chopper; 88.6 minutes at e2be560 on a machine loaded by other work.
 
 ## Use
 

@@ -92,7 +92,7 @@ DVDD supplies the output stage of the level shifter and the decimator.
 
 ## Performance
 
-The figures are read from the last reports in /tmp/ciroot6/main/build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF FAIL), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS) and `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 7416282. Of the 34 committed files that the ragsum run read, these differ in this tree: benches/power_down.sp.
+The figures are read from the last reports in /tmp/ci8/main/build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF PASS), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS) and `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit f46d0c0 with uncommitted changes. The 34 committed files that the ragsum run read are unchanged in this tree.
 
 Where a row runs at several corners or samples, the worst value is given with the number of values. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml) and the bench.
 
@@ -100,34 +100,34 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 
 | Row | Limit | Value | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00295 % | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00774 % | fast (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Mean VDD current while converting, transistors | at most 1.3 mA | 0.939 mA | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00469 % | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00856 % | slow_cold (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Mean VDD current while converting, transistors | at most 1.3 mA | 0.938 mA | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | From VDD at 90% to both integrator output common modes within 50 mV of VCM and the bitstream toggling, transistors | at most 20 us | 0.245 us | tt (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, startup |
-| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | 72.5 dB | slow (worst of 4) | model | met | ragsum, model |
-| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | 72.5 dB | slow (worst of 4) | model | missed (stretch) | ragsum, model |
-| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | 0.0205 % | fast (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | 72.6 dB | slow (worst of 4) | model | met | ragsum, model |
+| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | 72.6 dB | slow (worst of 4) | model | missed (stretch) | ragsum, model |
+| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | 0.0197 % | fast (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_noise |
 | First OTA input noise, 100 Hz to 39 kHz, stretch | at most 25 uV (stretch) | 11.0 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met (stretch) | ragsum, ota1_noise |
 | First OTA DC gain at zero differential output | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
 | First OTA DC gain at +0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
 | First OTA DC gain at -0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_gain |
-| First integrator, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0304 % | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
-| First OTA differential loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 83.2 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
-| First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 69.8 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First integrator, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0456 % | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
+| First OTA differential loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 82.2 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 69.9 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 89.3 deg | fast (worst of 4) | extracted ota2, other blocks schematic (report: schematic) | met | ragsum, ota2_stability |
 | Second OTA common-mode feedback loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 70.9 deg | fast (worst of 4) | extracted ota2, other blocks schematic (report: schematic) | met | ragsum, ota2_stability |
-| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.331 mV | tt sample 3 (worst of 20) | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
-| Input offset before trim, sigma of 20 samples, reported | reported | 2.68 mV | tt, sigma of 20 samples | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | reported | ragsum, trim |
+| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.305 mV | tt sample 13 (worst of 20) | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
+| Input offset before trim, sigma of 20 samples, reported | reported | 3.69 mV | tt, sigma of 20 samples | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | reported | ragsum, trim |
 | Largest input-referred offset change between adjacent trim codes, at the 27 C trim temperature of each process and supply corner | at most 0.8 mV | 0.681 mV | slow temp=27 (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, trim_step |
 | Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | 0 | no analog corner | RTL in Verilator, around the model | met | ragsum, decimator |
 | Reset test in Icarus, output bits unknown after reset | at most 0 | 0 | no analog corner | RTL in Icarus | met | ragsum, decimator_reset |
 | Routed decimator, routing and DRC violations | at most 0 | 0 | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 19.6 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.117 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
-| First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0381 % | fast (worst of 4) | extracted int1_network (report: configured) | met | ragsum, int1_network_gain |
-| First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 75.0 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
-| First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 70.2 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0394 % | fast (worst of 4) | extracted int1_network (report: configured) | met | ragsum, int1_network_gain |
+| First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 72.1 deg | slow_cold (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 69.8 deg | fast (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 91.9 deg | fast (worst of 4) | extracted ota2, other blocks schematic (report: schematic) | met | ragsum, ota2_stability |
 | Second OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 77.5 deg | slow_cold (worst of 4) | extracted ota2, other blocks schematic (report: schematic) | met | ragsum, ota2_stability |
 | Offset estimate of the chosen code run a second time, change from the first run | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | met | ragsum, trim |
@@ -147,34 +147,34 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | Level shifter, settled OUT high level, share of DVDD | at least 90 % | 100 % | tt (worst of 4) | schematic | met | ragsum, level_down |
 | Level shifter, settled OUT low level, share of DVDD | at most 10 % | 0.0000803 % | slow (worst of 4) | schematic | met | ragsum, level_down |
 | Level shifter, static VDD pin current with IN settled high and low, the larger | at most 1000 pA | 33.0 pA | slow (worst of 4) | schematic | met | ragsum, level_down |
-| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, rms | at most 400 uV | 101 uV | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, largest | at most 1500 uV | 272 uV | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, rms | at most 200 uV | 40.3 uV | tt (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, largest | at most 1000 uV | 68.8 uV | fast (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, rms | at most 400 uV | 102 uV | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, largest | at most 1500 uV | 274 uV | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, rms | at most 200 uV | 39.6 uV | tt (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, largest | at most 1000 uV | 68.4 uV | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | Input offset magnitude at -40 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 1.07 mV | tt sample 13 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | missed (stretch) | ragsum, offset_temperature |
 | Input offset magnitude at 27 C with the code nearest zero, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.342 mV | tt sample 16 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | met (stretch) | ragsum, offset_temperature |
 | Input offset magnitude at 125 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 1.46 mV | tt sample 12 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | missed (stretch) | ragsum, offset_temperature |
 | Offset at 27 C with the chosen code taken again after the -40 C and 125 C points, change from the first, 20 samples | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted ota1, other blocks schematic (report: schematic) | met | ragsum, offset_temperature |
-| First integrator with the chopper running, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0301 % | slow chop=1 (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
+| First integrator with the chopper running, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0431 % | slow chop=1 (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
 | First integrator with the chopper running, change of V1 over the last 20 ns of the hold phase after the full-scale step and the reversal, share of the step | at most 0.1 % | 0.000135 % | slow chop=1 (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, int1_settling |
-| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, every one of 10 samples | at most 0.25 mV | 0.387 mV | tt sample 3 (worst of 10) | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | **failed**: 0.38687 mV (at most 0.25) at tt sample 3; 10 values from 0.0011409 to 0.38687, 1 outside | ragsum, chop_offset |
-| Chopper running, quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0519 % | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Chopper running, mean VDD current while converting, transistors | at most 1.3 mA | 0.951 mA | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, rms | at most 400 uV | 110 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, largest | at most 1500 uV | 274 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, rms | at most 200 uV | 39.7 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, largest | at most 1000 uV | 66.0 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, every one of 10 samples | at most 0.25 mV | 0.181 mV | tt sample 6 (worst of 10) | extracted comparator, int1_network, ota1, other blocks schematic (report: schematic) | met | ragsum, chop_offset |
+| Chopper running, quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0559 % | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Chopper running, mean VDD current while converting, transistors | at most 1.3 mA | 0.949 mA | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, rms | at most 400 uV | 85.7 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, largest | at most 1500 uV | 186 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, rms | at most 200 uV | 40.1 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, largest | at most 1000 uV | 69.0 uV | tt | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, modulator |
 | First OTA input noise, 100 Hz to 39 kHz, chopped at half the clock rate, estimate from .noise to 10 MHz folded at the odd chopping harmonics, against the stretch limit | at most 25 uV (stretch) | 1.94 uV | slow (worst of 4) | extracted ota1, other blocks schematic (report: schematic) | met (stretch) | ragsum, ota1_noise |
 | Chopper running with trim code +15 inside it, SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations, power mean of 8 noise seeds | at least 70 dB | 72.9 dB | slow (worst of 4) | model | met | ragsum, model |
-| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | not measured |  |  | **failed**: 2 of 8 runs gave no value: at slow temp=125 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/signoff/ragsum/spec/power_down/slow_temp_125_vdd_3.0/run.log | ragsum, power_down |
-| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | not measured |  |  | **failed**: 2 of 8 runs gave no value: at slow temp=125 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/signoff/ragsum/spec/power_down/slow_temp_125_vdd_3.0/run.log | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | not measured |  |  | **failed**: 2 of 8 runs gave no value: at slow temp=125 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/signoff/ragsum/spec/power_down/slow_temp_125_vdd_3.0/run.log | ragsum, power_down |
-| DOUT with PD high, largest over the power-down | at most 0.3 V | not measured |  |  | **failed**: 2 of 8 runs gave no value: at slow temp=125 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/signoff/ragsum/spec/power_down/slow_temp_125_vdd_3.0/run.log | ragsum, power_down |
+| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | 0.466 uA | slow temp=125 vdd=3.6 (worst of 8) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, power_down |
+| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.000198 V | slow temp=125 vdd=3.0 (worst of 8) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 72.7 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, power_down |
+| DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000547 V | fast temp=125 vdd=3.6 (worst of 8) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, power_down |
 | From PD falling, after an operating point in power-down, to both integrator output common modes within 50 mV of VCM and the bitstream toggling, with the state-corrected mean of the last 32 cycles within 1% of the input, transistors | at most 20 us | 0.494 us | slow (worst of 4) | extracted comparator, int1_network, ota1, ota2, other blocks schematic (report: schematic) | met | ragsum, wake_up |
 | First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
 | Second OTA differential loop phase margin at its integration-phase feedback factor and load, extracted layout | at least 55 deg | 89.3 deg | fast (worst of 4) | extracted ota2 | met | ota2, ota2_stability |
 | Comparator decision time from the rise of phase 1 to Q and QB settled, +-1 mV input, extracted layout | at most 95 ns | 4.54 ns | slow (worst of 4) | extracted comparator | met | comparator, comparator |
-| First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0381 % | fast (worst of 4) | extracted int1_network | met | int1_network, int1_network_gain |
+| First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0394 % | fast (worst of 4) | extracted int1_network | met | int1_network, int1_network_gain |
 
 The SNDR rows of the model are the mean noise and distortion power of 8
 records of 2^16 cycles with noise seeds 1 to 8, against the signal. The
@@ -190,6 +190,7 @@ These parts of the design are listed in signoff/pending and are not built or not
 
 | Item | State |
 |---|---|
+| ci_time | the fresh-clone run at f46d0c0 took 62.8 min on 8 cores, where int1_settling at tt took 184 s: 20.5 times it, against 20. The run at 3d80061, the same circuits, took 68.3 min with int1_settling at 226 s: 18.1 times. The spec stage took 47.4 min for about 380 core-minutes, and the faults 12.6 min, where the runs took up to twice their time in the spec stage; best figure 15.3 times at e5ad1e2, before power-down and the drawn blocks |
 | signoff_netlist_label | tool: signoff sim and the report mark a row "on the schematic" whenever any block of its bench is simulated from its schematic, also where the block the row is about is extracted (the run's cells.spice says "extracted by the project"); the datasheet takes each row's netlist level from the run folders instead |
 
 ## ota1 layout
@@ -244,8 +245,8 @@ The first integrator's sampling, DAC and chopper switches with Cs1, Cd1 and Ci1 
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 68 devices and 35 ports match |
-| Extraction | pass | 1277 fF and 0 resistors of wiring in build/signoff/int1_network/netlists/int1_network.spice |
+| LVS | pass | 60 devices and 32 ports match |
+| Extraction | pass | 1131 fF and 0 resistors of wiring in build/signoff/int1_network/netlists/int1_network.spice |
 | Area of int1_network | reported | 56,153 um² |
 
 ![int1_network layout](../int1_network_layout.png)
@@ -260,9 +261,9 @@ Each fault is a deliberate slip planted in a copy of the project, which the run 
 |---|---|---|---|
 | decimator_no_saturation | ragsum | caught | caught by spec:decimator_bench: 4 (at most 0) at tt |
 | cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.06415 dB (at least 60) at fast; 4 values from -3.0642 to -1.0515, 4 outside |
-| chopper_out_of_step | ragsum | caught | caught by spec:int1_settling_chop: 325.673 % (at most 0.1) at fast chop=1; 4 values from 138.78 to 325.67, 4 outside |
-| ota2_bias_on_in_power_down | ragsum | fail | spec:power_down_current fails without the fault too, so it can catch nothing: list ragsum:faults:ota2_bias_on_in_power_down as pending until it passes |
-| cs2_halved | ragsum | caught | caught by spec:sndr: 67.606 dB (at least 70) at tt; 4 values from 67.606 to 68.16, 4 outside |
+| ota2_bias_on_in_power_down | ragsum | caught | caught by spec:power_down_current: 4968.51 uA (at most 1) at fast temp=125 vdd=3.6; 8 values from 2644.2 to 4968.5, 8 outside |
+| chopper_out_of_step | ragsum | caught | caught by spec:int1_settling_chop: 405.375 % (at most 0.1) at fast chop=1; 4 values from 101.57 to 405.38, 4 outside |
+| cs2_halved | ragsum | caught | caught by spec:sndr: 67.5848 dB (at least 70) at tt; 4 values from 67.585 to 68.303, 4 outside |
 | cascode_gate_open | ota1 | caught | the command exited with 2 and printed 'the layout does not match the schematic' |
 
 ## Plots
@@ -271,28 +272,28 @@ Each fault is a deliberate slip planted in a copy of the project, which the run 
 
 ![Model output spectrum](spectrum.png)
 
-Output spectrum of the real-number model with a -6 dBFS sine at tt. Drawn from `/tmp/ciroot6/main/build/signoff/ragsum/spec/model/tt/spectrum.txt` of the ragsum run.
+Output spectrum of the real-number model with a -6 dBFS sine at tt. Drawn from `/tmp/ci8/main/build/signoff/ragsum/spec/model/tt/spectrum.txt` of the ragsum run.
 
 ### SNDR against input level
 
 ![SNDR against input level](sndr_sweep.png)
 
-SNDR in 39 kHz of the real-number model at tt. Drawn from `/tmp/ciroot6/main/build/signoff/ragsum/spec/model/tt/sndr_sweep.txt` of the ragsum run.
+SNDR in 39 kHz of the real-number model at tt. Drawn from `/tmp/ci8/main/build/signoff/ragsum/spec/model/tt/sndr_sweep.txt` of the ragsum run.
 
 ### ota1 noise density
 
 ![ota1 noise density](ota1_noise.png)
 
-Input-referred noise density of ota1 from .noise, at tt and slow. From 100 Hz to 39 kHz it integrates to 8.7 uV at tt, 11.0 uV at slow. Drawn from `/tmp/ciroot6/main/build/signoff/ragsum/spec/ota1_noise/tt/noise_density.txt`, `/tmp/ciroot6/main/build/signoff/ragsum/spec/ota1_noise/slow/noise_density.txt` of the ragsum run.
+Input-referred noise density of ota1 from .noise, at tt and slow. From 100 Hz to 39 kHz it integrates to 8.7 uV at tt, 11.0 uV at slow. Drawn from `/tmp/ci8/main/build/signoff/ragsum/spec/ota1_noise/tt/noise_density.txt`, `/tmp/ci8/main/build/signoff/ragsum/spec/ota1_noise/slow/noise_density.txt` of the ragsum run.
 
 ### Phase margins
 
 ![Phase margins](phase_margins.png)
 
-Phase margins of the differential and common-mode loops of ota1 and ota2 at every corner. The dashed line is the limit. Drawn from `/tmp/ciroot6/main/build/signoff/ragsum/spec/values.csv` of the ragsum run.
+Phase margins of the differential and common-mode loops of ota1 and ota2 at every corner. The dashed line is the limit. Drawn from `/tmp/ci8/main/build/signoff/ragsum/spec/values.csv` of the ragsum run.
 
 ### Offset trim
 
 ![Offset trim](trim_offset.png)
 
-Input offset before trim (signed, mean of codes 0 and -1) and after the production trim search (magnitude) for every mismatch sample. The dashed line is the limit. Drawn from `/tmp/ciroot6/main/build/signoff/ragsum/spec/trim/*/command.log`, `/tmp/ciroot6/main/build/signoff/ragsum/spec/values.csv` of the ragsum run.
+Input offset before trim (signed, mean of codes 0 and -1) and after the production trim search (magnitude) for every mismatch sample. The dashed line is the limit. Drawn from `/tmp/ci8/main/build/signoff/ragsum/spec/trim/*/command.log`, `/tmp/ci8/main/build/signoff/ragsum/spec/values.csv` of the ragsum run.
