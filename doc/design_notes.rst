@@ -545,7 +545,9 @@ Chopped first integrator
 ------------------------
 
 With CHOP high the chopper around ota1 changes state once a cycle. Its input
-switches (16/32 um) sit between the summing nodes and the input pair, and
+switches (16/32 um here; an nmos alone at 12/0.45 um since, see the chopped
+offset with the extracted network) sit between the summing nodes and the
+input pair, and
 its output switches (24/48 um) between the OTA's core outputs and V1, so Ci1
 and the trim DAC's inputs keep their places and the trim current is chopped
 with the OTA's own offset. With CHOP low the chopper rests straight, and
