@@ -1034,7 +1034,13 @@ ground near VCM, where an nmos alone conducts at every corner. P2EB, CHSB
 and CHXB then reach no device in the network and are no longer its pins;
 int1 and clock_gen keep them, and the drivers of CHSB and CHXB now load
 only their wiring. Redrawn and extracted, the network passes DRC, LVS and
-its gain row (0.039% worst, signoff/int1_network.toml). Design runs with
+its gain row (0.039% worst, signoff/int1_network.toml). Two faults came up
+on the way to that, both in make layout: signoff extract stopped because
+the ports P2EB, CHSB and CHXB had no label on a drawn shape once no device
+reached their tracks (they left the cell's pins), and KLayout's M4.d
+(minimum metal4 area) failed twice where the trunks of OTAINP and OTAINN
+had shrunk to a single via landing after their pmos-row tracks went (those
+two nets now have no trunk). Design runs with
 the extracted network (signoff sim, chop_offset at tt, the others at every
 corner they run at):
 
@@ -1126,3 +1132,15 @@ Each block alone moves the run by less than the spread between runs
 modulator run if the share holds there. The extracted networks have their
 parallel fingers merged (make layout); the parasitic capacitances are what
 is left to add.
+
+Read back after the run at f46d0c0, left for the next change:
+
+* P2EB, CHSB and CHXB stay pins of int1 and outputs of clock_gen, whose
+  drivers of CHSB and CHXB now load only their wiring, and the switch table
+  of layout/int1_network.tcl still lists them for the nmos-only switches,
+  with unpainted gate tracks kept for them in the pmos row. Taking them out
+  changes the pins of int1 and clock_gen, every deck that places them and
+  the network's layout, so it waits for a change that a whole run can
+  follow.
+* benches/wake_up_post.py finds the fall of PD once more after wake_time
+  has found it.

@@ -497,8 +497,9 @@ built.
      - The chopped offset at -40 C and 125 C and the mode change on
        transistors are make targets; the chopper fault is aimed at
        int1_settling with one sample.
-     - The CI time and its ratio to int1_settling in the README (56.3
-       minutes, 15.3 times int1_settling at tt, at e5ad1e2).
+     - The CI time and its ratio to int1_settling in the README: 18.1 times
+       int1_settling at tt at 3d80061 and 20.5 times at f46d0c0, which keeps
+       ci_time in signoff/pending.
    * - P5
      - The chopped SNDR row cannot fail, and the core outputs reverse about
        1 V a side at each chopper change while int2 samples V1 in phase 1.
