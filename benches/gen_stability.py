@@ -50,6 +50,7 @@ def deck(cell, trim, p2, p1, title, chopped=False):
         if trim:
             out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
             pins += f" trimp{k} trimn{k}"
+        pins += " 0"
         out += [f"vsup{k} vdd vdda{k} 0", f"xdut{k} {pins} {cell}"]
         out += [f"vtp{k} outp{k} oap{k} dc 0 ac 0", f"vtn{k} outn{k} oan{k} dc 0 ac 0 180",
                 f"itip{k} 0 outp{k} dc 0 ac 0", f"itin{k} 0 outn{k} dc 0 ac 0 180",

@@ -18,7 +18,7 @@ xtrim vdd 0 itrim 0 0 0 0 0 0 trimp trimn trim_dac
 vid vid 0 0
 einp inp vcm vid 0 0.5
 einn inn vcm vid 0 -0.5
-xdut vdda 0 inp inn outp outn vcm iref trimp trimn ota1
+xdut vdda 0 inp inn outp outn vcm iref trimp trimn 0 ota1
 
 * next-stage sampling caps and wiring on each output
 xlp outp 0 cap_cmim w=20u l=20u

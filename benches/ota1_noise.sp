@@ -18,7 +18,7 @@ cinp dp inp 1
 cinn dn inn 1
 lfbp outn inp 1e9
 lfbn outp inn 1e9
-xdut vdd 0 inp inn outp outn vcm iref trimp trimn ota1
+xdut vdd 0 inp inn outp outn vcm iref trimp trimn 0 ota1
 
 xlp outp 0 cap_cmim w=20u l=20u
 xln outn 0 cap_cmim w=20u l=20u

@@ -16,7 +16,7 @@ xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 0 bias
 rspare20 vdd iota2_2 100k
 xtrim2 vdd 0 itrim2 0 0 0 0 0 0 trimp2 trimn2 trim_dac
 vsup2 vdd vdda2 0
-xdut2 vdda2 0 cinp2 cinn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 ota1
+xdut2 vdda2 0 cinp2 cinn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 0 ota1
 vtp2 outp2 oap2 dc 0 ac 0
 vtn2 outn2 oan2 dc 0 ac 0 180
 itip2 0 outp2 dc 0 ac 0
@@ -50,7 +50,7 @@ xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 0 bias
 rspare10 vdd iota2_1 100k
 xtrim1 vdd 0 itrim1 0 0 0 0 0 0 trimp1 trimn1 trim_dac
 vsup1 vdd vdda1 0
-xdut1 vdda1 0 cinp1 cinn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 ota1
+xdut1 vdda1 0 cinp1 cinn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 0 ota1
 vtp1 outp1 oap1 dc 0 ac 0
 vtn1 outn1 oan1 dc 0 ac 0 180
 itip1 0 outp1 dc 0 ac 0

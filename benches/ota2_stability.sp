@@ -14,7 +14,7 @@ xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 0 bias
 rspare20 vdd iota1_2 100k
 rspare21 vdd itrim2 100k
 vsup2 vdd vdda2 0
-xdut2 vdda2 0 inp2 inn2 oap2 oan2 vcm iota2_2 ota2
+xdut2 vdda2 0 inp2 inn2 oap2 oan2 vcm iota2_2 0 ota2
 vtp2 outp2 oap2 dc 0 ac 0
 vtn2 outn2 oan2 dc 0 ac 0 180
 itip2 0 outp2 dc 0 ac 0
@@ -39,7 +39,7 @@ xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 0 bias
 rspare10 vdd iota1_1 100k
 rspare11 vdd itrim1 100k
 vsup1 vdd vdda1 0
-xdut1 vdda1 0 inp1 inn1 oap1 oan1 vcm iota2_1 ota2
+xdut1 vdda1 0 inp1 inn1 oap1 oan1 vcm iota2_1 0 ota2
 vtp1 outp1 oap1 dc 0 ac 0
 vtn1 outn1 oan1 dc 0 ac 0 180
 itip1 0 outp1 dc 0 ac 0

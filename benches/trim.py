@@ -47,7 +47,7 @@ xtrim vdd 0 itrim t0 t1 t2 t3 t4 0 trimp trimn trim_dac
 xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sump sumn int1
++ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sump sumn 0 int1
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}

@@ -15,7 +15,7 @@ xbias vdd 0 ibias iota1 iota2 itrim 0 bias
 riota2 vdd iota2 100k
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 0 trimp trimn trim_dac
 * unity feedback, so the differential output is the input-referred offset
-xota vdd 0 outn outp outp outn vcm iota1 trimp trimn ota1
+xota vdd 0 outn outp outp outn vcm iota1 trimp trimn 0 ota1
 
 .control
 * cs1 = cd1 = 2 pF with 0.3 pF of plate and switch parasitics, an upper bound

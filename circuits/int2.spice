@@ -1,7 +1,7 @@
 .include ota2.spice
 .include tgate.spice
 .subckt int2 VDD VSS V1P V1N VREFP VREFN VCM IREF P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ DP DPB DN DNB OUTP OUTN SUMP SUMN
++ DP DPB DN DNB OUTP OUTN SUMP SUMN PD
 
 * every cap_cmim has its plus plate, where the kit's model puts a series
 * resistor, on the switched or driven side and its minus plate toward the
@@ -35,7 +35,7 @@ xcd2n dan dbn cap_cmim w=17.27u l=17.27u
 * integration
 xci2p OUTP SUMN cap_cmim w=31.58u l=31.58u $ ci2 = 1.5 pF, peak v2 of 0.62 v at -6 dbfs
 xci2n OUTN SUMP cap_cmim w=31.58u l=31.58u $ matched to xci2p
-xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF ota2
+xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF PD ota2
 
 * estimated wire loads
 xwsap sap VSS cparasitic c=15f

@@ -15,9 +15,9 @@ xclock VDD VSS CLK CHOP PD p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chs
 xdac VDD VSS p2 d db dp dpb dn dnb dac_logic
 
 xint1 VDD VSS VINP VINN VREFP VREFN VCM iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1
++ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n PD int1
 xint2 VDD VSS v1p v1n VREFP VREFN VCM iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb v2p v2n sum2p sum2n int2
++ dp dpb dn dnb v2p v2n sum2p sum2n PD int2
 
 * resonator, v2p into sum1p so the feedback is inverting
 xg1p v2p gap p1 p1b VDD VSS tgate wn=1u wp=2u $ 11 fF, minimum switch

@@ -1,4 +1,4 @@
-.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IREF TRIMP TRIMN
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IREF TRIMP TRIMN PD
 
 * bias reference and pmos mirrors
 xb1 IREF IREF VDD VDD sg13_hv_pmos w=10u l=1u ng=1 $ 10 uA unit, wide for a low tail saturation voltage
@@ -57,4 +57,15 @@ xcc1 OUTP ccp cap_cmim w=18u l=18u $ 0.5 pF
 xcc2 OUTN ccn cap_cmim w=18u l=18u $ 0.5 pF
 xrz1 ccp cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
 xrz2 ccn cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
+
+* power-down: every bias line held at a rail, so that nothing drains
+* through the diodes as the lines decay and the pmos top sources stay off
+xpdi_n pdb PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
+xpdi_p pdb PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
+xpd_nbias nbias PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the sink gates at VSS
+xpd_nbc nbc PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the cascode gates at VSS
+xpd_csb csb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the cmfb tail gates at VSS
+xpd_pbc pbc pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the top cascode gates at VDD
+xpd_cml cml pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the cmfb load gates at VDD
+xpd_topg topg pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it holds the top sources off
 .ends

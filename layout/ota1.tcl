@@ -5,24 +5,24 @@ set parts ota1_parts
 cellname create $parts
 source layout/draw.tcl
 
-set x0 14.0
+set x0 15.4
 set gap 1.5
 
 # rows and channels
 set yb1 8.4
-set yb2 [expr {$yb1 + 17.8}]
+set yb2 [expr {$yb1 + 18.5}]
 set yb3 [expr {$yb2 + 17.8}]
-set yb4 [expr {$yb3 + 32.7}]
-set yb5 [expr {$yb4 + 17.1}]
+set yb4 [expr {$yb3 + 34.1}]
+set yb5 [expr {$yb4 + 18.5}]
 
-below ch0 $yb1 {VSS OUTP OUTN TRIMP TRIMN nbc nbias nref pbc}
-above ch1g [expr {$yb1 + 11.1}] {nbc nbias}
+below ch0 $yb1 {VSS OUTP OUTN TRIMP TRIMN nbc nbias nref pbc csb pdb}
+above ch1g [expr {$yb1 + 11.1}] {nbc nbias PD}
 below ch1 $yb2 {VSS s1a s1b csb s2a s2b}
 above ch2g [expr {$yb2 + 11.1}] {csb}
 below ch2 $yb3 {VSS s1a s1b s2a s2b cml cmfb}
 above ch3g [expr {$yb3 + 18.3}] {OUTP VCM OUTN topg ccp ccn}
-below ch3 $yb4 {VDD pbc IREF nbias nbc csb cml cmfb OUTP topp tail topn OUTN}
-above ch4g [expr {$yb4 + 11.1}] {pbc IREF cml topg}
+below ch3 $yb4 {VDD pbc IREF nbias nbc csb cml cmfb OUTP topp tail topn OUTN topg pdb}
+above ch4g [expr {$yb4 + 11.1}] {pbc IREF cml topg PD pdb}
 below ch4 $yb5 {tail TRIMN TRIMP}
 above ch5g [expr {$yb5 + 11.1}] {INP INN tail}
 
@@ -31,6 +31,7 @@ above ch5g [expr {$yb5 + 11.1}] {INP INN tail}
 lassign [mosrow n $yb1 {
     xb7 1 3 1  xb5 3 0.6 1  xb6 3.3 2 1  xb9 3.3 2 1
     xm5 10 1 8  xm3 9.5 2 10  xm4 9.5 2 10  xm6 10 1 8
+    xpdi_n 0.5 0.6 1  xpd_nbias 1 0.6 1  xpd_nbc 1 0.6 1  xpd_csb 1 0.6 1
 }] taps1 end1
 
 src xb7 ch0.VSS;    drn xb7 ch0.nbc;    gate xb7 ch1g.nbc
@@ -41,6 +42,11 @@ src xm5 ch0.TRIMP;  drn xm5 ch0.OUTP;   gate xm5 ch1g.nbc
 src xm3 ch0.VSS;    drn xm3 ch0.TRIMP;  gate xm3 ch1g.nbias
 src xm4 ch0.VSS;    drn xm4 ch0.TRIMN;  gate xm4 ch1g.nbias
 src xm6 ch0.TRIMN;  drn xm6 ch0.OUTN;   gate xm6 ch1g.nbc
+
+src xpdi_n ch0.VSS;     drn xpdi_n ch0.pdb;      gate xpdi_n ch1g.PD
+src xpd_nbias ch0.VSS;  drn xpd_nbias ch0.nbias; gate xpd_nbias ch1g.PD
+src xpd_nbc ch0.VSS;    drn xpd_nbc ch0.nbc;     gate xpd_nbc ch1g.PD
+src xpd_csb ch0.VSS;    drn xpd_csb ch0.csb;     gate xpd_csb ch1g.PD
 
 ptie [expr {$x0 - 1.0}] [expr {$end1 + 1.0}] [expr {$yb1 - 1.0}]
 foreach xt $taps1 { tap $xt [expr {$yb1 - 1.0}] ch0.VSS }
@@ -155,6 +161,7 @@ lassign [mosrow p $yb4 {
     xb8 1 1.2 1  xb1 10 1 1  xb2 10 1 1  xb3 10 1 1  xb4 7.5 1 1
     xc10 10 2 2  xc11 10 2 2
     xm9 5 0.5 11  xm7 6 1 11  xm0 10 1 25  xm8 6 1 11  xm10 5 0.5 11
+    xpdi_p 1 0.5 1  xpd_pbc 1 0.5 1  xpd_cml 1 0.5 1  xpd_topg 1 0.5 1
 }] taps4 end4
 
 src xb8 ch3.VDD;   drn xb8 ch3.pbc;    gate xb8 ch4g.pbc
@@ -169,6 +176,11 @@ src xm7 ch3.VDD;   drn xm7 ch3.topp;   gate xm7 ch4g.topg
 src xm0 ch3.VDD;   drn xm0 ch3.tail;   gate xm0 ch4g.IREF
 src xm8 ch3.VDD;   drn xm8 ch3.topn;   gate xm8 ch4g.topg
 src xm10 ch3.topn; drn xm10 ch3.OUTN;  gate xm10 ch4g.pbc
+
+src xpdi_p ch3.VDD;    drn xpdi_p ch3.pdb;    gate xpdi_p ch4g.PD
+src xpd_pbc ch3.VDD;   drn xpd_pbc ch3.pbc;   gate xpd_pbc ch4g.pdb
+src xpd_cml ch3.VDD;   drn xpd_cml ch3.cml;   gate xpd_cml ch4g.pdb
+src xpd_topg ch3.VDD;  drn xpd_topg ch3.topg; gate xpd_topg ch4g.pdb
 
 ntie [expr {$x0 - 1.0}] [expr {$end4 + 1.0}] [expr {$yb4 - 1.0}]
 foreach xt $taps4 { tap $xt [expr {$yb4 - 1.0}] ch3.VDD }
@@ -229,14 +241,16 @@ set spine {
     OUTN {ch0.OUTN ch3g.OUTN ch3.OUTN}
     TRIMP {ch0.TRIMP ch4.TRIMP}
     TRIMN {ch0.TRIMN ch4.TRIMN}
-    csb {ch1.csb ch2g.csb ch3.csb}
+    csb {ch0.csb ch1.csb ch2g.csb ch3.csb}
     s1a {ch1.s1a ch2.s1a}
     s1b {ch1.s1b ch2.s1b}
     s2a {ch1.s2a ch2.s2a}
     s2b {ch1.s2b ch2.s2b}
     cml {ch2.cml ch3.cml ch4g.cml}
     cmfb {ch2.cmfb ch3.cmfb}
-    topg {ch3g.topg ch4g.topg}
+    topg {ch3g.topg ch3.topg ch4g.topg}
+    PD {ch1g.PD ch4g.PD}
+    pdb {ch0.pdb ch3.pdb ch4g.pdb}
     IREF {ch3.IREF ch4g.IREF}
     tail {ch3.tail ch4.tail ch5g.tail}
 }
@@ -249,6 +263,6 @@ foreach {net keys} $spine {
 # tracks, then a label on every net at its left end
 paint_tracks
 
-label_tracks {VDD VSS INP INN OUTP OUTN VCM IREF TRIMP TRIMN}
+label_tracks {VDD VSS INP INN OUTP OUTN VCM IREF TRIMP TRIMN PD}
 
 write_block ota1

@@ -268,7 +268,7 @@ def _network_instance(name, integrator, ports, phase):
     """The network held at one phase's switch levels, its summing nodes driven apart in AC."""
     high, low = "vdd", "0"
     closed = {1: ("P1", "P1E"), 2: ("P2", "P2E", "DP")}[phase]
-    levels = {"VDD": high, "VSS": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
+    levels = {"VDD": high, "VSS": low, "PD": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
               "CHX": low, "CHXB": high, "CHSO": high, "CHSOB": low, "CHXO": low, "CHXOB": high,
               "SUMP": f"sump{name}", "SUMN": f"sumn{name}", "OUTP": f"outp{name}", "OUTN": f"outn{name}"}
     for switch in ("P1", "P1E", "P2", "P2E", "DP", "DN"):
@@ -292,9 +292,9 @@ def _ota_deck(cell):
                  f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} 0 bias"]
         if cell == "ota1":
             lines += [f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
-            return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k}"
+            return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k} 0"
         lines += [f"ritrim{k} vdd itrim{k} 100k", f"riota1{k} vdd iota1_{k} 100k"]
-        return "\n".join(lines), f"iota2_{k}"
+        return "\n".join(lines), f"iota2_{k} 0"
 
     noise_bias, noise_pins = bias(1)
     sweep_bias, sweep_pins = bias(2)
@@ -435,9 +435,9 @@ def _loop_deck(vin, decisions, codes, chop, name):
         "xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen",
         "xdac vdd 0 p2 d db dp dpb dn dnb dac_logic",
         "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
-        "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1",
+        "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n 0 int1",
         "xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb",
-        "+ dp dpb dn dnb v2p v2n sum2p sum2n int2",
+        "+ dp dpb dn dnb v2p v2n sum2p sum2n 0 int2",
         resonator(),
         "* the comparator as the load of v2, its outputs on their wiring",
         "xcomp vdd 0 v2p v2n p1 q qb comparator",

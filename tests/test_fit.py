@@ -239,7 +239,7 @@ def test_chopping_needs_the_harmonics():
 def test_network_drops_the_ota_and_the_integrating_capacitors():
     text, ports = fit.network("int2")
     assert text.splitlines()[0].startswith(".subckt int2_switched VDD VSS V1P")
-    assert ports[0] == "VDD" and ports[-2:] == ["SUMP", "SUMN"]
+    assert ports[0] == "VDD" and ports[-3:] == ["SUMP", "SUMN", "PD"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
     assert "xota" not in names and not any(name.startswith("xci") for name in names)
     assert "xcs2p" in names and "xs4p" in names
@@ -250,7 +250,7 @@ def test_network_drops_the_ota_and_the_integrating_capacitors():
 def test_network_keeps_a_drawn_network_cell():
     text, ports = fit.network("int1")
     assert text.splitlines()[0].startswith(".subckt int1_switched VDD VSS VINP")
-    assert "CHS" in ports and ports[-2:] == ["SUMP", "SUMN"]
+    assert "CHS" in ports and ports[-3:] == ["SUMP", "SUMN", "PD"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
     assert "xota" not in names and "xnet" in names
 
