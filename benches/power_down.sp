@@ -40,7 +40,8 @@ vt t0 0 0
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t0 t0 t0 t0 chop pd dout modulator
 cdout dout 0 2p
 
-* the current is the mean over 10.05 to 12.05 us after PD rises; every
+* the current is the mean over 10.05 to 12.05 us after PD rises, and its
+* two halves must agree to show that nothing is still draining; every
 * node is saved from 10 ns after it rises for the excursion. the step is
 * held to 10 ns, since in power-down only the clock pin moves, and every
 * saved point costs a few kilobytes.
@@ -48,11 +49,19 @@ cdout dout 0 2p
 set filetype=binary
 tran 0.5n 13.7u 1.66u 10n uic
 meas tran ipd avg i(vdd) from=11.7u to=13.7u
+meas tran ipd_first avg i(vdd) from=11.7u to=12.7u
+meas tran ipd_second avg i(vdd) from=12.7u to=13.7u
 meas tran vbias_max max v(ibias) from=1.7u to=13.7u
 meas tran vbias_min min v(ibias) from=1.7u to=13.7u
 meas tran dout_max max v(dout) from=1.7u to=13.7u
 let idd_ua = -ipd*1e6
 echo "idd_ua = $&idd_ua"
+let idd_first_ua = -ipd_first*1e6
+let idd_second_ua = -ipd_second*1e6
+echo "idd_first_ua = $&idd_first_ua"
+echo "idd_second_ua = $&idd_second_ua"
+let idd_change_pct = 100*abs(ipd_second-ipd_first)/abs(ipd_first)
+echo "idd_change_pct = $&idd_change_pct"
 let ibias_v = max(abs(vbias_max), abs(vbias_min))
 echo "ibias_v = $&ibias_v"
 echo "dout_v = $&dout_max"

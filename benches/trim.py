@@ -6,7 +6,9 @@ mismatch draw. Prints offset_trimmed_mv, offset_untrimmed_mv, the chosen
 code and the change between two runs of the same code. With --chop the
 chopper runs and the offset at code 0 is printed as offset_chopped_mv,
 with no search, because the trim current is chopped with the OTA's own
-offset.
+offset. With --both-starts the same session runs code 0 again with the
+chopper started crossed, and the larger of the two offsets is taken where
+they differ by more than START_SPREAD.
 """
 
 import argparse
@@ -34,6 +36,11 @@ VECTORS = " ".join(f"v({name})" for name in SIGNALS)
 # repeated at the limit that served it.
 STEP_LIMITS_NS = (0.5, 0.4, 0.3)
 
+# in the shorted loop the decisions alternate in step with the chopper, so
+# each kind of chopper change always meets the same V1; a start of the other
+# kind that moves the offset by more than this is taken when it is larger
+START_SPREAD = 0.05e-3
+
 
 def stop_ns():
     return stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
@@ -51,7 +58,8 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p
 xcomp vdd 0 v1p v1n p1 d db comparator
 riota2 vdd iota2 100k
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
-{stimulus.chopper_start("xclock")}
+.param {stimulus.CROSSED_START}=0
+{stimulus.chopper_start("xclock", parameter=stimulus.CROSSED_START)}
 .save {VECTORS}
 """
 
@@ -84,9 +92,18 @@ def offset_estimate(folder, vdd):
     return raw + estimate.gain_correction(v1[1:].mean(), gain, CS1, CD1)
 
 
+def chopped_offset(straight, crossed, spread=START_SPREAD):
+    """The offset of the straight start, or the crossed one where it is larger by more than spread."""
+    if abs(crossed - straight) > spread and abs(crossed) > abs(straight):
+        return crossed
+    return straight
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--chop", action="store_true", help="chopper running, offset at code 0 only")
+    parser.add_argument("--both-starts", action="store_true",
+                        help="with --chop, code 0 again with the chopper started crossed")
     options = parser.parse_args()
     env = ngspice.environment()
     vdd = float(env["SIGNOFF_VDD"])
@@ -114,7 +131,14 @@ def main():
         return offset_estimate(folder, vdd)
 
     if options.chop:
-        offset = measure(0)
+        offset = straight = measure(0)
+        if options.both_starts:
+            session.command(f"alterparam {stimulus.CROSSED_START}=1")
+            crossed = measure(0)
+            offset = chopped_offset(straight, crossed)
+            print(f"offset_straight_start_mv = {straight * 1e3:.6g}")
+            print(f"offset_crossed_start_mv = {crossed * 1e3:.6g}")
+            print(f"start_difference_mv = {abs(crossed - straight) * 1e3:.6g}")
         print(f"offset_chopped_mv = {abs(offset) * 1e3:.6g}")
         print(f"offset_chopped_signed_mv = {offset * 1e3:.6g}")
         print(f"retries = {retries}")

@@ -59,7 +59,7 @@ xrz1 ccp cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
 xrz2 ccn cmfb VSS rppd w=1u l=12u $ 3 kohm, zero near the output pole
 
 * power-down: every bias line held at a rail, so that nothing drains
-* through the diodes as the lines decay and the pmos top sources stay off
+* through the diodes as the lines decay
 xpdi_n pdb PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ static logic, minimum for full supply
 xpdi_p pdb PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ static logic, minimum for full supply
 xpd_nbias nbias PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the sink gates at VSS
@@ -67,5 +67,8 @@ xpd_nbc nbc PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the 
 xpd_csb csb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the cmfb tail gates at VSS
 xpd_pbc pbc pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the top cascode gates at VDD
 xpd_cml cml pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the cmfb load gates at VDD
-xpd_topg topg pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it holds the top sources off
+xpd_topg topg pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ holds the top sources off; at VSS the sense pairs would carry current into cmfb
+xpd_topp topp pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, topp would float between the off top source and cascode
+xpd_topn topn pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ matched to xpd_topp
+xpd_nref nref PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, the node would float between two off devices
 .ends

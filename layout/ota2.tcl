@@ -32,6 +32,7 @@ lassign [mosrow n $yb1 {
     xb7 1 6 1  xb5 1.5 0.6 1  xb6 3.3 2 1  xb9 3.3 2 1
     xm5 6 0.6 2  xm3 8 2 6  xm4 8 2 6  xm6 6 0.6 2
     xpdi_n 0.5 0.6 1  xpd_nbias 1 0.6 1  xpd_nbc 1 0.6 1  xpd_csb 1 0.6 1
+    xpd_nref 1 0.6 1
 }] taps1 end1
 
 src xb7 ch0.VSS;    drn xb7 ch0.nbc;    gate xb7 ch1g.nbc
@@ -47,6 +48,7 @@ src xpdi_n ch0.VSS;     drn xpdi_n ch0.pdb;      gate xpdi_n ch1g.PD
 src xpd_nbias ch0.VSS;  drn xpd_nbias ch0.nbias; gate xpd_nbias ch1g.PD
 src xpd_nbc ch0.VSS;    drn xpd_nbc ch0.nbc;     gate xpd_nbc ch1g.PD
 src xpd_csb ch0.VSS;    drn xpd_csb ch0.csb;     gate xpd_csb ch1g.PD
+src xpd_nref ch0.VSS;   drn xpd_nref ch0.nref;   gate xpd_nref ch1g.PD
 
 ptie [expr {$x0 - 1.0}] [expr {$end1 + 1.0}] [expr {$yb1 - 1.0}]
 foreach xt $taps1 { tap $xt [expr {$yb1 - 1.0}] ch0.VSS }
@@ -163,6 +165,7 @@ lassign [mosrow p $yb4 {
     xc10 10 2 1  xc11 10 2 1
     xm9 5 0.5 3  xm7 6 1 3  xm0 10 1 6  xm8 6 1 3  xm10 5 0.5 3
     xpdi_p 1 0.5 1  xpd_pbc 1 0.5 1  xpd_cml 1 0.5 1  xpd_topg 1 0.5 1
+    xpd_topp 1 0.5 1  xpd_topn 1 0.5 1
 }] taps4 end4
 
 src xb8 ch3.VDD;   drn xb8 ch3.pbc;    gate xb8 ch4g.pbc
@@ -182,6 +185,8 @@ src xpdi_p ch3.VDD;    drn xpdi_p ch3.pdb;    gate xpdi_p ch4g.PD
 src xpd_pbc ch3.VDD;   drn xpd_pbc ch3.pbc;   gate xpd_pbc ch4g.pdb
 src xpd_cml ch3.VDD;   drn xpd_cml ch3.cml;   gate xpd_cml ch4g.pdb
 src xpd_topg ch3.VDD;  drn xpd_topg ch3.topg; gate xpd_topg ch4g.pdb
+src xpd_topp ch3.VDD;  drn xpd_topp ch3.topp; gate xpd_topp ch4g.pdb
+src xpd_topn ch3.VDD;  drn xpd_topn ch3.topn; gate xpd_topn ch4g.pdb
 
 ntie [expr {$x0 - 1.0}] [expr {$end4 + 1.0}] [expr {$yb4 - 1.0}]
 foreach xt $taps4 { tap $xt [expr {$yb4 - 1.0}] ch3.VDD }

@@ -5,7 +5,9 @@
 //     next1  = leak1(v1) v1 + settle1(a1 vin - b1 vref D - g v2 + e1 + noise1 n1)
 //     next2  = leak2(v2) v2 + settle2(a2 v1 - b2 vref D + offset2 + noise2 n2)
 //
-// leak(v) = 1 - (a + b) / A(v), with the OTA gain A(v) = A0 (1 - curve v^2).
+// leak(v) = 1 - (a + b) / A(v), with the OTA gain A(v) = A0 (1 - curve v^2)
+// for |v| up to the range the curve was fitted over and held at its value
+// there beyond it.
 // The first integrator's own offset e1 is offset1 + trim1 code. With the
 // chopper running, the part of it inside the chopper changes sign with the
 // chopper state c (+1 straight, -1 crossed):
@@ -15,7 +17,8 @@
 // where the alternating part also holds the jump of the held output at each
 // change of c. The core outputs reverse at each change, and any of the
 // integration time that the reversal takes is reversal1. Each step settles single-pole with time constant tau
-// after slewing at slew, and each output is clipped at its OTA's swing. n1
+// after slewing at slew, and each output is clipped at its OTA's linear
+// output range, swing. n1
 // and n2 are unit Gaussian draws; chopping removes most of ota1's flicker,
 // so its step noise is noise1_chop.
 
@@ -52,6 +55,7 @@ module ragsum_integrators (
     real tau1 = 8.0e-9;
     real slew1 = 100.0e6;
     real swing1 = 2.0;
+    real range1 = 0.8;
 
     // second ota
     real gain2 = 3000.0;
@@ -59,6 +63,7 @@ module ragsum_integrators (
     real tau2 = 8.0e-9;
     real slew2 = 60.0e6;
     real swing2 = 2.0;
+    real range2 = 0.8;
 
     // chopped first ota
     real chop_offset1 = 0.0;
@@ -88,11 +93,13 @@ module ragsum_integrators (
         void'($value$plusargs("tau1=%f", tau1));
         void'($value$plusargs("slew1=%f", slew1));
         void'($value$plusargs("swing1=%f", swing1));
+        void'($value$plusargs("range1=%f", range1));
         void'($value$plusargs("gain2=%f", gain2));
         void'($value$plusargs("curve2=%f", curve2));
         void'($value$plusargs("tau2=%f", tau2));
         void'($value$plusargs("slew2=%f", slew2));
         void'($value$plusargs("swing2=%f", swing2));
+        void'($value$plusargs("range2=%f", range2));
         void'($value$plusargs("chop_offset1=%f", chop_offset1));
         void'($value$plusargs("chop_ripple1=%f", chop_ripple1));
         void'($value$plusargs("chop_trim1=%f", chop_trim1));
@@ -108,9 +115,12 @@ module ragsum_integrators (
         return (v > limit) ? limit : ((v < -limit) ? -limit : v);
     endfunction
 
-    function automatic real gain(real a0, real curve, real v);
-        real a;
-        a = a0 * (1.0 - curve * v * v);
+    // outside the fitted range the curve would fall to the floor of 1,
+    // where the leak folds a clipped output back, so the gain is held
+    function automatic real gain(real a0, real curve, real v, real range);
+        real a, held;
+        held = clip(v, range);
+        a = a0 * (1.0 - curve * held * held);
         return (a < 1.0) ? 1.0 : a;
     endfunction
 
@@ -144,8 +154,8 @@ module ragsum_integrators (
     assign time1 = flipped ? integration_time - reversal1 : integration_time;
     assign step1 = a1 * vin - b1 * vref * decision - g * v2 + error1();
     assign step2 = a2 * v1 - b2 * vref * decision + offset2 + noise2 * n2;
-    assign next1 = clip(v1 * (1.0 - (a1 + b1) / gain(gain1, curve1, v1)) + settle(step1, tau1, slew1, time1), swing1);
-    assign next2 = clip(v2 * (1.0 - (a2 + b2) / gain(gain2, curve2, v2)) + settle(step2, tau2, slew2, integration_time),
+    assign next1 = clip(v1 * (1.0 - (a1 + b1) / gain(gain1, curve1, v1, range1)) + settle(step1, tau1, slew1, time1), swing1);
+    assign next2 = clip(v2 * (1.0 - (a2 + b2) / gain(gain2, curve2, v2, range2)) + settle(step2, tau2, slew2, integration_time),
                         swing2);
 
 endmodule

@@ -26,11 +26,13 @@ class FitError(ValueError):
 # measurements
 
 def gain_curve(vid, vod, level=0.8):
-    """DC gain at zero output, its fall with output and the output swing.
+    """DC gain at zero output, its fall with output and the linear output range.
 
     The gain is the slope of the open-loop transfer. The model writes it as
-    A0 (1 - curve v^2); curve comes from the mean gain at +-level. The swing
-    is the smaller output magnitude at the ends of the sweep.
+    A0 (1 - curve v^2) out to +-level, where curve comes from the mean gain,
+    and holds it there beyond. The swing is the linear output range: from
+    zero out to where the slope first falls below a tenth of A0, the nearer
+    of the two sides, or the end of the sweep.
     """
     vid = np.asarray(vid, dtype=float)
     vod = np.asarray(vod, dtype=float)
@@ -46,8 +48,16 @@ def gain_curve(vid, vod, level=0.8):
         raise FitError(f"gain at zero output is {a0:.3g}")
     a_level = 0.5 * (at(level) + at(-level))
     curve = max(0.0, (1 - a_level / a0) / level ** 2)
-    swing = min(abs(vod[0]), abs(vod[-1]))
-    return {"gain": a0, "curve": curve, "swing": swing}
+    ends = []
+    for side in (1, -1):
+        outward = order[::side]
+        outward = outward[side * vod[outward] > 0]
+        low = outward[slope[outward] < a0 / 10]
+        ends.append(abs(vod[low[0]]) if low.size else abs(vod[outward[-1]]))
+    swing = min(ends)
+    if swing < level:
+        raise FitError(f"the linear output range ends at {swing:.3g} V, inside the fitted +-{level} V")
+    return {"gain": a0, "curve": curve, "swing": swing, "range": level}
 
 
 def noise_terms(frequency, density, band=BAND, white_hz=1e6):
@@ -692,9 +702,9 @@ def parameters(folder, temperature_c):
         "a1": first["a1"], "b1": first["b1"], "g": first["g"], "offset1": first["offset"],
         "a2": second["a2"], "b2": second["b2"], "offset2": second["offset"],
         "vref": stimulus.VREF, "trim1": first["trim1"],
-        "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"],
+        "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"], "range1": ota1["range"],
         "tau1": tau1, "slew1": slew1,
-        "gain2": ota2["gain"], "curve2": ota2["curve"], "swing2": ota2["swing"],
+        "gain2": ota2["gain"], "curve2": ota2["curve"], "swing2": ota2["swing"], "range2": ota2["range"],
         "tau2": tau2, "slew2": slew2,
         "chop_offset1": chop["offset"],
         "chop_ripple1": chop["chop_ripple1"], "chop_trim1": chop["chop_trim1"],

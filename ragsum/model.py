@@ -10,8 +10,9 @@ LOOP = ROOT / "model" / "ragsum_integrators.sv"
 SOURCES = [LOOP, ROOT / "model" / "ragsum_model.sv", ROOT / "model" / "model_tb.sv"]
 REPLAY_SOURCES = [LOOP, ROOT / "model" / "replay_tb.sv"]
 PARAMETERS = ("a1", "b1", "g", "a2", "b2", "offset1", "offset2", "vref", "trim1", "gain1", "curve1", "tau1",
-              "slew1", "swing1", "gain2", "curve2", "tau2", "slew2", "swing2", "chop_offset1", "chop_ripple1",
-              "chop_trim1", "reversal1", "noise1", "noise1_chop", "noise2", "comparator_offset", "integration_time")
+              "slew1", "swing1", "range1", "gain2", "curve2", "tau2", "slew2", "swing2", "range2", "chop_offset1",
+              "chop_ripple1", "chop_trim1", "reversal1", "noise1", "noise1_chop", "noise2", "comparator_offset",
+              "integration_time")
 
 
 class ModelError(RuntimeError):

@@ -69,14 +69,20 @@ def trim_parameter(bit):
     return f"trim_bit{bit}"
 
 
-def chopper_start(instance, prefix=""):
+CROSSED_START = "chop_crossed"
+
+
+def chopper_start(instance, prefix="", parameter=None):
     """.ic line that starts the clock generator's chopper flip-flop and phases straight.
 
     prefix leads the names of the nets that carry the chopper phases. The
-    operating point is taken in phase 1, where the master latch holds.
+    operating point is taken in phase 1, where the master latch holds. With
+    parameter, the start is crossed where that parameter is 1, so that a
+    session can invert it by alterparam.
     """
+    high, low = ("{vdd}", "0") if parameter is None else (f"{{vdd*(1-{parameter})}}", f"{{vdd*{parameter}}}")
     phases = " ".join(f"v({prefix}{name})={level}" for name, level in
-                      (("chs", "{vdd}"), ("chsb", "0"), ("chx", "0"), ("chxb", "{vdd}"),
-                       ("chso", "{vdd}"), ("chsob", "0"), ("chxo", "0"), ("chxob", "{vdd}")))
-    return (f".ic v({instance}.chm)={{vdd}} v({instance}.chmb)=0 v({instance}.chq)=0 v({instance}.chqb)={{vdd}}\n"
-            f".ic {phases}")
+                      (("chs", high), ("chsb", low), ("chx", low), ("chxb", high),
+                       ("chso", high), ("chsob", low), ("chxo", low), ("chxob", high)))
+    return (f".ic v({instance}.chm)={high} v({instance}.chmb)={low} v({instance}.chq)={low} "
+            f"v({instance}.chqb)={high}\n.ic {phases}")

@@ -15,9 +15,27 @@ def test_gain_curve_of_a_soft_limiter():
     vid, vod = tanh_amplifier(3000, 2.3)
     result = fit.gain_curve(vid, vod)
     assert result["gain"] == pytest.approx(3000, rel=0.01)
-    assert result["swing"] == pytest.approx(2.3, rel=0.01)
-    # d/dx tanh = 1 - tanh^2, so the gain at 0.8 V is 1 - (0.8/2.3)^2 of A0
+    # d/dx tanh = 1 - tanh^2, so the gain at 0.8 V is 1 - (0.8/2.3)^2 of A0,
+    # and it falls to a tenth of A0 at sqrt(0.9) of the limit
     assert result["curve"] == pytest.approx(1 / 2.3 ** 2, rel=0.02)
+    assert result["swing"] == pytest.approx(2.3 * math.sqrt(0.9), rel=0.01)
+    assert result["range"] == 0.8
+
+
+def test_linear_range_is_the_nearer_side():
+    vid = np.linspace(-0.01, 0.01, 4001)
+    for upper, lower in ((1.2, 2.0), (2.0, 1.2)):
+        vod = np.where(vid > 0, upper * np.tanh(3000 * vid / upper), lower * np.tanh(3000 * vid / lower))
+        assert fit.gain_curve(vid, vod)["swing"] == pytest.approx(1.2 * math.sqrt(0.9), rel=0.01)
+
+
+def test_linear_range_inside_the_fitted_range_fails():
+    # the gain falls from 3000 to 100 at 0.5 V, inside the 0.8 V of the fit
+    vid = np.linspace(-0.01, 0.01, 4001)
+    knee = 0.5 / 3000
+    vod = np.where(np.abs(vid) < knee, 3000 * vid, np.sign(vid) * (0.5 + 100 * (np.abs(vid) - knee)))
+    with pytest.raises(fit.FitError):
+        fit.gain_curve(vid, vod)
 
 
 def test_gain_curve_offset_sweep_keeps_the_gain():

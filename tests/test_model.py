@@ -10,8 +10,8 @@ CASES = Path(__file__).parent / "cases"
 
 # an ideal loop: the plan's coefficients, no resonator, noise or offsets
 IDEAL = {"a1": 0.37, "b1": 0.37, "g": 0.0, "a2": 0.40, "b2": 0.30, "offset1": 0.0, "offset2": 0.0,
-         "vref": 1.0, "trim1": 0.0, "gain1": 1e9, "curve1": 0.0, "tau1": 1e-9, "slew1": 1e12, "swing1": 10.0,
-         "gain2": 1e9, "curve2": 0.0, "tau2": 1e-9, "slew2": 1e12, "swing2": 10.0, "chop_offset1": 0.0,
+         "vref": 1.0, "trim1": 0.0, "gain1": 1e9, "curve1": 0.0, "tau1": 1e-9, "slew1": 1e12, "swing1": 10.0, "range1": 0.8,
+         "gain2": 1e9, "curve2": 0.0, "tau2": 1e-9, "slew2": 1e12, "swing2": 10.0, "range2": 0.8, "chop_offset1": 0.0,
          "chop_ripple1": 0.0, "chop_trim1": 0.0, "reversal1": 0.0, "noise1": 0.0, "noise1_chop": 0.0, "noise2": 0.0,
          "comparator_offset": 0.0, "integration_time": 92e-9}
 
@@ -223,3 +223,21 @@ def test_each_changed_model_misses_its_step_limits(recorded, change, integrator)
     for statistic in ("rms", "peak"):
         key = f"step_{integrator}_{statistic}_uv"
         assert figures[key] > limits[key], (name, figures)
+
+
+def test_overload_pins_the_first_integrator_at_its_swing(executable, tmp_path):
+    # the extracted ota1 at slow: 72.4 dB at zero, curve 0.588 per V^2 fitted
+    # at 0.8 V, whose gain would reach its floor at 1.30 V
+    parameters = dict(IDEAL, gain1=4200.0, curve1=0.588, range1=0.8, swing1=1.2, gain2=2500.0, curve2=0.5,
+                      range2=0.8, swing2=1.4)
+    _, v1, _ = model.run(executable, parameters, tmp_path, "overload", 200, level=1.5)
+    held = np.abs(v1[100:])
+    assert held.max() == pytest.approx(1.2, abs=1e-9)
+    assert np.mean(held > 1.19) > 0.9
+    # with the swing at the rails the held gain still reaches it, where the
+    # curve alone folds back near 1.3 V
+    rails = dict(parameters, swing1=2.3)
+    _, v1, _ = model.run(executable, rails, tmp_path, "rails", 200, level=1.5)
+    assert np.abs(v1[100:]).max() == pytest.approx(2.3, abs=1e-9)
+    _, v1, _ = model.run(executable, dict(rails, range1=10.0), tmp_path, "folded", 200, level=1.5)
+    assert np.abs(v1[100:]).max() < 1.6
