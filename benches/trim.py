@@ -8,7 +8,7 @@ chopper runs and the offset at code 0 is printed as offset_chopped_mv,
 with no search, because the trim current is chopped with the OTA's own
 offset. With --both-starts the same session runs code 0 again with the
 chopper started crossed, and the larger of the two offsets is taken where
-they differ by more than START_SPREAD.
+they differ by more than 0.05 mV.
 """
 
 import argparse
@@ -36,10 +36,6 @@ VECTORS = " ".join(f"v({name})" for name in SIGNALS)
 # repeated at the limit that served it.
 STEP_LIMITS_NS = (0.5, 0.4, 0.3)
 
-# in the shorted loop the decisions alternate in step with the chopper, so
-# each kind of chopper change always meets the same V1; a start of the other
-# kind that moves the offset by more than this is taken when it is larger
-START_SPREAD = 0.05e-3
 
 
 def stop_ns():
@@ -92,13 +88,6 @@ def offset_estimate(folder, vdd):
     return raw + estimate.gain_correction(v1[1:].mean(), gain, CS1, CD1)
 
 
-def chopped_offset(straight, crossed, spread=START_SPREAD):
-    """The offset of the straight start, or the crossed one where it is larger by more than spread."""
-    if abs(crossed - straight) > spread and abs(crossed) > abs(straight):
-        return crossed
-    return straight
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--chop", action="store_true", help="chopper running, offset at code 0 only")
@@ -135,7 +124,7 @@ def main():
         if options.both_starts:
             session.command(f"alterparam {stimulus.CROSSED_START}=1")
             crossed = measure(0)
-            offset = chopped_offset(straight, crossed)
+            offset = trim.chopped_offset(straight, crossed)
             print(f"offset_straight_start_mv = {straight * 1e3:.6g}")
             print(f"offset_crossed_start_mv = {crossed * 1e3:.6g}")
             print(f"start_difference_mv = {abs(crossed - straight) * 1e3:.6g}")

@@ -10,8 +10,21 @@ from dataclasses import dataclass, field
 LOWEST, HIGHEST = -16, 15
 
 
+# in the shorted loop the decisions alternate in step with the chopper, so
+# each kind of chopper change always meets the same V1; a start of the other
+# kind that moves the offset by more than this is taken when it is larger
+START_SPREAD = 0.05e-3
+
+
 class TrimError(RuntimeError):
     pass
+
+
+def chopped_offset(straight, crossed, spread=START_SPREAD):
+    """The offset of the straight start, or the crossed one where they differ by more than spread and it is larger."""
+    if abs(crossed - straight) > spread and abs(crossed) > abs(straight):
+        return crossed
+    return straight
 
 
 def code_bits(code):

@@ -1,5 +1,6 @@
 import pytest
 
+from ragsum import trim
 from ragsum.trim import TrimError, code_bits, search
 
 
@@ -97,3 +98,10 @@ def test_dead_trim_fails():
 def test_nan_estimate_fails():
     with pytest.raises(TrimError):
         search(lambda code: float("nan"))
+
+
+def test_chopped_offset_takes_the_larger_start_only_past_the_spread():
+    assert trim.chopped_offset(0.10e-3, -0.20e-3) == -0.20e-3
+    assert trim.chopped_offset(-0.20e-3, 0.10e-3) == -0.20e-3
+    assert trim.chopped_offset(0.10e-3, 0.14e-3) == 0.10e-3
+    assert trim.chopped_offset(0.14e-3, 0.10e-3) == 0.14e-3
