@@ -65,7 +65,7 @@ xload vdd 0 v2p v2n p1 dl dlb comparator
 .ic v(chs)={vdd} v(chsb)=0 v(chx)=0 v(chxb)={vdd} v(chso)={vdd} v(chsob)=0 v(chxo)=0 v(chxob)={vdd}
 
 .control
-save v(vdd) v(v1p) v(v1n) v(p1) v(p1e) v(p2) v(p2e) v(d) v(chs)
+save v(vdd) v(v1p) v(v1n) v(sum1p) v(sum1n) v(p1) v(p1e) v(p2) v(p2e) v(d) v(chs) v(chop)
 tran 0.1n 1770n
 let half = mean(v(vdd))/2
 let v1 = v(v1p) - v(v1n)
@@ -107,6 +107,28 @@ meas tran hlow min v1 from=$&tholdwin to=$&tholdend
 meas tran hpeak max v1 from=$&tp1 to=$&tholdend
 meas tran hdip min v1 from=$&tp1 to=$&tholdend
 
+* two hold phases before the step, each with a chopper change when chop = 1:
+* the charge left on ci1, as V1 plus the summing-node difference, from the
+* fall of p2e to the end of the hold. The summing nodes follow ota1's offset,
+* which reverses with the chopper, and V1 with them, but ci1 keeps only what
+* the switches put there.
+let q1 = v1 + v(sum1p) - v(sum1n)
+meas tran tfa when v(p2e)=$&half fall=3
+meas tran tea when v(p1e)=$&half fall=4
+meas tran tfb when v(p2e)=$&half fall=4
+meas tran teb when v(p1e)=$&half fall=5
+let tca = tfa + 20e-9
+let tcb = tfb + 20e-9
+meas tran v1fa find q1 at=$&tfa
+meas tran v1ea find q1 at=$&tea
+meas tran v1fb find q1 at=$&tfb
+meas tran v1eb find q1 at=$&teb
+meas tran levela find v(chs) at=$&tca
+meas tran levelb find v(chs) at=$&tcb
+meas tran chopping find v(chop) at=1n
+let holda = (v1ea - v1fa) * 1e6
+let holdb = (v1eb - v1fb) * 1e6
+
 let stepv = vsettled - vstart
 let deviation = abs(vhigh - vsettled)
 if abs(vsettled - vlow) > deviation
@@ -132,5 +154,16 @@ echo "d_in_phase = $&dlevel"
 echo "chopper_flipped = $&flipped"
 echo "hold_drift_pct = $&drift"
 echo "hold_disturbance_v = $&reversal"
+if chopping > half
+  if levela > levelb
+    echo "hold_step_to_straight_uv = $&holda"
+    echo "hold_step_to_crossed_uv = $&holdb"
+  else
+    echo "hold_step_to_straight_uv = $&holdb"
+    echo "hold_step_to_crossed_uv = $&holda"
+  end
+else
+  echo "hold_step_at_rest_uv = $&holda"
+end
 .endc
 .end

@@ -45,7 +45,7 @@ def toggle_cycle(seed=TOGGLE_SEED):
 
 def body(cycles, sine=False, chop=False, toggle=None, step_ns=STEP_LIMITS_NS[0]):
     stop = stimulus.rising_edge_ns(cycles) + 100
-    # chop changes in the middle of phase 1, away from the fall of p1e that samples it
+    # chop changes in the middle of phase 1, away from the fall of p2e that samples it
     toggle_ns = None if toggle is None else stimulus.rising_edge_ns(toggle) + 50
     if sine:
         sources = stimulus.sources(0.5, sine_hz=sine_hertz(cycles), chop=chop, toggle_ns=toggle_ns)
