@@ -14,8 +14,9 @@ power-down: VDD pin current, IBIAS pin, DOUT and node excursion
 * pins as in the modulator bench, quarter-scale input. VDD reaches 90% at
 * 0.9 us, and the start-up condition holds about 0.25 us later (startup
 * bench). PD rises at 1.65 us, after two more cycles, and the IBIAS source
-* with its own supply goes off with it. The clock swings to the ramping
-* supply.
+* with its own supply goes off with it. PD falls again at 13.7 us, and the
+* first microsecond of the wake-up is searched for excursions as well. The
+* clock swings to the ramping supply.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vinp inp_src 0 1.775
 rinp inp_src vinp 1k
@@ -30,9 +31,9 @@ rvcm vcm_src vcm 1k
 vphase phase 0 pulse(0 1 49n 2n 2n 98n 200n)
 bclk clk_src 0 v=v(vdd)*v(phase)
 rclk clk_src clk 100
-vpd pd 0 pwl(0 0 1650n 0 1652n {vdd})
-vbias bias_supply 0 pwl(0 0 1u {vdd} 1650n {vdd} 1652n 0)
-ibias bias_supply ibias pwl(0 0 1u 10u 1650n 10u 1652n 0)
+vpd pd 0 pwl(0 0 1650n 0 1652n {vdd} 13.7u {vdd} 13.702u 0)
+vbias bias_supply 0 pwl(0 0 1u {vdd} 1650n {vdd} 1652n 0 13.7u 0 13.702u {vdd})
+ibias bias_supply ibias pwl(0 0 1u 10u 1650n 10u 1652n 0 13.7u 0 13.702u 10u)
 rbias bias_supply ibias 10meg
 vchop chop 0 0
 vt t0 0 0
@@ -47,7 +48,7 @@ cdout dout 0 2p
 * saved point costs a few kilobytes.
 .control
 set filetype=binary
-tran 0.5n 13.7u 1.66u 10n uic
+tran 0.5n 14.7u 1.66u 10n uic
 meas tran ipd avg i(vdd) from=11.7u to=13.7u
 meas tran ipd_first avg i(vdd) from=11.7u to=12.7u
 meas tran ipd_second avg i(vdd) from=12.7u to=13.7u

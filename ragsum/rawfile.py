@@ -75,6 +75,17 @@ def node_excursions(vectors, supply, ground=0.0):
     return beyond
 
 
+def between(vectors, start, stop):
+    """The vectors over start <= time <= stop, with their time vector."""
+    times = [values for kind, values in vectors.values() if kind == "time"]
+    if len(times) != 1:
+        raise RawError("no time vector, or more than one")
+    keep = (times[0] >= start) & (times[0] <= stop)
+    if not np.any(keep):
+        raise RawError(f"no point from {start:.4g} to {stop:.4g} s")
+    return {name: (kind, values[keep]) for name, (kind, values) in vectors.items()}
+
+
 def excursion(vectors, supply, ground=0.0):
     """Largest excursion of any node voltage above supply or below ground, as (volts, node)."""
     beyond = node_excursions(vectors, supply, ground)

@@ -87,3 +87,17 @@ def test_reads_an_ngspice_file(tmp_path):
     assert 0.993 < vectors["v(b)"][1].max() < 0.998
     assert rawfile.excursion(vectors, 1.0) == (pytest.approx(0.0, abs=1e-12), "v(a)")
     assert vectors["time"][1][-1] == pytest.approx(20e-9)
+
+
+def test_between_keeps_the_window_and_fails_outside_it():
+    vectors = {"time": ("time", np.array([0.0, 1.0, 2.0, 3.0])),
+               "v(a)": ("voltage", np.array([0.0, 3.5, 0.0, -0.3]))}
+    early = rawfile.between(vectors, 0.0, 1.5)
+    assert list(early["v(a)"][1]) == [0.0, 3.5]
+    assert rawfile.excursion(early, 3.3) == (pytest.approx(0.2), "v(a)")
+    late = rawfile.between(vectors, 2.5, 3.0)
+    assert rawfile.excursion(late, 3.3) == (pytest.approx(0.3), "v(a)")
+    with pytest.raises(rawfile.RawError):
+        rawfile.between(vectors, 5.0, 6.0)
+    with pytest.raises(rawfile.RawError):
+        rawfile.between({"v(a)": ("voltage", np.zeros(2))}, 0.0, 1.0)
