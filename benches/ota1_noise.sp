@@ -18,7 +18,12 @@ cinp dp inp 1
 cinn dn inn 1
 lfbp outn inp 1e9
 lfbn outp inn 1e9
-xdut vdd 0 inp inn outp outn vcm iref trimp trimn 0 ota1
+
+* the input chopper's closed switches, as xchin_sp and xchin_sn of the first
+* network, in series with the inputs in either mode
+xchp inp vdd inpc 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xchn inn vdd innc 0 sg13_hv_nmos w=12u l=0.45u ng=1
+xdut vdd 0 inpc innc outp outn vcm iref trimp trimn 0 ota1
 
 xlp outp 0 cap_cmim w=20u l=20u
 xln outn 0 cap_cmim w=20u l=20u

@@ -292,6 +292,14 @@ def _network_instance(name, integrator, ports, phase):
                       f"ropen{name} open{name} 0 1g"])
 
 
+def _series_switches(cell):
+    """ota1's closed input-chopper switches in series with its inputs, whose noise it carries in either mode."""
+    if cell != "ota1":
+        return ""
+    return ("xchp inp vdd inpc 0 sg13_hv_nmos w=12u l=0.45u ng=1\n"
+            "xchn inn vdd innc 0 sg13_hv_nmos w=12u l=0.45u ng=1")
+
+
 def _ota_deck(cell):
     """DC sweep, .noise and small-signal runs of one OTA and its integrator's network.
 
@@ -326,7 +334,8 @@ cinp dp inp 1
 cinn dn inn 1
 lfbp outn inp 1e9
 lfbn outp inn 1e9
-xdut vdd 0 inp inn outp outn vcm {noise_pins} {cell}
+{_series_switches(cell)}
+xdut vdd 0 {"inpc innc" if cell == "ota1" else "inp inn"} outp outn vcm {noise_pins} {cell}
 xlp outp 0 cap_cmim w=20u l=20u
 xln outn 0 cap_cmim w=20u l=20u
 
