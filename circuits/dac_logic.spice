@@ -38,16 +38,4 @@ xndp DN dni VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ four switch gates, about 0.1
 xndn DN dni VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ four switch gates, about 0.1 pf, in 1 ns
 xncp DNB dnt VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ matched to the true driver
 xncn DNB dnt VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ matched to the true driver
-
-* wire loads
-xw1 gpn VSS cparasitic c=2f
-xw2 gnn VSS cparasitic c=2f
-xw3 gp VSS cparasitic c=2f
-xw4 gn VSS cparasitic c=2f
-xw5 apm VSS cparasitic c=1f
-xw6 bnm VSS cparasitic c=1f
-xw7 dpi VSS cparasitic c=3f
-xw8 dpt VSS cparasitic c=3f
-xw9 dni VSS cparasitic c=3f
-xw10 dnt VSS cparasitic c=3f
 .ends

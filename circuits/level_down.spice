@@ -12,10 +12,4 @@ xbp bx tx DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 $ sharpens the slow rise of t
 xbn bx tx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sharpens the slow rise of tx
 xop OUT bx DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 $ flip-flop d input and the wire to it
 xon OUT bx VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ flip-flop d input and the wire to it
-
-* wire loads
-xw1 rx VSS cparasitic c=3f
-xw2 tx VSS cparasitic c=2f
-xw3 bx VSS cparasitic c=2f
-xw4 OUT VSS cparasitic c=3f
 .ends

@@ -9,7 +9,4 @@ xan db D nand_mid VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ series pair, twice the inv
 xand nand_mid pdb VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ series pair, twice the inverter's width
 xbp DOUT db VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 $ 2 pf in about 5 ns at the slow corner
 xbn DOUT db VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 $ 2 pf in about 5 ns at the slow corner
-xw1 db VSS cparasitic c=3f
-xw2 DOUT VSS cparasitic c=10f
-xw3 pdb VSS cparasitic c=2f
 .ends

@@ -42,15 +42,16 @@ proc newcell {name} {
 }
 
 # only top gate contacts, so that source and drain leave at the bottom.
+# The thin-oxide devices (flavour lv) come out with the same geometry.
 # With these settings the generator puts the metal2 of the source and drain
 # stripes 0.065 um below the active area, the gate strap 0.19 um above it,
 # and the stripes at the gate length plus 0.38 um.
-proc mos {name kind w l nf x yb} {
+proc mos {name kind w l nf x yb {flavour hv}} {
     global dev
     newcell $name
-    set defaults [sg13g2::sg13_hv_${kind}mos_defaults]
+    set defaults [sg13g2::sg13_${flavour}_${kind}mos_defaults]
     set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 doports 0]
-    sg13g2::sg13_hv_${kind}mos_draw [dict merge $defaults $params]
+    sg13g2::sg13_${flavour}_${kind}mos_draw [dict merge $defaults $params]
     set cy [expr {$yb + $w / 2.0 + 0.065}]
     place $name $x $cy
     set dev($name) [dict create x $x yb $yb w $w l $l nf $nf pitch [expr {$l + 0.38}] \
@@ -123,14 +124,16 @@ proc trunk {x keys {ytop ""}} {
     rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
 }
 
-proc ptie {x1 x2 y} {
+# ties of flavour lv keep the thick-oxide marker off thin-oxide devices
+proc ptie {x1 x2 y {flavour hv}} {
     box [snap $x1]um [snap [expr {$y - 0.15}]]um [snap $x2]um [snap [expr {$y + 0.15}]]um
-    sg13g2::hvsubconn_draw
+    if {$flavour eq "lv"} { sg13g2::subconn_draw } else { sg13g2::hvsubconn_draw }
 }
 
-proc ntie {x1 x2 y} {
-    rect hvnsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect hvnsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+proc ntie {x1 x2 y {flavour hv}} {
+    set prefix [expr {$flavour eq "lv" ? "" : "hv"}]
+    rect ${prefix}nsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
+    rect ${prefix}nsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
 }
 
