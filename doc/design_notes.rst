@@ -1144,3 +1144,165 @@ Read back after the run at f46d0c0, left for the next change:
   follow.
 * benches/wake_up_post.py finds the fall of PD once more after wake_time
   has found it.
+
+DAC logic, output buffer and level shifter layouts
+--------------------------------------------------
+
+dac_logic, out_buffer and level_down are drawn from the kit's generators as
+one row of nmos under one row of pmos, with a substrate tie under the nmos
+row and an n-well tie under the pmos row, in the manner of the comparator.
+The nmos and pmos of each gate share a column, the gate tracks lie above
+each row and the source and drain tracks below it, and metal4 trunks in the
+gaps join a net's tracks.
+
+In dac_logic the DN half is the DP half moved to the right, on the same
+tracks and with its trunks at the same places. Each half runs nand,
+inverter, predriver, pass gate, drive and complement from left to right, so
+each drive stands next to its complement and dpi and dpt reach their
+drives over the same distance.
+
+level_down has devices on two supplies. The receiver's pmos sits in an
+n-well on VDD, and the translating pmos and the thin-oxide output stage in
+one n-well on DVDD, 3 um from the first (the kit asks for 1.8 um between
+wells on different nets). The thin-oxide devices have ties of their own and
+lie 4 um from any thick-oxide diffusion, so the thick-oxide layer that Magic
+grows around the sg13_hv devices stays off them. LVS reads the receiver's
+bulk on VDD and the translating pmos's on DVDD, as in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Own row
+     - Limit
+   * - dac_logic
+     - 1,419 um²
+     - dac_logic_skew, larger skew between the VDD/2 crossings of DP and
+       DPB and of DN and DNB at both edges of phase 2
+     - 1 ns
+   * - out_buffer
+     - 438 um²
+     - out_buffer_delay, larger of the delays from D to DOUT at VDD/2 into
+       2 pF
+     - 5 ns
+   * - level_down
+     - 478 um²
+     - level_down_delay on the block alone
+     - 10 ns
+
+Both halves of a DAC switch must be open before phase 1 closes the reset
+switches, 3 ns after phase 2 falls. A third of that is allowed between the
+two halves, which leaves the rest for the drives' delay from phase 2
+(1.24 ns at slow, schematic). The bench loads each drive with the gates of
+the DAC switches of both integrators, written as kit devices whose
+channels are held at the reference that they pass. D reaches the
+decimator's flip-flop through the buffer and the level shifter within the
+10 ns of level_down_delay, well inside the 80 ns before the decimator
+samples, and the buffer takes half of it. The level shifter's own bench
+drives IN with a 4 ns ramp (3.2 ns from 10 to 90%, against the buffer's
+2.7 ns at slow on the schematic) and loads OUT with the kit's flip-flop and
+20 fF, as the level_down bench does.
+
+Two faults came up in level_down, both found by `signoff extract` and
+`signoff run signoff/level_down.toml`:
+
+* LVS failed because the script's column procedure took one length for the
+  nmos and the pmos, so the two thick-oxide pmos were drawn at 0.6 um
+  against 0.5 um. Each device now takes its own length.
+* DRC then failed M2.b (16 places) and V1.b (4 places) at the thin-oxide
+  gates. At 0.13 um the source and drain stripes lie 0.255 um either side
+  of the gate contact, and the gate's via and metal2 came within 0.11 um of
+  the stripes' metal2. The gate of a thin-oxide device now goes up half a
+  micron on metal1 before its via.
+
+The three configurations then ended SIGNOFF PASS. Every row of
+signoff/ragsum.toml on a short bench that holds one of the blocks was run
+at the four corners, first with the three schematics and their wire loads
+(before the loads were removed), then with the three blocks extracted, the
+other drawn blocks extracted in both (design runs, `signoff sim`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bench
+     - Limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - dac_logic_skew, dac_logic
+     - at most 1 ns
+     - 0.039, 0.054
+     - 0.022, 0.045
+     - 0.047, 0.058
+     - 0.033, 0.048
+   * - out_buffer_delay, out_buffer
+     - at most 5 ns
+     - 1.63, 1.54
+     - 2.40, 2.26
+     - 1.22, 1.16
+     - 1.72, 1.62
+   * - level_down_delay, level_down
+     - at most 10 ns
+     - 0.730, 0.765
+     - 1.230, 1.279
+     - 0.450, 0.474
+     - 1.085, 1.169
+   * - level_down_delay, level_down_alone
+     - at most 10 ns
+     - 0.847, 0.888
+     - 1.311, 1.364
+     - 0.536, 0.569
+     - 1.167, 1.252
+   * - level_down_margin, level_down
+     - at least 60 ns
+     - 76.67, 76.75
+     - 75.50, 75.53
+     - 77.23, 77.29
+     - 76.31, 76.29
+   * - level_down_high, level_down
+     - at least 90%
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+   * - level_down_low, level_down
+     - at most 10%
+     - 4.8e-6, 4.8e-6
+     - 8.0e-5, 8.0e-5
+     - 2.6e-6, 2.5e-6
+     - 4.2e-6, 4.2e-6
+   * - level_down_static, level_down
+     - at most 1000 pA
+     - 0.46, 0.21
+     - 33.0, 32.8
+     - 3.5, 1.1
+     - 0.019, 0.028
+   * - int1_settling, int1_settling
+     - at most 0.1%
+     - 0.000674, 0.000674
+     - 0.0456, 0.0456
+     - 0.000269, 0.000269
+     - 0.00229, 0.00229
+   * - int1_settling_chop, int1_settling
+     - at most 0.1%
+     - 0.000674, 0.000674
+     - 0.0431, 0.0433
+     - 0.000674, 0.000539
+     - 0.00135, 0.00121
+   * - int1_hold_chop, int1_settling
+     - at most 0.1%
+     - 0, 0.000135
+     - 0.000135, 0.000135
+     - 0, 0
+     - 0, 0.000135
+
+Each cell gives the schematic value, then the extracted one. The extracted
+out_buffer is 5 to 6% faster than its schematic and the extracted level
+shifter 4 to 8% slower. The long benches that hold the blocks (modulator,
+trim, chop_offset, startup, wake_up, power_down, model) were not run with
+them extracted. Single runs at tt took 44 s for dac_logic, 8 s for
+out_buffer, 32 s for level_down, 27 s for level_down_alone and 279 s and
+294 s for int1_settling with CHOP low and high, on a machine shared with
+other work.
