@@ -42,10 +42,10 @@ proc newcell {name} {
 }
 
 # only top gate contacts, so that source and drain leave at the bottom.
-# The thin-oxide devices (flavour lv) come out with the same geometry.
 # With these settings the generator puts the metal2 of the source and drain
 # stripes 0.065 um below the active area, the gate strap 0.19 um above it,
-# and the stripes at the gate length plus 0.38 um.
+# and the stripes at the gate length plus 0.38 um, for thin-oxide devices
+# (flavour lv) too.
 proc mos {name kind w l nf x yb {flavour hv}} {
     global dev
     newcell $name
