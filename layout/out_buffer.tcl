@@ -18,8 +18,9 @@ below p $yb2 {VDD pdb db DOUT}
 above pg [expr {$yb2 + 7.1}] {PD pdb D db}
 
 # one column for each gate input, nmos below pmos: nmos name, width and
-# fingers, then the same for the pmos
+# fingers, then the same for the pmos, - where the column has none
 set columns {
+    xhold 0.5 1 - 0 0
     xpdn 0.5 1  xpdp 1 1
     xand 2 1    xapd 2 1
     xan 2 1     xap 2 1
@@ -29,10 +30,10 @@ set x $x0
 set taps {}
 foreach {nname wn nfn pname wp nfp} $columns {
     lappend taps [expr {$x - $gap / 2.0}]
-    set span [expr {max([width 0.6 $nfn], [width 0.5 $nfp])}]
+    set span [expr {$pname eq "-" ? [width 0.6 $nfn] : max([width 0.6 $nfn], [width 0.5 $nfp])}]
     set xc [expr {$x + $span / 2.0}]
     mos $nname n $wn 0.6 $nfn $xc $yb1
-    mos $pname p $wp 0.5 $nfp $xc $yb2
+    if {$pname ne "-"} { mos $pname p $wp 0.5 $nfp $xc $yb2 }
     set x [expr {$x + $span + $gap}]
 }
 set end [expr {$x - $gap}]
@@ -40,9 +41,10 @@ lappend taps [expr {$end + $gap / 2.0}]
 
 src xpdn n.VSS;       drn xpdn n.pdb;   gate xpdn ng.PD
 src xpdp p.VDD;       drn xpdp p.pdb;   gate xpdp pg.PD
-src xand n.VSS;       drn xand n.nand_mid;  gate xand ng.pdb
+src xhold n.VSS;      drn xhold n.nand_mid; gate xhold ng.PD
+src xand n.nand_mid;  drn xand n.db;    gate xand ng.pdb
 src xapd p.VDD;       drn xapd p.db;    gate xapd pg.pdb
-src xan n.nand_mid;   drn xan n.db;     gate xan ng.D
+src xan n.VSS;        drn xan n.nand_mid;   gate xan ng.D
 src xap p.VDD;        drn xap p.db;     gate xap pg.D
 src xbn n.VSS;        drn xbn n.DOUT;   gate xbn ng.db
 src xbp p.VDD;        drn xbp p.DOUT;   gate xbp pg.db
@@ -56,12 +58,12 @@ foreach xt $taps {
 rect nwell [expr {$x0 - 2.0}] [expr {$yb2 - 2.0}] [expr {$end + 2.0}] [expr {$yb2 + 7.0}]
 
 # trunks in the gaps next to the devices that each net joins
-lassign $taps gap0 gap1 gap2 gap3 gap4
+lassign $taps gap0 gap1 gap2 gap3 gap4 gap5
 trunk [expr {$gap0 - 0.5}] {ng.PD pg.PD}
-trunk $gap1 {n.pdb ng.pdb p.pdb pg.pdb}
-trunk $gap2 {ng.D pg.D}
-trunk $gap3 {n.db ng.db p.db pg.db}
-trunk [expr {$gap4 + 0.5}] {n.DOUT p.DOUT}
+trunk $gap2 {n.pdb ng.pdb p.pdb pg.pdb}
+trunk $gap3 {ng.D pg.D}
+trunk $gap4 {n.db ng.db p.db pg.db}
+trunk [expr {$gap5 + 0.5}] {n.DOUT p.DOUT}
 
 # tracks, then a label on every net at its left end
 paint_tracks
