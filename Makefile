@@ -51,11 +51,13 @@ slow_ramp:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN = ota1 ota2 comparator int1_network
+DRAWN = ota1 ota2 comparator int1_network bias trim_dac
 # blocks with rppd, whose resistor areas get the EXTBlock layer
 RESISTORS = ota1 ota2
 
-# magic carries on past a script error, so a stale layout is removed first
+# magic carries on past a script error, so a stale layout is removed first.
+# draws.py holds every merged netlist to one device for each schematic
+# transistor, so that mismatch is drawn as in the schematic.
 layout:
 	mkdir -p build
 	set -e; for cell in $(DRAWN); do \
@@ -66,6 +68,7 @@ layout:
 		$(PYTHON) layout/rules.py build/$$cell.gds $$cell; \
 		signoff extract signoff/$$cell.toml $$cell; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/$${cell}_merged.spice; \
+		$(PYTHON) layout/draws.py circuits/$$cell.spice build/$${cell}_merged.spice $$cell; \
 	done
 
 picture: layout

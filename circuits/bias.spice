@@ -28,12 +28,4 @@ xmid_ref ref_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds
 xmid_ota1 ota1_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
 xmid_ota2 ota2_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
 xmid_trim trim_mid PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small, it only holds the node at VSS
-
-* wire loads
-xc_gate IBIAS VSS cparasitic c=20f
-xc_ref ref_mid VSS cparasitic c=2f
-xc_ota1 ota1_mid VSS cparasitic c=2f
-xc_ota2 ota2_mid VSS cparasitic c=2f
-xc_trim trim_mid VSS cparasitic c=2f
-xc_pdb pdb VSS cparasitic c=5f
 .ends

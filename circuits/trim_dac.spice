@@ -72,23 +72,4 @@ xhold1 u1 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the n
 xhold2 u2 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
 xhold3 u3 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
 xhold4 u4 pdb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ small, it only holds the node at VDD
-
-* wire loads
-xc_iref IREF VSS cparasitic c=30f
-xc_ref ref_mid VSS cparasitic c=3f
-xc_bit0 bit0 VSS cparasitic c=2f
-xc_bit1 bit1 VSS cparasitic c=3f
-xc_bit2 bit2 VSS cparasitic c=4f
-xc_bit3 bit3 VSS cparasitic c=6f
-xc_bit4 bit4 VSS cparasitic c=10f
-xc_t0n T0_n VSS cparasitic c=2f
-xc_t0b T0_b VSS cparasitic c=2f
-xc_t1n T1_n VSS cparasitic c=2f
-xc_t1b T1_b VSS cparasitic c=2f
-xc_t2n T2_n VSS cparasitic c=2f
-xc_t2b T2_b VSS cparasitic c=2f
-xc_t3n T3_n VSS cparasitic c=2f
-xc_t3b T3_b VSS cparasitic c=2f
-xc_t4n T4_n VSS cparasitic c=2f
-xc_t4b T4_b VSS cparasitic c=2f
 .ends
