@@ -69,6 +69,8 @@ BLOCKS = {
     "ota2": "The second OTA with its common-mode feedback and bias mirrors",
     "comparator": "The StrongARM comparator with its SR latch",
     "int1_network": "The first integrator's sampling, DAC and chopper switches with Cs1, Cd1 and Ci1 of both sides",
+    "bias": "The bias block with the mirrors of IBIAS for ota1, ota2 and the trim DAC",
+    "trim_dac": "The trim DAC with its unit array, steering switches and code inverters",
 }
 
 PINS = [
@@ -512,7 +514,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ragsum.toml")
     parser.add_argument("--layout-config", nargs="+", default=["signoff/ota1.toml", "signoff/ota2.toml",
                                                                 "signoff/comparator.toml",
-                                                                "signoff/int1_network.toml"])
+                                                                "signoff/int1_network.toml", "signoff/bias.toml",
+                                                                "signoff/trim_dac.toml"])
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--pictures", default="doc")
     parser.add_argument("--noise-corners", nargs="+", default=["tt", "slow"])
