@@ -43,14 +43,14 @@ def toggle_cycle(seed=TOGGLE_SEED):
     return SETTLE + 16 + int(np.random.default_rng(seed).integers(0, 32))
 
 
-def body(cycles, sine=False, chop=False, toggle=None, step_ns=STEP_LIMITS_NS[0]):
+def body(cycles, sine=False, chop=False, toggle=None, step_ns=STEP_LIMITS_NS[0], level=VIN):
     stop = stimulus.rising_edge_ns(cycles) + 100
     # chop changes in the middle of phase 1, away from the fall of p2e that samples it
     toggle_ns = None if toggle is None else stimulus.rising_edge_ns(toggle) + 50
     if sine:
         sources = stimulus.sources(0.5, sine_hz=sine_hertz(cycles), chop=chop, toggle_ns=toggle_ns)
     else:
-        sources = stimulus.sources(VIN, chop=chop, toggle_ns=toggle_ns)
+        sources = stimulus.sources(level, chop=chop, toggle_ns=toggle_ns)
     return f"""
 {sources}
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk t0 t1 t2 t3 t4 chop pd dout modulator
@@ -100,7 +100,7 @@ def record(folder, vdd, first, cycles):
     return data, vin, decisions, chopper, v1, v2
 
 
-def measure(folder, data, decisions, v1):
+def measure(folder, data, decisions, v1, level=VIN):
     decisions, v1 = decisions[:MEASURE], v1[:MEASURE + 1]
     a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
     mean = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF)
@@ -109,16 +109,17 @@ def measure(folder, data, decisions, v1):
     idd = waves.mean_over(data["time"], data["idd"], start, stop)
     bitfile.write_bits(Path(folder) / "bitstream.txt", decisions)
     return mean, {
-        "error_pct": estimate.error_share(mean, VIN, stimulus.VREF, FULL_SCALE),
+        "error_pct": estimate.error_share(mean, level, stimulus.VREF, FULL_SCALE),
+        "signed_error_pct": (mean * stimulus.VREF - level) / FULL_SCALE * 100.0,
         "idd_ma": idd * 1e3,
         "a1": a1,
         "v1_peak_v": float(abs(v1).max()),
     }
 
 
-def model_mean(executable, parameters, folder, chop):
+def model_mean(executable, parameters, folder, chop, level=VIN):
     """State-corrected mean of the model fitted at the corner, over the same cycles."""
-    bits, v1, _ = model.run(executable, parameters, folder, "model_dc", SETTLE + MEASURE, level=VIN, chop=chop)
+    bits, v1, _ = model.run(executable, parameters, folder, "model_dc", SETTLE + MEASURE, level=level, chop=chop)
     bits, v1 = bits[SETTLE:SETTLE + MEASURE], v1[SETTLE:SETTLE + MEASURE + 1]
     a1 = estimate.fit_a1(bits, v1, stimulus.VREF)
     return estimate.state_corrected_mean(bits, v1, a1, stimulus.VREF)
@@ -184,6 +185,7 @@ def main():
     parser.add_argument("--chop", action="store_true", help="CHOP high from the start")
     parser.add_argument("--toggle", action="store_true", help="CHOP changes at a seeded cycle")
     parser.add_argument("--chopped-corner", help="at this corner, also run with CHOP high, beside the first run")
+    parser.add_argument("--level", type=float, default=VIN, help="dc input as a share of full scale")
     options = parser.parse_args()
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -201,7 +203,8 @@ def main():
         cycles = SETTLE + MEASURE + 1
     for retries, step in enumerate(STEP_LIMITS_NS):
         deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}",
-                            body(cycles, sine, options.chop, toggle, step), ["int1", "int2", "modulator"])
+                            body(cycles, sine, options.chop, toggle, step, options.level),
+                            ["int1", "int2", "modulator"])
         try:
             ngspice.run(deck, "modulator")
         except ngspice.SimulationError as error:
@@ -226,9 +229,9 @@ def main():
         figures["recovery_cycles"] = estimate.recovery_cycles(decisions, v1, parameters["a1"], stimulus.VREF, VIN,
                                                               toggle - SETTLE, FULL_SCALE)
     else:
-        mean, measured_figures = measure(folder, data, decisions, v1)
+        mean, measured_figures = measure(folder, data, decisions, v1, options.level)
         figures.update(measured_figures)
-        predicted = model_mean(model.build(folder), parameters, folder, options.chop)
+        predicted = model_mean(model.build(folder), parameters, folder, options.chop, options.level)
         figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
     figures["retries"] = retries
     if chopped is not None:

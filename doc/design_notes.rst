@@ -1306,3 +1306,90 @@ them extracted. Single runs at tt took 44 s for dac_logic, 8 s for
 out_buffer, 32 s for level_down, 27 s for level_down_alone and 279 s and
 294 s for int1_settling with CHOP low and high, on a machine shared with
 other work.
+
+Power-down with the OTA bias lines held
+---------------------------------------
+
+ota1 and ota2 have a PD pin of their own and a local inverter. In
+power-down NMOS clamps hold nbias, nbc, csb and nref at VSS, and PMOS
+clamps on the inverted PD hold pbc, cml, topg, topp and topn at VDD. Before
+this, the bias block turned the mirrors off but the OTAs' own bias lines
+floated and drained through their diode-connected devices as 1/t, so the
+VDD current read 10 to 12 us after PD rose was still falling (0.466 uA at
+slow in the design run before the change).
+
+Two faults came up on the way:
+
+* topg was first pulled to VSS. That turned the top current sources off
+  but left the CMFB sense pairs conducting through their rppd degeneration
+  into cmfb, about 20 uA. topg is held at VDD instead.
+* With only the gate lines held, topp and topn (between the off top source
+  and the off top cascode) and nref (between two off devices) still
+  floated. Each has a small clamp of its own.
+
+power_down prints the VDD current over two windows, 11.7 to 12.7 us and
+12.7 to 13.7 us after the start, and the row power_down_settled holds their
+change within 10%. PD then falls again at 13.7 us and the run goes on to
+14.7 us, so the largest node excursion in the first microsecond after wake
+is read as power_down_wake_excursion (at most 100 mV). The operating point
+is never used for either figure: it can fail silently and leave latches
+metastable.
+
+out_buffer's NAND had its D device at the top and the PD device at the
+bottom, so with D low in power-down the node between them floated and
+reached 238 mV above VDD at slow, 3.6 V. The D device is now at the bottom,
+the PD device next to the output, and an NMOS on PD holds the middle node
+at VSS. The block was redrawn (513 um² against 438 um²) and its
+configuration passes.
+
+Lasting step of a chopper change
+--------------------------------
+
+int1_hold_chop reads the change of V1 over the last 20 ns of the hold
+phase, so a reversal that ends early and leaves a step in V1 reads zero.
+int1_settling now also reads the charge on Ci1, V1 plus the difference of
+the summing nodes, at the end of two hold phases before the step: with
+CHOP high the chopper changes between them, so their difference is the
+lasting step of that kind of change (hold_step_to_straight_uv and
+hold_step_to_crossed_uv), and with CHOP low the same difference is the
+hold phase's own drift (hold_step_at_rest_uv). All three are stretch rows
+at every corner. At tt (design run) they read -154.7 uV to straight,
+-1.4 uV to crossed and +46.8 uV at rest.
+
+chop_offset runs each sample twice in one ngspice session, the second time
+with the chopper started crossed (alterparam chop_crossed=1), so that each
+kind of change meets the other level of V1. The offset rows take the larger
+of the two offsets of a sample where they differ by more than 0.05 mV, and
+the mean of the two otherwise.
+
+The model's overload
+--------------------
+
+The model's gain A0 (1 - curve v^2) was fitted over ±0.8 V and reached its
+floor of 1 at about 1.30 V at slow, where the leak took 74% of V1 in a
+step, so above that the model folded back instead of clipping. The gain is
+now held at its value at the edge of the fitted range (range1 and range2,
+0.8 V by default), and the swing is the linear output range of the DC
+sweep (where the slope falls below A0/10, on the nearer side) rather than
+the rail. A test drives the model at 1.5 times full scale and checks that
+V1 is pinned at the swing.
+
+Switch lengths
+--------------
+
+The plan draws switches at 0.6 um (nmos) and 0.5 um (pmos). The summing-node
+switches xs4 and xd4 and the input chopper of the first integrator are
+nmos alone at the kit's shortest 0.45 um, because the kit draws a 3 nm
+length error for every device whatever its area, and a switch's charge
+error grows with its length for a given on-conductance (chopped offset with
+the extracted network, above). The resonator's xg4 is at 0.3 um for the
+same reason. Those are the only exceptions to the length rule.
+
+Wake-up bench range
+-------------------
+
+wake_up runs to 8.2 us with PD falling at 0.55 us and judges 32 cycles
+(6.4 us) after the start-up condition holds, so a wake-up later than about
+1.25 us leaves too few cycles and the post-processing stops with an error.
+The row then fails rather than reading a value, so a slow wake-up can never
+pass unseen. The row's limit of 20 us would need a run of about 27 us.
