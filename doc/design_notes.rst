@@ -1360,7 +1360,7 @@ chop_offset runs each sample twice in one ngspice session, the second time
 with the chopper started crossed (alterparam chop_crossed=1), so that each
 kind of change meets the other level of V1. The offset rows take the larger
 of the two offsets of a sample where they differ by more than 0.05 mV, and
-the mean of the two otherwise.
+the straight start's otherwise.
 
 The model's overload
 --------------------
