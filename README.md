@@ -15,29 +15,6 @@ continuous-time common-mode feedback made of two rppd-degenerated NMOS sense
 pairs with split tail sinks, which stay linear over the 2 Vpp output swing
 without loading the outputs.
 
-With CHOP high, the first OTA is chopped at half the clock rate by switches
-at its inputs and outputs inside the first integrator, with the integrating
-capacitors outside the chopper. Its flicker noise and offset move to
-2.5 MHz, out of the band. The chopper changes state at the end of each
-integration phase, its output switches a few nanoseconds after its input
-ones, and the reversal of the OTA's outputs settles in the hold phase that
-follows. The trim current enters the OTA inside the chopper, so the trim
-acts with CHOP low only. CHOP low is the default mode, in which the chopper
-rests straight. The input chopper and the switches that join the sampling
-and DAC capacitors to the summing nodes are NMOS alone at the kit's
-shortest length, because the charge they leave on the summing nodes lies
-outside the chopper and the kit's length mismatch moves it with their
-width.
-
-With PD high the macro is powered down. The bias block clamps its gate line
-to VSS and holds the reference current of each OTA and of the trim DAC at
-VDD, so neither OTA nor the trim DAC carries current. The clock is stopped
-at its first gate with phase 2 held, where the comparator rests in reset,
-and DOUT is held low. CLK may keep running. The source that feeds IBIAS must
-be switched off with PD, because the clamp sinks whatever it delivers. The
-nodes that power-down would leave floating between two devices that are
-both off are held at a rail. PD low is the default mode.
-
 ## Block diagram
 
 ```
@@ -54,28 +31,9 @@ both off are held at a rail. PD low is the default mode.
                        +----------------------------------------------------------------------+
  CLK, CHOP -> clock_gen -> P1 P1E P2 P2E with complements -> switches; dac_logic(P2, D) -> Cd1, Cd2
                         -> CHS CHX (input chopper), CHSO CHXO (output chopper) of ota1
- PD -> bias (gate line clamped, reference lines to VDD), trim_dac, clock_gen (CLK gated), out_buffer (DOUT low)
+ PD -> bias (gate line clamped, reference lines to VDD), ota1 and ota2 (bias lines to the rails), trim_dac,
+       clock_gen (CLK gated), out_buffer (DOUT low)
 ```
-
-| Pin | Direction | Use |
-|---|---|---|
-| VDD, VSS | supply | 3.0 to 3.6 V |
-| VINP, VINN | input | differential input, ±1.0 V full scale around VCM |
-| VREFP, VREFN | input | reference, 2.15 V and 1.15 V |
-| VCM | input | 1.65 V common mode |
-| IBIAS | input | 10 uA into the pin |
-| CLK | input | 5 MHz, 0 to VDD |
-| T0 to T4 | input | trim code, two's complement, 0 to VDD |
-| CHOP | input | chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2 |
-| PD | input | power-down, high to power down, 0 to VDD |
-| DOUT | output | bitstream, drives 2 pF, low in power-down |
-| DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
-| RST_N | input | decimator reset, active low, DVDD domain |
-| DATA[18:0] | output | decimated word, two's complement, DVDD domain |
-| VALID | output | high for one clock when DATA takes a new word |
-
-The decimator's own clock is the 5 MHz clock at DVDD level. rtl/README.md
-gives its timing and reset.
 
 ## Results
 
@@ -258,6 +216,54 @@ with the switches; the whole modulator stays at 0.938 mA against 1.3 mA
 
 Crossings of the supply, temperature and passives ranges were run once
 outside CI on the schematic (design notes, crossing runs).
+
+## Modes
+
+With CHOP high, the first OTA is chopped at half the clock rate by switches
+at its inputs and outputs inside the first integrator, with the integrating
+capacitors outside the chopper. Its flicker noise and offset move to
+2.5 MHz, out of the band. The chopper changes state at the end of each
+integration phase, its output switches a few nanoseconds after its input
+ones, and the reversal of the OTA's outputs settles in the hold phase that
+follows. The trim current enters the OTA inside the chopper, so the trim
+acts with CHOP low only. CHOP low is the default mode, in which the chopper
+rests straight. The input chopper and the switches that join the sampling
+and DAC capacitors to the summing nodes are NMOS alone at the kit's
+shortest length, because the charge they leave on the summing nodes lies
+outside the chopper and the kit's length mismatch moves it with their
+width.
+
+With PD high the macro is powered down. The bias block clamps its gate line
+to VSS and holds the reference current of each OTA and of the trim DAC at
+VDD, and each OTA holds its own bias lines at the rails from its PD pin,
+so neither OTA nor the trim DAC carries current. The clock is stopped
+at its first gate with phase 2 held, where the comparator rests in reset,
+and DOUT is held low. CLK may keep running. The source that feeds IBIAS must
+be switched off with PD, because the clamp sinks whatever it delivers. The
+nodes that power-down would leave floating between two devices that are
+both off are held at a rail. PD low is the default mode.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| VINP, VINN | input | differential input, ±1.0 V full scale around VCM |
+| VREFP, VREFN | input | reference, 2.15 V and 1.15 V |
+| VCM | input | 1.65 V common mode |
+| IBIAS | input | 10 uA into the pin |
+| CLK | input | 5 MHz, 0 to VDD |
+| T0 to T4 | input | trim code, two's complement, 0 to VDD |
+| CHOP | input | chopper of the first OTA, high to chop, 0 to VDD, sampled at the end of each phase 2 |
+| PD | input | power-down, high to power down, 0 to VDD |
+| DOUT | output | bitstream, drives 2 pF, low in power-down |
+| DVDD | supply | 1.08 to 1.32 V, level shifter output and decimator |
+| RST_N | input | decimator reset, active low, DVDD domain |
+| DATA[18:0] | output | decimated word, two's complement, DVDD domain |
+| VALID | output | high for one clock when DATA takes a new word |
+
+The decimator's own clock is the 5 MHz clock at DVDD level. rtl/README.md
+gives its timing and reset.
 
 ## Bench run times
 
