@@ -10,29 +10,16 @@ set gap 1.5
 
 # switch rows and their channels
 set yb1 18.0
-set yb2 49.6
+set yb2 47.5
 # the driven plates and the summing-side plates are kept at the two ends
 # of every channel, the summing side away from the clock tracks. ota1's
 # inputs must never run beside the integrator outputs: 9 fF from OUTP to
 # OTAINN, a path that the chopper does not reverse, gave 1 mV of chopped
 # offset.
-set sdnets {sap dap dan san VINP VINN OUTP OUTN OTAOUTP OTAOUTN | VREFP OTAINP SUMP SUMN OTAINN VREFN VCM | sbp dbp dbn sbn |}
-set shields 0
-proc channel {ch y nets} {
-    global shields
-    foreach net $nets {
-        if {$net eq "|"} {
-            incr shields
-            track shield$shields.VSS $y
-        } else {
-            track $ch.$net $y
-        }
-        set y [expr {$y - 0.7}]
-    }
-}
-channel n [expr {$yb1 - 1.8}] [concat VSS $sdnets]
+set sdnets {sap dap dan san VINP VINN OUTP OUTN OTAOUTP OTAOUTN VREFP OTAINP SUMP SUMN OTAINN VREFN VCM sbp dbp dbn sbn}
+below n $yb1 [concat VSS $sdnets]
 above ng [expr {$yb1 + 5.1}] {P1 P1E P2 P2E DP DN CHS CHX CHSO CHXO}
-channel p [expr {$yb2 - 1.8}] [concat VDD [lreverse $sdnets]]
+below p $yb2 [concat VDD [lreverse $sdnets]]
 above pg [expr {$yb2 + 9.1}] {P1B P1EB P2B P2EB DPB DNB CHSB CHXB CHSOB CHXOB}
 
 # one column for each switch, nmos below pmos, 4 um nmos and 8 um pmos
@@ -58,14 +45,7 @@ set switches {
 }
 set x $x0
 set taps {}
-set shieldx {}
 foreach {name a b en enb nf} $switches {
-    if {$name eq "xchout_sp"} {
-        # ota1's outputs kept 3 um and a grounded stripe from its inputs
-        set xsh [expr {$x - $gap / 2.0 + 1.5}]
-        lappend shieldx $xsh
-        set x [expr {$x + 3.0}]
-    }
     lappend taps [expr {$x - $gap / 2.0}]
     set ln [expr {$name in $nmos_only ? 0.45 : 0.6}]
     set span [width $ln $nf]
@@ -81,21 +61,11 @@ foreach {name a b en enb nf} $switches {
 set end [expr {$x - $gap}]
 lappend taps [expr {$end + $gap / 2.0}]
 
-for {set k 1} {$k <= $shields} {incr k} {
-    reach shield$k.VSS [expr {$end + 1.0}]
-}
-
 ptie [expr {$x0 - 1.0}] [expr {$end + 1.0}] [expr {$yb1 - 1.0}]
 ntie [expr {$x0 - 1.0}] [expr {$end + 1.0}] [expr {$yb2 - 1.0}]
 foreach xt $taps {
     tap $xt [expr {$yb1 - 1.0}] n.VSS
     tap $xt [expr {$yb2 - 1.0}] p.VDD
-}
-foreach xt $shieldx {
-    cut via1 $xt [expr {$yb1 - 1.0}]
-    m2 $xt [expr {$yb1 - 1.25}] [expr {$yb1 + 4.6}]
-    cut via1 $xt [expr {$yb2 - 1.0}]
-    m2 $xt [expr {$yb2 - 1.25}] [expr {$yb2 + 8.6}]
 }
 rect nwell [expr {$x0 - 2.0}] [expr {$yb2 - 2.0}] [expr {$end + 2.0}] [expr {$yb2 + 9.0}]
 
@@ -106,7 +76,7 @@ set unit 18.2
 set plate [expr {$unit / 2.0 + 0.6}]
 set pitch [expr {2.0 * $plate + 2.0}]
 set xa0 34.0
-set rowy {77.1}
+set rowy {75.0}
 foreach space {8.0 18.0 18.0 18.0 6.5} {
     lappend rowy [expr {[lindex $rowy end] + 2.0 * $plate + $space}]
 }
@@ -251,7 +221,7 @@ foreach net {sap dap dan san VSS sbp dbp dbn sbn} {
 set ci 59.95
 set ciplate [expr {$ci / 2.0 + 0.6}]
 set xspine [expr {[colx 5] + $plate + 2.0}]
-set spine {OTAOUTP OTAOUTN VSS SUMP SUMN VSS OUTP OUTN}
+set spine {OTAOUTP OTAINP SUMP SUMN OTAINN OTAOUTN OUTP OUTN}
 set xci [expr {$xspine + 1.5 * ([llength $spine] - 1) + 2.0 + $ciplate}]
 set yci1n [expr {[lindex $rowy 0] - $plate + $ciplate}]
 set yci1p [expr {$yci1n + 2.0 * $ciplate + 3.0}]
@@ -279,14 +249,9 @@ foreach {yc top bottom} [list $yci1p OUTP SUMN $yci1n OUTN SUMP] {
 # the summing nodes and ota1's inputs reach no pmos: the summing nodes'
 # trunks join the nmos row's track to ci1 alone, and ota1's inputs need no
 # trunk
-set ytabs [lsort -real [dict values $tabs]]
 set xs $xspine
 foreach net $spine {
-    if {$net eq "VSS"} {
-        trunk $xs [list n.VSS shield1.VSS] [lindex $ytabs end]
-        set ylow [expr {[lindex [dict get $tracks shield3.VSS] 0] - 0.15}]
-        rect m4 [expr {$xs - 0.15}] $ylow [expr {$xs + 0.15}] [lindex $ytabs end]
-    } elseif {[dict exists $tabs $net]} {
+    if {[dict exists $tabs $net]} {
         set keys [expr {$net in {SUMP SUMN} ? [list n.$net] : [list n.$net p.$net]}]
         trunk $xs $keys [dict get $tabs $net]
     } elseif {$net ni {OTAINP OTAINN}} {
