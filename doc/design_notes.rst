@@ -1393,3 +1393,54 @@ wake_up runs to 8.2 us with PD falling at 0.55 us and judges 32 cycles
 1.25 us leaves too few cycles and the post-processing stops with an error.
 The row then fails rather than reading a value, so a slow wake-up can never
 pass unseen. The row's limit of 20 us would need a run of about 27 us.
+
+Chopped offset across supply and temperature
+--------------------------------------------
+
+offset_chopped is also judged on the same 10 samples at 3.6 V and 125 C
+(offset_chopped_hot) and at 3.0 V and -40 C (offset_chopped_cold), each with
+the signed sigma beside it as a stretch row. The aim was a signed sigma of
+about 0.07 mV at each point, at which 10 samples pass 0.25 mV reliably.
+
+Four attempts were run with chop_offset at tt (design runs, `signoff sim`,
+both chopper starts, values in mV as straight start / crossed start). The
+first three were cut short on a loaded machine, so not every sample
+finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Samples
+   * - as built (baseline)
+     - 1: -0.120/-0.129, 2: 0.025/0.119, 3: -0.006/-0.004, 4: -0.107/-0.079,
+       5: 0.047/0.034, 6: -0.189/-0.200, 9: 0.066/-0.036, 10: 0.024/0.021
+   * - 1: a 21 kohm rppd in series with each input-chopper gate line, for
+       slower edges
+     - 3: 0.005/-0.011, 4: 0.036, 5: 0.007, 6: -0.259/-0.267,
+       8: -0.089/-0.221, 9: 0.162; worse, sample 6 over the limit
+   * - 2: the input chopper at 6 um instead of 12 um
+     - 1: -0.168/-0.184, 2: 0.000/0.069; sample 1 worse
+   * - 3: the drivers of P2E, CHS and CHX on an ideal 3.0 V gate-high
+       supply, a what-if netlist
+     - 1: -0.121/-0.129, 2: 0.017/0.073, 3: 0.006/0.007, 4: -0.032/-0.061,
+       5: 0.042/0.030, 6: -0.163/-0.168; a modest gain that would need a
+       gate-high supply of its own
+   * - 4: the first network redrawn with grounded tracks, a grounded trunk
+       and a grounded stripe between ota1's core outputs and its inputs and
+       summing nodes (couplings from 2.7 fF down to 0.08 fF), and the
+       bottom plates sbp and sbn with the same neighbours
+     - all 10: worst 0.214 (sample 8), signed sigma 0.104; the draw changed
+       with the layout
+
+A run with no mismatch at all (the kit's typical models, the same netlists)
+separates the systematic part. The built layout reads -0.070/+0.029 mV. The
+fourth attempt reads -0.117/+0.035, its shields alone -0.086/+0.075 and its
+balanced bottom plates alone -0.105/-0.002. Each of the two couplings that
+it removed was offsetting part of a systematic offset of about -0.1 mV
+whose source lies outside them, and with every MOS device of sample 1 quiet
+the built layout read -0.078/+0.027 mV, so that offset is not from
+mismatch. The first network was put back to its built drawing. The
+systematic part and its dependence on the chopper's start (0.1 mV with no
+mismatch) remain the first thing to find. The fresh-clone run's figures at
+each point are in the README.
