@@ -526,3 +526,86 @@ built.
      - Row int1_network_gain at every corner in signoff/ragsum.toml and
        signoff/int1_network.toml; layout/int1_network.tcl stops unless the
        units of Cs1 and Cd1 of both sides share one centroid.
+
+Review of the chopped mode, power-down and the three drawn blocks
+-----------------------------------------------------------------
+
+The chopped first integrator, power-down and the drawn ota1, comparator and
+first network were reviewed by reading and by runs of the same 10 chopped
+offset samples at both ends of the supply and temperature range. The plan
+for the remaining leaves, the macro and overload was reviewed with it
+(N1 to N5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The chopped offset was judged at 3.3 V and 27 C only, and 10 samples
+       passed 0.25 mV by chance.
+     - serious
+     - The same samples are judged at 3.6 V and 125 C and at 3.0 V and
+       -40 C with the signed sigma beside each worst value. Four recorded
+       attempts did not bring the sigma to 0.07 mV (design notes, chopped
+       offset across supply and temperature).
+     - Rows offset_chopped, offset_chopped_hot and offset_chopped_cold with
+       their sigma rows; signoff/pending where a row is unmet.
+   * - K2
+     - No bench saw the lasting step that a chopper change leaves in V1.
+     - moderate
+     - int1_settling reads the charge on Ci1 over two hold phases, and
+       chop_offset runs each sample from both chopper starts in one session.
+       The model's chopped offset and alternating term are fitted from a
+       chopped run, so they carry the mean and the difference of the two
+       steps.
+     - Stretch rows int1_hold_step_to_straight, int1_hold_step_to_crossed
+       and int1_hold_step_at_rest at every corner; test of
+       ragsum.trim.chopped_offset.
+   * - K3
+     - The power-down current was read while the OTA bias lines drained.
+     - moderate
+     - Every bias line of ota1 and ota2 is held at a rail from their own PD
+       pins, and the current is read over two windows.
+     - Rows power_down_current and power_down_settled at every corner, row
+       power_down_wake_excursion.
+   * - N1
+     - CI time grows with every new row.
+     - serious
+     - New rows on short benches, the crossed start in the same session as
+       each sample, the power-down current settled by clamps and not by a
+       longer run; a core-minute ledger in the README.
+     - ci_time in signoff/pending with its figure.
+   * - N2
+     - The wiring between ota1 and its network is not judged finer than 1%
+       of full scale.
+     - serious
+     - int1 and int2 drawn as cells, with the shield rule for V1 and ota1's
+       core outputs. Shields inside the first network were tried and moved
+       the nominal chopped offset by -47 uV (design notes).
+     - Not built; the next piece of work.
+   * - N3
+     - The model folded back above 1.3 V instead of clipping.
+     - serious
+     - The gain is held at its value at the edge of the fitted range and the
+       swing is the linear output range.
+     - tests/test_model.py (1.5 times full scale pins V1 at the swing), the
+       model bench's SNDR sweep.
+   * - N4
+     - The chopped-offset rows stay a coin toss at every landing.
+     - serious
+     - As K1.
+     - As K1.
+   * - N5
+     - The resonator's g could not be judged in the second network's own
+       configuration, and its fitted value sat at the limit.
+     - serious
+     - g is judged on a short charge-transfer bench with both networks
+       extracted, and the model takes g from it with the old fitted value
+       printed beside it.
+     - Row resonator_g at every corner; the model bench's g_bench and
+       g_fitted.
