@@ -1182,7 +1182,7 @@ bulk on VDD and the translating pmos's on DVDD, as in the schematic.
        DPB and of DN and DNB at both edges of phase 2
      - 1 ns
    * - out_buffer
-     - 438 um²
+     - 438 um² (513 um² after the power-down repair below)
      - out_buffer_delay, larger of the delays from D to DOUT at VDD/2 into
        2 pF
      - 5 ns
