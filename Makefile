@@ -3,7 +3,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 CONFIG = signoff/ragsum.toml
 
-.PHONY: sim trim model chop_temperature mode_change pd_pulse slow_ramp layout picture datasheet decimator decimator_flow test signoff lock
+.PHONY: sim trim model chop_temperature mode_change pd_pulse slow_ramp chopped_gain layout picture datasheet decimator decimator_flow test signoff lock
 
 TRIM_SAMPLES = $(shell if [ $(SAMPLE) -lt 2 ]; then echo 2; else echo $(SAMPLE); fi)
 
@@ -42,6 +42,11 @@ mode_change:
 pd_pulse:
 	signoff sim benches/sim.toml pd_pulse --corner tt
 	@grep -E '^(wake_us|mean_error_pct) =' build/signoff/ragsum_sim.sim.pd_pulse/spec/pd_pulse/tt/post.log
+
+# CHOP high at plus and minus a quarter of full scale at tt, outside CI
+chopped_gain:
+	signoff sim benches/sim.toml modulator_chop_plus modulator_chop_minus --corner tt -j 2 --out build/signoff/chopped_gain
+	@grep -H '^signed_error_pct =' build/signoff/chopped_gain/spec/modulator_chop_*/tt/command.log
 
 # VDD over 100 us with the references and inputs rising with it, at
 # slow_cold, outside CI

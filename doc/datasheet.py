@@ -52,7 +52,12 @@ inputs and outputs, which moves its flicker noise and offset out of the
 band. The chopper changes state at the end of each integration phase, and
 the reversal of the OTA's outputs settles in the hold phase that follows.
 The trim current enters ota1 inside the chopper, so the trim acts with CHOP
-low only.
+low only. With CHOP high the transfer at tt has a gain error of -0.20% and
+an offset of -86 uV at the input, from transistor runs at plus and minus a
+quarter of full scale (make chopped_gain, design run at 437eb14 with the
+first network of the fourth chopped-offset attempt). The gain error is the
+resonator's, g times the mean of V2, which follows the input, and is the
+same with CHOP low, where the trim takes out the offset.
 
 With PD high the macro is powered down. The bias block clamps its gate line
 to VSS and holds every reference current of the OTAs and the trim DAC at

@@ -1444,3 +1444,23 @@ mismatch. The first network was put back to its built drawing. The
 systematic part and its dependence on the chopper's start (0.1 mV with no
 mismatch) remain the first thing to find. The fresh-clone run's figures at
 each point are in the README.
+
+Quarter-scale error with CHOP high
+----------------------------------
+
+With CHOP high the error at a quarter of full scale read 0.056% of full
+scale at tt, against 0.0047% with CHOP low. make chopped_gain runs the
+modulator at plus and minus a quarter of full scale with CHOP high. At
+437eb14 (the first network of the fourth chopped-offset attempt) it read a
+signed error of -0.0595% at +1/4 and +0.0424% at -1/4, so the error is
+mostly gain: -0.20% of the input, with an offset of -86 uV at the input.
+
+The model fitted in the same run reads -0.069% and +0.026%, and with its
+offsets, ripple and noise set to zero still -0.047% and +0.044%, the same
+with CHOP low. With g set to zero that gain error goes. The resonator feeds
+-g V2 into the first integrator, and the mean of V2 follows the input
+(about 0.06 V at a quarter of full scale), so the loop's DC gain is short
+by g times that mean over b1, about 0.16%. It is the same in both modes.
+With CHOP low the untrimmed offset of the bench (code 0) happens to cancel
+it at +1/4, and with CHOP high the chopped offset (chop_offset1, -77 uV a
+step, about -0.2 mV at the input in the model) adds to it.
