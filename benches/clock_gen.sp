@@ -24,12 +24,16 @@ cp2eb p2eb 0 0.5p
 vcm cm 0 {vdd/2}
 xsin1 cm chs cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xsin2 cm chs cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
-xsout1 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
-xsout2 cm cm chso chsob vdd 0 tgate wn=24u wp=48u
+xsout1_n cm chso cm 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xsout1_p cm chsob cm vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xsout2_n cm chso cm 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xsout2_p cm chsob cm vdd sg13_hv_pmos w=48u l=0.5u ng=1
 xxin1 cm chx cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xxin2 cm chx cm 0 sg13_hv_nmos w=12u l=0.45u ng=1
-xxout1 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
-xxout2 cm cm chxo chxob vdd 0 tgate wn=24u wp=48u
+xxout1_n cm chxo cm 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xxout1_p cm chxob cm vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xxout2_n cm chxo cm 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xxout2_p cm chxob cm vdd sg13_hv_pmos w=48u l=0.5u ng=1
 
 * the clock starts low, in phase 2; starting the phases there gives the
 * operating point the state that the non-overlap latch holds, which it did

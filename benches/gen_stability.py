@@ -7,7 +7,15 @@ chopper, held straight, with the switch sizes of int1.
 
 # the input chopper is nmos alone, the output chopper a transmission gate
 CHOPPER_IN = "w=12u l=0.45u ng=1"
-CHOPPER_OUT = "wn=24u wp=48u"
+CHOPPER_OUT_N = "w=24u l=0.6u ng=1"
+CHOPPER_OUT_P = "w=48u l=0.5u ng=1"
+
+
+def gate_pair(name, a, b, on):
+    """A transmission gate of the output chopper's size, held on or off."""
+    n, p = ("vdd", "0") if on else ("0", "vdd")
+    return [f"{name}_n {a} {n} {b} 0 sg13_hv_nmos {CHOPPER_OUT_N}",
+            f"{name}_p {a} {p} {b} vdd sg13_hv_pmos {CHOPPER_OUT_P}"]
 
 
 def chopper(k):
@@ -17,10 +25,10 @@ def chopper(k):
             f"xchin_sn{k} inn{k} vdd cinn{k} 0 sg13_hv_nmos {CHOPPER_IN}",
             f"xchin_xp{k} inp{k} 0 cinn{k} 0 sg13_hv_nmos {CHOPPER_IN}",
             f"xchin_xn{k} inn{k} 0 cinp{k} 0 sg13_hv_nmos {CHOPPER_IN}",
-            f"xchout_sp{k} outp{k} v1p{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
-            f"xchout_sn{k} outn{k} v1n{k} vdd 0 vdd 0 tgate {CHOPPER_OUT}",
-            f"xchout_xp{k} outp{k} v1n{k} 0 vdd vdd 0 tgate {CHOPPER_OUT}",
-            f"xchout_xn{k} outn{k} v1p{k} 0 vdd vdd 0 tgate {CHOPPER_OUT}"]
+            *gate_pair(f"xchout_sp{k}", f"outp{k}", f"v1p{k}", True),
+            *gate_pair(f"xchout_sn{k}", f"outn{k}", f"v1n{k}", True),
+            *gate_pair(f"xchout_xp{k}", f"outp{k}", f"v1n{k}", False),
+            *gate_pair(f"xchout_xn{k}", f"outn{k}", f"v1p{k}", False)]
 
 def cap(name, a, b, side):
     return f"x{name} {a} {b} cap_cmim w={side}u l={side}u"
@@ -31,7 +39,7 @@ def deck(cell, trim, p2, p1, title, chopped=False):
            "vbot vbot 0 1.65", ""]
     # the cells around the ota, as in the macro; a configuration that supplies
     # them drops these copies
-    needed = ["bias"] + (["trim_dac"] if trim else []) + (["tgate"] if chopped else [])
+    needed = ["bias"] + (["trim_dac"] if trim else [])
     out[6:6] = [""] + [f".include $ROOT/circuits/{name}.spice" for name in needed]
     # through the chopper's switches gmin and source stepping failed with 1 gohm
     # across ci at tt, fast and slow_cold; with 100 mohm the operating point

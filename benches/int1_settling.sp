@@ -53,7 +53,7 @@ xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb v2p v2n sum2p sum2n int2
++ dp dpb dn dnb v2p v2n sum2p sum2n sum1p sum1n int2
 
 * int2 drives a comparator of its own, as in the modulator
 xload vdd 0 v2p v2n p1 dl dlb comparator

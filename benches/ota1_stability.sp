@@ -7,7 +7,6 @@ vbot vbot 0 1.65
 
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/trim_dac.spice
-.include $ROOT/circuits/tgate.spice
 
 * integration phase
 ibias2 vdd ibias2 10u
@@ -28,10 +27,14 @@ xchin_sp2 inp2 vdd cinp2 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_sn2 inn2 vdd cinn2 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_xp2 inp2 0 cinn2 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_xn2 inn2 0 cinp2 0 sg13_hv_nmos w=12u l=0.45u ng=1
-xchout_sp2 outp2 v1p2 vdd 0 vdd 0 tgate wn=24u wp=48u
-xchout_sn2 outn2 v1n2 vdd 0 vdd 0 tgate wn=24u wp=48u
-xchout_xp2 outp2 v1n2 0 vdd vdd 0 tgate wn=24u wp=48u
-xchout_xn2 outn2 v1p2 0 vdd vdd 0 tgate wn=24u wp=48u
+xchout_sp2_n outp2 vdd v1p2 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_sp2_p outp2 0 v1p2 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_sn2_n outn2 vdd v1n2 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_sn2_p outn2 0 v1n2 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_xp2_n outp2 0 v1n2 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_xp2_p outp2 vdd v1n2 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_xn2_n outn2 0 v1p2 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_xn2_p outn2 vdd v1p2 vdd sg13_hv_pmos w=48u l=0.5u ng=1
 xcip2 v1p2 inn2 cap_cmim w=60u l=60u
 xcin2 v1n2 inp2 cap_cmim w=60u l=60u
 rdcp2 v1p2 inn2 100meg
@@ -62,10 +65,14 @@ xchin_sp1 inp1 vdd cinp1 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_sn1 inn1 vdd cinn1 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_xp1 inp1 0 cinn1 0 sg13_hv_nmos w=12u l=0.45u ng=1
 xchin_xn1 inn1 0 cinp1 0 sg13_hv_nmos w=12u l=0.45u ng=1
-xchout_sp1 outp1 v1p1 vdd 0 vdd 0 tgate wn=24u wp=48u
-xchout_sn1 outn1 v1n1 vdd 0 vdd 0 tgate wn=24u wp=48u
-xchout_xp1 outp1 v1n1 0 vdd vdd 0 tgate wn=24u wp=48u
-xchout_xn1 outn1 v1p1 0 vdd vdd 0 tgate wn=24u wp=48u
+xchout_sp1_n outp1 vdd v1p1 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_sp1_p outp1 0 v1p1 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_sn1_n outn1 vdd v1n1 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_sn1_p outn1 0 v1n1 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_xp1_n outp1 0 v1n1 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_xp1_p outp1 vdd v1n1 vdd sg13_hv_pmos w=48u l=0.5u ng=1
+xchout_xn1_n outn1 0 v1p1 0 sg13_hv_nmos w=24u l=0.6u ng=1
+xchout_xn1_p outn1 vdd v1p1 vdd sg13_hv_pmos w=48u l=0.5u ng=1
 xcip1 v1p1 inn1 cap_cmim w=60u l=60u
 xcin1 v1n1 inp1 cap_cmim w=60u l=60u
 rdcp1 v1p1 inn1 100meg

@@ -437,8 +437,7 @@ def _loop_deck(vin, decisions, codes, chop, name):
         "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
         "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1",
         "xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb",
-        "+ dp dpb dn dnb v2p v2n sum2p sum2n int2",
-        resonator(),
+        "+ dp dpb dn dnb v2p v2n sum2p sum2n sum1p sum1n int2",
         "* the comparator as the load of v2, its outputs on their wiring",
         "xcomp vdd 0 v2p v2n p1 q qb comparator",
         "cq q 0 20f", "cqb qb 0 20f",
@@ -453,16 +452,6 @@ def _loop_deck(vin, decisions, codes, chop, name):
         ".endc",
     ]
     return "\n".join(lines) + "\n"
-
-
-def resonator():
-    """The resonator branch as it stands in the modulator, from v2 into the first summing node."""
-    text = (ngspice.ROOT / "circuits" / "modulator.spice").read_text().splitlines()
-    nodes = ("gap", "gan", "gbp", "gbn")
-    lines = [line for line in text if line.lower().startswith("x") and any(f" {n} " in f" {line} " for n in nodes)]
-    if len(lines) < 8:
-        raise FitError("resonator branch not found in the modulator")
-    return "* resonator as in the modulator\n" + "\n".join(lines)
 
 
 def _comparator_deck(levels):
