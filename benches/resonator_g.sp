@@ -5,8 +5,9 @@
 * 100 gohm from every node gives the operating point one, leaking 17 pa
 .option rshunt=1e11
 * the figure is a difference of means over whole cycles, as in the model's
-* fit, which moved its coefficients by under 1e-4 of their value at 1e-3
-.option reltol=1e-3
+* fit, which moved its coefficients by under 1e-4 of their value at 1e-3;
+* klu left g unchanged to 4 digits in 0.7 of the time
+.option reltol=1e-3 klu
 
 vdd vdd 0 {vdd}
 vcm vcm_src 0 1.65
@@ -34,12 +35,12 @@ rinp inp_src vinp 1k
 vinn inn_src 0 1.15
 rinn inn_src vinn 1k
 
-* v2 is +x for cycles 0 to 9 and -x from cycle 10 on, changing in the
-* middle of the integration phase of cycle 9 while cg is off v2
+* v2 is +x for cycles 0 to 7 and -x from cycle 8 on, changing in the
+* middle of the integration phase of cycle 7 while cg is off v2
 .param x=0.5
-vv2p v2p_src 0 pwl(0 {1.65 + x/2} 2100n {1.65 + x/2} 2102n {1.65 - x/2})
+vv2p v2p_src 0 pwl(0 {1.65 + x/2} 1700n {1.65 + x/2} 1702n {1.65 - x/2})
 rv2p v2p_src v2p 100
-vv2n v2n_src 0 pwl(0 {1.65 - x/2} 2100n {1.65 - x/2} 2102n {1.65 + x/2})
+vv2n v2n_src 0 pwl(0 {1.65 - x/2} 1700n {1.65 - x/2} 1702n {1.65 + x/2})
 rv2n v2n_src v2n 100
 vsum2p sum2p 0 1.65
 vsum2n sum2n 0 1.65
@@ -60,24 +61,25 @@ xnet2 vdd 0 v1p v1n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 .control
 save v(v1p) v(v1n) v(v2p) v(v2n)
-tran 0.5n 4300n
+tran 0.5n 3500n
 let v1 = v(v1p) - v(v1n)
+let v2 = v(v2p) - v(v2n)
 
-* states at the end of the hold phase of cycles 1, 9, 10 and 20. The step
-* of cycle 9 holds the change of v2 and that of cycle 0 follows the
+* states at the end of the hold phase of cycles 1, 7, 8 and 16. The step
+* of cycle 7 holds the change of v2 and that of cycle 0 follows the
 * operating point, so neither is used.
 meas tran plus_start find v1 at=440n
-meas tran plus_end find v1 at=2040n
-meas tran minus_start find v1 at=2240n
-meas tran minus_end find v1 at=4240n
-meas tran v2_plus find v(v2p,v2n) at=440n
-meas tran v2_minus find v(v2p,v2n) at=2440n
+meas tran plus_end find v1 at=1640n
+meas tran minus_start find v1 at=1840n
+meas tran minus_end find v1 at=3440n
+meas tran v2_plus find v2 at=440n
+meas tran v2_minus find v2 at=1840n
 
 * the resonator is inverting, so v1 falls by g v2 in every cycle; g is
 * given as a positive number, and the first dac's constant charge and
 * ota1's offset drop out of the difference
-let plus_step = (plus_end - plus_start) / 8
-let minus_step = (minus_end - minus_start) / 10
+let plus_step = (plus_end - plus_start) / 6
+let minus_step = (minus_end - minus_start) / 8
 let g = (minus_step - plus_step) / (v2_plus - v2_minus)
 let common_uv = (plus_step + minus_step) / 2 * 1e6
 let v1_end = minus_end

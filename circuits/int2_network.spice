@@ -96,8 +96,8 @@ xg2n_n gbn P1E VCM VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ matched to xg2p
 xg2n_p gbn P1EB VCM VDD sg13_hv_pmos w=2u l=0.5u ng=1
 xg3_n gap P2 gan VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ minimum switch for 11 fF
 xg3_p gap P2B gan VDD sg13_hv_pmos w=2u l=0.5u ng=1
-xg4p_n gbp P2E SUM1P VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ nmos alone, shortest length, smallest width: its charge on sum1p lies outside the chopper
-xg4n_n gbn P2E SUM1N VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ matched to xg4p
+xg4p_n gbp P2E SUM1P VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ nmos alone, the kit's narrowest and shortest: its charge on sum1p lies outside the chopper, and it settles cg within 20 ns at slow and slow_cold
+xg4n_n gbn P2E SUM1N VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ matched to xg4p
 xcgp gap gbp cap_cmim w=2.65u l=2.65u $ cg = 10.96 fF, g = 0.00203 with ci1
 xcgn gan gbn cap_cmim w=2.65u l=2.65u $ matched to xcgp
 .ends

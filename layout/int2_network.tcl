@@ -53,8 +53,8 @@ proc gatedown {name key} {
 # The resonator's switches sit at the left end next to cg, the summing-node
 # switches at the right end. xg4 is an nmos alone at the shortest length.
 set switches {
-    xg2p gbp VCM P1E P1EB 1 2     xg4p gbp SUM1P P2E P2EB 0.5 0
-    xg4n SUM1N gbn P2E P2EB 0.5 0   xg2n VCM gbn P1E P1EB 1 2
+    xg2p gbp VCM P1E P1EB 1 2     xg4p gbp SUM1P P2E P2EB 0.3 0
+    xg4n SUM1N gbn P2E P2EB 0.3 0   xg2n VCM gbn P1E P1EB 1 2
     xg1p OUTP gap P1 P1B 1 2      xg3 gap gan P2 P2B 1 2       xg1n gan OUTN P1 P1B 1 2
     xs2p sbp VCM P1E P1EB 2 4     xs1p V1P sap P1 P1B 2 4      xs3 sap san P2 P2B 2 4
     xs1n san V1N P1 P1B 2 4       xs2n VCM sbn P1E P1EB 2 4
@@ -94,6 +94,13 @@ foreach {name a b en enb wn wp} $switches {
     set qb [expr {$b in $quiet || $b in {SUM1P SUM1N} ? "nq" : "n"}]
     mos ${name}_n n $wn $ln 1 $xc $yb1
     src ${name}_n $qa.$a;  drn ${name}_n $qb.$b;  gate ${name}_n g.$en
+    if {$wn < 0.5} {
+        # the stripes of a 0.3 um device are under metal1's least area
+        foreach k {0 1} {
+            set xk [stripe ${name}_n $k]
+            rect m1 [expr {$xk - 0.15}] [expr {$yb1 - 0.3}] [expr {$xk + 0.15}] [expr {$yb1 + 0.2}]
+        }
+    }
     if {$wp > 0} {
         mosdown ${name}_p p $wp 0.5 1 $xc $ytop2
         src ${name}_p [string map {n p} $qa].$a;  drn ${name}_p [string map {n p} $qb].$b
@@ -154,11 +161,15 @@ proc colx {i} { global xa0 pitch; return [expr {$xa0 + $i * $pitch}] }
 proc cap {r c} { global pattern; return [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]] }
 
 # nets on the driven (top) and summing-side (bottom) plates of a row, in
-# the mirrored order of the channel tracks
+# the mirrored order of the channel tracks. Vss tracks part the outputs
+# from each other and the sampling plates from the rest: rows 1 and 5 hold
+# cs2 of one side only, and there san beside dan or OUTN took 6 fF more
+# than sap, which the floating sampling plates turned into 0.5% between
+# the two sides of b2 or a2.
 proc rownets {r side} {
     global plates cols
-    set order [expr {$side ? {sap OUTP dap dan OUTN san} : {sbp SUMN dbp dbn SUMP sbn}}]
-    set found {}
+    set order [expr {$side ? {sap VSS dap OUTP VSS OUTN dan VSS san} : {sbp SUMN dbp dbn SUMP sbn}}]
+    set found [expr {$side ? {VSS} : {}}]
     for {set c 1} {$c <= $cols} {incr c} {
         set cap [cap $r $c]
         if {$cap ne "dummy"} { lappend found [lindex [dict get $plates $cap] [expr {$side ? 0 : 1}]] }
@@ -171,13 +182,15 @@ proc hasdummy {r} { global pattern; return [expr {"dummy" in [lindex $pattern [e
 
 # channel k lies between rows k and k+1: top-plate tracks of row k+1 near
 # it, bottom-plate tracks of row k near that, and a vss shield between
-# them. The inner channels have one height, the outer ones what they need.
+# them. The inner channels have one height, the outer ones what they need;
+# a dummy's plates go to the vss tracks above and below it.
+set tp 0.7
 set inner 0
 for {set r 1} {$r < $rows} {incr r} {
-    set need [expr {[llength [rownets [expr {$r + 1}] 1]] + [llength [rownets $r 0]] + 10.0}]
+    set need [expr {([llength [rownets [expr {$r + 1}] 1]] - 1) * $tp + [llength [rownets $r 0]] + 11.0}]
     set inner [expr {max($inner, $need)}]
 }
-set first [expr {[llength [rownets 1 1]] + 4.5 + ([hasdummy 1] ? 2.0 : 0.0)}]
+set first [expr {([llength [rownets 1 1]] - 1) * $tp + 5.5}]
 set last [expr {[llength [rownets $rows 0]] + 3.0 + ([hasdummy $rows] ? 2.0 : 0.0)}]
 set ptop [lindex [dict get $tracks pq.[lindex $quiet end]] 0]
 set rowy [list [expr {$ptop + 2.0 + $plate}]]
@@ -190,9 +203,13 @@ for {set k 0} {$k <= $rows} {incr k} {
     set ylo [expr {[lindex $rowy $k] + $plate}]
     set y [expr {$yhi - 4.0}]
     if {$k < $rows} {
-        foreach net [rownets [expr {$k + 1}] 1] { track c$k.$net $y; set y [expr {$y - 1.0}] }
+        set i 0
+        foreach net [rownets [expr {$k + 1}] 1] {
+            if {$net eq "VSS"} { track c${k}t[incr i].VSS $y } else { track c${k}t.$net $y }
+            set y [expr {$y - $tp}]
+        }
+        set y [expr {$y + $tp - 1.0}]
     }
-    if {$k == 0 && [hasdummy 1]} { track c$k.VSS [expr {$y - 1.0}] }
     if {$k > 0 && $k < $rows} {
         track c$k.VSS [expr {$y - 2.5}]
         set y [expr {$y - 5.0}]
@@ -253,7 +270,9 @@ for {set r 0} {$r <= $rows + 1} {incr r} {
         rect via5 [expr {$xt - 0.32}] [expr {$yedge - 2.12}] [expr {$xt + 0.32}] [expr {$yedge - 1.48}]
         rect m5 [expr {$xt - 0.4}] [expr {$yedge - 3.4}] [expr {$xt + 0.4}] [expr {$yedge - 1.4}]
         cut via4 $xt [expr {$yedge - 3.0}]
-        riser $xt [expr {$yedge - 3.0}] c[expr {$r - 1}].$top
+        set key c[expr {$r - 1}]t.$top
+        if {$top eq "VSS"} { set key c[expr {$r - 1}]t2.VSS }
+        riser $xt [expr {$yedge - 3.0}] $key
 
         # bottom plate up into channel r
         set xb [expr {$xc - 2.5}]
@@ -321,10 +340,14 @@ foreach net {SUMN SUMP} {
     set xs [expr {$xs + 1.5}]
 }
 
+# the vss tracks run over the whole array; those between driven and
+# summing-side plates are 3 um wide there, each reached from its trunk so
+# that it is tied
+for {set k 0} {$k < $rows} {incr k} {
+    foreach i {1 2 3} { reach c${k}t$i.VSS [expr {[colx $right] + $plate}] }
+}
+for {set k 1} {$k < $rows} {incr k} { reach c$k.VSS [expr {[colx 0] - $plate}] }
 paint_tracks
-
-# the vss tracks between driven and summing-side plates are 3 um wide over
-# the whole array, as in the first network
 for {set k 1} {$k < $rows} {incr k} {
     set y [lindex [dict get $tracks c$k.VSS] 0]
     rect m3 [expr {[colx 0] - $plate}] [expr {$y - 1.5}] [expr {[colx $right] + $plate}] [expr {$y + 1.5}]
