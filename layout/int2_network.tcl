@@ -18,7 +18,7 @@ set gap 1.5
 set yb1 20.0
 set ytop2 [expr {$yb1 + 15.9}]
 set driven {OUTP gap V1P sap dap VREFP VREFN dan san V1N gan OUTN}
-set quiet {VSS sbp dbp SUMN gbp gbn SUMP dbn sbn VCM}
+set quiet {VSS SUMN sbp dbp gbp gbn dbn sbn SUMP VCM}
 below n $yb1 [concat VSS $driven]
 below nq [expr {$yb1 - 0.7 * ([llength $driven] + 1)}] [concat $quiet SUM1P SUM1N]
 above g [expr {$yb1 + 3.1}] {P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB}
@@ -162,14 +162,14 @@ proc cap {r c} { global pattern; return [lindex $pattern [expr {$r - 1}] [expr {
 
 # nets on the driven (top) and summing-side (bottom) plates of a row, in
 # the mirrored order of the channel tracks. Vss tracks part the outputs
-# from each other and the sampling plates from the rest: rows 1 and 5 hold
-# cs2 of one side only, and there san beside dan or OUTN took 6 fF more
-# than sap, which the floating sampling plates turned into 0.5% between
-# the two sides of b2 or a2.
+# and the summing nodes from each other, and the sampling plates from the
+# other driven plates. Rows 1 and 5 hold cs2 of one side only, and there
+# san beside dan or OUTN took 6 fF more than sap, which the floating
+# sampling plates turned into 0.5% between the two sides of b2 or a2.
 proc rownets {r side} {
     global plates cols
-    set order [expr {$side ? {sap VSS dap OUTP VSS OUTN dan VSS san} : {sbp SUMN dbp dbn SUMP sbn}}]
-    set found [expr {$side ? {VSS} : {}}]
+    set order [expr {$side ? {sap VSS dap OUTP VSS OUTN dan VSS san} : {sbp SUMN dbp VSS dbn SUMP sbn}}]
+    set found {VSS}
     for {set c 1} {$c <= $cols} {incr c} {
         set cap [cap $r $c]
         if {$cap ne "dummy"} { lappend found [lindex [dict get $plates $cap] [expr {$side ? 0 : 1}]] }
@@ -219,7 +219,10 @@ for {set k 0} {$k <= $rows} {incr k} {
         if {[hasdummy $k]} { track c$k.VSS [expr {$y + 2.0}] }
     }
     if {$k > 0} {
-        foreach net [rownets $k 0] { track c$k.$net $y; set y [expr {$y - 1.0}] }
+        foreach net [rownets $k 0] {
+            track [expr {$net eq "VSS" ? "c${k}b" : "c$k"}].$net $y
+            set y [expr {$y - 1.0}]
+        }
     }
 }
 
@@ -333,18 +336,22 @@ foreach net $spine xs $xspine {
 reach nq.SUM1P 1.0
 reach nq.SUM1N 1.0
 
-# right spine: the summing nodes alone, past the end of every clock track
+# right spine: the summing nodes past the end of every clock track, with
+# a vss trunk on the shields between them
 set xs [expr {[colx $right] + $plate + 2.0}]
-foreach net {SUMN SUMP} {
-    trunk $xs [keys $net]
-    set xs [expr {$xs + 1.5}]
-}
+trunk $xs [keys SUMN]
+set shields {}
+for {set k 1} {$k < $rows} {incr k} { lappend shields c$k.VSS }
+trunk [expr {$xs + 1.5}] $shields
+trunk [expr {$xs + 3.0}] [keys SUMP]
 
 # the vss tracks run over the whole array; those between driven and
 # summing-side plates are 3 um wide there, each reached from its trunk so
 # that it is tied
-for {set k 0} {$k < $rows} {incr k} {
-    foreach i {1 2 3} { reach c${k}t$i.VSS [expr {[colx $right] + $plate}] }
+for {set k 0} {$k <= $rows} {incr k} {
+    foreach key [list c${k}t1.VSS c${k}t2.VSS c${k}t3.VSS c${k}b.VSS] {
+        if {[dict exists $tracks $key]} { reach $key [expr {[colx $right] + $plate}] }
+    }
 }
 for {set k 1} {$k < $rows} {incr k} { reach c$k.VSS [expr {[colx 0] - $plate}] }
 paint_tracks
