@@ -1,12 +1,12 @@
 .include ota2.spice
 .include int2_network.spice
 .subckt int2 VDD VSS V1P V1N VREFP VREFN VCM IREF P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ DP DPB DN DNB OUTP OUTN SUMP SUMN SUM1P SUM1N
++ DP DPB DN DNB OUTP OUTN SUMP SUMN SUM1P SUM1N PD
 
 * switches, capacitors and the resonator, drawn as one leaf cell
 xnet VDD VSS V1P V1N VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
 + DP DPB DN DNB OUTP OUTN SUMP SUMN SUM1P SUM1N int2_network
-xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF ota2
+xota VDD VSS SUMP SUMN OUTP OUTN VCM IREF PD ota2
 
 * estimated wire loads
 xwsump SUMP VSS cparasitic c=20f $ network to the input pair

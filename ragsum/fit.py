@@ -26,11 +26,13 @@ class FitError(ValueError):
 # measurements
 
 def gain_curve(vid, vod, level=0.8):
-    """DC gain at zero output, its fall with output and the output swing.
+    """DC gain at zero output, its fall with output and the linear output range.
 
     The gain is the slope of the open-loop transfer. The model writes it as
-    A0 (1 - curve v^2); curve comes from the mean gain at +-level. The swing
-    is the smaller output magnitude at the ends of the sweep.
+    A0 (1 - curve v^2) out to +-level, where curve comes from the mean gain,
+    and holds it there beyond. The swing is the linear output range: from
+    zero out to where the slope first falls below a tenth of A0, the nearer
+    of the two sides, or the end of the sweep.
     """
     vid = np.asarray(vid, dtype=float)
     vod = np.asarray(vod, dtype=float)
@@ -46,8 +48,16 @@ def gain_curve(vid, vod, level=0.8):
         raise FitError(f"gain at zero output is {a0:.3g}")
     a_level = 0.5 * (at(level) + at(-level))
     curve = max(0.0, (1 - a_level / a0) / level ** 2)
-    swing = min(abs(vod[0]), abs(vod[-1]))
-    return {"gain": a0, "curve": curve, "swing": swing}
+    ends = []
+    for side in (1, -1):
+        outward = order[::side]
+        outward = outward[side * vod[outward] > 0]
+        low = outward[slope[outward] < a0 / 10]
+        ends.append(abs(vod[low[0]]) if low.size else abs(vod[outward[-1]]))
+    swing = min(ends)
+    if swing < level:
+        raise FitError(f"the linear output range ends at {swing:.3g} V, inside the fitted +-{level} V")
+    return {"gain": a0, "curve": curve, "swing": swing, "range": level}
 
 
 def noise_terms(frequency, density, band=BAND, white_hz=1e6):
@@ -268,7 +278,7 @@ def _network_instance(name, integrator, ports, phase):
     """The network held at one phase's switch levels, its summing nodes driven apart in AC."""
     high, low = "vdd", "0"
     closed = {1: ("P1", "P1E"), 2: ("P2", "P2E", "DP")}[phase]
-    levels = {"VDD": high, "VSS": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
+    levels = {"VDD": high, "VSS": low, "PD": low, "VREFP": "refp", "VREFN": "refn", "VCM": "vcm", "CHS": high, "CHSB": low,
               "CHX": low, "CHXB": high, "CHSO": high, "CHSOB": low, "CHXO": low, "CHXOB": high,
               "SUMP": f"sump{name}", "SUMN": f"sumn{name}", "OUTP": f"outp{name}", "OUTN": f"outn{name}"}
     for switch in ("P1", "P1E", "P2", "P2E", "DP", "DN"):
@@ -282,6 +292,14 @@ def _network_instance(name, integrator, ports, phase):
                       f"ropen{name} open{name} 0 1g"])
 
 
+def _series_switches(cell):
+    """ota1's closed input-chopper switches in series with its inputs, whose noise it carries in either mode."""
+    if cell != "ota1":
+        return ""
+    return ("xchp inp vdd inpc 0 sg13_hv_nmos w=12u l=0.45u ng=1\n"
+            "xchn inn vdd innc 0 sg13_hv_nmos w=12u l=0.45u ng=1")
+
+
 def _ota_deck(cell):
     """DC sweep, .noise and small-signal runs of one OTA and its integrator's network.
 
@@ -292,9 +310,9 @@ def _ota_deck(cell):
                  f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} 0 bias"]
         if cell == "ota1":
             lines += [f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
-            return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k}"
+            return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k} 0"
         lines += [f"ritrim{k} vdd itrim{k} 100k", f"riota1{k} vdd iota1_{k} 100k"]
-        return "\n".join(lines), f"iota2_{k}"
+        return "\n".join(lines), f"iota2_{k} 0"
 
     noise_bias, noise_pins = bias(1)
     sweep_bias, sweep_pins = bias(2)
@@ -316,7 +334,8 @@ cinp dp inp 1
 cinn dn inn 1
 lfbp outn inp 1e9
 lfbn outp inn 1e9
-xdut vdd 0 inp inn outp outn vcm {noise_pins} {cell}
+{_series_switches(cell)}
+xdut vdd 0 {"inpc innc" if cell == "ota1" else "inp inn"} outp outn vcm {noise_pins} {cell}
 xlp outp 0 cap_cmim w=20u l=20u
 xln outn 0 cap_cmim w=20u l=20u
 
@@ -435,9 +454,9 @@ def _loop_deck(vin, decisions, codes, chop, name):
         "xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen",
         "xdac vdd 0 p2 d db dp dpb dn dnb dac_logic",
         "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
-        "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1",
+        "+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n 0 int1",
         "xint2 vdd 0 v1p v1n vrefp vrefn vcm iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb",
-        "+ dp dpb dn dnb v2p v2n sum2p sum2n sum1p sum1n int2",
+        "+ dp dpb dn dnb v2p v2n sum2p sum2n sum1p sum1n 0 int2",
         "* the comparator as the load of v2, its outputs on their wiring",
         "xcomp vdd 0 v2p v2n p1 q qb comparator",
         "cq q 0 20f", "cqb qb 0 20f",
@@ -681,9 +700,9 @@ def parameters(folder, temperature_c):
         "a1": first["a1"], "b1": first["b1"], "g": first["g"], "offset1": first["offset"],
         "a2": second["a2"], "b2": second["b2"], "offset2": second["offset"],
         "vref": stimulus.VREF, "trim1": first["trim1"],
-        "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"],
+        "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"], "range1": ota1["range"],
         "tau1": tau1, "slew1": slew1,
-        "gain2": ota2["gain"], "curve2": ota2["curve"], "swing2": ota2["swing"],
+        "gain2": ota2["gain"], "curve2": ota2["curve"], "swing2": ota2["swing"], "range2": ota2["range"],
         "tau2": tau2, "slew2": slew2,
         "chop_offset1": chop["offset"],
         "chop_ripple1": chop["chop_ripple1"], "chop_trim1": chop["chop_trim1"],

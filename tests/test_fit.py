@@ -15,9 +15,27 @@ def test_gain_curve_of_a_soft_limiter():
     vid, vod = tanh_amplifier(3000, 2.3)
     result = fit.gain_curve(vid, vod)
     assert result["gain"] == pytest.approx(3000, rel=0.01)
-    assert result["swing"] == pytest.approx(2.3, rel=0.01)
-    # d/dx tanh = 1 - tanh^2, so the gain at 0.8 V is 1 - (0.8/2.3)^2 of A0
+    # d/dx tanh = 1 - tanh^2, so the gain at 0.8 V is 1 - (0.8/2.3)^2 of A0,
+    # and it falls to a tenth of A0 at sqrt(0.9) of the limit
     assert result["curve"] == pytest.approx(1 / 2.3 ** 2, rel=0.02)
+    assert result["swing"] == pytest.approx(2.3 * math.sqrt(0.9), rel=0.01)
+    assert result["range"] == 0.8
+
+
+def test_linear_range_is_the_nearer_side():
+    vid = np.linspace(-0.01, 0.01, 4001)
+    for upper, lower in ((1.2, 2.0), (2.0, 1.2)):
+        vod = np.where(vid > 0, upper * np.tanh(3000 * vid / upper), lower * np.tanh(3000 * vid / lower))
+        assert fit.gain_curve(vid, vod)["swing"] == pytest.approx(1.2 * math.sqrt(0.9), rel=0.01)
+
+
+def test_linear_range_inside_the_fitted_range_fails():
+    # the gain falls from 3000 to 100 at 0.5 V, inside the 0.8 V of the fit
+    vid = np.linspace(-0.01, 0.01, 4001)
+    knee = 0.5 / 3000
+    vod = np.where(np.abs(vid) < knee, 3000 * vid, np.sign(vid) * (0.5 + 100 * (np.abs(vid) - knee)))
+    with pytest.raises(fit.FitError):
+        fit.gain_curve(vid, vod)
 
 
 def test_gain_curve_offset_sweep_keeps_the_gain():
@@ -239,7 +257,7 @@ def test_chopping_needs_the_harmonics():
 def test_network_drops_the_ota_and_the_integrating_capacitors():
     text, ports = fit.network("int2")
     assert text.splitlines()[0].startswith(".subckt int2_switched VDD VSS V1P")
-    assert ports[0] == "VDD" and ports[-2:] == ["SUMP", "SUMN"]
+    assert ports[0] == "VDD" and ports[-3:] == ["SUMP", "SUMN", "PD"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
     assert "xota" not in names and not any(name.startswith("xci") for name in names)
     assert "xcs2p" in names and "xs4p" in names
@@ -250,7 +268,7 @@ def test_network_drops_the_ota_and_the_integrating_capacitors():
 def test_network_keeps_a_drawn_network_cell():
     text, ports = fit.network("int1")
     assert text.splitlines()[0].startswith(".subckt int1_switched VDD VSS VINP")
-    assert "CHS" in ports and ports[-2:] == ["SUMP", "SUMN"]
+    assert "CHS" in ports and ports[-3:] == ["SUMP", "SUMN", "PD"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
     assert "xota" not in names and "xnet" in names
 
