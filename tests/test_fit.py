@@ -254,13 +254,12 @@ def test_chopping_needs_the_harmonics():
         fit.chopped_noise(frequency, np.full(frequency.size, 10e-9), chop_hz=50e3)
 
 
-def test_network_drops_the_ota_and_the_integrating_capacitors():
+def test_network_drops_the_ota_of_the_second_integrator():
     text, ports = fit.network("int2")
     assert text.splitlines()[0].startswith(".subckt int2_switched VDD VSS V1P")
-    assert ports[0] == "VDD" and ports[-3:] == ["SUMP", "SUMN", "PD"]
+    assert ports[0] == "VDD" and ports[-5:] == ["SUMP", "SUMN", "SUM1P", "SUM1N", "PD"]
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
-    assert "xota" not in names and not any(name.startswith("xci") for name in names)
-    assert "xcs2p" in names and "xs4p" in names
+    assert "xota" not in names and "xnet" in names
     with pytest.raises(fit.FitError):
         fit.network("no_such_integrator")
 
