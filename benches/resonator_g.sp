@@ -51,7 +51,7 @@ xtrim vdd 0 itrim t0 t0 t0 t0 t0 0 trimp trimn trim_dac
 xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n int1
++ dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sum1p sum1n 0 int1
 xnet2 vdd 0 v1p v1n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb v2p v2n sum2p sum2n sum1p sum1n int2_network
 
