@@ -69,6 +69,8 @@ BLOCKS = {
     "ota2": "The second OTA with its common-mode feedback and bias mirrors",
     "comparator": "The StrongARM comparator with its SR latch",
     "int1_network": "The first integrator's sampling, DAC and chopper switches with Cs1, Cd1 and Ci1 of both sides",
+    "int2_network": "The second integrator's sampling and DAC switches with Cs2, Cd2 and Ci2 of both sides, and the "
+                    "resonator's Cg with its switches",
     "dac_logic": "The DAC logic, which gates phase 2 with D and its complement and drives DP, DPB, DN and DNB",
     "out_buffer": "The output buffer, which drives DOUT into 2 pF and holds it low in power-down",
     "level_down": "The level shifter from DOUT into the DVDD domain",
@@ -518,6 +520,7 @@ def main(argv=None):
     parser.add_argument("--layout-config", nargs="+", default=["signoff/ota1.toml", "signoff/ota2.toml",
                                                                 "signoff/comparator.toml",
                                                                 "signoff/int1_network.toml",
+                                                                "signoff/int2_network.toml",
                                                                 "signoff/dac_logic.toml",
                                                                 "signoff/out_buffer.toml",
                                                                 "signoff/level_down.toml",

@@ -134,10 +134,10 @@ With the corrected bench the schematic read 0.091% at slow, a single
 exponential with a 9.8 ns time constant, where the AC loop of ota1 gave
 24.8 MHz (6.4 ns). The summing nodes moved by 0.41 of the output error
 instead of the 0.53 that the capacitors give: each phase-2 switch was
-1.05 kohm at slow (a DC run of one tgate at 1.65 V, 3.0 V, 125 C), so Cd1
-charged through 200 ohm plus two switches (4.4 ns) and Cs1 through three
-switches in series (3.1 ns), which slowed the whole transfer. Runs of the
-int1_settling deck at slow:
+1.05 kohm at slow (a DC run of one transmission gate at 1.65 V, 3.0 V,
+125 C), so Cd1 charged through 200 ohm plus two switches (4.4 ns) and Cs1
+through three switches in series (3.1 ns), which slowed the whole
+transfer. Runs of the int1_settling deck at slow:
 
 .. list-table::
    :header-rows: 1
@@ -1306,3 +1306,106 @@ them extracted. Single runs at tt took 44 s for dac_logic, 8 s for
 out_buffer, 32 s for level_down, 27 s for level_down_alone and 279 s and
 294 s for int1_settling with CHOP low and high, on a machine shared with
 other work.
+
+Second integrator's network
+---------------------------
+
+int2 holds ota2, the drawn leaf cell int2_network and the wire loads of the
+lines between them. The leaf holds the second integrator's sampling and DAC
+switches, written as kit devices, Cs2, Cd2 and Ci2 of both sides, and the
+resonator's Cg with its switches. Cs2, Cd2 and Ci2 of each side are 4, 3
+and 10 units of 9.95 um (0.15010 pF each), so a2 and b2 do not depend on
+the unit. The 34 units lie in a 5 by 7 common-centroid array with a dummy
+in the middle and a ring of dummies tied to VSS, and the layout script
+stops unless the centroids of all six capacitors are one point. Cg is one
+2.65 um device on each side (10.96 fF, g = 0.00203 against Ci1), placed
+with its switches at the left end of the switch rows, next to the first
+integrator, where its wires to V2 and to SUM1P and SUM1N are shortest. The
+switch that dumps Cg into the first summing node is an nmos alone at the
+kit's narrowest width and shortest length (0.3 um by 0.45 um), because its
+charge on SUM1P and SUM1N lies outside the chopper.
+
+The cell takes 35,049 um² and is DRC and LVS clean (signoff run of
+signoff/int2_network.toml at 1617dae).
+
+The network's own row, int2_network_gain, drives each of the three pairs
+of capacitors in turn from AC sources and reads the charge at summing
+nodes held at VCM, so coupling between driven and summing-side wires
+counts. Its figure is the largest deviation of a2 and b2 of both sides
+from 0.40 and 0.30. g is judged by the resonator_g row in
+signoff/ragsum.toml: V2 is stepped with D held while the first integrator
+and this network run on transistors, and g is the change of V1 per cycle
+per change of V2. The schematic column comes from a copy of
+signoff/ragsum.toml without the network's layout key, in which the other
+drawn blocks stay extracted (design runs at c972e1d, the copy deleted
+after the runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - int2_network_gain, schematic
+     - int2_network_gain, extracted
+     - resonator_g, schematic
+     - resonator_g, extracted
+   * - tt
+     - 0.0002%
+     - 0.201%
+     - 0.002031
+     - 0.002173
+   * - slow
+     - 0.0011%
+     - 0.182%
+     - 0.002023
+     - 0.002151
+   * - fast
+     - 0.0001%
+     - 0.223%
+     - 0.002034
+     - 0.002197
+   * - slow_cold
+     - 0.0005%
+     - 0.183%
+     - 0.002038
+     - 0.002155
+   * - Limit
+     - at most 1%
+     - at most 1%
+     - 0.0015 to 0.0025
+     - 0.0015 to 0.0025
+
+In the extracted network the P side carries the deviation (a2 0.20% and
+b2 0.16% high at tt), while the N side stays within 0.08%. The extracted g
+is 7% above the schematic's, the equivalent of about 0.8 fF across Cg at
+0.000185 per fF. A resonator_g run took 72 to 85 s, on a machine shared
+with other work.
+
+The model bench runs the resonator_g deck itself, through its own header
+and netlist, and the model takes g from it. The least-squares fit of the
+open-loop run still carries g as a column, so that V2 does not bias a1 and
+b1, and the bench prints that value as g_fitted beside g_bench. At tt
+g_bench read 0.002173, the resonator_g row's own figure, against a
+g_fitted of 0.002578, and the SNDR read 72.92 dB (design run at c972e1d
+with the changes to the fit, extracted blocks). The bench took 458 s at
+tt, of which the resonator deck took 81 s.
+
+Three faults came up on the way:
+
+* In rows 1 and 5 of the array, which hold Cs2 of one side only, san ran
+  beside dan or OUTN and took 6 fF more than sap, and the floating
+  sampling plates turned that into 0.5% between the two sides of b2 or a2.
+  VSS tracks now part the outputs from each other and the sampling plates
+  from the other driven plates in every channel.
+* After the merge that gave int1 its PD pin, the resonator_g deck stopped
+  with too few parameters for int1. The deck now ties PD low.
+* With the network extracted, the model's open-loop fit stopped at tt on
+  a too small timestep at 0.87 ns (node vinp) under KLU. Without KLU the
+  same deck ran in 114 s, and with KLU and the schematic network in 71 s.
+  The fit now repeats such a run without KLU. The failed attempt takes
+  about 5 s, and at tt both fit runs needed the repeat.
+
+The cs2_halved fault leaves two of the four Cs2 units of each side out of
+the schematic and turns the same units into dummies in the layout, at
+positions that keep every centroid. On a scratch copy of c972e1d the
+patched layout was DRC and LVS clean (34,633 um²), and int2_network_gain
+read 50.01 to 50.02% at the four corners.

@@ -603,9 +603,18 @@ def fit_loop(folder, cycles=12, chop=False):
     name = "fit_loop_chop" if chop else "fit_loop"
     # at reltol 1e-3 the coefficients moved by less than 1e-4 of their value and
     # the time constants by 4% from a run at 1e-4, in 0.75 of the time
-    text = ngspice.deck("* both integrators, decision from a source", _loop_deck(vin, decisions, codes, chop, name),
-                        ["int1", "int2"])
-    ngspice.run(text, name, folder)
+    body = _loop_deck(vin, decisions, codes, chop, name)
+    title = "* both integrators, decision from a source"
+    try:
+        ngspice.run(ngspice.deck(title, body, ["int1", "int2"]), name, folder)
+    except ngspice.SimulationError as error:
+        # klu stopped on a too small timestep in the first nanosecond with the
+        # extracted second network at tt, where ngspice's default solver ran
+        # the same deck, so the run is repeated without klu
+        if "timestep too small" not in error.log.lower():
+            raise
+        body = "* the same tolerance without klu\n.option reltol=1e-3\n" + body
+        ngspice.run(ngspice.deck(title, body, ["int1", "int2"], mean_options=False), name, folder)
     return analyse_loop(folder / f"{name}.txt", vin, decisions, codes, chop)
 
 
@@ -673,6 +682,44 @@ def fit_comparator(folder, span=0.01, step=0.0005):
     return threshold(found, highs)
 
 
+def resonator_body(path=None):
+    """The resonator_g testbench without its title, includes and .end, for a deck of the model bench's own."""
+    path = path or ngspice.ROOT / "benches" / "resonator_g.sp"
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = path.read_text().splitlines()[1:]
+    body = [line for line in lines if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+    if not any(line.strip().lower() == ".endc" for line in body):
+        raise FitError(f"{path}: no control section")
+    return "\n".join(body) + "\n"
+
+
+def printed(log, name):
+    """The one value that a deck printed as 'name = value'."""
+    values = []
+    for line in log.splitlines():
+        key, sign, value = line.partition("=")
+        if sign and key.strip() == name:
+            values.append(value.strip())
+    if len(values) != 1:
+        raise FitError(f"{name}: expected one value in the log, found {len(values)}")
+    try:
+        number = float(values[0])
+    except ValueError:
+        raise FitError(f"{name} = {values[0]} is not a number") from None
+    if not math.isfinite(number):
+        raise FitError(f"{name} = {number} is not finite")
+    return number
+
+
+def fit_resonator(folder):
+    """g as the resonator_g row measures it, on the cells of this run."""
+    text = ngspice.deck("* resonator_g, change of v1 per cycle per change of v2", resonator_body(), ["int1"],
+                        mean_options=False)
+    log = ngspice.run(text, "resonator_g", folder)
+    return printed(log, "g")
+
+
 def _slew(settle, ota, a, b):
     """The slew rate that the steps showed, or where none slewed, the bound from the OTA's current and load.
 
@@ -691,13 +738,14 @@ def parameters(folder, temperature_c):
     loop = fit_loop(folder)
     chopped = fit_loop(folder, chop=True)
     offset = fit_comparator(folder)
+    g = fit_resonator(folder)
     first, second, chop = loop["first"], loop["second"], chopped["first"]
     a1, b1, a2, b2 = abs(first["a1"]), abs(first["b1"]), abs(second["a2"]), abs(second["b2"])
     tau1, tau2 = loop["settle1"]["tau"], loop["settle2"]["tau"]
     slew1, bound1 = _slew(loop["settle1"], ota1, a1, b1)
     slew2, bound2 = _slew(loop["settle2"], ota2, a2, b2)
     result = {
-        "a1": first["a1"], "b1": first["b1"], "g": first["g"], "offset1": first["offset"],
+        "a1": first["a1"], "b1": first["b1"], "g": g, "offset1": first["offset"],
         "a2": second["a2"], "b2": second["b2"], "offset2": second["offset"],
         "vref": stimulus.VREF, "trim1": first["trim1"],
         "gain1": ota1["gain"], "curve1": ota1["curve"], "swing1": ota1["swing"], "range1": ota1["range"],
@@ -721,6 +769,7 @@ def parameters(folder, temperature_c):
                "share1": ota1["share"], "share2": ota2["share"],
                "slew1_bound_v_per_us": bound1 * 1e-6, "slew2_bound_v_per_us": bound2 * 1e-6,
                "slewing_steps1": loop["settle1"]["slewing"], "slewing_steps2": loop["settle2"]["slewing"],
+               "g_bench": g, "g_fitted": first["g"],
                "trim1_uv": first["trim1"] * 1e6, "trim_jump1_uv": first["trim_jump"] * 1e6,
                "chop_trim1_uv": chop["chop_trim1"] * 1e6,
                "chop_trim_left_uv": chop["trim1"] * 1e6,

@@ -292,3 +292,31 @@ def test_loop_pattern_stays_inside_the_swing():
     assert vin.size == decisions.size == 12
     assert set(decisions) <= {-1, 1} and len(set(decisions)) == 2
     assert np.all(np.abs(vin) <= 0.9)
+
+
+def test_printed_value_of_a_deck():
+    log = "step_common_uv = -41.2\ng = 2.04e-03\nv1_end_v = 0.0113\n"
+    assert fit.printed(log, "g") == pytest.approx(0.00204, rel=1e-12)
+    assert fit.printed(log, "step_common_uv") == pytest.approx(-41.2)
+
+
+def test_printed_value_missing_garbled_or_twice_fails():
+    for log in ("step_common_uv = 1.0\n", "g = \n", "g = 2.04e-03x\n", "g = nan\n", "g = 0.002\ng = 0.002\n"):
+        with pytest.raises(fit.FitError):
+            fit.printed(log, "g")
+
+
+def test_resonator_body_keeps_the_bench_without_its_frame(tmp_path):
+    body = fit.resonator_body()
+    lines = body.splitlines()
+    assert not any(line.lower().startswith((".include", "* resonator_g")) for line in lines)
+    assert ".end" not in [line.strip().lower() for line in lines]
+    assert ".endc" in [line.strip().lower() for line in lines]
+    assert any(line.split()[-1:] == ["int2_network"] for line in lines if line.startswith("+"))
+    assert 'echo "g = $&g"' in body
+    deck = tmp_path / "garbled.sp"
+    deck.write_text("* a deck without control\nvdd vdd 0 1\n.end\n")
+    with pytest.raises(fit.FitError):
+        fit.resonator_body(deck)
+    with pytest.raises(fit.FitError):
+        fit.resonator_body(tmp_path / "no_such_deck.sp")
