@@ -24,7 +24,7 @@ trim:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	@grep -E '^(sndr_db|sndr_worst_db|sndr_chop_db|sndr_chop_worst_db|sndr_comparator_offset_db|mode_change_cycles|a1|b1|g|a2|b2|gain1_db|gain2_db|tau1_ns|tau2_ns|slew1_v_per_us|slew2_v_per_us|swing1_v|swing2_v|step_noise1_uv|step_noise1_chop_uv|step_noise2_uv|chop_offset1_uv|chop_ripple1_uv|reversal1_ns|comparator_offset_mv) =' \
+	@grep -E '^(sndr_db|sndr_worst_db|sndr_chop_db|sndr_chop_worst_db|sndr_comparator_offset_db|mode_change_cycles|a1|b1|g|g_bench|g_fitted|a2|b2|gain1_db|gain2_db|tau1_ns|tau2_ns|slew1_v_per_us|slew2_v_per_us|swing1_v|swing2_v|step_noise1_uv|step_noise1_chop_uv|step_noise2_uv|chop_offset1_uv|chop_ripple1_uv|reversal1_ns|comparator_offset_mv) =' \
 		build/signoff/ragsum.sim.model/spec/model/$(CORNER)/command.log
 
 # the chopped offset row's 10 samples at -40 C and 125 C, outside CI

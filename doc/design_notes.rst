@@ -1335,10 +1335,11 @@ counts. Its figure is the largest deviation of a2 and b2 of both sides
 from 0.40 and 0.30. g is judged by the resonator_g row in
 signoff/ragsum.toml: V2 is stepped with D held while the first integrator
 and this network run on transistors, and g is the change of V1 per cycle
-per change of V2. The schematic column comes from a copy of
-signoff/ragsum.toml without the network's layout key, in which the other
-drawn blocks stay extracted (design runs at c972e1d, the copy deleted
-after the runs).
+per change of V2. The extracted int2_network_gain column is the signoff
+run above. The other columns are design runs at c972e1d, the schematic
+ones from a copy of signoff/ragsum.toml without the network's layout key,
+in which the other drawn blocks stay extracted (the copy was deleted after
+the runs).
 
 .. list-table::
    :header-rows: 1
@@ -1378,16 +1379,52 @@ In the extracted network the P side carries the deviation (a2 0.20% and
 b2 0.16% high at tt), while the N side stays within 0.08%. The extracted g
 is 7% above the schematic's, the equivalent of about 0.8 fF across Cg at
 0.000185 per fF. A resonator_g run took 72 to 85 s, on a machine shared
-with other work.
+with other work. With the network extracted, int1_settling at tt read
+0.0020% (CHOP low), 0.0019% (CHOP high) and int1_hold_chop 0.00014%,
+against 0.1% each (design run at c972e1d, 247 s).
 
 The model bench runs the resonator_g deck itself, through its own header
 and netlist, and the model takes g from it. The least-squares fit of the
 open-loop run still carries g as a column, so that V2 does not bias a1 and
-b1, and the bench prints that value as g_fitted beside g_bench. At tt
-g_bench read 0.002173, the resonator_g row's own figure, against a
-g_fitted of 0.002578, and the SNDR read 72.92 dB (design run at c972e1d
-with the changes to the fit, extracted blocks). The bench took 458 s at
-tt, of which the resonator deck took 81 s.
+b1, and the bench prints that value as g_fitted beside g_bench. g_bench
+equals the resonator_g row's figure at each corner, while g_fitted reads
+0.0026 to 0.0027, above the row's limit at slow (model design runs at
+4c00676, extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - g_bench
+     - g_fitted
+     - SNDR with g_bench
+     - SNDR with g_fitted
+     - Bench run time
+   * - tt
+     - 0.002173
+     - 0.002578
+     - 72.92 dB
+     - 72.65 dB
+     - 458 s
+   * - slow
+     - 0.002151
+     - 0.002725
+     - 73.02 dB
+     - 72.38 dB
+     - 339 s
+   * - fast
+     - 0.002197
+     - 0.002579
+     - 73.07 dB
+     - 72.88 dB
+     - 333 s
+
+The SNDR with g_fitted comes from the same fitted parameters replayed
+through the model with g changed, outside the bench. The resonator deck
+takes 64 to 81 s of each bench run, and at tt the two open-loop fit runs
+went without KLU (see below). At tt the SNDR stays below the 73 dB stretch
+row, where the design runs of the ota2 layout read 73.17 dB with the
+fitted g and the schematic network.
 
 Three faults came up on the way:
 
@@ -1402,7 +1439,8 @@ Three faults came up on the way:
   a too small timestep at 0.87 ns (node vinp) under KLU. Without KLU the
   same deck ran in 114 s, and with KLU and the schematic network in 71 s.
   The fit now repeats such a run without KLU. The failed attempt takes
-  about 5 s, and at tt both fit runs needed the repeat.
+  about 5 s. At tt both fit runs needed the repeat, and at slow and fast
+  KLU ran through.
 
 The cs2_halved fault leaves two of the four Cs2 units of each side out of
 the schematic and turns the same units into dummies in the layout, at
