@@ -1326,7 +1326,8 @@ kit's narrowest width and shortest length (0.3 um by 0.45 um), because its
 charge on SUM1P and SUM1N lies outside the chopper.
 
 The cell takes 35,049 um² and is DRC and LVS clean (signoff run of
-signoff/int2_network.toml at 1617dae).
+signoff/int2_network.toml at 1617dae, repeated with the same result at
+3ee453b).
 
 The network's own row, int2_network_gain, drives each of the three pairs
 of capacitors in turn from AC sources and reads the charge at summing
@@ -1446,4 +1447,6 @@ The cs2_halved fault leaves two of the four Cs2 units of each side out of
 the schematic and turns the same units into dummies in the layout, at
 positions that keep every centroid. On a scratch copy of c972e1d the
 patched layout was DRC and LVS clean (34,633 um²), and int2_network_gain
-read 50.01 to 50.02% at the four corners.
+read 50.01 to 50.02% at the four corners. On a scratch copy of 4c00676
+with the patch, the model bench at tt fitted a2 = 0.1999 and read an SNDR
+of 67.46 dB against the 70 dB row.
