@@ -42,6 +42,20 @@ def stop_ns():
     return stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
 
 
+def second_network(chop):
+    """The second network with V2 held at VCM, for the resonator's switches on the summing nodes.
+
+    The trim search cancels their charge with CHOP low, so only the chopped
+    loop carries them.
+    """
+    if not chop:
+        return ""
+    return f"""
+vhold2 hold2 0 {stimulus.VCM}
+xnet2 vdd 0 v1p v1n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb hold2 hold2 hold2 hold2
++ sump sumn int2_network"""
+
+
 def body(chop=False):
     return f"""
 {stimulus.sources(0.0, trim.code_bits(0), short_inputs=True, chop=chop)}
@@ -52,7 +66,7 @@ xdac vdd 0 p2 d db dp dpb dn dnb dac_logic
 xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb chs chsb chx chxb chso chsob chxo chxob v1p v1n sump sumn 0 int1
 xcomp vdd 0 v1p v1n p1 d db comparator
-riota2 vdd iota2 100k
+riota2 vdd iota2 100k{second_network(chop)}
 .ic v(d)=0 v(db)={{vdd}} v(sump)={stimulus.VCM} v(sumn)={stimulus.VCM} v(v1p)={stimulus.VCM} v(v1n)={stimulus.VCM}
 .param {stimulus.CROSSED_START}=0
 {stimulus.chopper_start("xclock", parameter=stimulus.CROSSED_START)}
