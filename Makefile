@@ -51,7 +51,7 @@ slow_ramp:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN = ota1 ota2 comparator int1_network int2_network dac_logic out_buffer level_down bias trim_dac
+DRAWN = ota1 ota2 comparator int1_network int2_network dac_logic out_buffer level_down bias trim_dac clock_gen
 # blocks with rppd, whose resistor areas get the EXTBlock layer
 RESISTORS = ota1 ota2
 

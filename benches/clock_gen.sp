@@ -142,16 +142,14 @@ meas tran tq1 when v(p1)=$&half rise=1 td=1000n
 meas tran tq2 when v(p1)=$&half rise=1 td=1200n
 meas tran tq3 when v(p1)=$&half rise=1 td=1400n
 
-* first edge of each change, where it leaves the rail by a tenth
+* first edge of each change, where it leaves the rail by a tenth. chsb and
+* chxb drive no gate and have logic-size drivers, so only chs and chx count
 meas tran d1 when v(chs)=$&high fall=1 td=1000n
-meas tran d2 when v(chsb)=$&low rise=1 td=1000n
 meas tran d3 when v(chx)=$&high fall=1 td=1200n
-meas tran d4 when v(chxb)=$&low rise=1 td=1200n
 meas tran d5 when v(chs)=$&high fall=1 td=1400n
-meas tran d6 when v(chsb)=$&low rise=1 td=1400n
-let dl1 = min(d1, d2) - tp1
-let dl2 = min(d3, d4) - tp2
-let dl3 = min(d5, d6) - tp3
+let dl1 = d1 - tp1
+let dl2 = d3 - tp2
+let dl3 = d5 - tp3
 let delay_ns = min(min(dl1, dl2), dl3)*1e9
 echo "chop_delay_ns = $&delay_ns"
 
@@ -177,14 +175,6 @@ meas tran m5 when v(chs)=$&half fall=1 td=1400n
 meas tran m6 when v(chx)=$&half rise=1 td=1400n
 let bbm_ns = min(min(m2-m1, m4-m3), m6-m5)*1e9
 echo "chop_bbm_ns = $&bbm_ns"
-meas tran n1 when v(chsb)=$&half rise=1 td=1000n
-meas tran n2 when v(chxb)=$&half fall=1 td=1000n
-meas tran n3 when v(chxb)=$&half rise=1 td=1200n
-meas tran n4 when v(chsb)=$&half fall=1 td=1200n
-meas tran n5 when v(chsb)=$&half rise=1 td=1400n
-meas tran n6 when v(chxb)=$&half fall=1 td=1400n
-let bbmb_ns = min(min(n2-n1, n4-n3), n6-n5)*1e9
-echo "chop_bbm_complement_ns = $&bbmb_ns"
 meas tran o1 when v(chso)=$&half fall=1 td=1000n
 meas tran o2 when v(chxo)=$&half rise=1 td=1000n
 meas tran o3 when v(chxo)=$&half fall=1 td=1200n
@@ -198,9 +188,16 @@ echo "chop_bbm_output_ns = $&bbmo_ns"
 let lag_ns = min(min(o1-m2, o3-m4), o5-m6)*1e9
 echo "chop_output_lag_ns = $&lag_ns"
 
-* complements of the input chopper states
-let csk1 = max(max(abs(n1-m1), abs(n2-m2)), abs(n3-m3))
-let csk2 = max(max(abs(n4-m4), abs(n5-m5)), abs(n6-m6))
+* complements of the output chopper states. the input chopper's complements
+* drive no gate, so their skew is left out
+meas tran n1 when v(chsob)=$&half rise=1 td=1000n
+meas tran n2 when v(chxob)=$&half fall=1 td=1000n
+meas tran n3 when v(chxob)=$&half rise=1 td=1200n
+meas tran n4 when v(chsob)=$&half fall=1 td=1200n
+meas tran n5 when v(chsob)=$&half rise=1 td=1400n
+meas tran n6 when v(chxob)=$&half fall=1 td=1400n
+let csk1 = max(max(abs(n1-o1), abs(n2-o2)), abs(n3-o3))
+let csk2 = max(max(abs(n4-o4), abs(n5-o5)), abs(n6-o6))
 let chop_skew_ns = max(csk1, csk2)*1e9
 echo "chop_skew_ns = $&chop_skew_ns"
 

@@ -155,8 +155,11 @@ xchstn chst VDD ss VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the 
 xchstp chst VSS ss VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
 xchsdp CHS chsn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
 xchsdn CHS chsn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
-xchscp CHSB chst VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
-xchscn CHSB chst VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
+* chsb and chxb reach no gate, because the input chopper is nmos alone and
+* int1 only keeps the pins for the macro's clock lines, so their drivers
+* are logic size
+xchscp CHSB chst VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
+xchscn CHSB chst VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 
 * chx and chxb
 xchxip chxn sx VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ wide pull-up, so the true phase falls with its complement
@@ -165,8 +168,8 @@ xchxtn chxt VDD sx VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ always on, matches the 
 xchxtp chxt VSS sx VDD sg13_hv_pmos w=3u l=0.5u ng=1 $ always on, matches the predriver delay
 xchxdp CHX chxn VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
 xchxdn CHX chxn VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the input chopper, 0.06 pf and wiring
-xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
-xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ only wiring: the input chopper is nmos alone, and int1 keeps the pin
+xchxcp CHXB chxt VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size, as for chsb
+xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size, as for chsb
 
 * output chopper phases, the input ones delayed by about 3 ns. the output
 * switches inject charge that kicks v1 and the summing nodes, so the input
@@ -208,70 +211,4 @@ xchxodp CHXO chxon VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ nmos gates of the out
 xchxodn CHXO chxon VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 $ nmos gates of the output chopper, 0.2 pf
 xchxocp CHXOB chxot VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ pmos gates of the output chopper, 0.3 pf
 xchxocn CHXOB chxot VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ pmos gates of the output chopper, 0.3 pf
-
-* wire loads
-xw1 ckb VSS cparasitic c=2f
-xw2 ck VSS cparasitic c=2f
-xw3 x1 VSS cparasitic c=2f
-xw4 x2 VSS cparasitic c=2f
-xw5 nor1m VSS cparasitic c=2f
-xw6 nor2m VSS cparasitic c=2f
-xw7 x1b VSS cparasitic c=2f
-xw8 z1 VSS cparasitic c=2f
-xw9 y1 VSS cparasitic c=2f
-xw10 y1b VSS cparasitic c=2f
-xw11 s1 VSS cparasitic c=2f
-xw12 s1e VSS cparasitic c=2f
-xw13 e1m VSS cparasitic c=2f
-xw14 x2b VSS cparasitic c=2f
-xw15 z2 VSS cparasitic c=2f
-xw16 y2 VSS cparasitic c=2f
-xw17 y2b VSS cparasitic c=2f
-xw18 s2 VSS cparasitic c=2f
-xw19 s2e VSS cparasitic c=2f
-xw20 e2m VSS cparasitic c=2f
-xw21 p1n VSS cparasitic c=3f
-xw22 p1t VSS cparasitic c=3f
-xw23 p1en VSS cparasitic c=3f
-xw24 p1et VSS cparasitic c=3f
-xw25 p2n VSS cparasitic c=3f
-xw26 p2t VSS cparasitic c=3f
-xw27 p2en VSS cparasitic c=3f
-xw28 p2et VSS cparasitic c=3f
-xw29 ckeb VSS cparasitic c=2f
-xw30 cke VSS cparasitic c=2f
-xw31 dn VSS cparasitic c=2f
-xw32 dnm VSS cparasitic c=2f
-xw33 chm VSS cparasitic c=2f
-xw34 chmb VSS cparasitic c=2f
-xw35 mkp VSS cparasitic c=2f
-xw36 mkn VSS cparasitic c=2f
-xw37 chq VSS cparasitic c=2f
-xw38 chqb VSS cparasitic c=2f
-xw39 skp VSS cparasitic c=2f
-xw40 skn VSS cparasitic c=2f
-xw41 norsm VSS cparasitic c=2f
-xw42 xs VSS cparasitic c=2f
-xw43 norxm VSS cparasitic c=2f
-xw44 xx VSS cparasitic c=2f
-xw45 xsb VSS cparasitic c=2f
-xw46 ss VSS cparasitic c=2f
-xw47 xxb VSS cparasitic c=2f
-xw48 sx VSS cparasitic c=2f
-xw49 chsn VSS cparasitic c=3f
-xw50 chst VSS cparasitic c=3f
-xw51 chxn VSS cparasitic c=3f
-xw52 chxt VSS cparasitic c=3f
-xw53 sod1 VSS cparasitic c=2f
-xw54 sod2 VSS cparasitic c=2f
-xw55 sod3 VSS cparasitic c=2f
-xw56 so VSS cparasitic c=2f
-xw57 xod1 VSS cparasitic c=2f
-xw58 xod2 VSS cparasitic c=2f
-xw59 xod3 VSS cparasitic c=2f
-xw60 xo VSS cparasitic c=2f
-xw61 chson VSS cparasitic c=3f
-xw62 chsot VSS cparasitic c=3f
-xw63 chxon VSS cparasitic c=3f
-xw64 chxot VSS cparasitic c=3f
 .ends
