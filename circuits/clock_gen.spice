@@ -27,10 +27,10 @@ xnor2nb x2 P1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ parallel nmos, logic siz
 * phase 1: late copy y1, early copy the and of x1 and y1
 xa1p x1b x1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xa1n x1b x1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
-xd1ap z1 x1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the late copy
-xd1an z1 x1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the late copy
-xd1bp y1 z1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the late copy
-xd1bn y1 z1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the late copy
+xd1ap z1 x1 VDD VDD sg13_hv_pmos w=0.6u l=3u ng=1 $ long channel delays the late copy
+xd1an z1 x1 VSS VSS sg13_hv_nmos w=0.4u l=3u ng=1 $ long channel delays the late copy
+xd1bp y1 z1 VDD VDD sg13_hv_pmos w=0.6u l=3u ng=1 $ long channel delays the late copy
+xd1bn y1 z1 VSS VSS sg13_hv_nmos w=0.4u l=3u ng=1 $ long channel delays the late copy
 xb1p y1b y1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xb1n y1b y1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xs1p s1 y1b VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
@@ -43,10 +43,10 @@ xe1nb s1e y1b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ rises with s1
 * phase 2: late copy y2, early copy the and of x2 and y2
 xa2p x2b x2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xa2n x2b x2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
-xd2ap z2 x2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the late copy
-xd2an z2 x2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the late copy
-xd2bp y2 z2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the late copy
-xd2bn y2 z2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the late copy
+xd2ap z2 x2 VDD VDD sg13_hv_pmos w=0.6u l=3u ng=1 $ long channel delays the late copy
+xd2an z2 x2 VSS VSS sg13_hv_nmos w=0.4u l=3u ng=1 $ long channel delays the late copy
+xd2bp y2 z2 VDD VDD sg13_hv_pmos w=0.6u l=3u ng=1 $ long channel delays the late copy
+xd2bn y2 z2 VSS VSS sg13_hv_nmos w=0.4u l=3u ng=1 $ long channel delays the late copy
 xb2p y2b y2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ logic size
 xb2n y2b y2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size
 xs2p s2 y2b VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate

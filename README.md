@@ -321,7 +321,7 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make pd_pulse | the whole modulator at tt with PD high for 5 us during conversion, and the time from PD falling to the start-up condition |
 | make slow_ramp | the whole modulator at slow_cold with VDD, the references and the inputs rising over 100 us, and the time from the end of the ramp to the start-up condition |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
-| make layout | draws ota1, ota2, the comparator, the first integrator's network, the DAC logic, the output buffer, the level shifter, the bias block and the trim DAC into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
+| make layout | draws ota1, ota2, the comparator, the first integrator's network, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
 | make picture | the layout plots doc/NAME_layout.png |
 | make decimator | the decimator's self-checking Verilator bench and its Icarus reset test |
 | make decimator_flow | the decimator through the stock ORFS flow, then slow and fast timing with a 5% derate |
@@ -329,8 +329,8 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make test | tests of the measurements and scripts |
 | make signoff | `signoff run signoff/ragsum.toml` |
 
-benches/sim.toml holds the long sine run and the clock generator design
-bench, and signoff/comparator.toml the comparator's. benches/crossings.toml adds the crossings of the
+benches/sim.toml holds the long sine run, and signoff/comparator.toml the
+comparator's design bench. benches/crossings.toml adds the crossings of the
 supply, temperature and passives ranges that the locked corners leave out,
 for runs outside CI such as
 `signoff sim benches/crossings.toml int1_settling --corner fast_hot_low`.
@@ -349,8 +349,10 @@ signoff/int1_network.toml the ratio of Cs1 to Cd1,
 signoff/dac_logic.toml the skew between each DAC drive and its complement,
 signoff/out_buffer.toml the delay from D to DOUT into 2 pF,
 signoff/level_down.toml the level shifter's delay from its own input,
-signoff/bias.toml the compliance of ota1's bias current and
-signoff/trim_dac.toml the trim DAC's monotonicity.
+signoff/bias.toml the compliance of ota1's bias current,
+signoff/trim_dac.toml the trim DAC's monotonicity and
+signoff/clock_gen.toml the non-overlap of the clock phases and the lead of
+the early phases.
 Only a last line of SIGNOFF PASS is signed off.
 A row that stands in signoff/pending as CONFIG:spec:ROW turns that
 configuration's last line to SIGNOFF OPEN. An entry with no colon is an
@@ -364,7 +366,7 @@ whatever the last line says.
 |---|---|
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
 | benches | ngspice decks, their post scripts, and the Python command benches for the modulator, the model and the trim |
-| layout | Magic scripts of ota1, ota2, the comparator, the first integrator's network, the DAC logic, the output buffer, the level shifter, the bias block and the trim DAC with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
+| layout | Magic scripts of ota1, ota2, the comparator, the first integrator's network, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
 | model | real-number model of the modulator and its Verilator testbench |
 | rtl | sinc3 decimator, its testbenches and reference page |
 | flow | ORFS configuration, constraints and final timing of the decimator |
