@@ -74,6 +74,7 @@ BLOCKS = {
     "level_down": "The level shifter from DOUT into the DVDD domain",
     "bias": "The bias block with the mirrors of IBIAS for ota1, ota2 and the trim DAC",
     "trim_dac": "The trim DAC with its unit array, steering switches and code inverters",
+    "clock_gen": "The clock generator, which gives the non-overlapping phases with their early copies and complements and the chopper phases",
 }
 
 PINS = [
@@ -521,7 +522,8 @@ def main(argv=None):
                                                                 "signoff/dac_logic.toml",
                                                                 "signoff/out_buffer.toml",
                                                                 "signoff/level_down.toml",
-                                                                "signoff/bias.toml", "signoff/trim_dac.toml"])
+                                                                "signoff/bias.toml", "signoff/trim_dac.toml",
+                                                                "signoff/clock_gen.toml"])
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--pictures", default="doc")
     parser.add_argument("--noise-corners", nargs="+", default=["tt", "slow"])
