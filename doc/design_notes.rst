@@ -1306,3 +1306,86 @@ them extracted. Single runs at tt took 44 s for dac_logic, 8 s for
 out_buffer, 32 s for level_down, 27 s for level_down_alone and 279 s and
 294 s for int1_settling with CHOP low and high, on a machine shared with
 other work.
+
+Clock generator layout
+----------------------
+
+clock_gen is drawn as six bands stacked from the bottom, each a row of nmos
+under a row of pmos with the four channels of dac_logic: source and drain
+tracks below each row and gate tracks above it. The bands hold, in order,
+the clock input gate and the two non-overlap gates, phase 1 with its delay
+chain and the drivers of P1 and P1E, the same for phase 2, the chopper
+clock with its flip-flop and break-before-make gates, the output chopper's
+delay chains with the drivers of CHS and CHX, and the drivers of CHSO and
+CHXO. Each gate has a column, and the drivers stand at the right end of
+their band. Their outputs leave on metal3 at the right edge, each phase on
+the track beside its complement, and CLK, PD and CHOP enter at the left
+edge.
+
+The script reads every device's size from the schematic. Devices wider than
+3 um (pmos) or 2.5 um (nmos) are folded into fingers on the 5 nm grid, and
+the finger merge joins them again. A net that reaches more than one channel
+gets one metal4 trunk, at the free place nearest the middle of its drops,
+and VDD and VSS have a pair of trunks over the whole height every 14 um.
+The block is 54.3 um by 267.7 um (14,541 um²).
+
+The drivers of CHSB and CHXB are logic size, because the input chopper is
+nmos alone and int1 keeps these pins only for the macro's clock lines. The
+clock_gen bench therefore takes the chopper's delay from CHS and CHX alone
+and the chopper's complement skew from the output chopper, and no longer
+prints a break-before-make for CHSB and CHXB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - clock_gen_nonoverlap
+     - at least 2 ns
+     - 3.68, 5.78
+     - 5.82, 9.31
+     - 2.51, 3.86
+     - 3.56, 5.71
+   * - clock_gen_early
+     - at least 1 ns
+     - 2.59, 4.18
+     - 4.10, 6.71
+     - 1.75, 2.78
+     - 2.41, 3.94
+
+Each cell gives the schematic value, then the extracted one, from design
+runs of the clock_gen bench on the schematic and from
+`signoff run signoff/clock_gen.toml` at d70e9a4, which ended SIGNOFF PASS.
+`signoff sim signoff/ragsum.toml clock_gen --corner slow` gave the same
+9.31 ns and 6.71 ns. At tt the extracted non-overlap is 5.78 ns against
+the plan's 3 ns and the lead 4.18 ns against its 1.5 ns, so the
+integration window is shorter. int1_settling at slow with clock_gen and the
+other drawn blocks extracted gave 0.0509% with CHOP low and 0.0473% with
+CHOP high, against 0.0456% and 0.0433% with the schematic clock generator
+and its wire loads, and int1_hold_chop 0.000677%. The long benches that hold
+clock_gen (modulator, trim, chop_offset, startup, wake_up, power_down,
+model, resonator_g) were not run with it extracted.
+
+Extraction puts 8 to 25 fF on each inner node against the 2 to 3 fF of the
+removed wire loads, because each net runs on up to four tracks and a trunk.
+The VDD current with CHOP low rose from 82.8 uA to 88.6 uA at tt
+(extracted), further above the 75 uA that the plan gives the clock
+generator. The output chopper's break-before-make is thin, 0.031 ns at fast
+extracted. Neither has a row.
+
+Three faults came up while the block was drawn:
+
+* `signoff extract` found the folded 5 um nmos drivers at 4 um, because the
+  script divided the schematic's whole-number widths by the finger count in
+  integer arithmetic. The widths are now read as real numbers.
+* DRC failed M1.d (metal1 area) at 20 places, the contact stripes of the
+  0.4 um wide long-channel nmos. Those stripes now run 0.35 um further
+  below the active area.
+* Without its wire loads, the schematic gave 1.84 ns of non-overlap and a
+  lead of 0.83 ns at fast, under both limits, with 2 um delay chains. The
+  estimated loads had carried the margin. The chains are now 3 um long, so
+  the schematic alone meets both rows at every corner.

@@ -237,22 +237,23 @@ Recorded make targets, outside CI:
 | make slow_ramp, at 07c1712 with ota1, ota2 and the comparator extracted and the first integrator's network schematic | VDD, the references and the inputs rising over 100 us at slow_cold: the start-up condition already met at the end of the ramp (0 us); the state-corrected mean of the last 32 cycles 0.0011% of full scale from the input; 47.2 minutes on a loaded machine |
 
 The comparator and clock generator figures below come from single design
-runs outside CI (`signoff sim`, schematic comparator before it was drawn,
-schematic clock generator before the power-down gate).
+runs outside CI (`signoff sim`, schematic comparator before it was drawn;
+the clock generator's from `signoff run signoff/clock_gen.toml` at d70e9a4,
+extracted).
 
 | Block | Figure | Value | Corner |
 |---|---|---|---|
 | comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns (2.79 ns extracted) | tt |
 | comparator | kickback at the inputs through 1 kohm | 6.0 mV (3.6 mV extracted) | tt |
-| clock_gen | non-overlap between the phases | 3.04 ns | tt |
-| clock_gen | lead of each early phase | 1.51 ns | tt |
-| clock_gen | skew between a phase and its complement | 0.067 ns | tt |
-| clock_gen | chopper phases leaving the rail after the fall of P2E | 1.41 ns | tt |
-| clock_gen | break before make between the chopper states | 1.01 ns | tt |
-| clock_gen | output chopper opening after the input chopper closes | 2.36 ns (1.56 at fast) | tt |
-| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 82.8 uA, 13 uA more | tt |
+| clock_gen | non-overlap between the phases | 5.78 ns | tt |
+| clock_gen | lead of each early phase | 4.18 ns | tt |
+| clock_gen | skew between a phase and its complement | 0.111 ns | tt |
+| clock_gen | chopper phases leaving the rail after the fall of P2E | 2.35 ns | tt |
+| clock_gen | break before make between the chopper states | 1.35 ns | tt |
+| clock_gen | output chopper opening after the input chopper closes | 3.03 ns (2.03 at fast) | tt |
+| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 88.6 uA, 13.3 uA more | tt |
 
-The clock generator draws 82.8 uA against the 75 uA that the plan gives it
+The clock generator draws 88.6 uA against the 75 uA that the plan gives it
 with the switches; the whole modulator stays at 0.938 mA against 1.3 mA
 (CI, modulator).
 
