@@ -30,8 +30,9 @@ proc fingers {kind w} {
 set outputs {P1 P1B P1E P1EB P2 P2B P2E P2EB CHS CHSB CHX CHXB CHSO CHSOB CHXO CHXOB}
 set inputs {CLK PD CHOP}
 
-# bands from the bottom, each a row of nmos below a row of pmos with its own
-# four channels; one column for each gate, the drivers at the right
+# bands from the bottom, each a row of nmos below a row of pmos with four
+# channels of its own. Each gate has a column, and the drivers stand at the
+# right
 set bands {
     {
         {xpdn xpdp} {xianc xian xiap xiapd} {xibn xibp}
