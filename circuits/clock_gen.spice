@@ -174,20 +174,22 @@ xchxcn CHXB chxt VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic size, as for ch
 * output chopper phases, the input ones delayed by about 3 ns. the output
 * switches inject charge that kicks v1 and the summing nodes, so the input
 * switches must already have changed and closed, and none opens on a kicked
-* summing node.
-xdso1p sod1 ss VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+* summing node. the stages that open the output switches are twice as
+* strong as those that close them: with equal stages the extracted wiring
+* left 0.08 ns of break-before-make at tt.
+xdso1p sod1 ss VDD VDD sg13_hv_pmos w=1.2u l=2u ng=1 $ opens the output switches, twice as strong
 xdso1n sod1 ss VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
 xdso2p sod2 sod1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
-xdso2n sod2 sod1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
-xdso3p sod3 sod2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdso2n sod2 sod1 VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 $ opens the output switches, twice as strong
+xdso3p sod3 sod2 VDD VDD sg13_hv_pmos w=1.2u l=2u ng=1 $ opens the output switches, twice as strong
 xdso3n sod3 sod2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
 xdso4p so sod3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
 xdso4n so sod3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
-xdxo1p xod1 sx VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdxo1p xod1 sx VDD VDD sg13_hv_pmos w=1.2u l=2u ng=1 $ opens the output switches, twice as strong
 xdxo1n xod1 sx VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
 xdxo2p xod2 xod1 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
-xdxo2n xod2 xod1 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
-xdxo3p xod3 xod2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 $ long channel delays the output copy
+xdxo2n xod2 xod1 VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 $ opens the output switches, twice as strong
+xdxo3p xod3 xod2 VDD VDD sg13_hv_pmos w=1.2u l=2u ng=1 $ opens the output switches, twice as strong
 xdxo3n xod3 xod2 VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 $ long channel delays the output copy
 xdxo4p xo xod3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ drives a predriver and a driver gate
 xdxo4n xo xod3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ drives a predriver and a driver gate
