@@ -1359,25 +1359,56 @@ prints a break-before-make for CHSB and CHXB.
 
 Each cell gives the schematic value, then the extracted one, from design
 runs of the clock_gen bench on the schematic and from
-`signoff run signoff/clock_gen.toml` at d70e9a4, which ended SIGNOFF PASS.
-`signoff sim signoff/ragsum.toml clock_gen --corner slow` gave the same
-9.31 ns and 6.71 ns. At tt the extracted non-overlap is 5.78 ns against
-the plan's 3 ns and the lead 4.18 ns against its 1.5 ns, so the
-integration window is shorter. int1_settling at slow with clock_gen and the
-other drawn blocks extracted gave 0.0509% with CHOP low and 0.0473% with
-CHOP high, against 0.0456% and 0.0433% with the schematic clock generator
-and its wire loads, and int1_hold_chop 0.000677%. The long benches that hold
-clock_gen (modulator, trim, chop_offset, startup, wake_up, power_down,
-model, resonator_g) were not run with it extracted.
+`signoff run signoff/clock_gen.toml` at 5645fd3, which ended SIGNOFF PASS
+(the run at d70e9a4, before the output chopper change, gave the same
+figures). `signoff sim signoff/ragsum.toml clock_gen --corner slow` gave the
+same 9.31 ns and 6.71 ns. At tt the extracted non-overlap is 5.78 ns
+against the plan's 3 ns and the lead 4.18 ns against its 1.5 ns, so the
+integration window is shorter.
 
 Extraction puts 8 to 25 fF on each inner node against the 2 to 3 fF of the
 removed wire loads, because each net runs on up to four tracks and a trunk.
 The VDD current with CHOP low rose from 82.8 uA to 88.6 uA at tt
 (extracted), further above the 75 uA that the plan gives the clock
-generator. The output chopper's break-before-make is thin, 0.031 ns at fast
-extracted. Neither has a row.
+generator. No row holds it.
 
-Three faults came up while the block was drawn:
+Design runs of the short benches that hold clock_gen, with it and the other
+drawn blocks extracted (`signoff sim signoff/ragsum.toml`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bench
+     - Limit
+     - Value
+   * - int1_settling, int1_settling
+     - at most 0.1%
+     - 0.00216% at tt, 0.0509% at slow, 0.00149% at fast
+   * - int1_settling_chop, int1_settling
+     - at most 0.1%
+     - 0.00189% at tt, 0.0473% at slow, 0.00243% at fast
+   * - int1_hold_chop, int1_settling
+     - at most 0.1%
+     - 0.000135% at tt, 0.000948% at slow, 0.000135% at fast
+   * - offset_chopped, chop_offset
+     - at most 0.25 mV
+     - 0.0905 mV worst of samples 1 and 2 at tt
+
+The fast runs were made before the output chopper change. With the former
+schematic clock generator and its wire loads, int1_settling read 0.0456%
+and 0.0431% at slow (chopped offset with the extracted network, above). On
+samples 1 and 2 the signed chopped offset moved from 0.0531 mV and
+-0.0247 mV with the present schematic clock generator to 0.0905 mV and
+0.0078 mV with it extracted, a shift of about 0.035 mV. The worst of 10
+samples was 0.181 mV in the last whole run, so the row keeps its limit only
+if that sample does not move the same way by more than 0.069 mV. The
+reported hold steps of int1_settling at tt moved with extraction as well,
+from -41.7 uV to -166.7 uV at the change to straight and from -62.6 uV to
+24 uV at the change to crossed. Their cause was not found. The other benches that hold clock_gen (modulator, trim, the whole
+chop_offset, chop_offset_supply, startup, wake_up, power_down, model,
+resonator_g) were not run with it extracted.
+
+Four faults came up while the block was drawn:
 
 * `signoff extract` found the folded 5 um nmos drivers at 4 um, because the
   script divided the schematic's whole-number widths by the finger count in
@@ -1389,3 +1420,11 @@ Three faults came up while the block was drawn:
   lead of 0.83 ns at fast, under both limits, with 2 um delay chains. The
   estimated loads had carried the margin. The chains are now 3 um long, so
   the schematic alone meets both rows at every corner.
+* The output chopper's break-before-make was 0.08 ns at tt and 0.03 ns at
+  fast (extracted) at the change to straight, because the chain that
+  delays xo carries more wiring than the one that delays so (12.6 fF on
+  xod3, 5.4 fF of it to ss, against 6.8 fF on sod3). The stages of both
+  chains that open the output switches are now twice as wide as those that
+  close them. The break-before-make is 2.67 ns at tt and 1.76 ns at fast,
+  and the output switches still open 1.60 ns (tt) and 1.09 ns (fast) after
+  the input switches close.

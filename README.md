@@ -238,7 +238,7 @@ Recorded make targets, outside CI:
 
 The comparator and clock generator figures below come from single design
 runs outside CI (`signoff sim`, schematic comparator before it was drawn;
-the clock generator's from `signoff run signoff/clock_gen.toml` at d70e9a4,
+the clock generator's from `signoff run signoff/clock_gen.toml` at 5645fd3,
 extracted).
 
 | Block | Figure | Value | Corner |
@@ -248,10 +248,10 @@ extracted).
 | clock_gen | non-overlap between the phases | 5.78 ns | tt |
 | clock_gen | lead of each early phase | 4.18 ns | tt |
 | clock_gen | skew between a phase and its complement | 0.111 ns | tt |
-| clock_gen | chopper phases leaving the rail after the fall of P2E | 2.35 ns | tt |
-| clock_gen | break before make between the chopper states | 1.35 ns | tt |
-| clock_gen | output chopper opening after the input chopper closes | 3.03 ns (2.03 at fast) | tt |
-| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 88.6 uA, 13.3 uA more | tt |
+| clock_gen | chopper phases leaving the rail after the fall of P2E | 2.37 ns | tt |
+| clock_gen | break before make between the input chopper states, and the output chopper states | 1.38 ns, 2.67 ns | tt |
+| clock_gen | output chopper opening after the input chopper closes | 1.60 ns (1.09 at fast) | tt |
+| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 88.6 uA, 13.4 uA more | tt |
 
 The clock generator draws 88.6 uA against the 75 uA that the plan gives it
 with the switches; the whole modulator stays at 0.938 mA against 1.3 mA
@@ -287,6 +287,12 @@ With the four blocks extracted a run of the whole modulator takes about 13%
 longer than with their schematics, and no block alone moves it by more than
 the 3% spread between runs (wake-up bench at tt, six runs side by side;
 design notes, what each extracted block adds).
+
+The clock_gen bench, new in signoff/ragsum.toml with the drawn clock
+generator, took 4.4 minutes a corner on the extracted block in a design run
+at 5645fd3 (the four corners side by side), about 18 core-minutes a run.
+int1_settling at tt took 222 s with the clock generator extracted and
+207 s with its schematic, in single design runs on a shared machine.
 
 The whole CI run took 62.8 minutes on 8 cores, 20.5 times int1_settling at
 tt in the same run (184 s), over the bound of 20 times, so ci_time stands
