@@ -195,22 +195,23 @@ Recorded make targets, outside CI:
 | make slow_ramp, at 07c1712 with ota1, ota2 and the comparator extracted and the first integrator's network schematic | VDD, the references and the inputs rising over 100 us at slow_cold: the start-up condition already met at the end of the ramp (0 us); the state-corrected mean of the last 32 cycles 0.0011% of full scale from the input; 47.2 minutes on a loaded machine |
 
 The comparator and clock generator figures below come from single design
-runs outside CI (`signoff sim`, schematic comparator before it was drawn,
-schematic clock generator before the power-down gate).
+runs outside CI (`signoff sim`, schematic comparator before it was drawn;
+the clock generator's from `signoff run signoff/clock_gen.toml` at 5645fd3,
+extracted).
 
 | Block | Figure | Value | Corner |
 |---|---|---|---|
 | comparator | decision time for ±1 mV, clock edge to 90% of the output | 1.76 ns (2.79 ns extracted) | tt |
 | comparator | kickback at the inputs through 1 kohm | 6.0 mV (3.6 mV extracted) | tt |
-| clock_gen | non-overlap between the phases | 3.04 ns | tt |
-| clock_gen | lead of each early phase | 1.51 ns | tt |
-| clock_gen | skew between a phase and its complement | 0.067 ns | tt |
-| clock_gen | chopper phases leaving the rail after the fall of P2E | 1.41 ns | tt |
-| clock_gen | break before make between the chopper states | 1.01 ns | tt |
-| clock_gen | output chopper opening after the input chopper closes | 2.36 ns (1.56 at fast) | tt |
-| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 82.8 uA, 13 uA more | tt |
+| clock_gen | non-overlap between the phases | 5.78 ns | tt |
+| clock_gen | lead of each early phase | 4.18 ns | tt |
+| clock_gen | skew between a phase and its complement | 0.111 ns | tt |
+| clock_gen | chopper phases leaving the rail after the fall of P2E | 2.37 ns | tt |
+| clock_gen | break before make between the input chopper states, and the output chopper states | 1.38 ns, 2.67 ns | tt |
+| clock_gen | output chopper opening after the input chopper closes | 1.60 ns (1.09 at fast) | tt |
+| clock_gen | VDD current with CHOP low, and the rise with CHOP high | 88.6 uA, 13.4 uA more | tt |
 
-The clock generator draws 82.8 uA against the 75 uA that the plan gives it
+The clock generator draws 88.6 uA against the 75 uA that the plan gives it
 with the switches; the whole modulator stays at 0.938 mA against 1.3 mA
 (CI, modulator).
 
@@ -293,6 +294,12 @@ longer than with their schematics, and no block alone moves it by more than
 the 3% spread between runs (wake-up bench at tt, six runs side by side;
 design notes, what each extracted block adds).
 
+The clock_gen bench, new in signoff/ragsum.toml with the drawn clock
+generator, took 4.4 minutes a corner on the extracted block in a design run
+at 5645fd3 (the four corners side by side), about 18 core-minutes a run.
+int1_settling at tt took 222 s with the clock generator extracted and
+207 s with its schematic, in single design runs on a shared machine.
+
 The whole CI run took 62.8 minutes on 8 cores, 20.5 times int1_settling at
 tt in the same run (184 s), over the bound of 20 times, so ci_time stands
 in signoff/pending: the spec stage of signoff/ragsum.toml took 47.4
@@ -327,7 +334,7 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make pd_pulse | the whole modulator at tt with PD high for 5 us during conversion, and the time from PD falling to the start-up condition |
 | make slow_ramp | the whole modulator at slow_cold with VDD, the references and the inputs rising over 100 us, and the time from the end of the ramp to the start-up condition |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
-| make layout | draws ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block and the trim DAC into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
+| make layout | draws ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
 | make picture | the layout plots doc/NAME_layout.png |
 | make decimator | the decimator's self-checking Verilator bench and its Icarus reset test |
 | make decimator_flow | the decimator through the stock ORFS flow, then slow and fast timing with a 5% derate |
@@ -335,8 +342,8 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make test | tests of the measurements and scripts |
 | make signoff | `signoff run signoff/ragsum.toml` |
 
-benches/sim.toml holds the long sine run and the clock generator design
-bench, and signoff/comparator.toml the comparator's. benches/crossings.toml adds the crossings of the
+benches/sim.toml holds the long sine run, and signoff/comparator.toml the
+comparator's design bench. benches/crossings.toml adds the crossings of the
 supply, temperature and passives ranges that the locked corners leave out,
 for runs outside CI such as
 `signoff sim benches/crossings.toml int1_settling --corner fast_hot_low`.
@@ -356,8 +363,10 @@ signoff/int2_network.toml the ratios of Cs2 and Cd2 to Ci2,
 signoff/dac_logic.toml the skew between each DAC drive and its complement,
 signoff/out_buffer.toml the delay from D to DOUT into 2 pF,
 signoff/level_down.toml the level shifter's delay from its own input,
-signoff/bias.toml the compliance of ota1's bias current and
-signoff/trim_dac.toml the trim DAC's monotonicity.
+signoff/bias.toml the compliance of ota1's bias current,
+signoff/trim_dac.toml the trim DAC's monotonicity and
+signoff/clock_gen.toml the non-overlap of the clock phases and the lead of
+the early phases.
 Only a last line of SIGNOFF PASS is signed off.
 A row that stands in signoff/pending as CONFIG:spec:ROW turns that
 configuration's last line to SIGNOFF OPEN. An entry with no colon is an
@@ -371,7 +380,7 @@ whatever the last line says.
 |---|---|
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
 | benches | ngspice decks, their post scripts, and the Python command benches for the modulator, the model and the trim |
-| layout | Magic scripts of ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block and the trim DAC with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
+| layout | Magic scripts of ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
 | model | real-number model of the modulator and its Verilator testbench |
 | rtl | sinc3 decimator, its testbenches and reference page |
 | flow | ORFS configuration, constraints and final timing of the decimator |
