@@ -1442,7 +1442,35 @@ whose source lies outside them, and with every MOS device of sample 1 quiet
 the built layout read -0.078/+0.027 mV, so that offset is not from
 mismatch. The first network was put back to its built drawing. The
 systematic part and its dependence on the chopper's start (0.1 mV with no
-mismatch) remain the first thing to find. The fresh-clone run's figures at
+mismatch) remained the first thing to find.
+
+Two changes then came together. The chopped offset benches had the first
+integrator alone on V1, without the second network's sampling load and the
+resonator's switches on the summing nodes. They now carry the drawn second
+network with V2 held at VCM by a source of the bench's own, and clock_gen
+is extracted. On a fresh draw of the same 10 seeds (design run at 3e72575,
+`signoff sim signoff/ragsum.toml chop_offset chop_offset_supply`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Worst of 10
+     - Signed sigma
+   * - tt, 3.3 V, 27 C, larger of the two starts
+     - 0.079 mV
+     - 0.054 mV
+   * - tt, 3.6 V, 125 C
+     - 0.120 mV
+     - 0.075 mV
+   * - tt, 3.0 V, -40 C
+     - 0.074 mV
+     - 0.032 mV
+
+Every row holds its 0.25 mV with more than 50% margin, and the sigma is at
+or near the 0.07 mV aimed at. The two changes were not run apart on one
+draw: with clock_gen extracted alone, samples 1 and 2 moved by about
++0.035 mV (clock generator layout, below). The fresh-clone run's figures at
 each point are in the README.
 
 Quarter-scale error with CHOP high
