@@ -1316,7 +1316,7 @@ clamps on the inverted PD hold pbc, cml, topg, topp and topn at VDD. Before
 this, the bias block turned the mirrors off but the OTAs' own bias lines
 floated and drained through their diode-connected devices as 1/t, so the
 VDD current read 10 to 12 us after PD rose was still falling (0.466 uA at
-slow in the design run before the change).
+125 C and 3.6 V in the fresh-clone run at f46d0c0).
 
 Two faults came up on the way:
 
