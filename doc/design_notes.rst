@@ -1758,3 +1758,26 @@ Four faults came up while the block was drawn:
   close them. The break-before-make is 2.67 ns at tt and 1.76 ns at fast,
   and the output switches still open 1.60 ns (tt) and 1.09 ns (fast) after
   the input switches close.
+
+Node excursions after PD falls
+------------------------------
+
+The fresh-clone run at 3e72575 read power_down_wake_excursion at 587 to
+711 mV against its 100 mV at all eight points, the only row it missed. A
+rerun of its fast, 3.6 V, 125 C point with the raw file kept shows where.
+Once PD falls the clock runs again, and at its edges clock_gen's delay-chain
+nodes leave the rails: z1 reaches 4.31 V against a VDD of 3.6 V at
+14.46 us, z2 4.11 V, and y2 falls to -0.31 V. z1 is the output of the first
+inverter of the phase-1 delay chain, whose 3 um channels cannot follow its
+input's edge, and the extracted wiring couples 4.7 fF from that input (x1)
+to z1, so the edge of x1 carries z1 past VDD until the pmos drain junction
+clamps it. The same happens at every clock edge in conversion, where no
+bench looked for it, because the power-down run is the only one that reads
+every node and its first window holds the clock stopped. Separately, ota2's
+pbc rises 0.39 V above VDD 0.13 us after its clamp lets go.
+
+Neither is mended: the row is in signoff/pending with its figure. A mend
+parts the tracks of each delay inverter's input and output and gives the
+chain's long-channel inverters a wider output stage or a small load of
+their own, and it must then be checked on int1_settling at slow, where the
+integration window has the least to spare.
