@@ -251,6 +251,14 @@ def worst(values, minimum=None, maximum=None):
     return min(values, key=margin)
 
 
+def spread(values):
+    """The lowest and the highest of several values, for a row with no limit to pick a worst by."""
+    if len(values) < 2:
+        raise ReportError("a spread needs two values or more")
+    ordered = sorted(values, key=lambda entry: entry.value)
+    return ordered[0], ordered[-1]
+
+
 def run_folder(spec_folder, bench, where):
     return Path(spec_folder) / bench / re.sub(r"[ =]", "_", where)
 
@@ -329,7 +337,16 @@ def result_rows(config, run, values, spec_folder, pending, levels=None):
             raise ReportError(f"{config.name}: bench {row.bench} simulates no corner, and no netlist level is given for it")
         entries = values.get(row.name, [])
         value, where = "not measured", ""
-        if entries:
+        if entries and row.minimum is None and row.maximum is None and len(entries) > 1:
+            low, high = spread(entries)
+            figure = run.figures.get(f"spec.{row.name}")
+            if figure is not None and not any(math.isclose(entry.value, figure, rel_tol=1e-6, abs_tol=1e-12)
+                                              for entry in entries):
+                raise ReportError(f"{run.name}: report.json gives {figure} for {row.name}, not among values.csv")
+            whole = row.unit in ('', 'flag')
+            value = f"{format_value(low.value, whole=whole)} to {format_value(high.value, whole=whole)} {row.unit}".strip()
+            where = f"{low.where} to {high.where} ({len(entries)} values)"
+        elif entries:
             chosen = worst(entries, row.minimum, row.maximum)
             figure = run.figures.get(f"spec.{row.name}")
             if figure is not None and not math.isclose(chosen.value, figure, rel_tol=1e-6, abs_tol=1e-12):

@@ -119,6 +119,18 @@ def test_worst_of_several_with_no_limit_fails():
         report.worst(values)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_of_a_row_with_no_limit(order):
+    values = [Value("fast", -378.0, "uV", ""), Value("tt", -166.7, "uV", ""), Value("slow", 12.0, "uV", "")][::order]
+    low, high = report.spread(values)
+    assert (low.where, high.where) == ("fast", "slow")
+
+
+def test_spread_of_one_value_fails():
+    with pytest.raises(ReportError):
+        report.spread([Value("tt", 1.0, "", "")])
+
+
 def test_format_value():
     assert report.format_value(0.950467) == "0.950"
     assert report.format_value(0.002612) == "0.00261"

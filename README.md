@@ -38,140 +38,138 @@ without loading the outputs.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit f46d0c0 with an empty HOME (run "CI"), which ran `signoff run` on
-signoff/comparator.toml, signoff/int1_network.toml, signoff/ota1.toml,
-signoff/ota2.toml and signoff/ragsum.toml in 62.8 minutes on 8 cores, where
-int1_settling at tt took 184 s, a ratio of 20.5 against the bound of 20
-(ci_time in signoff/pending). All five configurations ended SIGNOFF PASS:
-every row of signoff/ragsum.toml was met (63 of 63) and every planted fault
-was caught. In every bench, ota1, ota2, the comparator and the first
-integrator's network are their extracted layouts (Magic, capacitance only,
-parallel fingers merged); every other block is its schematic with estimated
-wire loads. The model rows come from the real-number model fitted at each
-corner from that corner's block runs. The worst of the four corners (tt,
-slow, fast, slow_cold) is given where a row runs at every corner.
-doc/datasheet/datasheet.md lists every row of the same run. Rows marked
-CHOP high run with the chopper of the first OTA running, and the
-power-down rows with PD high; every other row runs with CHOP and PD low, the
-default mode. In the Netlist column, extracted blocks means ota1, ota2, the
-comparator and the first integrator's network extracted and the rest
-schematic.
+commit 3e72575 with an empty HOME (run "CI"), which ran `signoff run` on the
+twelve configurations in signoff/ in 104.3 minutes on 8 cores, where
+int1_settling at tt took 219 s, a ratio of 28.6 against the bound of 20
+(ci_time in signoff/pending). The eleven block configurations ended SIGNOFF
+PASS. signoff/ragsum.toml met 72 of its 73 rows and missed
+power_down_wake_excursion, which was then put in signoff/pending with its
+figure (design notes, node excursions after PD falls), so the configuration
+stands OPEN on that row; every planted fault was caught (cs2_halved by sndr at 67.1 dB, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
+and in every bench each leaf is its extracted layout (Magic, capacitance
+only, parallel fingers merged). Only the estimated wire loads of int1, int2
+and the top level between the leaves are schematic. The model rows come
+from the real-number model fitted at each corner from that corner's block
+runs. The worst of the four corners (tt, slow, fast, slow_cold) is given
+where a row runs at every corner. doc/datasheet/datasheet.md lists every row
+of the same run. Rows marked CHOP high run with the chopper of the first
+OTA running, and the power-down rows with PD high; every other row runs with
+CHOP and PD low, the default mode. In the Netlist column, extracted blocks
+means every leaf extracted.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.6 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, stretch | at least 73 dB | 72.6 dB, missed | slow | model | CI, model |
-| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.1 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.5 dB | slow | model | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0197 % | fast | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 102 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 274 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 39.6 uV | tt | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 68.4 uV | slow | model and extracted blocks | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0047 % | tt | extracted blocks | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0086 % | slow_cold | extracted blocks | CI, modulator |
-| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.938 mA | tt | extracted blocks | CI, modulator |
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.96 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.96 dB, missed | slow | model | CI, model |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.5 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 73.0 dB | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0059 % | slow_cold | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 112 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 185 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 64.2 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 120 uV | slow | model and extracted blocks | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0165 % | tt | extracted blocks | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0223 % | fast | extracted blocks | CI, modulator |
+| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.946 mA | tt | extracted blocks | CI, modulator |
 | Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted blocks | CI, startup |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.0 uV | slow | extracted ota1 | CI, ota1_noise |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.1 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
 | First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted ota1 | CI, ota1_gain |
 | First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted ota1 | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0456 % | slow | extracted blocks | CI, int1_settling |
-| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.2 and 69.9 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
-| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 72.1 and 69.8 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
-| ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.3 and 70.9 deg | fast | extracted ota2 | CI, ota2_stability |
-| ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.9 and 77.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0509 % | slow | extracted blocks | CI, int1_settling |
+| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.0 and 70.0 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 71.7 and 70.4 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.2 and 72.9 deg | fast | extracted ota2 | CI, ota2_stability |
+| ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.4 and 80.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
 | Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.039 % | fast | extracted network | CI, int1_network_gain |
+| Second network, a2 and b2 against 0.40 and 0.30, larger deviation | at most 1 % | 0.223 % | fast | extracted second network | CI, int2_network_gain |
+| Resonator coefficient g, V2 stepped with D held | 0.0015 to 0.0025 | 0.00215 to 0.00220 | every corner | extracted blocks | CI, resonator_g |
+| Non-overlap of P1 and P2, and lead of each early phase | at least 2 ns and 1 ns | 3.86 and 2.78 ns | fast | extracted clock_gen | CI, clock_gen |
+| DAC drive skew, DP and DN against their complements | at most 1 ns | 0.058 ns | fast | extracted dac_logic | CI, dac_logic |
+| DOUT delay from D into 2 pF | at most 5 ns | 2.34 ns | slow | extracted out_buffer | CI, out_buffer |
 | Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.698 mV | tt | extracted ota1 | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.305 mV | tt | extracted ota1, comparator and network | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 3.69 mV | tt | extracted ota1, comparator and network | CI, trim |
-| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted ota1, comparator and network | CI, trim |
-| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 1.07 mV, missed | tt | extracted ota1 | CI, offset_temperature |
-| The same at 27 C | reported, stretch 0.5 mV | 0.342 mV | tt | extracted ota1 | CI, offset_temperature |
-| The same at 125 C | reported, stretch 0.5 mV | 1.46 mV, missed | tt | extracted ota1 | CI, offset_temperature |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.721 mV | tt | extracted ota1 | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.318 mV | tt | extracted blocks | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 3.07 mV | tt | extracted blocks | CI, trim |
+| Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted blocks | CI, trim |
+| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 0.729 mV, missed | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
+| The same at 27 C | reported, stretch 0.5 mV | 0.324 mV | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
+| The same at 125 C | reported, stretch 0.5 mV | 0.920 mV, missed | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
 | CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted ota1 | CI, ota1_gain |
-| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 73.0 dB | tt | extracted ota1 | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 72.8 dB | tt | extracted ota1 | CI, ota1_gain |
 | Comparator offset, worst of 10 mismatch samples | at most 40 mV | 14.5 mV | tt | extracted comparator | CI, comparator_offset |
 | Comparator offset, sigma of 10 samples | reported | 8.53 mV | tt | extracted comparator | CI, comparator_offset |
 | Comparator decision for ±1 mV, clock edge to 90% of the output | at most 95 ns | 4.54 ns | slow | extracted comparator | CI, signoff/comparator.toml |
-| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | schematic | CI, trim_dac |
-| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | schematic | CI, trim_dac |
-| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | schematic | CI, bias |
-| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.23 ns | slow | schematic | CI, level_down |
-| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.5 ns | slow | schematic | CI, level_down |
-| Level shifter OUT high and low, share of DVDD | at least 90 %, at most 10 % | 100 %, 0.00008 % | every corner, slow | schematic | CI, level_down |
-| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | schematic | CI, level_down |
+| Trim DAC monotonic, every corner and 10 mismatch samples | yes | yes | every corner | extracted trim DAC | CI, trim_dac |
+| Trim DAC output current from 0.3 V to VDD - 1.0 V, change | at most 1 % | 0.079 % | fast | extracted trim DAC | CI, trim_dac |
+| Bias current from VDD - 0.6 V to 0.5 V, change | at most 2 % | 1.38 % | fast | extracted bias block | CI, bias |
+| Level shifter delay, IN at VDD/2 to OUT at DVDD/2 | at most 10 ns | 1.28 ns | slow | extracted level shifter | CI, level_down |
+| Level shifter margin, OUT settled to the decimator's clock edge | at least 60 ns | 75.6 ns | slow | extracted level shifter | CI, level_down |
+| Level shifter OUT high and low, share of DVDD | at least 90 %, at most 10 % | 100 %, 0.00008 % | every corner, slow | extracted level shifter | CI, level_down |
+| Level shifter static VDD current | at most 1000 pA | 33 pA | slow | extracted level shifter | CI, level_down |
 | Decimator bench around the model, mismatched words | 0 | 0 | no analog corner | RTL | CI, decimator |
 | Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | RTL | CI, decimator_reset |
 | Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
-| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 72.9 dB | slow | model | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0431 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00014 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.181 mV | tt | extracted ota1, comparator and network | CI, chop_offset |
-| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.056 % | tt | extracted blocks | CI, modulator |
-| CHOP high: supply current while converting | at most 1.3 mA | 0.949 mA | tt | extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 85.7 and 186 uV | tt | model and extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 40.1 and 69.0 uV | tt | model and extracted blocks | CI, modulator |
-| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 1.94 uV | slow | extracted ota1 | CI, ota1_noise |
-| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.466 uA | slow and slow_cold, 3.6 V | extracted blocks | CI, power_down |
-| PD high: IBIAS pin voltage | at most 0.1 V | 0.2 mV | slow, 3.0 V | extracted blocks | CI, power_down |
-| PD high: largest node excursion beyond the rails | at most 100 mV | 72.7 mV | fast 3.6 V | extracted blocks | CI, power_down |
+| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.16 dB | tt | model | CI, model |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0473 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00095 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.079 mV (signed sigma 0.054 mV), the larger of two chopper starts | tt | extracted blocks | CI, chop_offset |
+| CHOP high: the same at 3.6 V and 125 C | at most 0.25 mV | 0.120 mV (signed sigma 0.075 mV) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: the same at 3.0 V and -40 C | at most 0.25 mV | 0.074 mV (signed sigma 0.032 mV) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: charge left on Ci1 by a change to straight and to crossed, as V1 | reported | -378 uV and +5.6 uV at fast, -167 and +24 uV at tt; at rest +33 uV at most | every corner | extracted blocks | CI, int1_settling |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.0548 % | tt | extracted blocks | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 0.959 mA | tt | extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 36.7 and 80.2 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 35.6 and 66.5 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 2.31 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.093 uA | fast, 3.6 V | extracted blocks | CI, power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 0.6 mV | slow, 3.0 V | extracted blocks | CI, power_down |
+| PD high: largest node excursion beyond the rails | at most 100 mV | 55.5 mV | fast 3.6 V | extracted blocks | CI, power_down |
+| PD high: change of the VDD current between two windows, 11.7 to 12.7 and 12.7 to 13.7 us | at most 10 % | 0.90 % | tt, 3.6 V | extracted blocks | CI, power_down |
+| Largest node excursion beyond the rails in the first microsecond after PD falls | at most 100 mV | 711 mV, unmet (signoff/pending) | fast, 3.6 V | extracted blocks | CI, power_down |
 | PD high: DOUT | at most 0.3 V | under 1 uV | every run | extracted blocks | CI, power_down |
-| Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | slow | extracted blocks | CI, wake_up |
-| ota1, ota2, comparator and first integrator network areas | reported | 16,615, 9,483, 1,633 and 56,153 um² | | layout | CI, the block configurations |
+| Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | tt | extracted blocks | CI, wake_up |
+| ota1, ota2, comparator and first integrator network areas | reported | ota1 18,054, ota2 10,134, comparator 1,633, first network 56,153, second network 35,049, trim DAC 34,550, clock_gen 14,541, bias 5,185, dac_logic 1,419, out_buffer 513, level_down 478 um² | | layout | CI, the block configurations |
 
 The power-down bench starts from a supply ramp with no operating point, as
 the start-up bench does, and PD rises at 1.65 us, two cycles after the
-start-up condition holds. In the run at 3d80061, the same circuits with the
-bench still starting from an operating point, the fault
-ota2_bias_on_in_power_down could not be judged: with its patch applied the
-operating point failed at ff, 3.6 V and 125 C (design notes, run at
-3d80061). In CI the fault read 2.64 to 4.97 mA at all eight points.
+start-up condition holds. PD falls again at 13.7 us, and the run goes on
+for a microsecond awake. In CI the fault ota2_bias_on_in_power_down read
+451 to 804 uA at all eight points.
 
 The model's other figures at tt in the same run: a1 0.3706, b1 0.3706,
-g 0.00241, a2 0.3996, b2 0.2999, ota1 gain 74.1 dB, ota2 gain 67.9 dB,
-settling time constants 5.56 ns and 7.31 ns, summing-node parasitic of the
-first integrator 0.66 pF (0.16 of its charge share) from the AC admittance
-of ota1's input and the extracted network at the corner, no slewing step,
-trim 245 uV a code with CHOP low and 2.8 uV a code left outside the chopper
-with CHOP high. The model's ota1 noise comes from .noise on ota1 alone, so
-it does not carry the thermal noise of the input chopper's on-resistance,
-which is under a quarter of ota1's white noise. SNDR by corner (power mean
-of 8 seeds, worst seed in brackets): 73.02 dB (72.34) at tt, 72.57 (72.08)
-at slow, 73.01 (72.51) at fast and 73.29 (72.13) at slow_cold; with CHOP
-high 73.38, 72.94, 73.45 and 73.27. With the comparator offset at ±40 mV,
-the largest the mismatch row allows, the model read 72.52 dB at slow and at
-least 72.97 dB elsewhere. A
+g 0.00217 from the resonator deck (the loop fit's own g read 0.00258),
+a2 0.4001, b2 0.3001, ota1 gain 74.1 dB, ota2 gain 67.9 dB, settling time
+constants 5.61 ns and 8.78 ns, summing-node parasitic of the first
+integrator 0.70 pF (0.17 of its charge share) from the AC admittance of
+ota1's input and the extracted network at the corner, no slewing step, and
+3.7 uV a code of trim left outside the chopper with CHOP high. ota1's noise
+now comes from .noise on ota1 with its closed input-chopper switches in
+series with its inputs. SNDR by corner (power mean of 8 seeds, worst seed
+in brackets): 73.07 dB (72.54) at tt, 72.96 (72.50) at slow, 73.04 (72.62)
+at fast and 73.36 (72.73) at slow_cold; with CHOP high 73.16, 73.22, 73.23
+and 73.55. With the comparator offset at the largest that its mismatch row
+allows, the model read 72.98 dB at slow and at least 73.05 dB elsewhere. A
 CHOP toggle at a seeded cycle left the state-corrected mean within 1% at
 once (0 cycles) at every corner (CI, model). `make model CORNER=tt` runs the
 same bench at one corner and prints these figures.
 
 Along the quarter-scale modulator run at each corner (CI, modulator), the
 model's one-step errors were, as V1 rms and largest and V2 rms and largest:
-74, 173, 40 and 65 uV at tt; 102, 274, 28 and 68 uV at slow; 72, 159, 37
-and 63 uV at fast; 73, 173, 39 and 59 uV at slow_cold. The replay takes
+35, 66, 37 and 65 uV at tt; 112, 185, 64 and 120 uV at slow; 33, 63, 38
+and 68 uV at fast; 36, 61, 35 and 65 uV at slow_cold. The replay takes
 each cycle's input from the input sources, the input that the model's fit
 uses (design notes, first integrator's network). The limits of 400, 1500,
 200 and 1000 uV fail on the model with tau1 x4, a2 halved or ota2 gain at
 30 dB replayed over the recorded tt run (tests/test_model.py; the design
 notes, trajectory rows, give the figures).
 
-Each configuration caught its planted faults in the same run: in
-signoff/ragsum.toml, cmfb_sense_swapped (ota1_gain_zero, -3.1 dB),
-cs2_halved (sndr, 67.6 dB), decimator_no_saturation (4 mismatched words),
-chopper_out_of_step (int1_settling_chop, 405%) and
-ota2_bias_on_in_power_down (power_down_current, 2.64 to 4.97 mA); in
-signoff/ota1.toml, cascode_gate_open (LVS mismatch). The drawn blocks passed
-DRC (the kit's KLayout deck) and LVS in their own configurations, and the
-project's own LU.b and wide-metal script reads zero on every rule for each
-of them.
+The drawn blocks passed DRC (the kit's KLayout deck) and LVS in their own
+configurations, and the project's own LU.b and wide-metal script reads zero
+on every rule for each of them.
 
-The untrimmed sigma of 3.69 mV is that of these 20 draws; the trim range of
-±10.3 mV at tt covers 2.8 times it. One sample read +9.49 mV and took code
--15 of -16 to +15; the other 19 have 3.0 mV rms, and the run at 84edbd7,
-before the network's switches changed and with it every later device's
-draw, had 2.68 mV (design notes, run at 3d80061).
+The untrimmed sigma of 3.07 mV is that of these 20 draws; the trim range of
+±10.3 mV at tt covers more than three times it.
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
@@ -193,6 +191,7 @@ Recorded make targets, outside CI:
 | make chop_temperature, at e5ad1e2 with ota1 extracted | chopped offset over 10 samples, worst 0.264 mV at -40 C (sample 3, 1 of 10 above 0.25 mV) and 0.283 mV at 125 C (sample 6, 1 of 10 above) |
 | make pd_pulse, at 3f07e53 with the four blocks extracted | PD high for 5 us during conversion at tt: the start-up condition 0.394 us after PD falls, against the 20 us of the wake-up row; the state-corrected mean of the last 32 cycles 0.0035% of full scale from the input; 13.9 minutes |
 | make slow_ramp, at 07c1712 with ota1, ota2 and the comparator extracted and the first integrator's network schematic | VDD, the references and the inputs rising over 100 us at slow_cold: the start-up condition already met at the end of the ramp (0 us); the state-corrected mean of the last 32 cycles 0.0011% of full scale from the input; 47.2 minutes on a loaded machine |
+| make chopped_gain, at 437eb14 with every leaf but clock_gen and the second network extracted | CHOP high at tt: signed error -0.0595% of full scale at +1/4 and +0.0424% at -1/4, a gain error of -0.20% and an offset of -86 uV at the input; the gain term is the resonator's (design notes, quarter-scale error with CHOP high) |
 
 The comparator and clock generator figures below come from single design
 runs outside CI (`signoff sim`, schematic comparator before it was drawn;
@@ -268,49 +267,50 @@ gives its timing and reset.
 
 ## Bench run times
 
-Times of single runs in the CI run at f46d0c0, one ngspice thread each,
+Times of single runs in the CI run at 3e72575, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
-file of each run folder.
+file of each run folder, and the core-minutes that each bench takes in the
+spec stage of signoff/ragsum.toml (its runs added up).
 
-| Bench | Kind | Run time |
-|---|---|---|
-| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain | .noise, AC, DC sweeps, Icarus | under 4 s each |
-| ota1_gain, ota2_stability, ota1_stability | DC, AC | 8 s, 14 s and 49 s on average (up to 91 s) |
-| decimator | Verilator | 11 s |
-| level_down, trim_step, offset_temperature | transient, DC | 16 s, 19 s, 19 s a sample |
-| comparator_offset | 91 single-decision transients | 27 s a sample |
-| chop_offset | one session, 14 cycles with CHOP high | 67 s a sample |
-| power_down | transient from the supply ramp, 8 cycles and 12 us with PD high | 91 s a run on average, at most 100 |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 2.2 min |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.0 min on average, 3.1 at tt |
-| model | block runs, fit and 8 seeds of 2^16 model cycles in both modes | 3.8 min on average, at most 4.0 |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.0 min a sample on average, at most 5.5 |
-| startup | transient from the VDD ramp, 80 cycles | 6.7 min on average |
-| wake_up | transient from an operating point in power-down, 41 cycles | 6.7 min on average |
-| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 27.6 min on average, at most 29.1 |
+| Bench | Kind | Run time | Core-minutes |
+|---|---|---|---|
+| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 10 s each | 1.2 together |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 9 s, 20 s and 65 s on average (up to 130 s) | 2.1, 1.3, 4.3 |
+| decimator | Verilator | 12 s | 0.2 |
+| level_down, trim_step, offset_temperature, comparator_offset | transient, DC | 18 s, 20 s, 24 s and 26 s a run | 1.2, 4.7, 7.9, 4.3 |
+| dac_logic | transient, extracted drives and their loads | 35 s | 2.3 |
+| resonator_g | transient, 16 cycles, V2 stepped with D held | 81 s on average | 5.4 |
+| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 86 s a sample | 28.6 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 2.4 min | 2.4 |
+| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 2.8 min on average, at most 2.9 | 22.0 |
+| clock_gen | transient of the extracted block, 8 cycles | 3.0 min on average, at most 3.5 | 11.9 |
+| chop_offset | one session, both chopper starts | 3.0 min a sample, at most 3.3 | 29.6 |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.5 min on average, 3.65 at tt | 42.1 |
+| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 5.6 min on average, at most 5.7 | 22.4 |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.9 min a sample on average, at most 7.2 | 118.3 |
+| startup | transient from the VDD ramp, 80 cycles | 8.3 min on average | 33.0 |
+| wake_up | transient from an operating point in power-down, 41 cycles | 8.3 min on average | 33.3 |
+| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 35.7 min on average, at most 38.1 | 142.9 |
 
-With the four blocks extracted a run of the whole modulator takes about 13%
-longer than with their schematics, and no block alone moves it by more than
-the 3% spread between runs (wake-up bench at tt, six runs side by side;
-design notes, what each extracted block adds).
+The spec stage took 521 core-minutes against about 344 in the fresh-clone
+run at a919f16. This piece of work added chop_offset_supply (28.6),
+the crossed start and the second network in chop_offset (29.6 against 11),
+the clock_gen bench in signoff/ragsum.toml (11.9), resonator_g (5.4) and the
+resonator deck in the model bench (22.4 against 15.2), and the awake
+microsecond and the clamps' settling in power_down (22.0 against 12.1).
+The seven leaves extracted in this work (the second network, clock_gen,
+dac_logic, bias, trim_dac, out_buffer and level_down) together lengthened
+the long transients: the modulator run from 27.6 to 35.7 minutes on
+average (29%), trim from 5.0 to 5.9 minutes a sample (18%), startup and
+wake_up from 6.7 to 8.3 minutes (24%), each against the run at f46d0c0.
+They were not run one at a time.
 
-The clock_gen bench, new in signoff/ragsum.toml with the drawn clock
-generator, took 4.4 minutes a corner on the extracted block in a design run
-at 5645fd3 (the four corners side by side), about 18 core-minutes a run.
-int1_settling at tt took 222 s with the clock generator extracted and
-207 s with its schematic, in single design runs on a shared machine.
-
-The whole CI run took 62.8 minutes on 8 cores, 20.5 times int1_settling at
-tt in the same run (184 s), over the bound of 20 times, so ci_time stands
-in signoff/pending: the spec stage of signoff/ragsum.toml took 47.4
-minutes, about 380 core-minutes, and its faults 12.6 minutes, in which the
-runs took up to twice their time in the spec stage. The run at 3d80061,
-with the same circuits, took 68.3 minutes, where int1_settling at tt took
-226 s: 18.1 times. The run at 84edbd7 took 67.1 minutes (21.6 times), and
-the one at e5ad1e2, before power-down and the three newly drawn blocks,
-56.3 minutes, 15.3 times int1_settling at tt (220 s). Earlier fresh-clone
-runs: 58.2, 65.1 and 56.5 minutes at 90c5a7d, a21b5af and 1731993, before
-the chopper; 88.6 minutes at e2be560 on a machine loaded by other work.
+The whole CI run took 104.3 minutes on 8 cores, 28.6 times int1_settling
+at tt in the same run (219 s), over the bound of 20 times, so ci_time
+stands in signoff/pending. Earlier fresh-clone runs: 62.8 minutes at
+f46d0c0 (20.5 times), 68.3 minutes at 3d80061 (18.1 times), 67.1 minutes
+at 84edbd7 (21.6 times) and 56.3 minutes at e5ad1e2 (15.3 times), before
+power-down and the drawn blocks.
 
 ## Use
 
