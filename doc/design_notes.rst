@@ -1781,3 +1781,38 @@ parts the tracks of each delay inverter's input and output and gives the
 chain's long-channel inverters a wider output stage or a small load of
 their own, and it must then be checked on int1_settling at slow, where the
 integration window has the least to spare.
+
+Run at 3e72575
+--------------
+
+The fresh-clone run at 3e72575 is the first with every leaf extracted in
+every bench. It took 104.3 minutes on 8 cores, 28.6 times int1_settling at
+tt (219 s): the spec stage of signoff/ragsum.toml 70 minutes for 521
+core-minutes, its faults 23.5 minutes. The eleven block configurations
+ended SIGNOFF PASS, and signoff/ragsum.toml met 72 of 73 rows and caught
+every fault. The row it missed, power_down_wake_excursion, is described
+above (node excursions after PD falls).
+
+Against the run at f46d0c0, with four leaves extracted:
+
+* int1_settling at slow read 0.0509% against 0.0456%, with CHOP high
+  0.0473% against 0.0431%, from the longer non-overlap of the extracted
+  clock_gen;
+* the quarter-scale error with CHOP high read 0.0548% against 0.056%, and
+  with CHOP low 0.0165% against 0.0047% at tt (0.0223% worst, fast);
+* the model's one-step error on V1 at slow read 112 uV rms against 102 uV,
+  and every other corner about half its earlier figure;
+* the SNDR at slow read 72.96 dB against 72.57 dB, with g now from the
+  resonator deck (0.00215) in place of the loop fit's (0.00295 at slow);
+* the chopped offset read 0.079 mV worst (signed sigma 0.054 mV) at 3.3 V
+  and 27 C, 0.120 mV (0.075 mV) at 3.6 V and 125 C and 0.074 mV (0.032 mV)
+  at 3.0 V and -40 C, against 0.181 mV (0.135 mV) at 3.3 V and 27 C only;
+* the power-down current read 0.093 uA at most against 0.466 uA, and its
+  two windows agree within 0.9%.
+
+The lasting steps that a chopper change leaves on Ci1 read, as V1, -167 uV
+to straight and +24 uV to crossed at tt, and -378 uV and +5.6 uV at fast;
+at rest a hold phase moves V1 by 15 to 33 uV. The step to straight grew
+with the extracted clock_gen (-41.7 uV before at tt, clock generator
+layout, above), and its cause is not known. The chopped offset rows, which
+carry it, are met with margin at every point.
