@@ -60,19 +60,7 @@ proc centred {what patterns xs ys} {
             dict lappend sums $role [list $x $y]
         }
     }
-    set centroids {}
-    dict for {role points} $sums {
-        set sx 0.0
-        set sy 0.0
-        foreach point $points {
-            set sx [expr {$sx + [lindex $point 0]}]
-            set sy [expr {$sy + [lindex $point 1]}]
-        }
-        set n [llength $points]
-        lappend centroids [format "%.4f %.4f" [expr {$sx / $n}] [expr {$sy / $n}]]
-        puts "centroid $what $role [lindex $centroids end] um, $n pieces"
-    }
-    if {[llength [lsort -unique $centroids]] != 1} { error "bias: $what pieces do not share one centroid: $centroids" }
+    same_centroid "bias: $what pieces" $sums pieces
 }
 
 # a dummy with every terminal on key; its gate drops down, so the via on

@@ -239,3 +239,23 @@ proc strip {k} {
     global rcx strips rpitch
     return [expr {$rcx + ($k - ($strips - 1) / 2.0) * $rpitch}]
 }
+
+# stops unless every entry of sums (name -> list of {x y}) has the same
+# centroid
+proc same_centroid {what sums unit} {
+    set centroids {}
+    dict for {name points} $sums {
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        set n [llength $points]
+        lappend centroids [format "%.4f %.4f" [expr {$sx / $n}] [expr {$sy / $n}]]
+        puts "centroid $name [lindex $centroids end] um, $n $unit"
+    }
+    if {[llength [lsort -unique $centroids]] != 1} {
+        error "$what do not share one centroid: $centroids"
+    }
+}

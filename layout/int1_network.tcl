@@ -101,22 +101,7 @@ for {set r 1} {$r <= 4} {incr r} {
         dict lappend sums $cap [list [colx $c] [lindex $rowy $r]]
     }
 }
-set centroids {}
-dict for {cap points} $sums {
-    set sx 0.0
-    set sy 0.0
-    foreach point $points {
-        set sx [expr {$sx + [lindex $point 0]}]
-        set sy [expr {$sy + [lindex $point 1]}]
-    }
-    set n [llength $points]
-    lappend centroids [format "%.4f %.4f" [expr {$sx / $n}] [expr {$sy / $n}]]
-    puts "centroid $cap [lindex $centroids end] um, $n units"
-}
-if {[llength [lsort -unique $centroids]] != 1} {
-    puts "int1_network: cs1 and cd1 units do not share one centroid"
-    error "centroids differ: $centroids"
-}
+same_centroid "int1_network: cs1 and cd1 units" $sums units
 
 # channel k lies between rows k and k+1: top-plate tracks of row k+1 near
 # it, bottom-plate tracks of row k near that, and a vss track between them

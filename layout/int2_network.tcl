@@ -234,22 +234,7 @@ for {set r 1} {$r <= $rows} {incr r} {
         if {$cap ne "dummy"} { dict lappend sums $cap [list [colx $c] [lindex $rowy $r]] }
     }
 }
-set centroids {}
-dict for {cap points} $sums {
-    set sx 0.0
-    set sy 0.0
-    foreach point $points {
-        set sx [expr {$sx + [lindex $point 0]}]
-        set sy [expr {$sy + [lindex $point 1]}]
-    }
-    set n [llength $points]
-    lappend centroids [format "%.4f %.4f" [expr {$sx / $n}] [expr {$sy / $n}]]
-    puts "centroid $cap [lindex $centroids end] um, $n units"
-}
-if {[llength [lsort -unique $centroids]] != 1} {
-    puts "int2_network: cs2, cd2 and ci2 units do not share one centroid"
-    error "centroids differ: $centroids"
-}
+same_centroid "int2_network: cs2, cd2 and ci2 units" $sums units
 
 proc riser {x yfrom key} {
     set y [reach $key $x]
