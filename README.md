@@ -303,7 +303,15 @@ dac_logic, bias, trim_dac, out_buffer and level_down) together lengthened
 the long transients: the modulator run from 27.6 to 35.7 minutes on
 average (29%), trim from 5.0 to 5.9 minutes a sample (18%), startup and
 wake_up from 6.7 to 8.3 minutes (24%), each against the run at f46d0c0.
-They were not run one at a time.
+One at a time they add nothing measurable: the wake-up bench at tt, run
+eight times side by side at 126ff29 with every leaf extracted and then with
+one of the newly drawn leaves back on its schematic (without wire loads),
+took 547 s with all extracted and 549 to 570 s with int2_network,
+dac_logic, out_buffer, bias, trim_dac or clock_gen on its schematic, within
+the 4% spread of runs side by side (design runs, `signoff sim` on copies
+of signoff/ragsum.toml; level_down is not in that bench). The growth
+against f46d0c0 comes with the other changes of the same runs, clock_gen's
+redrawn delay chains among them, and was not taken apart further.
 
 The whole CI run took 104.3 minutes on 8 cores, 28.6 times int1_settling
 at tt in the same run (219 s), over the bound of 20 times, so ci_time
