@@ -1776,11 +1776,18 @@ bench looked for it, because the power-down run is the only one that reads
 every node and its first window holds the clock stopped. Separately, ota2's
 pbc rises 0.39 V above VDD 0.13 us after its clamp lets go.
 
+A what-if run of the same point, with the extracted netlist's couplings
+between the delay chain's inputs and outputs (x1 to z1, z1 to y1 and the
+like, nine capacitors) taken out, still read z1 at 470 mV beyond VDD and
+z2 at 411 mV. Most of the kick therefore comes through the long-channel
+devices' own gate capacitance, against an output node that carries only
+its wiring, and parting the tracks alone cannot mend it.
+
 Neither is mended: the row is in signoff/pending with its figure. A mend
-parts the tracks of each delay inverter's input and output and gives the
-chain's long-channel inverters a wider output stage or a small load of
-their own, and it must then be checked on int1_settling at slow, where the
-integration window has the least to spare.
+builds each delay from logic-size inverters and a capacitor on the node
+between them, so the edge of the input divides into a load, and it must
+then be checked on int1_settling at slow, where the integration window has
+the least to spare.
 
 Run at 3e72575
 --------------
