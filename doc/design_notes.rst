@@ -1783,9 +1783,17 @@ z2 at 411 mV. Most of the kick therefore comes through the long-channel
 devices' own gate capacitance, against an output node that carries only
 its wiring, and parting the tracks alone cannot mend it.
 
+ota2's pbc, the gate line of its top cascodes, is held only by a weak
+diode (1/2.4 um) once its clamp lets go, and the extracted ota2 couples it
+to one output side alone: 14.0 fF to outnf and 8.8 fF to OUTN against
+0.5 fF to outpf and 0.8 fF to OUTP. The outputs' swing as the loop starts
+carries pbc past VDD, and in conversion the same wiring lets one output
+modulate the cascode bias of both.
+
 Neither is mended: the row is in signoff/pending with its figure. A mend
-builds each delay from logic-size inverters and a capacitor on the node
-between them, so the edge of the input divides into a load, and it must
+of ota2 gives pbc the same neighbours on both sides with a grounded track
+between it and the outputs. A mend of clock_gen builds each delay from logic-size inverters and a capacitor on the node
+between them, so the edge of the input divides into a load. Both must
 then be checked on int1_settling at slow, where the integration window has
 the least to spare.
 

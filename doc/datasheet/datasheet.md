@@ -189,7 +189,7 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | VDD pin current with PD high, change from the mean over 10 to 11 us after PD rises to the mean over 11 to 12 us, share of the first | at most 10 % | 0.903 % | tt temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
 | IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.000599 V | slow temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
 | Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 55.5 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 711 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | open: unmet: 711 mV against 100 mV at fast, 3.6 V, 125 C, and 587 mV or more at all 8 points, in the fresh-clone run at 3e72575. In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go. Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 711 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | open: unmet: 711 mV against 100 mV at fast, 3.6 V, 125 C, and 587 mV or more at all 8 points, in the fresh-clone run at 3e72575. In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go, held only by a weak diode and coupled to one output side alone (14 fF to outnf and 8.8 fF to OUTN against under 1 fF on the other side). Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
 | DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000488 V | fast temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
 | From PD falling, after an operating point in power-down, to both integrator output common modes within 50 mV of VCM and the bitstream toggling, with the state-corrected mean of the last 32 cycles within 1% of the input, transistors | at most 20 us | 0.494 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, wake_up |
 | First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
