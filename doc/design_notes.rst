@@ -1790,12 +1790,12 @@ to one output side alone: 14.0 fF to outnf and 8.8 fF to OUTN against
 carries pbc past VDD, and in conversion the same wiring lets one output
 modulate the cascode bias of both.
 
-Neither is mended: the row is in signoff/pending with its figure. A mend
-of ota2 gives pbc the same neighbours on both sides with a grounded track
-between it and the outputs. A mend of clock_gen builds each delay from logic-size inverters and a capacitor on the node
-between them, so the edge of the input divides into a load. Both must
-then be checked on int1_settling at slow, where the integration window has
-the least to spare.
+Neither is mended: the row is in signoff/pending with its figure. A mend of
+ota2 gives pbc the same neighbours on both sides with a grounded track
+between it and the outputs. A mend of clock_gen builds each delay from
+logic-size inverters and a capacitor on the node between them, so the edge
+of the input divides into a load. Both must then be checked on int1_settling
+at slow, where the integration window has the least to spare.
 
 Run at 3e72575
 --------------
