@@ -467,7 +467,8 @@ def build(args):
     text += [provenance, ""]
     names = [f"{config.name} is {relative(ROOT / args.config)}"]
     names += [f"{layout_config.name} is {relative(ROOT / path)}" for path, layout_config, _ in layouts]
-    text += ["Where a row runs at several corners or samples, the worst value is given with the number of values. "
+    text += ["Where a row runs at several corners or samples, the worst value is given with the number of values, "
+             "or the lowest and the highest where the row has no limit. "
              f"The Run column gives the configuration ({', '.join(names)}) and the bench.", ""]
     if any("(report: schematic)" in row[4] for row in results):
         text += ["A bench marked extracted simulated the blocks it names from their extracted layouts (Magic, "

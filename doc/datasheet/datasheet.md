@@ -99,7 +99,7 @@ DVDD supplies the output stage of the level shifter and the decimator.
 
 The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF FAIL), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS), `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS), `signoff run signoff/int2_network.toml` (last line SIGNOFF PASS), `signoff run signoff/dac_logic.toml` (last line SIGNOFF PASS), `signoff run signoff/out_buffer.toml` (last line SIGNOFF PASS), `signoff run signoff/level_down.toml` (last line SIGNOFF PASS), `signoff run signoff/bias.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_dac.toml` (last line SIGNOFF PASS) and `signoff run signoff/clock_gen.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 3e72575 with uncommitted changes. The 39 committed files that the ragsum run read are unchanged in this tree.
 
-Where a row runs at several corners or samples, the worst value is given with the number of values. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml, int2_network is signoff/int2_network.toml, dac_logic is signoff/dac_logic.toml, out_buffer is signoff/out_buffer.toml, level_down is signoff/level_down.toml, bias is signoff/bias.toml, trim_dac is signoff/trim_dac.toml, clock_gen is signoff/clock_gen.toml) and the bench.
+Where a row runs at several corners or samples, the worst value is given with the number of values, or the lowest and the highest where the row has no limit. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml, int2_network is signoff/int2_network.toml, dac_logic is signoff/dac_logic.toml, out_buffer is signoff/out_buffer.toml, level_down is signoff/level_down.toml, bias is signoff/bias.toml, trim_dac is signoff/trim_dac.toml, clock_gen is signoff/clock_gen.toml) and the bench.
 
 A bench marked extracted simulated the blocks it names from their extracted layouts (Magic, capacitance only, parallel fingers merged by `make layout`) and every other block from its schematic with estimated wire loads, as the cell lists of its run folders show. The ragsum report marks these rows as met on the schematic, so both are given.
 
