@@ -1378,12 +1378,14 @@ Switch lengths
 --------------
 
 The plan draws switches at 0.6 um (nmos) and 0.5 um (pmos). The summing-node
-switches xs4 and xd4 and the input chopper of the first integrator are
-nmos alone at the kit's shortest 0.45 um, because the kit draws a 3 nm
-length error for every device whatever its area, and a switch's charge
-error grows with its length for a given on-conductance (chopped offset with
-the extracted network, above). The resonator's xg4 is at 0.3 um for the
-same reason. Those are the only exceptions to the length rule.
+switches xs4 and xd4 and the input chopper of the first integrator are nmos
+alone at the kit's shortest 0.45 um, because the kit draws a 3 nm length
+error for every device whatever its area, and a switch's charge error grows
+with its length for a given on-conductance (chopped offset with the
+extracted network, above). The resonator's xg4, which dumps Cg into the
+first summing node, is an nmos alone at 0.45 um as well, and at the kit's
+narrowest width of 0.3 um, for the same reason. Those are the only
+exceptions to the length rule.
 
 Wake-up bench range
 -------------------
