@@ -56,9 +56,9 @@ slow_ramp:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN = ota1 ota2 comparator int1_network int2_network dac_logic out_buffer level_down bias trim_dac clock_gen
+DRAWN = ota1 ota2 comparator int1_network int2_network dac_logic out_buffer level_down bias trim_dac clock_gen trim_ref
 # blocks with rppd, whose resistor areas get the EXTBlock layer
-RESISTORS = ota1 ota2
+RESISTORS = ota1 ota2 trim_ref
 
 # magic carries on past a script error, so a stale layout is removed first.
 # draws.py holds every merged netlist to one device for each schematic
