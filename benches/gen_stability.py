@@ -39,8 +39,10 @@ def deck(cell, trim, p2, p1, title, chopped=False):
            "vbot vbot 0 1.65", ""]
     # the cells around the ota, as in the macro; a configuration that supplies
     # them drops these copies
-    needed = ["bias"] + (["trim_dac"] if trim else [])
+    needed = ["bias"] + (["trim_ref", "trim_dac"] if trim else [])
     out[6:6] = [""] + [f".include $ROOT/circuits/{name}.spice" for name in needed]
+    if trim:
+        out[5:5] = ["vtrefp trefp 0 2.15", "vtrefn trefn 0 1.15"]
     # through the chopper's switches gmin and source stepping failed with 1 gohm
     # across ci at tt, fast and slow_cold; with 100 mohm the operating point
     # converges and the margins move by under 0.02 deg, its pole lying near 300 hz
@@ -56,7 +58,8 @@ def deck(cell, trim, p2, p1, title, chopped=False):
         inputs = f"cinp{k} cinn{k}" if chopped else f"inp{k} inn{k}"
         pins = f"vdda{k} 0 {inputs} oap{k} oan{k} vcm {ref}"
         if trim:
-            out.append(f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
+            out.append(f"xtrimref{k} vdd 0 itrim{k} trefp trefn 0 iunit{k} trim_ref")
+            out.append(f"xtrim{k} vdd 0 iunit{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac")
             pins += f" trimp{k} trimn{k}"
         pins += " 0"
         out += [f"vsup{k} vdd vdda{k} 0", f"xdut{k} {pins} {cell}"]

@@ -46,7 +46,8 @@ vpatref patref_src 0 1.65
 rpatref patref_src patref 1k
 
 xbias vdd 0 ibias iota1 iota2 itrim 0 bias
-xtrim vdd 0 itrim t0 t0 t0 t0 t0 0 trimp trimn trim_dac
+xtrimref vdd 0 itrim vrefp vrefn 0 iunit trim_ref
+xtrim vdd 0 iunit t0 t0 t0 t0 t0 0 trimp trimn trim_dac
 xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xcomp vdd 0 pat patref p1 d db comparator
 xdac vdd 0 p2 d db dp dpb dn dnb dac_logic

@@ -13,7 +13,10 @@ vt4 t4 0 {b4*vdd}
 
 xbias vdd 0 ibias iota1 iota2 itrim 0 bias
 riota2 vdd iota2 100k
-xtrim vdd 0 itrim t0 t1 t2 t3 t4 0 trimp trimn trim_dac
+vtrefp trefp 0 2.15
+vtrefn trefn 0 1.15
+xtrimref vdd 0 itrim trefp trefn 0 iunit trim_ref
+xtrim vdd 0 iunit t0 t1 t2 t3 t4 0 trimp trimn trim_dac
 xota vdd 0 outn outp outp outn vcm iota1 trimp trimn 0 ota1
 
 .control

@@ -7,12 +7,16 @@ rcm vcmsrc vcm 1k
 * bias and trim dac at code 0, as in the macro; where the configuration
 * supplies these cells, it drops these copies
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/trim_ref.spice
 .include $ROOT/circuits/trim_dac.spice
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias vdd 0 ibias iref iota2 itrim 0 bias
 riota2 vdd iota2 100k
-xtrim vdd 0 itrim 0 0 0 0 0 0 trimp trimn trim_dac
+vtrefp trefp 0 2.15
+vtrefn trefn 0 1.15
+xtrimref vdd 0 itrim trefp trefn 0 iunit trim_ref
+xtrim vdd 0 iunit 0 0 0 0 0 0 trimp trimn trim_dac
 
 * differential input around vcm, swept open loop
 vid vid 0 0

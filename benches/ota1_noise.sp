@@ -8,7 +8,10 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias vdd 0 ibias iref iota2 itrim 0 bias
 riota2 vdd iota2 100k
-xtrim vdd 0 itrim 0 0 0 0 0 0 trimp trimn trim_dac
+vtrefp trefp 0 2.15
+vtrefn trefn 0 1.15
+xtrimref vdd 0 itrim trefp trefn 0 iunit trim_ref
+xtrim vdd 0 iunit 0 0 0 0 0 0 trimp trimn trim_dac
 
 * open loop in band, the inductors close a unity dc loop so the outputs stay at vcm
 vid vid 0 dc 0 ac 1

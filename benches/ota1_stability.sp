@@ -3,9 +3,12 @@ ota1 differential and cmfb loop phase margins
 vdd vdd 0 {vdd}
 vcmsrc vcmsrc 0 1.65
 rcm vcmsrc vcm 1k
+vtrefp trefp 0 2.15
+vtrefn trefn 0 1.15
 vbot vbot 0 1.65
 
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/trim_ref.spice
 .include $ROOT/circuits/trim_dac.spice
 
 * integration phase
@@ -13,7 +16,8 @@ ibias2 vdd ibias2 10u
 rbias2 vdd ibias2 10meg
 xbias2 vdd 0 ibias2 iota1_2 iota2_2 itrim2 0 bias
 rspare20 vdd iota2_2 100k
-xtrim2 vdd 0 itrim2 0 0 0 0 0 0 trimp2 trimn2 trim_dac
+xtrimref2 vdd 0 itrim2 trefp trefn 0 iunit2 trim_ref
+xtrim2 vdd 0 iunit2 0 0 0 0 0 0 trimp2 trimn2 trim_dac
 vsup2 vdd vdda2 0
 xdut2 vdda2 0 cinp2 cinn2 oap2 oan2 vcm iota1_2 trimp2 trimn2 0 ota1
 vtp2 outp2 oap2 dc 0 ac 0
@@ -51,7 +55,8 @@ ibias1 vdd ibias1 10u
 rbias1 vdd ibias1 10meg
 xbias1 vdd 0 ibias1 iota1_1 iota2_1 itrim1 0 bias
 rspare10 vdd iota2_1 100k
-xtrim1 vdd 0 itrim1 0 0 0 0 0 0 trimp1 trimn1 trim_dac
+xtrimref1 vdd 0 itrim1 trefp trefn 0 iunit1 trim_ref
+xtrim1 vdd 0 iunit1 0 0 0 0 0 0 trimp1 trimn1 trim_dac
 vsup1 vdd vdda1 0
 xdut1 vdda1 0 cinp1 cinn1 oap1 oan1 vcm iota1_1 trimp1 trimn1 0 ota1
 vtp1 outp1 oap1 dc 0 ac 0

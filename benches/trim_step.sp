@@ -4,6 +4,8 @@ vcm vcm_src 0 1.65
 rvcm vcm_src vcm 1k
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
+vrefp vrefp 0 2.15
+vrefn vrefn 0 1.15
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 vt0 t0 0 {b0*vdd}
 vt1 t1 0 {b1*vdd}
@@ -13,7 +15,8 @@ vt4 t4 0 {b4*vdd}
 
 xbias vdd 0 ibias iota1 iota2 itrim 0 bias
 riota2 vdd iota2 100k
-xtrim vdd 0 itrim t0 t1 t2 t3 t4 0 trimp trimn trim_dac
+xtrimref vdd 0 itrim vrefp vrefn 0 iunit trim_ref
+xtrim vdd 0 iunit t0 t1 t2 t3 t4 0 trimp trimn trim_dac
 * unity feedback, so the differential output is the input-referred offset
 xota vdd 0 outn outp outp outn vcm iota1 trimp trimn 0 ota1
 

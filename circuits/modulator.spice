@@ -1,4 +1,5 @@
 .include bias.spice
+.include trim_ref.spice
 .include trim_dac.spice
 .include clock_gen.spice
 .include dac_logic.spice
@@ -9,7 +10,8 @@
 .subckt modulator VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK T0 T1 T2 T3 T4 CHOP PD DOUT
 
 xbias VDD VSS IBIAS iota1 iota2 itrim PD bias
-xtrim VDD VSS itrim T0 T1 T2 T3 T4 PD trimp trimn trim_dac
+xtrimref VDD VSS itrim VREFP VREFN PD iunit trim_ref
+xtrim VDD VSS iunit T0 T1 T2 T3 T4 PD trimp trimn trim_dac
 xclock VDD VSS CLK CHOP PD p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen
 xdac VDD VSS p2 d db dp dpb dn dnb dac_logic
 

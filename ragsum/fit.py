@@ -309,7 +309,8 @@ def _ota_deck(cell):
         lines = [f"ibias{k} vdd ibias{k} 10u", f"rbias{k} vdd ibias{k} 10meg",
                  f"xbias{k} vdd 0 ibias{k} iota1_{k} iota2_{k} itrim{k} 0 bias"]
         if cell == "ota1":
-            lines += [f"xtrim{k} vdd 0 itrim{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
+            lines += [f"xtrimref{k} vdd 0 itrim{k} trefp trefn 0 iunit{k} trim_ref",
+                      f"xtrim{k} vdd 0 iunit{k} 0 0 0 0 0 0 trimp{k} trimn{k} trim_dac", f"riota2{k} vdd iota2_{k} 100k"]
             return "\n".join(lines), f"iota1_{k} trimp{k} trimn{k} 0"
         lines += [f"ritrim{k} vdd itrim{k} 100k", f"riota1{k} vdd iota1_{k} 100k"]
         return "\n".join(lines), f"iota2_{k} 0"
@@ -358,6 +359,8 @@ vhon hon hold 0
 * the integrator's summing-node network in the hold and integration phases
 vrefp refp 0 {stimulus.VCM + stimulus.VREF / 2}
 vrefn refn 0 {stimulus.VCM - stimulus.VREF / 2}
+vtrefp trefp 0 {stimulus.VCM + stimulus.VREF / 2}
+vtrefn trefn 0 {stimulus.VCM - stimulus.VREF / 2}
 {subcircuit}
 {_network_instance("hold", integrator, ports, 1)}
 {_network_instance("dump", integrator, ports, 2)}
@@ -450,7 +453,8 @@ def _loop_deck(vin, decisions, codes, chop, name):
     stop = stimulus.rising_edge_ns(cycles) + 100
     lines += [
         "xbias vdd 0 ibias iota1 iota2 itrim 0 bias",
-        "xtrim vdd 0 itrim t0 t1 t2 t3 t4 0 trimp trimn trim_dac",
+        "xtrimref vdd 0 itrim vrefp vrefn 0 iunit trim_ref",
+        "xtrim vdd 0 iunit t0 t1 t2 t3 t4 0 trimp trimn trim_dac",
         "xclock vdd 0 clk chop 0 p1 p1b p1e p1eb p2 p2b p2e p2eb chs chsb chx chxb chso chsob chxo chxob clock_gen",
         "xdac vdd 0 p2 d db dp dpb dn dnb dac_logic",
         "xint1 vdd 0 vinp vinn vrefp vrefn vcm iota1 trimp trimn p1 p1b p1e p1eb p2 p2b p2e p2eb",
