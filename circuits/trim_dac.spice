@@ -1,7 +1,7 @@
 .subckt trim_dac VDD VSS IREF T0 T1 T2 T3 T4 PD OUTP OUTN
 * reference diode, self-cascode
-* the unit is the iref current over the reference finger count (10 uA / 42 = 0.238 uA). retune it through
-* w and ng of both reference devices together and leave the units alone, so that they stay matched.
+* the unit is the iref current from trim_ref over the 42 reference fingers (about 0.25 uA at tt).
+* the step is tuned in trim_ref's divider, so that the units and the reference stay matched.
 xref_low ref_mid IREF VDD VDD sg13_hv_pmos w=42u l=16u ng=42 $ 42 unit fingers, sets the unit ratio
 xref_high IREF IREF ref_mid VDD sg13_hv_pmos w=42u l=1u ng=42 $ short and wide so the low device is near saturation
 

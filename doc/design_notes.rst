@@ -1833,3 +1833,68 @@ at rest a hold phase moves V1 by 15 to 33 uV. The step to straight grew
 with the extracted clock_gen (-41.7 uV before at tt, clock generator
 layout, above), and its cause is not known. The chopped offset rows, which
 carry it, are met with margin at every point.
+
+Trim step at the slow corner
+----------------------------
+
+The trim unit was a fixed share of IBIAS (the reference current over 42
+fingers), as was ota1's tail, so the step at VIN followed 1/gm1 and gm1
+falls with temperature at a fixed current. trim_step ran at 27 C alone, and
+at the slow corner (ss, 3.0 V, 125 C) it read 0.825 mV nominal and 0.827 to
+0.882 mV over 10 mismatch samples (sigma 0.017 mV), against 0.8 mV. At tt
+the step read 0.580, 0.666 and 0.808 mV at -40, 27 and 125 C, and the range
+went from +-8.8 mV at fast to +-12.8 mV at slow. A smaller unit was no way
+out, because the range at fast would have dropped to about +-7.6 mV, 2.5
+times the untrimmed sigma of 3.07 mV.
+
+The unit now comes from trim_ref. It holds a replica of ota1's input pair
+at ota1's current per unit width, with a tail of five of ota1's ten
+tail units, and puts 2/27 of the reference (74 mV) across its gates from a
+divider of equal rppd strips between VREFP and VREFN. Its difference current
+is gm times that voltage, so it follows gm1 over temperature, process and
+supply, and the step at VIN becomes a fixed fraction of the reference. An
+NMOS mirror load takes the smaller side's current from the larger one, and
+the difference is copied into the trim DAC's reference line. The trim DAC
+and the bias block are unchanged. The replica's tail adds 50 uA at VDD, and 3.6 uA
+flow from VREFP into VREFN through the divider.
+
+The replica's mismatch scales every step of a sample together, so it was
+sized by runs of the difference current over 20 samples at tt on the
+schematic (trim_ref bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica pair and mirrors
+     - Gate voltage
+     - Sigma of the current
+   * - 60/0.6 um pair, three separate 20/8 um mirrors
+     - 34 mV
+     - 4.4%
+   * - 240/2.4 um pair, mirror load of 40/16 um
+     - 34 mV
+     - 2.0%
+   * - the same, twice the gate voltage and the difference halved in the copy
+     - 67 mV
+     - 1.6%
+   * - the same, strips 1 um wide
+     - 68 mV
+     - 1.4%
+
+With the divider's strips ideal the sigma was 1.1%, so the pair and the
+mirror load carry most of what is left. The pair at four times ota1's
+length keeps ota1's width per ampere. Over temperature it gives a step
+within 2% of its 27 C value from -40 to 125 C at tt, as ota1's own l=0.6 um
+pair would give within about 1%. The divider went from 2/29 to 2/27 to
+raise the step to about 0.71 mV, which gives a range of about +-11 mV at
+every corner with the step's worst sample 3.5 sigma below 0.8 mV.
+
+Extracted, by signoff sim of trim_step at the four corners at 14ebc4f:
+0.701 to 0.721 mV nominal, and over 10 mismatch samples a corner 0.740 mV
+worst at tt, 0.730 mV at slow and 0.752 mV at slow_cold, sigma 0.012 mV.
+The schematic writes the divider's strips with the kit's bend parameter,
+which adds length at each bend, so the schematic's ratio lies 0.8% below
+the drawn 2/27 and its step reads about 0.8% lower. With the held code,
+offset_temperature on the schematic read 0.706 mV at -40 C and 0.745 mV at
+125 C (0.729 and 0.920 mV before), because the trim correction no longer
+grows with temperature.

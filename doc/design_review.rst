@@ -612,3 +612,21 @@ for the remaining leaves, the macro and overload was reviewed with it
        printed beside it.
      - Row resonator_g at every corner; the model bench's g_bench and
        g_fitted.
+
+Trim step over temperature
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The step rose 21% from 27 C to 125 C (0.825 mV at slow), the unit being a share of IBIAS.
+     - minor
+     - The unit comes from trim_ref, a replica of ota1's pair across 2/27 of the reference.
+     - trim_step at every corner, trim_step_mismatch_slow.

@@ -32,7 +32,8 @@ without loading the outputs.
  CLK, CHOP -> clock_gen -> P1 P1E P2 P2E with complements -> switches; dac_logic(P2, D) -> Cd1, Cd2
                         -> CHS CHX (input chopper), CHSO CHXO (output chopper) of ota1
  PD -> bias (gate line clamped, reference lines to VDD), ota1 and ota2 (bias lines to the rails), trim_dac,
-       clock_gen (CLK gated), out_buffer (DOUT low)
+       trim_ref, clock_gen (CLK gated), out_buffer (DOUT low)
+ bias, VREFP, VREFN -> trim_ref (a replica of ota1's input pair across 2/27 of the reference) -> trim_dac's unit
 ```
 
 ## Results
@@ -168,8 +169,12 @@ The drawn blocks passed DRC (the kit's KLayout deck) and LVS in their own
 configurations, and the project's own LU.b and wide-metal script reads zero
 on every rule for each of them.
 
-The untrimmed sigma of 3.07 mV is that of these 20 draws; the trim range of
-±10.3 mV at tt covers more than three times it.
+The trim unit comes from trim_ref, a replica of ota1's input pair with 2/27
+of the reference across its gates, so the step at VIN is a fixed fraction
+of the reference at every corner and temperature (design notes, trim step
+at the slow corner). The untrimmed sigma of 3.07 mV is that of the 20 draws
+of the run at 3e72575; the trim range of about ±11 mV covers more than
+three and a half times it.
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
@@ -236,7 +241,8 @@ width.
 With PD high the macro is powered down. The bias block clamps its gate line
 to VSS and holds the reference current of each OTA and of the trim DAC at
 VDD, and each OTA holds its own bias lines at the rails from its PD pin,
-so neither OTA nor the trim DAC carries current. The clock is stopped
+so neither OTA nor the trim DAC carries current. trim_ref holds its own
+lines at the rails from its PD pin. The clock is stopped
 at its first gate with phase 2 held, where the comparator rests in reset,
 and DOUT is held low. CLK may keep running. The source that feeds IBIAS must
 be switched off with PD, because the clamp sinks whatever it delivers. The
@@ -249,7 +255,7 @@ both off are held at a rail. PD low is the default mode.
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | VINP, VINN | input | differential input, ±1.0 V full scale around VCM |
-| VREFP, VREFN | input | reference, 2.15 V and 1.15 V |
+| VREFP, VREFN | input | reference, 2.15 V and 1.15 V; about 3.6 uA DC flows from VREFP into VREFN through the trim unit's divider, in power-down too |
 | VCM | input | 1.65 V common mode |
 | IBIAS | input | 10 uA into the pin |
 | CLK | input | 5 MHz, 0 to VDD |
@@ -342,7 +348,7 @@ installs the same packages, runs `make test` and `make layout`, and then
 | make pd_pulse | the whole modulator at tt with PD high for 5 us during conversion, and the time from PD falling to the start-up condition |
 | make slow_ramp | the whole modulator at slow_cold with VDD, the references and the inputs rising over 100 us, and the time from the end of the ramp to the start-up condition |
 | make trim SAMPLE=3 | production trim on mismatch samples 1 to SAMPLE, prints code and residual |
-| make layout | draws ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
+| make layout | draws ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC, the trim unit reference and the clock generator into build/NAME.gds, checks LU.b and wide-metal spacing, extracts them, merges their parallel fingers and checks that each schematic transistor is one device of the merged netlist |
 | make picture | the layout plots doc/NAME_layout.png |
 | make decimator | the decimator's self-checking Verilator bench and its Icarus reset test |
 | make decimator_flow | the decimator through the stock ORFS flow, then slow and fast timing with a 5% derate |
@@ -372,7 +378,8 @@ signoff/dac_logic.toml the skew between each DAC drive and its complement,
 signoff/out_buffer.toml the delay from D to DOUT into 2 pF,
 signoff/level_down.toml the level shifter's delay from its own input,
 signoff/bias.toml the compliance of ota1's bias current,
-signoff/trim_dac.toml the trim DAC's monotonicity and
+signoff/trim_dac.toml the trim DAC's monotonicity,
+signoff/trim_ref.toml the compliance of the trim unit's reference current and
 signoff/clock_gen.toml the non-overlap of the clock phases and the lead of
 the early phases.
 Only a last line of SIGNOFF PASS is signed off.
@@ -388,7 +395,7 @@ whatever the last line says.
 |---|---|
 | circuits | one hand-written SPICE subcircuit a file; int1, int2 and modulator include the leaves |
 | benches | ngspice decks, their post scripts, and the Python command benches for the modulator, the model and the trim |
-| layout | Magic scripts of ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC and the clock generator with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
+| layout | Magic scripts of ota1, ota2, the comparator, the networks of both integrators, the DAC logic, the output buffer, the level shifter, the bias block, the trim DAC, the trim unit reference and the clock generator with their shared drawing procedures, the LU.b and wide-metal rule script, the finger merge with its device check and the picture script |
 | model | real-number model of the modulator and its Verilator testbench |
 | rtl | sinc3 decimator, its testbenches and reference page |
 | flow | ORFS configuration, constraints and final timing of the decimator |
