@@ -87,8 +87,10 @@ means every leaf extracted.
 | Non-overlap of P1 and P2, and lead of each early phase | at least 2 ns and 1 ns | 3.86 and 2.78 ns | fast | extracted clock_gen | CI, clock_gen |
 | DAC drive skew, DP and DN against their complements | at most 1 ns | 0.058 ns | fast | extracted dac_logic | CI, dac_logic |
 | DOUT delay from D into 2 pF | at most 5 ns | 2.34 ns | slow | extracted out_buffer | CI, out_buffer |
-| Largest trim step at VIN, 27 C | at most 0.8 mV | 0.681 mV | slow | extracted ota1 | CI, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.721 mV | tt | extracted ota1 | CI, trim_step |
+| Largest trim step at VIN, every corner | at most 0.8 mV | 0.721 mV | slow_cold | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.740 mV | tt | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
+| The same at the slow corner | at most 0.8 mV | 0.730 mV (sigma 0.012 mV) | slow | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
+| Trim range at VIN, code -16 to +15 | about ±12 mV | ±10.9 to ±11.2 mV | every corner | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
 | Offset after trim, worst of 20 samples | at most 0.5 mV | 0.318 mV | tt | extracted blocks | CI, trim |
 | Offset before trim, sigma of 20 samples | reported | 3.07 mV | tt | extracted blocks | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted blocks | CI, trim |
@@ -174,7 +176,9 @@ of the reference across its gates, so the step at VIN is a fixed fraction
 of the reference at every corner and temperature (design notes, trim step
 at the slow corner). The untrimmed sigma of 3.07 mV is that of the 20 draws
 of the run at 3e72575; the trim range of about ±11 mV covers more than
-three and a half times it.
+three and a half times it. The trim rows above come from `signoff sim`
+runs of trim_step at 14ebc4f with trim_ref extracted, and the other rows
+from the run at 3e72575, before trim_ref.
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
