@@ -35,50 +35,9 @@ set upper {
 }
 set roles {R {ref_mid IBIAS} A {ota1_mid IOTA1} B {ota2_mid IOTA2} T {trim_mid ITRIM}}
 
-# a row of pieces from x0; gives the centre of each piece
-proc pieces {prefix kind yb w l nf pattern} {
-    global x0 gap
-    set x $x0
-    set centres {}
-    set k 0
-    foreach role $pattern {
-        set span [width $l $nf]
-        lappend centres [expr {$x + $span / 2.0}]
-        mos $prefix$k $kind $w $l $nf [lindex $centres end] $yb
-        set x [expr {$x + $span + $gap}]
-        incr k
-    }
-    return $centres
-}
-
-# every device's pieces must share the centre of their rows
-proc centred {what patterns xs ys} {
-    set sums {}
-    foreach pattern $patterns xrow $xs y $ys {
-        foreach role $pattern x $xrow {
-            if {$role eq "D"} { continue }
-            dict lappend sums $role [list $x $y]
-        }
-    }
-    same_centroid "bias: $what pieces" $sums pieces
-}
-
-# a dummy with every terminal on key; its gate drops down, so the via on
-# the strap needs metal2 past it on top as well
-proc dummy {name key} {
-    global dev
-    src $name $key
-    drn $name $key
-    gate $name $key
-    set d $dev($name)
-    set x [dict get $d x]
-    if {[dict get $d nf] % 2 == 0} { set x [expr {$x + [dict get $d pitch] / 2.0}] }
-    m2 $x [dict get $d gate] [expr {[dict get $d gate] + 0.15}]
-}
-
 # row 1: lower devices, then the power-down nmos
-set xs1 [pieces lo n $yb1 3 4 1 $lower]
-centred lower [list $lower] [list $xs1] [list $yb1]
+set xs1 [pieces lo n $yb1 3 4 1 $gap $lower]
+centred bias lower [list $lower] [list $xs1] [list $yb1]
 set k 0
 foreach role $lower {
     if {$role eq "D"} {
@@ -102,9 +61,9 @@ ptie [expr {$x0 - 1.0}] [expr {$end1 + 1.0}] [expr {$yb1 - 1.0}]
 foreach xt [list [expr {$x0 - 0.4}] [expr {$endlo + 0.75}] [expr {$end1 + 0.5}]] { tap $xt [expr {$yb1 - 1.0}] ch0.VSS }
 
 # rows 2 and 3: upper devices, sources on the outer stripes
-set xs2 [pieces hi n $yb2 4 4 2 [lindex $upper 0]]
-set xs3 [pieces hj n $yb3 4 4 2 [lindex $upper 1]]
-centred upper $upper [list $xs2 $xs3] [list $yb2 $yb3]
+set xs2 [pieces hi n $yb2 4 4 2 $gap [lindex $upper 0]]
+set xs3 [pieces hj n $yb3 4 4 2 $gap [lindex $upper 1]]
+centred bias upper $upper [list $xs2 $xs3] [list $yb2 $yb3]
 foreach prefix {hi hj} row {0 1} ch {ch1 ch2} chg {ch2g ch3g} yb [list $yb2 $yb3] {
     set k 0
     foreach role [lindex $upper $row] {

@@ -259,3 +259,44 @@ proc same_centroid {what sums unit} {
         error "$what do not share one centroid: $centroids"
     }
 }
+
+# a row of pieces from x0, which gives the centre of each piece
+proc pieces {prefix kind yb w l nf gap pattern} {
+    global x0
+    set x $x0
+    set centres {}
+    set k 0
+    foreach role $pattern {
+        set span [width $l $nf]
+        lappend centres [expr {$x + $span / 2.0}]
+        mos $prefix$k $kind $w $l $nf [lindex $centres end] $yb
+        set x [expr {$x + $span + $gap}]
+        incr k
+    }
+    return $centres
+}
+
+# every device's pieces must share the centre of their rows
+proc centred {block what patterns xs ys} {
+    set sums {}
+    foreach pattern $patterns xrow $xs y $ys {
+        foreach role $pattern x $xrow {
+            if {$role eq "D"} { continue }
+            dict lappend sums $role [list $x $y]
+        }
+    }
+    same_centroid "$block: $what pieces" $sums pieces
+}
+
+# a dummy with every terminal on key. Its gate drops down, so the via on
+# the strap needs metal2 past it on top as well
+proc dummy {name key} {
+    global dev
+    src $name $key
+    drn $name $key
+    gate $name $key
+    set d $dev($name)
+    set x [dict get $d x]
+    if {[dict get $d nf] % 2 == 0} { set x [expr {$x + [dict get $d pitch] / 2.0}] }
+    m2 $x [dict get $d gate] [expr {[dict get $d gate] + 0.15}]
+}

@@ -26,46 +26,6 @@ above chp2g [expr {$ybp2 + 11.1}] {gb ga}
 below cht $ybt {pdb IOUT IREF tail VDD}
 above chtg [expr {$ybt + 11.1}] {IREF PD pdb VREFP}
 
-# a row of pieces from x0, which gives the centre of each piece
-proc pieces {prefix kind yb w l nf gap pattern} {
-    global x0
-    set x $x0
-    set centres {}
-    set k 0
-    foreach role $pattern {
-        set span [width $l $nf]
-        lappend centres [expr {$x + $span / 2.0}]
-        mos $prefix$k $kind $w $l $nf [lindex $centres end] $yb
-        set x [expr {$x + $span + $gap}]
-        incr k
-    }
-    return $centres
-}
-
-proc centred {what patterns xs ys} {
-    set sums {}
-    foreach pattern $patterns xrow $xs y $ys {
-        foreach role $pattern x $xrow {
-            if {$role eq "D"} { continue }
-            dict lappend sums $role [list $x $y]
-        }
-    }
-    same_centroid "trim_ref: $what pieces" $sums pieces
-}
-
-# a dummy with every terminal on key. Its gate drops down, so the via on
-# the strap needs metal2 past it on top as well
-proc dummy {name key} {
-    global dev
-    src $name $key
-    drn $name $key
-    gate $name $key
-    set d $dev($name)
-    set x [dict get $d x]
-    if {[dict get $d nf] % 2 == 0} { set x [expr {$x + [dict get $d pitch] / 2.0}] }
-    m2 $x [dict get $d gate] [expr {[dict get $d gate] + 0.15}]
-}
-
 # nmos mirror array: A xnb, B xma, C xnd, O xmo, one 16 um finger a piece
 set mirror {
     {D A B C O C B A D}
@@ -75,7 +35,7 @@ set loads {A {db db} B {da db} C {da da} O {IOUT da}}
 set gapn 0.8
 set xn1 [pieces na n $yb1 10 16 1 $gapn [lindex $mirror 0]]
 set xn2 [pieces nb n $yb2 10 16 1 $gapn [lindex $mirror 1]]
-centred mirror $mirror [list $xn1 $xn2] [list $yb1 $yb2]
+centred trim_ref mirror $mirror [list $xn1 $xn2] [list $yb1 $yb2]
 foreach prefix {na nb} row {0 1} ch {ch0 ch1} chg {ch1 chp1} {
     set k 0
     foreach role [lindex $mirror $row] {
@@ -116,7 +76,7 @@ set pair {
 set gapp 0.8
 set xp1 [pieces pa p $ybp1 10 2.4 2 $gapp [lindex $pair 0]]
 set xp2 [pieces pb p $ybp2 10 2.4 2 $gapp [lindex $pair 1]]
-centred pair $pair [list $xp1 $xp2] [list $ybp1 $ybp2]
+centred trim_ref pair $pair [list $xp1 $xp2] [list $ybp1 $ybp2]
 set sides {A {da ga} B {db gb}}
 foreach prefix {pa pb} row {0 1} ch {chp1 chp2} chg {chp1g chp2g} {
     set k 0
