@@ -44,8 +44,11 @@ continuous-time common-mode feedback senses the outputs through
 rppd-degenerated NMOS pairs, which stay linear over the 2 Vpp output swing
 without loading the outputs. The second integrator uses the same topology at
 lower current, and the comparator is a StrongARM latch followed by an SR
-latch. The trim DAC steers (2c + 1) units of about 0.24 uA into the sinks of
-ota1 for code c.
+latch. The trim DAC steers (2c + 1) units of about 0.25 uA into the sinks of
+ota1 for code c. The unit comes from trim_ref, a replica of ota1's input
+pair with 2/27 of the reference across its gates, so it follows ota1's
+transconductance and the step at the input is a fixed fraction of the
+reference, about 0.71 mV at every corner.
 
 With CHOP high, ota1 is chopped at half the clock rate by switches at its
 inputs and outputs, which moves its flicker noise and offset out of the
@@ -61,7 +64,8 @@ same with CHOP low, where the trim takes out the offset.
 
 With PD high the macro is powered down. The bias block clamps its gate line
 to VSS and holds every reference current of the OTAs and the trim DAC at
-VDD, so both OTAs and the trim DAC carry no current. The clock is stopped at
+VDD, so both OTAs, trim_ref and the trim DAC carry no current. The divider
+of trim_ref still takes about 3.6 uA from VREFP into VREFN. The clock is stopped at
 its first gate with phase 2 held, where the comparator rests in reset, and
 DOUT is held low. CLK may keep running. The integrating capacitors keep
 their charge only as long as leakage allows, and the loop starts again from
@@ -81,13 +85,14 @@ BLOCKS = {
     "level_down": "The level shifter from DOUT into the DVDD domain",
     "bias": "The bias block with the mirrors of IBIAS for ota1, ota2 and the trim DAC",
     "trim_dac": "The trim DAC with its unit array, steering switches and code inverters",
+    "trim_ref": "The trim unit reference, a replica of ota1's input pair with its gate divider and mirror load",
     "clock_gen": "The clock generator, which gives the non-overlapping phases with their early copies and complements and the chopper phases",
 }
 
 PINS = [
     ("VDD, VSS", "supply", "3.0 to 3.6 V"),
     ("VINP, VINN", "input", "differential input, ±1.0 V full scale around VCM"),
-    ("VREFP, VREFN", "input", "reference, 2.15 V and 1.15 V"),
+    ("VREFP, VREFN", "input", "reference, 2.15 V and 1.15 V, with about 3.6 uA DC from VREFP into VREFN"),
     ("VCM", "input", "common mode, 1.65 V"),
     ("IBIAS", "input", "bias current, 10 uA into the pin"),
     ("CLK", "input", "5 MHz clock, 0 to VDD"),
@@ -531,7 +536,7 @@ def main(argv=None):
                                                                 "signoff/dac_logic.toml",
                                                                 "signoff/out_buffer.toml",
                                                                 "signoff/level_down.toml",
-                                                                "signoff/bias.toml", "signoff/trim_dac.toml",
+                                                                "signoff/bias.toml", "signoff/trim_dac.toml", "signoff/trim_ref.toml",
                                                                 "signoff/clock_gen.toml"])
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--pictures", default="doc")

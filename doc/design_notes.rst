@@ -1883,9 +1883,10 @@ schematic (trim_ref bench):
 
 With the divider's strips ideal the sigma was 1.1%, so the pair and the
 mirror load carry most of what is left. The pair at four times ota1's
-length keeps ota1's width per ampere. Over temperature it gives a step
-within 2% of its 27 C value from -40 to 125 C at tt, as ota1's own l=0.6 um
-pair would give within about 1%. The divider went from 2/29 to 2/27 to
+length keeps ota1's W/L per ampere. Taken as the old step times the ratio
+of the difference currents, it holds the step within 2% of its 27 C value
+from -40 to 125 C at tt, against about 1% for a replica at ota1's own
+length. The divider went from 2/29 to 2/27 to
 raise the step to about 0.71 mV, which gives a range of about +-11 mV at
 every corner with the step's worst sample 3.5 sigma below 0.8 mV.
 
@@ -1895,6 +1896,27 @@ worst at tt, 0.730 mV at slow and 0.752 mV at slow_cold, sigma 0.012 mV.
 The schematic writes the divider's strips with the kit's bend parameter,
 which adds length at each bend, so the schematic's ratio lies 0.8% below
 the drawn 2/27 and its step reads about 0.8% lower. With the held code,
-offset_temperature on the schematic read 0.706 mV at -40 C and 0.745 mV at
-125 C (0.729 and 0.920 mV before), because the trim correction no longer
-grows with temperature.
+offset_temperature read 0.706 mV at -40 C and 0.745 mV at 125 C with
+trim_ref on its schematic at 14ebc4f, and 0.691 and 0.958 mV extracted in
+the fresh-clone run at b407e4b (0.729 and 0.920 mV at 3e72575). Each of
+these draws afresh, so the three runs do not show whether holding the step
+over temperature moves these reported figures.
+
+Chopped offset after trim_ref
+-----------------------------
+
+In the fresh-clone run at b407e4b the chopped offset at 3.6 V and 125 C
+read 0.254 mV at sample 10 (signed sigma 0.104 mV), against 0.25 mV, and
+0.202 mV (0.081 mV) at 3.3 V and 27 C, where the run at 3e72575 read 0.120
+mV (0.075 mV) and 0.079 mV (0.054 mV). trim_ref comes before the switches
+and the networks in every netlist, so every device after it draws afresh.
+A design run of the same 10 samples at 3.6 V and 125 C with trim_ref moved
+to the end of the deck, so that every other device kept its earlier draw,
+read 0.121 mV worst (sigma 0.065 mV), the figure of the run at 3e72575
+within 1 uV. trim_ref therefore does not move the chopped offset, and the
+miss comes from the new draw. The sigma of 0.065 to 0.104 mV over draws
+puts 3.5 sigma at 0.23 to 0.36 mV, so 10 samples pass 0.25 mV only on a
+fortunate draw, as the chopped offset's four recorded attempts left it
+(chopped offset across supply and temperature). The row stands in
+signoff/pending with its figure. The deck order stays as it is, because a
+draw chosen for its result would hold for that draw alone.

@@ -39,14 +39,16 @@ without loading the outputs.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit 3e72575 with an empty HOME (run "CI"), which ran `signoff run` on the
-twelve configurations in signoff/ in 104.3 minutes on 8 cores, where
-int1_settling at tt took 219 s, a ratio of 28.6 against the bound of 20
-(ci_time in signoff/pending). The eleven block configurations ended SIGNOFF
-PASS. signoff/ragsum.toml met 72 of its 73 rows and missed
-power_down_wake_excursion, which was then put in signoff/pending with its
-figure (design notes, node excursions after PD falls), so the configuration
-stands OPEN on that row; every planted fault was caught (cs2_halved by sndr at 67.1 dB, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
+commit b407e4b with an empty HOME (run "CI"), which ran `signoff run` on the
+thirteen configurations in signoff/ in 196.9 minutes on 8 cores, where
+int1_settling at tt took 415 s, a ratio of 28.5 against the bound of 20
+(ci_time in signoff/pending). The twelve block configurations ended SIGNOFF
+PASS. signoff/ragsum.toml met 72 of its 74 rows. It missed
+power_down_wake_excursion, which stood in signoff/pending, and
+offset_chopped_hot, which was put there after the run with its figure
+(design notes, chopped offset after trim_ref), so that configuration ended
+SIGNOFF FAIL in the run. With the pending list as committed it should end
+OPEN on those two rows, but no whole run was made after that. Every planted fault was caught (cs2_halved by sndr at 67.3 dB, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
 and in every bench each leaf is its extracted layout (Magic, capacitance
 only, parallel fingers merged). Only the estimated wire loads of int1, int2
 and the top level between the leaves are schematic. The model rows come
@@ -60,24 +62,24 @@ means every leaf extracted.
 
 | Figure | Limit | Value | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.96 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, stretch | at least 73 dB | 72.96 dB, missed | slow | model | CI, model |
-| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.5 dB | slow | model | CI, model |
-| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 73.0 dB | slow | model | CI, model |
-| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0059 % | slow_cold | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 112 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 185 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 64.2 uV | slow | model and extracted blocks | CI, modulator |
-| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 120 uV | slow | model and extracted blocks | CI, modulator |
-| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0165 % | tt | extracted blocks | CI, modulator |
-| Quarter-scale DC error, every corner | at most 1 % | 0.0223 % | fast | extracted blocks | CI, modulator |
-| Supply current while converting, the VDD pin alone | at most 1.3 mA | 0.946 mA | tt | extracted blocks | CI, modulator |
+| SNDR at -6 dBFS in 39 kHz, power mean of 8 noise seeds of 2^16 cycles | at least 70 dB | 72.86 dB | slow | model | CI, model |
+| SNDR at -6 dBFS, stretch | at least 73 dB | 72.86 dB, missed | slow | model | CI, model |
+| SNDR at -6 dBFS, worst of the 8 seeds | reported | 72.1 dB | tt | model | CI, model |
+| SNDR at -6 dBFS, comparator offset 40 mV, the largest of the mismatch row | reported | 72.6 dB | slow | model | CI, model |
+| Model against transistors, state-corrected mean, quarter-scale DC, 256 cycles | at most 0.3 % | 0.0155 % | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, rms | at most 400 uV | 111 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V1 one cycle ahead, largest | at most 1500 uV | 184 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, rms | at most 200 uV | 63.5 uV | slow | model and extracted blocks | CI, modulator |
+| Model against transistors along that run, V2 one cycle ahead, largest | at most 1000 uV | 122 uV | slow | model and extracted blocks | CI, modulator |
+| Quarter-scale DC error, state-corrected mean | at most 1 % | 0.0228 % | tt | extracted blocks | CI, modulator |
+| Quarter-scale DC error, every corner | at most 1 % | 0.0262 % | slow | extracted blocks | CI, modulator |
+| Supply current while converting, the VDD pin alone | at most 1.3 mA | 1.009 mA | tt | extracted blocks | CI, modulator |
 | Start-up from 90% of the VDD ramp, with the conversion checked | at most 20 us | 0.245 us | tt | extracted blocks | CI, startup |
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.1 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
 | First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted ota1 | CI, ota1_gain |
 | First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted ota1 | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0509 % | slow | extracted blocks | CI, int1_settling |
-| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.0 and 70.0 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0511 % | slow | extracted blocks | CI, int1_settling |
+| ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.0 and 69.9 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
 | ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 71.7 and 70.4 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
 | ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.2 and 72.9 deg | fast | extracted ota2 | CI, ota2_stability |
 | ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.4 and 80.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
@@ -87,18 +89,18 @@ means every leaf extracted.
 | Non-overlap of P1 and P2, and lead of each early phase | at least 2 ns and 1 ns | 3.86 and 2.78 ns | fast | extracted clock_gen | CI, clock_gen |
 | DAC drive skew, DP and DN against their complements | at most 1 ns | 0.058 ns | fast | extracted dac_logic | CI, dac_logic |
 | DOUT delay from D into 2 pF | at most 5 ns | 2.34 ns | slow | extracted out_buffer | CI, out_buffer |
-| Largest trim step at VIN, every corner | at most 0.8 mV | 0.721 mV | slow_cold | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
-| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.740 mV | tt | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
-| The same at the slow corner | at most 0.8 mV | 0.730 mV (sigma 0.012 mV) | slow | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
-| Trim range at VIN, code -16 to +15 | about ±12 mV | ±10.9 to ±11.2 mV | every corner | extracted ota1, bias, trim_ref and trim DAC | signoff sim at 14ebc4f, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.318 mV | tt | extracted blocks | CI, trim |
-| Offset before trim, sigma of 20 samples | reported | 3.07 mV | tt | extracted blocks | CI, trim |
+| Largest trim step at VIN, every corner | at most 0.8 mV | 0.721 mV | slow_cold | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
+| Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.740 mV | tt | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
+| The same at the slow corner | at most 0.8 mV | 0.730 mV (sigma 0.012 mV) | slow | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
+| Trim range at VIN, code -16 to +15 | about ±12 mV | ±10.9 to ±11.2 mV | every corner | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.328 mV | tt | extracted blocks | CI, trim |
+| Offset before trim, sigma of 20 samples | reported | 3.10 mV | tt | extracted blocks | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted blocks | CI, trim |
-| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 0.729 mV, missed | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
-| The same at 27 C | reported, stretch 0.5 mV | 0.324 mV | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
-| The same at 125 C | reported, stretch 0.5 mV | 0.920 mV, missed | tt | extracted ota1, bias and trim DAC | CI, offset_temperature |
+| Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 0.691 mV, missed | tt | extracted ota1, bias, trim_ref and trim DAC | CI, offset_temperature |
+| The same at 27 C | reported, stretch 0.5 mV | 0.332 mV | tt | extracted ota1, bias, trim_ref and trim DAC | CI, offset_temperature |
+| The same at 125 C | reported, stretch 0.5 mV | 0.958 mV, missed | tt | extracted ota1, bias, trim_ref and trim DAC | CI, offset_temperature |
 | CMFB tail sink headroom at ±1.0 V output | at least 0 mV | 217 mV | slow_cold | extracted ota1 | CI, ota1_gain |
-| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 72.8 dB | tt | extracted ota1 | CI, ota1_gain |
+| First OTA gain at ±0.8 V, 10 mismatch samples | at least 60 dB | 72.3 dB | tt | extracted ota1 | CI, ota1_gain |
 | Comparator offset, worst of 10 mismatch samples | at most 40 mV | 14.5 mV | tt | extracted comparator | CI, comparator_offset |
 | Comparator offset, sigma of 10 samples | reported | 8.53 mV | tt | extracted comparator | CI, comparator_offset |
 | Comparator decision for ±1 mV, clock edge to 90% of the output | at most 95 ns | 4.54 ns | slow | extracted comparator | CI, signoff/comparator.toml |
@@ -113,26 +115,26 @@ means every leaf extracted.
 | Decimator reset test, unknown output bits, VALID low for the three partial words | 0 | 0 | no analog corner | RTL | CI, decimator_reset |
 | Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
-| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.16 dB | tt | model | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0473 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00095 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.079 mV (signed sigma 0.054 mV), the larger of two chopper starts | tt | extracted blocks | CI, chop_offset |
-| CHOP high: the same at 3.6 V and 125 C | at most 0.25 mV | 0.120 mV (signed sigma 0.075 mV) | tt | extracted blocks | CI, chop_offset_supply |
-| CHOP high: the same at 3.0 V and -40 C | at most 0.25 mV | 0.074 mV (signed sigma 0.032 mV) | tt | extracted blocks | CI, chop_offset_supply |
-| CHOP high: charge left on Ci1 by a change to straight and to crossed, as V1 | reported | -378 uV and +5.6 uV at fast, -167 and +24 uV at tt; at rest +33 uV at most | every corner | extracted blocks | CI, int1_settling |
-| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.0548 % | tt | extracted blocks | CI, modulator |
-| CHOP high: supply current while converting | at most 1.3 mA | 0.959 mA | tt | extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 36.7 and 80.2 uV | tt | model and extracted blocks | CI, modulator |
-| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 35.6 and 66.5 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.10 dB | tt | model | CI, model |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0472 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00081 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.202 mV (signed sigma 0.081 mV), the larger of two chopper starts | tt | extracted blocks | CI, chop_offset |
+| CHOP high: the same at 3.6 V and 125 C | at most 0.25 mV | 0.254 mV (signed sigma 0.104 mV), unmet (signoff/pending) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: the same at 3.0 V and -40 C | at most 0.25 mV | 0.112 mV (signed sigma 0.046 mV) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: charge left on Ci1 by a change to straight and to crossed, as V1 | reported | -376 to -8 uV and +4.6 to +48 uV over the corners, -166 and +24 uV at tt; at rest +35 uV at most | every corner | extracted blocks | CI, int1_settling |
+| CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.0075 % | tt | extracted blocks | CI, modulator |
+| CHOP high: supply current while converting | at most 1.3 mA | 1.021 mA | tt | extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 36.5 and 72.2 uV | tt | model and extracted blocks | CI, modulator |
+| CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 35.8 and 66.1 uV | tt | model and extracted blocks | CI, modulator |
 | CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 2.31 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
-| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.093 uA | fast, 3.6 V | extracted blocks | CI, power_down |
-| PD high: IBIAS pin voltage | at most 0.1 V | 0.6 mV | slow, 3.0 V | extracted blocks | CI, power_down |
-| PD high: largest node excursion beyond the rails | at most 100 mV | 55.5 mV | fast 3.6 V | extracted blocks | CI, power_down |
-| PD high: change of the VDD current between two windows, 11.7 to 12.7 and 12.7 to 13.7 us | at most 10 % | 0.90 % | tt, 3.6 V | extracted blocks | CI, power_down |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.096 uA | fast, 3.6 V | extracted blocks | CI, power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 2.6 uV | slow, 3.0 V | extracted blocks | CI, power_down |
+| PD high: largest node excursion beyond the rails | at most 100 mV | 55.0 mV | fast 3.6 V | extracted blocks | CI, power_down |
+| PD high: change of the VDD current between two windows, 11.7 to 12.7 and 12.7 to 13.7 us | at most 10 % | 1.39 % | tt, 3.6 V | extracted blocks | CI, power_down |
 | Largest node excursion beyond the rails in the first microsecond after PD falls | at most 100 mV | 711 mV, unmet (signoff/pending) | fast, 3.6 V | extracted blocks | CI, power_down |
 | PD high: DOUT | at most 0.3 V | under 1 uV | every run | extracted blocks | CI, power_down |
 | Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | tt | extracted blocks | CI, wake_up |
-| ota1, ota2, comparator and first integrator network areas | reported | ota1 18,054, ota2 10,134, comparator 1,633, first network 56,153, second network 35,049, trim DAC 34,550, clock_gen 14,541, bias 5,185, dac_logic 1,419, out_buffer 513, level_down 478 um² | | layout | CI, the block configurations |
+| ota1, ota2, comparator and first integrator network areas | reported | ota1 18,054, ota2 10,134, comparator 1,633, first network 56,153, second network 35,049, trim DAC 34,550, trim_ref 14,786, clock_gen 14,541, bias 5,185, dac_logic 1,419, out_buffer 513, level_down 478 um² | | layout | CI, the block configurations |
 
 The power-down bench starts from a supply ramp with no operating point, as
 the start-up bench does, and PD rises at 1.65 us, two cycles after the
@@ -174,11 +176,9 @@ on every rule for each of them.
 The trim unit comes from trim_ref, a replica of ota1's input pair with 2/27
 of the reference across its gates, so the step at VIN is a fixed fraction
 of the reference at every corner and temperature (design notes, trim step
-at the slow corner). The untrimmed sigma of 3.07 mV is that of the 20 draws
-of the run at 3e72575; the trim range of about ±11 mV covers more than
-three and a half times it. The trim rows above come from `signoff sim`
-runs of trim_step at 14ebc4f with trim_ref extracted, and the other rows
-from the run at 3e72575, before trim_ref.
+at the slow corner). The untrimmed sigma of 3.10 mV is that of the 20 draws
+of the CI run; the trim range of about ±11 mV covers more than
+three and a half times it.
 
 offset_temperature chooses its code from DC operating points of ota1 alone
 in unity feedback, taking all 32 codes at 27 C and keeping the one with the
@@ -277,58 +277,39 @@ gives its timing and reset.
 
 ## Bench run times
 
-Times of single runs in the CI run at 3e72575, one ngspice thread each,
+Times of single runs in the CI run at b407e4b, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
 file of each run folder, and the core-minutes that each bench takes in the
 spec stage of signoff/ragsum.toml (its runs added up).
 
 | Bench | Kind | Run time | Core-minutes |
 |---|---|---|---|
-| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 10 s each | 1.2 together |
-| ota1_gain, ota2_stability, ota1_stability | DC, AC | 9 s, 20 s and 65 s on average (up to 130 s) | 2.1, 1.3, 4.3 |
-| decimator | Verilator | 12 s | 0.2 |
-| level_down, trim_step, offset_temperature, comparator_offset | transient, DC | 18 s, 20 s, 24 s and 26 s a run | 1.2, 4.7, 7.9, 4.3 |
-| dac_logic | transient, extracted drives and their loads | 35 s | 2.3 |
-| resonator_g | transient, 16 cycles, V2 stepped with D held | 81 s on average | 5.4 |
-| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 86 s a sample | 28.6 |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 2.4 min | 2.4 |
-| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 2.8 min on average, at most 2.9 | 22.0 |
-| clock_gen | transient of the extracted block, 8 cycles | 3.0 min on average, at most 3.5 | 11.9 |
-| chop_offset | one session, both chopper starts | 3.0 min a sample, at most 3.3 | 29.6 |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 3.5 min on average, 3.65 at tt | 42.1 |
-| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 5.6 min on average, at most 5.7 | 22.4 |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 5.9 min a sample on average, at most 7.2 | 118.3 |
-| startup | transient from the VDD ramp, 80 cycles | 8.3 min on average | 33.0 |
-| wake_up | transient from an operating point in power-down, 41 cycles | 8.3 min on average | 33.3 |
-| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 35.7 min on average, at most 38.1 | 142.9 |
+| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 11 s each | 2.0 together |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 23 s, 24 s and 181 s on average (up to 318 s) | 5.4, 1.6, 12.1 |
+| decimator | Verilator | 18 s | 0.3 |
+| level_down, trim_step, comparator_offset, offset_temperature | transient, DC | 28 s, 48 s, 42 s and 48 s a run | 1.9, 19.0, 7.0, 16.0 |
+| dac_logic | transient, extracted drives and their loads | 49 s | 3.3 |
+| resonator_g | transient, 16 cycles, V2 stepped with D held | 144 s on average | 9.6 |
+| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 149 s a sample | 49.7 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 3.2 min | 3.2 |
+| clock_gen | transient of the extracted block, 8 cycles | 4.6 min on average, at most 5.3 | 18.5 |
+| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 5.0 min on average, at most 5.7 | 40.2 |
+| chop_offset | one session, both chopper starts | 5.2 min a sample, at most 5.3 | 52.0 |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 6.4 min on average, 6.9 at tt | 76.4 |
+| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 11.2 min on average, at most 11.6 | 44.8 |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 11.8 min a sample on average, at most 14.1 | 236.6 |
+| wake_up | transient from an operating point in power-down, 41 cycles | 16.0 min on average | 64.0 |
+| startup | transient from the VDD ramp, 80 cycles | 16.6 min on average | 66.4 |
+| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 69.0 min on average, at most 74.1 | 275.8 |
 
-The spec stage took 521 core-minutes against about 344 in the fresh-clone
-run at a919f16. This piece of work added chop_offset_supply (28.6),
-the crossed start and the second network in chop_offset (29.6 against 11),
-the clock_gen bench in signoff/ragsum.toml (11.9), resonator_g (5.4) and the
-resonator deck in the model bench (22.4 against 15.2), and the awake
-microsecond and the clamps' settling in power_down (22.0 against 12.1).
-The seven leaves extracted in this work (the second network, clock_gen,
-dac_logic, bias, trim_dac, out_buffer and level_down) together lengthened
-the long transients: the modulator run from 27.6 to 35.7 minutes on
-average (29%), trim from 5.0 to 5.9 minutes a sample (18%), startup and
-wake_up from 6.7 to 8.3 minutes (24%), each against the run at f46d0c0.
-One at a time they add nothing measurable: the wake-up bench at tt, run
-eight times side by side at 126ff29 with every leaf extracted and then with
-one of the newly drawn leaves back on its schematic (without wire loads),
-took 547 s with all extracted and 549 to 570 s with int2_network,
-dac_logic, out_buffer, bias, trim_dac or clock_gen on its schematic, within
-the 4% spread of runs side by side (design runs, `signoff sim` on copies
-of signoff/ragsum.toml; level_down is not in that bench). The growth
-against f46d0c0 comes with the other changes of the same runs, clock_gen's
-redrawn delay chains among them, and was not taken apart further.
-
-The whole CI run took 104.3 minutes on 8 cores, 28.6 times int1_settling
-at tt in the same run (219 s), over the bound of 20 times, so ci_time
-stands in signoff/pending. Earlier fresh-clone runs: 62.8 minutes at
-f46d0c0 (20.5 times), 68.3 minutes at 3d80061 (18.1 times), 67.1 minutes
-at 84edbd7 (21.6 times) and 56.3 minutes at e5ad1e2 (15.3 times), before
-power-down and the drawn blocks.
+The spec stage took 1045 core-minutes (134 min) against 521 (70 min) in the
+run at 3e72575. Benches that hold no trim_ref took 1.4 to 1.6 times as long
+as in that run (clock_gen, dac_logic, comparator_offset, level_down), and
+those that hold it 1.7 to 2.0 times (modulator, trim, startup, wake_up,
+int1_settling, power_down, chop_offset). How much of that is the machine
+and how much the added block was not taken apart: no run side by side with
+and without trim_ref was made. The new mismatch row on trim_step at slow
+added 10 runs of about 48 s, 8 core-minutes.
 
 ## Use
 

@@ -16,8 +16,11 @@ continuous-time common-mode feedback senses the outputs through
 rppd-degenerated NMOS pairs, which stay linear over the 2 Vpp output swing
 without loading the outputs. The second integrator uses the same topology at
 lower current, and the comparator is a StrongARM latch followed by an SR
-latch. The trim DAC steers (2c + 1) units of about 0.24 uA into the sinks of
-ota1 for code c.
+latch. The trim DAC steers (2c + 1) units of about 0.25 uA into the sinks of
+ota1 for code c. The unit comes from trim_ref, a replica of ota1's input
+pair with 2/27 of the reference across its gates, so it follows ota1's
+transconductance and the step at the input is a fixed fraction of the
+reference, about 0.71 mV at every corner.
 
 With CHOP high, ota1 is chopped at half the clock rate by switches at its
 inputs and outputs, which moves its flicker noise and offset out of the
@@ -33,7 +36,8 @@ same with CHOP low, where the trim takes out the offset.
 
 With PD high the macro is powered down. The bias block clamps its gate line
 to VSS and holds every reference current of the OTAs and the trim DAC at
-VDD, so both OTAs and the trim DAC carry no current. The clock is stopped at
+VDD, so both OTAs, trim_ref and the trim DAC carry no current. The divider
+of trim_ref still takes about 3.6 uA from VREFP into VREFN. The clock is stopped at
 its first gate with phase 2 held, where the comparator rests in reset, and
 DOUT is held low. CLK may keep running. The integrating capacitors keep
 their charge only as long as leakage allows, and the loop starts again from
@@ -46,7 +50,7 @@ switched off with PD, because the clamp sinks whatever it delivers.
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | VINP, VINN | input | differential input, ±1.0 V full scale around VCM |
-| VREFP, VREFN | input | reference, 2.15 V and 1.15 V |
+| VREFP, VREFN | input | reference, 2.15 V and 1.15 V, with about 3.6 uA DC from VREFP into VREFN |
 | VCM | input | common mode, 1.65 V |
 | IBIAS | input | bias current, 10 uA into the pin |
 | CLK | input | 5 MHz clock, 0 to VDD |
@@ -97,34 +101,34 @@ DVDD supplies the output stage of the level shifter and the decimator.
 
 ## Performance
 
-The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF FAIL), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS), `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS), `signoff run signoff/int2_network.toml` (last line SIGNOFF PASS), `signoff run signoff/dac_logic.toml` (last line SIGNOFF PASS), `signoff run signoff/out_buffer.toml` (last line SIGNOFF PASS), `signoff run signoff/level_down.toml` (last line SIGNOFF PASS), `signoff run signoff/bias.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_dac.toml` (last line SIGNOFF PASS) and `signoff run signoff/clock_gen.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit 3e72575 with uncommitted changes. The 39 committed files that the ragsum run read are unchanged in this tree.
+The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF FAIL), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS), `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS), `signoff run signoff/int2_network.toml` (last line SIGNOFF PASS), `signoff run signoff/dac_logic.toml` (last line SIGNOFF PASS), `signoff run signoff/out_buffer.toml` (last line SIGNOFF PASS), `signoff run signoff/level_down.toml` (last line SIGNOFF PASS), `signoff run signoff/bias.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_dac.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_ref.toml` (last line SIGNOFF PASS) and `signoff run signoff/clock_gen.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit b407e4b with uncommitted changes. The 40 committed files that the ragsum run read are unchanged in this tree.
 
-Where a row runs at several corners or samples, the worst value is given with the number of values, or the lowest and the highest where the row has no limit. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml, int2_network is signoff/int2_network.toml, dac_logic is signoff/dac_logic.toml, out_buffer is signoff/out_buffer.toml, level_down is signoff/level_down.toml, bias is signoff/bias.toml, trim_dac is signoff/trim_dac.toml, clock_gen is signoff/clock_gen.toml) and the bench.
+Where a row runs at several corners or samples, the worst value is given with the number of values, or the lowest and the highest where the row has no limit. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml, int2_network is signoff/int2_network.toml, dac_logic is signoff/dac_logic.toml, out_buffer is signoff/out_buffer.toml, level_down is signoff/level_down.toml, bias is signoff/bias.toml, trim_dac is signoff/trim_dac.toml, trim_ref is signoff/trim_ref.toml, clock_gen is signoff/clock_gen.toml) and the bench.
 
 A bench marked extracted simulated the blocks it names from their extracted layouts (Magic, capacitance only, parallel fingers merged by `make layout`) and every other block from its schematic with estimated wire loads, as the cell lists of its run folders show. The ragsum report marks these rows as met on the schematic, so both are given.
 
 | Row | Limit | Value | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0165 % | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0223 % | fast (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Mean VDD current while converting, transistors | at most 1.3 mA | 0.946 mA | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| From VDD at 90% to both integrator output common modes within 50 mV of VCM and the bitstream toggling, transistors | at most 20 us | 0.245 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, startup |
-| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | 73.0 dB | slow (worst of 4) | model | met | ragsum, model |
-| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | 73.0 dB | slow (worst of 4) | model | missed (stretch) | ragsum, model |
-| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | 0.00590 % | slow_cold (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.1 uV | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_noise |
-| First OTA input noise, 100 Hz to 39 kHz, stretch | at most 25 uV (stretch) | 11.1 uV | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met (stretch) | ragsum, ota1_noise |
-| First OTA DC gain at zero differential output | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| First OTA DC gain at +0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| First OTA DC gain at -0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| First integrator, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0509 % | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | met | ragsum, int1_settling |
-| First OTA differential loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 82.0 deg | slow_cold (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_stability |
-| First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 70.0 deg | fast (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_stability |
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0228 % | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0262 % | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Mean VDD current while converting, transistors | at most 1.3 mA | 1.01 mA | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| From VDD at 90% to both integrator output common modes within 50 mV of VCM and the bitstream toggling, transistors | at most 20 us | 0.245 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, startup |
+| SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations | at least 70 dB | 72.9 dB | slow (worst of 4) | model | met | ragsum, model |
+| SNDR at -6 dBFS in 39 kHz, model, stretch | at least 73 dB (stretch) | 72.9 dB | slow (worst of 4) | model | missed (stretch) | ragsum, model |
+| State-corrected bitstream mean, model against transistors, quarter-scale DC, 256 cycles, share of full scale | at most 0.3 % | 0.0155 % | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.1 uV | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_noise |
+| First OTA input noise, 100 Hz to 39 kHz, stretch | at most 25 uV (stretch) | 11.1 uV | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met (stretch) | ragsum, ota1_noise |
+| First OTA DC gain at zero differential output | at least 60 dB | 72.3 dB | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| First OTA DC gain at +0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| First OTA DC gain at -0.8 V differential output | at least 60 dB | 68.3 dB | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| First integrator, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0511 % | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | met | ragsum, int1_settling |
+| First OTA differential loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 82.0 deg | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 69.9 deg | fast (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 89.2 deg | fast (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
 | Second OTA common-mode feedback loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 72.9 deg | fast (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
-| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.318 mV | tt sample 4 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac (report: configured) | met | ragsum, trim |
-| Input offset before trim, sigma of 20 samples, reported | reported | 3.07 mV | tt, sigma of 20 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac (report: configured) | reported | ragsum, trim |
-| Largest input-referred offset change between adjacent trim codes, at the 27 C trim temperature of each process and supply corner | at most 0.8 mV | 0.681 mV | slow temp=27 (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, trim_step |
+| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.328 mV | tt sample 6 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim |
+| Input offset before trim, sigma of 20 samples, reported | reported | 3.10 mV | tt, sigma of 20 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, trim |
+| Largest input-referred offset change between adjacent trim codes, at every corner | at most 0.8 mV | 0.721 mV | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim_step |
 | Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | 0 | no analog corner | RTL in Verilator, around the model | met | ragsum, decimator |
 | Reset test in Icarus, output bits unknown after reset | at most 0 | 0 | no analog corner | RTL in Icarus | met | ragsum, decimator_reset |
 | Routed decimator, routing and DRC violations | at most 0 | 0 | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
@@ -132,16 +136,18 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.117 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0394 % | fast (worst of 4) | extracted int1_network (report: configured) | met | ragsum, int1_network_gain |
 | Second integrator network, Cs2 and Cd2 against Ci2 seen from the summing node, larger deviation of a2 and b2 of both sides from 0.40 and 0.30, extracted layout | at most 1 % | 0.223 % | fast (worst of 4) | extracted int2_network (report: configured) | met | ragsum, int2_network_gain |
-| Resonator coefficient, change of V1 per cycle per change of V2, first integrator and the second network on transistors, D held | at least 0.0015 and at most 0.0025 | 0.00220 | fast (worst of 4) | extracted bias, clock_gen, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | met | ragsum, resonator_g |
-| First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 71.7 deg | slow_cold (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_stability |
-| First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 70.4 deg | fast (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_stability |
+| Resonator coefficient, change of V1 per cycle per change of V2, first integrator and the second network on transistors, D held | at least 0.0015 and at most 0.0025 | 0.00220 | fast (worst of 4) | extracted bias, clock_gen, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, resonator_g |
+| First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 71.7 deg | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
+| First OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 70.4 deg | fast (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 91.4 deg | fast (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
 | Second OTA common-mode feedback loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 80.5 deg | slow_cold (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
-| Offset estimate of the chosen code run a second time, change from the first run | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac (report: configured) | met | ragsum, trim |
-| First OTA, lowest CMFB tail sink drain at +-1.0 V differential output less the sink's saturation voltage | at least 0 mV | 217 mV | slow_cold (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| First OTA DC gain at +0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 72.8 dB | tt sample 6 (worst of 10) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| First OTA DC gain at -0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 72.8 dB | tt sample 6 (worst of 10) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, ota1_gain |
-| Largest input-referred offset change between adjacent trim codes with mismatch in the trim DAC units | at most 0.8 mV | 0.721 mV | tt sample 3 (worst of 10) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, trim_step |
+| Offset estimate of the chosen code run a second time, change from the first run | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim |
+| First OTA, lowest CMFB tail sink drain at +-1.0 V differential output less the sink's saturation voltage | at least 0 mV | 217 mV | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| First OTA DC gain at +0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 72.3 dB | tt sample 10 (worst of 10) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| First OTA DC gain at -0.8 V differential output, with the output common mode that mismatch in the CMFB sense pairs leaves | at least 60 dB | 72.3 dB | tt sample 10 (worst of 10) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_gain |
+| Largest input-referred offset change between adjacent trim codes with mismatch in the trim DAC units | at most 0.8 mV | 0.740 mV | tt sample 1 (worst of 10) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim_step |
+| Largest input-referred offset change between adjacent trim codes with mismatch, slow corner at 125 C, every one of 10 samples | at most 0.8 mV | 0.730 mV | slow sample 1 (worst of 10) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim_step |
+| Largest input-referred offset change between adjacent trim codes, sigma of 10 mismatch samples at the slow corner | reported | 0.0116 mV | slow, sigma of 10 samples | extracted bias, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, trim_step |
 | Comparator input offset magnitude, every one of 10 mismatch samples | at most 40 mV | 14.5 mV | tt sample 1 (worst of 10) | extracted comparator (report: configured) | met | ragsum, comparator_offset |
 | Comparator input offset, sigma of 10 mismatch samples | reported | 8.53 mV | tt, sigma of 10 samples | extracted comparator (report: configured) | reported | ragsum, comparator_offset |
 | Trim DAC differential current rises at every step from code -16 to +15 | at least 1 flag | 1 flag | tt (worst of 4) | extracted trim_dac (report: configured) | met | ragsum, trim_dac |
@@ -158,41 +164,41 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | Level shifter, settled OUT high level, share of DVDD | at least 90 % | 100 % | tt (worst of 4) | extracted level_down, out_buffer, other blocks schematic (report: schematic) | met | ragsum, level_down |
 | Level shifter, settled OUT low level, share of DVDD | at most 10 % | 0.0000803 % | slow (worst of 4) | extracted level_down, out_buffer, other blocks schematic (report: schematic) | met | ragsum, level_down |
 | Level shifter, static VDD pin current with IN settled high and low, the larger | at most 1000 pA | 32.8 pA | slow (worst of 4) | extracted level_down, out_buffer, other blocks schematic (report: schematic) | met | ragsum, level_down |
-| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, rms | at most 400 uV | 112 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, largest | at most 1500 uV | 185 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, rms | at most 200 uV | 64.2 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, largest | at most 1000 uV | 120 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Input offset magnitude at -40 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.729 mV | tt sample 13 (worst of 20) | extracted bias, ota1, trim_dac (report: configured) | missed (stretch) | ragsum, offset_temperature |
-| Input offset magnitude at 27 C with the code nearest zero, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.324 mV | tt sample 8 (worst of 20) | extracted bias, ota1, trim_dac (report: configured) | met (stretch) | ragsum, offset_temperature |
-| Input offset magnitude at 125 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.920 mV | tt sample 16 (worst of 20) | extracted bias, ota1, trim_dac (report: configured) | missed (stretch) | ragsum, offset_temperature |
-| Offset at 27 C with the chosen code taken again after the -40 C and 125 C points, change from the first, 20 samples | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted bias, ota1, trim_dac (report: configured) | met | ragsum, offset_temperature |
-| First integrator with the chopper running, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0473 % | slow chop=1 (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | met | ragsum, int1_settling |
-| First integrator with the chopper running, change of V1 over the last 20 ns of the hold phase after the full-scale step and the reversal, share of the step | at most 0.1 % | 0.000948 % | slow chop=1 (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | met | ragsum, int1_settling |
-| First integrator with the chopper running, change of the charge on Ci1 (V1 plus the summing-node difference) from the end of an integration phase to the end of the hold phase in which the chopper goes from crossed to straight, reported | reported | -378 to -6.60 uV | fast chop=1 to slow chop=1 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | reported | ragsum, int1_settling |
-| First integrator with the chopper running, change of the charge on Ci1 (V1 plus the summing-node difference) from the end of an integration phase to the end of the hold phase in which the chopper goes from straight to crossed, reported | reported | 5.60 to 48.8 uV | fast chop=1 to slow_cold chop=1 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | reported | ragsum, int1_settling |
-| First integrator with the chopper at rest, the same change of the charge on Ci1 over a hold phase, reported beside the two above; the chopper leaves the difference | reported | 15.4 to 33.2 uV | slow chop=0 to fast chop=0 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac (report: configured) | reported | ragsum, int1_settling |
-| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, the larger of the two chopper starts where they differ by more than 0.05 mV, every one of 10 samples | at most 0.25 mV | 0.0794 mV | tt sample 9 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | met | ragsum, chop_offset |
-| Input offset with the chopper running, sigma of the signed values of 10 samples | reported | 0.0539 mV | tt, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | reported | ragsum, chop_offset |
-| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.6 V and 125 C, every one of 10 samples | at most 0.25 mV | 0.120 mV | tt temp=125 vdd=3.6 sample 5 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | met | ragsum, chop_offset_supply |
-| Input offset with the chopper running, 3.6 V and 125 C, sigma of the signed values of 10 samples | reported | 0.0751 mV | tt temp=125 vdd=3.6, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | reported | ragsum, chop_offset_supply |
-| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.0 V and -40 C, every one of 10 samples | at most 0.25 mV | 0.0738 mV | tt temp=-40 vdd=3.0 sample 2 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | met | ragsum, chop_offset_supply |
-| Input offset with the chopper running, 3.0 V and -40 C, sigma of the signed values of 10 samples | reported | 0.0317 mV | tt temp=-40 vdd=3.0, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac (report: configured) | reported | ragsum, chop_offset_supply |
-| Chopper running, quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.0548 % | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Chopper running, mean VDD current while converting, transistors | at most 1.3 mA | 0.959 mA | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, rms | at most 400 uV | 36.7 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, largest | at most 1500 uV | 80.2 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, rms | at most 200 uV | 35.6 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, largest | at most 1000 uV | 66.5 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, modulator |
-| First OTA input noise, 100 Hz to 39 kHz, chopped at half the clock rate, estimate from .noise to 10 MHz folded at the odd chopping harmonics, against the stretch limit | at most 25 uV (stretch) | 2.31 uV | slow (worst of 4) | extracted bias, ota1, trim_dac (report: configured) | met (stretch) | ragsum, ota1_noise |
-| Chopper running with trim code +15 inside it, SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations, power mean of 8 noise seeds | at least 70 dB | 73.2 dB | tt (worst of 4) | model | met | ragsum, model |
-| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | 0.0932 uA | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| VDD pin current with PD high, change from the mean over 10 to 11 us after PD rises to the mean over 11 to 12 us, share of the first | at most 10 % | 0.903 % | tt temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.000599 V | slow temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 55.5 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 711 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | open: unmet: 711 mV against 100 mV at fast, 3.6 V, 125 C, and 587 mV or more at all 8 points, in the fresh-clone run at 3e72575. In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go, held only by a weak diode and coupled to one output side alone (14 fF to outnf and 8.8 fF to OUTN against under 1 fF on the other side). Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
-| DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000488 V | fast temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, power_down |
-| From PD falling, after an operating point in power-down, to both integrator output common modes within 50 mV of VCM and the bitstream toggling, with the state-corrected mean of the last 32 cycles within 1% of the input, transistors | at most 20 us | 0.494 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac (report: configured) | met | ragsum, wake_up |
-| First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.4 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
+| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, rms | at most 400 uV | 111 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, first integrator state one cycle ahead from the transistors' states, largest | at most 1500 uV | 184 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, rms | at most 200 uV | 63.5 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Model against transistors along the quarter-scale run, second integrator state one cycle ahead from the transistors' states, largest | at most 1000 uV | 122 uV | slow (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Input offset magnitude at -40 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.691 mV | tt sample 11 (worst of 20) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | missed (stretch) | ragsum, offset_temperature |
+| Input offset magnitude at 27 C with the code nearest zero, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.332 mV | tt sample 16 (worst of 20) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met (stretch) | ragsum, offset_temperature |
+| Input offset magnitude at 125 C with the code nearest zero at 27 C, ota1 with bias and trim DAC in unity feedback, 20 samples, reported | at most 0.5 mV (stretch) | 0.958 mV | tt sample 18 (worst of 20) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | missed (stretch) | ragsum, offset_temperature |
+| Offset at 27 C with the chosen code taken again after the -40 C and 125 C points, change from the first, 20 samples | at most 1 uV | 0 uV | tt sample 1 (worst of 20) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, offset_temperature |
+| First integrator with the chopper running, largest deviation from its final value from 80 ns after a full-scale step to the end of the phase, share of the step | at most 0.1 % | 0.0472 % | slow chop=1 (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | met | ragsum, int1_settling |
+| First integrator with the chopper running, change of V1 over the last 20 ns of the hold phase after the full-scale step and the reversal, share of the step | at most 0.1 % | 0.000813 % | slow chop=1 (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | met | ragsum, int1_settling |
+| First integrator with the chopper running, change of the charge on Ci1 (V1 plus the summing-node difference) from the end of an integration phase to the end of the hold phase in which the chopper goes from crossed to straight, reported | reported | -376 to -8.10 uV | fast chop=1 to slow chop=1 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | reported | ragsum, int1_settling |
+| First integrator with the chopper running, change of the charge on Ci1 (V1 plus the summing-node difference) from the end of an integration phase to the end of the hold phase in which the chopper goes from straight to crossed, reported | reported | 4.60 to 47.7 uV | fast chop=1 to slow_cold chop=1 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | reported | ragsum, int1_settling |
+| First integrator with the chopper at rest, the same change of the charge on Ci1 over a hold phase, reported beside the two above; the chopper leaves the difference | reported | 15.4 to 34.8 uV | slow chop=0 to fast chop=0 (4 values) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, trim_dac, trim_ref (report: configured) | reported | ragsum, int1_settling |
+| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, the larger of the two chopper starts where they differ by more than 0.05 mV, every one of 10 samples | at most 0.25 mV | 0.202 mV | tt sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, chop_offset |
+| Input offset with the chopper running, sigma of the signed values of 10 samples | reported | 0.0809 mV | tt, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset |
+| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.6 V and 125 C, every one of 10 samples | at most 0.25 mV | 0.254 mV | tt temp=125 vdd=3.6 sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | open: unmet: 0.254 mV against 0.25 mV at tt, 3.6 V, 125 C (sample 10, signed sigma 0.104 mV), in the fresh-clone run at b407e4b. trim_ref now stands before the switches in every deck, so every later device draws afresh; with trim_ref moved last in a design run the same samples read 0.121 mV (sigma 0.065 mV), so the new draw and not trim_ref gives the miss. A sigma of 0.065 to 0.104 mV puts 3.5 sigma at 0.23 to 0.36 mV. Best figure 0.120 mV at 3e72575; four recorded attempts on the chopper's switches and the network's layout did not reduce the sigma (design notes, chopped offset across supply and temperature) | ragsum, chop_offset_supply |
+| Input offset with the chopper running, 3.6 V and 125 C, sigma of the signed values of 10 samples | reported | 0.104 mV | tt temp=125 vdd=3.6, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset_supply |
+| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.0 V and -40 C, every one of 10 samples | at most 0.25 mV | 0.112 mV | tt temp=-40 vdd=3.0 sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, chop_offset_supply |
+| Input offset with the chopper running, 3.0 V and -40 C, sigma of the signed values of 10 samples | reported | 0.0458 mV | tt temp=-40 vdd=3.0, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset_supply |
+| Chopper running, quarter-scale DC input, state-corrected bitstream mean over 256 cycles against the input, share of full scale, transistors | at most 1 % | 0.00750 % | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Chopper running, mean VDD current while converting, transistors | at most 1.3 mA | 1.02 mA | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, rms | at most 400 uV | 36.5 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, first integrator state one cycle ahead, largest | at most 1500 uV | 72.2 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, rms | at most 200 uV | 35.8 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| Chopper running, model against transistors along the quarter-scale run, second integrator state one cycle ahead, largest | at most 1000 uV | 66.1 uV | tt | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, modulator |
+| First OTA input noise, 100 Hz to 39 kHz, chopped at half the clock rate, estimate from .noise to 10 MHz folded at the odd chopping harmonics, against the stretch limit | at most 25 uV (stretch) | 2.31 uV | slow (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met (stretch) | ragsum, ota1_noise |
+| Chopper running with trim code +15 inside it, SNDR at -6 dBFS in 39 kHz, model fitted to the corner's block simulations, power mean of 8 noise seeds | at least 70 dB | 73.1 dB | tt (worst of 4) | model | met | ragsum, model |
+| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | 0.0961 uA | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| VDD pin current with PD high, change from the mean over 10 to 11 us after PD rises to the mean over 11 to 12 us, share of the first | at most 10 % | 1.39 % | tt temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.00000258 V | slow temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 55.0 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 711 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | open: unmet: 711 mV against 100 mV at fast, 3.6 V, 125 C, and 587 mV or more at all 8 points, in the fresh-clone run at 3e72575. In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go, held only by a weak diode and coupled to one output side alone (14 fF to outnf and 8.8 fF to OUTN against under 1 fF on the other side). Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
+| DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000488 V | fast temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| From PD falling, after an operating point in power-down, to both integrator output common modes within 50 mV of VCM and the bitstream toggling, with the state-corrected mean of the last 32 cycles within 1% of the input, transistors | at most 20 us | 0.494 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, wake_up |
+| First OTA DC gain at zero differential output, extracted layout | at least 60 dB | 72.3 dB | slow (worst of 4) | extracted ota1 | met | ota1, ota1_gain |
 | Second OTA differential loop phase margin at its integration-phase feedback factor and load, extracted layout | at least 55 deg | 89.2 deg | fast (worst of 4) | extracted ota2 | met | ota2, ota2_stability |
 | Comparator decision time from the rise of phase 1 to Q and QB settled, +-1 mV input, extracted layout | at most 95 ns | 4.54 ns | slow (worst of 4) | extracted comparator | met | comparator, comparator |
 | First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0394 % | fast (worst of 4) | extracted int1_network | met | int1_network, int1_network_gain |
@@ -202,6 +208,7 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | Level shifter, larger of the rise and fall delays from IN at VDD/2 to OUT at DVDD/2, IN a 4 ns ramp, slower than the output buffer's edge into 2 pF, extracted layout | at most 10 ns | 1.36 ns | slow (worst of 4) | extracted level_down, other blocks schematic | met | level_down, level_down_alone |
 | First OTA bias current with its pin from VDD - 0.6 V down to 0.5 V, change against its mean, extracted layout | at most 2 % | 1.38 % | fast (worst of 4) | extracted bias | met | bias, bias |
 | Trim DAC differential current rises at every step from code -16 to +15, extracted layout | at least 1 flag | 1 flag | tt (worst of 4) | extracted trim_dac | met | trim_dac, trim_dac |
+| Trim unit reference, output current with its pin from VDD - 0.8 V down to VDD - 1.4 V, change against its mean, extracted layout | at most 1 % | 0.281 % | fast (worst of 4) | extracted trim_ref | met | trim_ref, trim_ref |
 | Clock generator, smallest time from the VDD/2 fall of one phase to the VDD/2 rise of the other phase or its early copy, 0.5 pF on every phase and the chopper switches as load, extracted layout | at least 2 ns | 3.86 ns | fast (worst of 4) | extracted clock_gen | met | clock_gen, clock_gen |
 | Clock generator, smallest lead of the VDD/2 fall of P1E and P2E before that of P1 and P2, extracted layout | at least 1 ns | 2.78 ns | fast (worst of 4) | extracted clock_gen | met | clock_gen, clock_gen |
 
@@ -219,7 +226,7 @@ These parts of the design are listed in signoff/pending and are not built or not
 
 | Item | State |
 |---|---|
-| ci_time | the fresh-clone run at 3e72575 took 104.3 min on 8 cores, where int1_settling at tt took 219 s: 28.6 times it, against 20. The spec stage of signoff/ragsum.toml took 521 core-minutes (70 min) and its faults 23.5 min; the ledger by bench is in the README. This work added about 80 core-minutes of new rows (the chopped offset at two more points and from both starts, clock_gen, resonator_g, the awake microsecond of power_down) and the seven newly extracted leaves lengthened the long transients by 18 to 29%. Best figure 15.3 times at e5ad1e2, before power-down and the drawn blocks |
+| ci_time | the fresh-clone run at b407e4b took 196.9 min on 8 cores, where int1_settling at tt took 415 s: 28.5 times it, against 20 (28.6 at 3e72575). The spec stage of signoff/ragsum.toml took 1045 core-minutes (134 min) and its faults 47.5 min; the ledger by bench is in the README. Benches without trim_ref ran 1.4 to 1.6 times as long as at 3e72575 and those with it 1.7 to 2.0 times; the modulator bench alone takes 276 core-minutes and trim 237. Best figure 15.3 times at e5ad1e2, before power-down and the drawn blocks |
 | signoff_netlist_label | tool: signoff sim and the report mark a row "on the schematic" whenever any block of its bench is simulated from its schematic, also where the block the row is about is extracted (the run's cells.spice says "extracted by the project"); the datasheet takes each row's netlist level from the run folders instead |
 
 ## ota1 layout
@@ -372,6 +379,21 @@ The trim DAC with its unit array, steering switches and code inverters is drawn.
 
 The picture is doc/trim_dac_layout.png, written by `make picture` from the drawn layout.
 
+## trim_ref layout
+
+The trim unit reference, a replica of ota1's input pair with its gate divider and mirror load is drawn. signoff/trim_ref.toml checks it alone against the PDK's DRC deck and netgen LVS.
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 17 devices and 7 ports match |
+| Extraction | pass | 1052 fF and 0 resistors of wiring in build/signoff/trim_ref/netlists/trim_ref.spice |
+| Area of trim_ref | reported | 14,786 um² |
+
+![trim_ref layout](../../../ci_run/doc/trim_ref_layout.png)
+
+The picture is doc/trim_ref_layout.png, written by `make picture` from the drawn layout.
+
 ## clock_gen layout
 
 The clock generator, which gives the non-overlapping phases with their early copies and complements and the chopper phases is drawn. signoff/clock_gen.toml checks it alone against the PDK's DRC deck and netgen LVS.
@@ -394,10 +416,10 @@ Each fault is a deliberate slip planted in a copy of the project, which the run 
 | Fault | Run | Result | Report |
 |---|---|---|---|
 | decimator_no_saturation | ragsum | caught | caught by spec:decimator_bench: 4 (at most 0) at tt |
-| cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.06411 dB (at least 60) at fast; 4 values from -3.0641 to -0.308, 4 outside |
-| chopper_out_of_step | ragsum | caught | caught by spec:int1_settling_chop: 6969.03 % (at most 0.1) at fast chop=1; 4 values from 156.27 to 6969, 4 outside |
-| cs2_halved | ragsum | caught | caught by spec:sndr: 67.145 dB (at least 70) at fast; 4 values from 67.145 to 67.752, 4 outside |
-| ota2_bias_on_in_power_down | ragsum | caught | caught by spec:power_down_current: 804.122 uA (at most 1) at fast temp=125 vdd=3.6; 8 values from 451.42 to 804.12, 8 outside |
+| cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.07042 dB (at least 60) at fast; 4 values from -3.0704 to -0.077134, 4 outside |
+| chopper_out_of_step | ragsum | caught | caught by spec:int1_settling_chop: 6472.32 % (at most 0.1) at fast chop=1; 4 values from 155.46 to 6472.3, 4 outside |
+| cs2_halved | ragsum | caught | caught by spec:sndr: 67.3031 dB (at least 70) at slow; 4 values from 67.303 to 67.909, 4 outside |
+| ota2_bias_on_in_power_down | ragsum | caught | caught by spec:power_down_current: 804.125 uA (at most 1) at fast temp=125 vdd=3.6; 8 values from 451.42 to 804.12, 8 outside |
 | cascode_gate_open | ota1 | caught | the command exited with 2 and printed 'the layout does not match the schematic' |
 
 ## Plots
