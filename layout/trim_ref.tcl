@@ -26,6 +26,21 @@ above chp2g [expr {$ybp2 + 11.1}] {gb ga}
 below cht $ybt {pdb IOUT IREF tail VDD}
 above chtg [expr {$ybt + 11.1}] {IREF PD pdb VREFP}
 
+# a row's pieces by role, every source on one net; dummies have all
+# their terminals there
+proc wire_row {prefix pattern ch chg source nets} {
+    set k 0
+    foreach role $pattern {
+        if {$role eq "D"} {
+            dummy $prefix$k $ch.$source
+        } else {
+            lassign [dict get $nets $role] drain input
+            src $prefix$k $ch.$source;  drn $prefix$k $ch.$drain;  gate $prefix$k $chg.$input
+        }
+        incr k
+    }
+}
+
 # nmos mirror array: A xnb, B xma, C xnd, O xmo, one 16 um finger a piece
 set mirror {
     {D A B C O C B A D}
@@ -37,16 +52,7 @@ set xn1 [pieces na n $yb1 10 16 1 $gapn [lindex $mirror 0]]
 set xn2 [pieces nb n $yb2 10 16 1 $gapn [lindex $mirror 1]]
 centred trim_ref mirror $mirror [list $xn1 $xn2] [list $yb1 $yb2]
 foreach prefix {na nb} row {0 1} ch {ch0 ch1} chg {ch1 chp1} {
-    set k 0
-    foreach role [lindex $mirror $row] {
-        if {$role eq "D"} {
-            dummy $prefix$k $ch.VSS
-        } else {
-            lassign [dict get $loads $role] drain input
-            src $prefix$k $ch.VSS;  drn $prefix$k $ch.$drain;  gate $prefix$k $chg.$input
-        }
-        incr k
-    }
+    wire_row $prefix [lindex $mirror $row] $ch $chg VSS $loads
 }
 set endn [expr {[lindex $xn1 end] + [width 16 1] / 2.0}]
 
@@ -79,16 +85,7 @@ set xp2 [pieces pb p $ybp2 10 2.4 2 $gapp [lindex $pair 1]]
 centred trim_ref pair $pair [list $xp1 $xp2] [list $ybp1 $ybp2]
 set sides {A {da ga} B {db gb}}
 foreach prefix {pa pb} row {0 1} ch {chp1 chp2} chg {chp1g chp2g} {
-    set k 0
-    foreach role [lindex $pair $row] {
-        if {$role eq "D"} {
-            dummy $prefix$k $ch.tail
-        } else {
-            lassign [dict get $sides $role] drain input
-            src $prefix$k $ch.tail;  drn $prefix$k $ch.$drain;  gate $prefix$k $chg.$input
-        }
-        incr k
-    }
+    wire_row $prefix [lindex $pair $row] $ch $chg tail $sides
 }
 set endp [expr {[lindex $xp1 end] + [width 2.4 2] / 2.0}]
 foreach yb [list $ybp1 $ybp2] ch {chp1 chp2} {
