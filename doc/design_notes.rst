@@ -1888,7 +1888,7 @@ of the difference currents, it holds the step within 2% of its 27 C value
 from -40 to 125 C at tt, against about 1% for a replica at ota1's own
 length. The divider went from 2/29 to 2/27 to
 raise the step to about 0.71 mV, which gives a range of about +-11 mV at
-every corner with the step's worst sample 3.5 sigma below 0.8 mV.
+every corner with the step's worst sample more than 3.5 sigma below 0.8 mV.
 
 Extracted, by signoff sim of trim_step at the four corners at 14ebc4f:
 0.701 to 0.721 mV nominal, and over 10 mismatch samples a corner 0.740 mV
