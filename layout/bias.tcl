@@ -93,10 +93,7 @@ rect nwell [expr {$x0 - 2.0}] [expr {$yb4 - 2.0}] [expr {$end4 + 2.0}] [expr {$y
 # spine of metal4 trunks left of the rows
 set xs 1.0
 foreach net {VSS IBIAS ref_mid ota1_mid ota2_mid trim_mid IOTA1 IOTA2 ITRIM pdb PD} {
-    set keys {}
-    dict for {key entry} $tracks {
-        if {[lindex [split $key .] 1] eq $net && [llength [lindex $entry 1]] > 0} { lappend keys $key }
-    }
+    set keys [net_keys $net]
     if {[llength $keys] > 1} { trunk $xs $keys }
     set xs [expr {$xs + 0.7}]
 }

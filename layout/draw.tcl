@@ -300,3 +300,13 @@ proc dummy {name key} {
     if {[dict get $d nf] % 2 == 0} { set x [expr {$x + [dict get $d pitch] / 2.0}] }
     m2 $x [dict get $d gate] [expr {[dict get $d gate] + 0.15}]
 }
+
+# every channel key where net has a track that something reaches
+proc net_keys {net} {
+    global tracks
+    set keys {}
+    dict for {key entry} $tracks {
+        if {[lindex [split $key .] 1] eq $net && [llength [lindex $entry 1]] > 0} { lappend keys $key }
+    }
+    return $keys
+}

@@ -167,10 +167,7 @@ rect nwell [expr {$x0 - 2.0}] [expr {$ybt - 2.0}] [expr {$endt + 2.0}] [expr {$y
 # only runs out on metal3
 set xs 1.0
 foreach net {VSS VDD IREF VREFP VREFN PD IOUT pdb tail da db} {
-    set keys {}
-    dict for {key entry} $tracks {
-        if {[lindex [split $key .] 1] eq $net && [llength [lindex $entry 1]] > 0} { lappend keys $key }
-    }
+    set keys [net_keys $net]
     if {[llength $keys] > 1} { trunk $xs $keys } else { reach [lindex $keys 0] $xs }
     set xs [expr {$xs + 0.7}]
 }
