@@ -67,7 +67,10 @@ xload vdd 0 v2p v2n p1 dl dlb comparator
 
 .control
 save v(vdd) v(v1p) v(v1n) v(sum1p) v(sum1n) v(p1) v(p1e) v(p2) v(p2e) v(d) v(chs) v(chop)
-tran 0.1n 1770n
+* steps of at most 0.5 ns: against 0.1 ns, a third of the time points; at tt
+* and slow the settling error moved by 1 and 9 uV of the 0.74 V step, and
+* the hold steps by under 0.5 uV
+tran 0.1n 1770n 0 0.5n
 let half = mean(v(vdd))/2
 let v1 = v(v1p) - v(v1n)
 

@@ -33,8 +33,11 @@ VECTORS = " ".join(f"v({name})" for name in SIGNALS)
 # With the inputs shorted, the sampling switch turns on with no voltage
 # across it, and now and then ngspice stops there on a timestep too small.
 # Such a code is run again at the next step limit, and the chosen code is
-# repeated at the limit that served it.
-STEP_LIMITS_NS = (0.5, 0.4, 0.3)
+# repeated at the limit that served it. The first limit, 2 ns, holds the
+# steps between clock edges, where the circuit barely moves: against 0.5 ns
+# it takes 45% fewer time points, and codes 0 and -1 of sample 1 at tt moved
+# by 0.1 and 0.5 uV.
+STEP_LIMITS_NS = (2.0, 0.5, 0.4, 0.3)
 
 
 
