@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import shutil
 import subprocess
@@ -147,20 +148,22 @@ def chopping_by_cycle(first, cycles, chop, toggle):
 
 
 def start_chopped(folder):
-    """The same bench with CHOP high in a folder of its own, as a second process.
+    """The same transient with CHOP high, in a folder of its own, as a second process.
 
     The sign-off command runs benches in the order of the rows that use them,
     and the chopped rows come last, so the chopped run starts with the first
-    one to keep it off the end of the run.
+    one to keep it off the end of the run. It only simulates; this process
+    reads its waveforms with the parameters fitted here, the same corner's.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(Path(__file__).resolve()), "--chop"]
+    command = [sys.executable, str(Path(__file__).resolve()), "--chop", "--transient-only"]
     log, errors = open(folder / "command.log", "w"), open(folder / "command.err", "w")
     process = subprocess.Popen(command, env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log, stderr=errors)
     return process, (log, errors), folder
 
 
 def finish_chopped(chopped):
+    """Waits for the chopped transient and returns its folder and the retries it printed."""
     process, logs, folder = chopped
     status = process.wait()
     for log in logs:
@@ -169,56 +172,34 @@ def finish_chopped(chopped):
     if status != 0:
         raise ngspice.SimulationError(f"chopped run exited with {status} (log in {folder / 'command.err'})",
                                       (folder / "command.err").read_text())
-    figures = {}
-    for line in text.splitlines():
-        fields = line.split(" = ")
-        if len(fields) != 2:
-            raise ngspice.SimulationError(f"chopped run: unread line {line!r}", text)
-        figures[fields[0]] = float(fields[1])
-    if "error_pct" not in figures:
-        raise ngspice.SimulationError("chopped run printed no error_pct", text)
-    return figures
+    lines = text.splitlines()
+    if len(lines) != 1 or not lines[0].startswith("retries = "):
+        raise ngspice.SimulationError(f"chopped run: unread output {text!r}", text)
+    return folder, int(lines[0].split(" = ")[1])
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--chop", action="store_true", help="CHOP high from the start")
-    parser.add_argument("--toggle", action="store_true", help="CHOP changes at a seeded cycle")
-    parser.add_argument("--chopped-corner", help="at this corner, also run with CHOP high, beside the first run")
-    parser.add_argument("--level", type=float, default=VIN, help="dc input as a share of full scale")
-    options = parser.parse_args()
+def simulate(folder, cycles, sine, chop, toggle, level):
+    """The transient at the first step limit that serves; returns the number of retries."""
     env = ngspice.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    chopped = None
-    if options.chopped_corner == env["SIGNOFF_CORNER"] and not options.chop:
-        chopped = start_chopped(folder / "chop")
-    vdd = float(env["SIGNOFF_VDD"])
-    sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
-    toggle = toggle_cycle() if options.toggle else None
-    if sine:
-        cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD))
-    elif toggle is not None:
-        cycles = toggle + AFTER_TOGGLE
-    else:
-        cycles = SETTLE + MEASURE + 1
     for retries, step in enumerate(STEP_LIMITS_NS):
-        deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}",
-                            body(cycles, sine, options.chop, toggle, step, options.level),
+        deck = ngspice.deck(f"* modulator at {env['SIGNOFF_CORNER']}", body(cycles, sine, chop, toggle, step, level),
                             ["int1", "int2", "modulator"])
         try:
-            ngspice.run(deck, "modulator")
+            ngspice.run(deck, "modulator", folder)
         except ngspice.SimulationError as error:
             if "timestep too small" not in error.log.lower() or step == STEP_LIMITS_NS[-1]:
                 raise
             continue
-        break
+        return retries
 
-    parameters, _ = fit.parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
+
+def analyse(folder, vdd, parameters, cycles, sine, chop, toggle, level):
+    """Figures of one finished transient, read with the fitted parameters."""
     model.write_parameters(folder / "model_parameters.txt", parameters)
     # the run ends 100 ns after its last rising edge, past the last hold phase
     measured = cycles - SETTLE
     data, vin, decisions, chopper, v1, v2 = record(folder, vdd, SETTLE, measured)
-    chopping = chopping_by_cycle(SETTLE, measured, options.chop, toggle)
+    chopping = chopping_by_cycle(SETTLE, measured, chop, toggle)
     figures = trajectory(folder, parameters, vin, decisions, chopper, v1, v2, chopping)
     if sine:
         bitfile.write_bits(folder / "bitstream.txt", decisions)
@@ -229,13 +210,53 @@ def main():
         figures["recovery_cycles"] = estimate.recovery_cycles(decisions, v1, parameters["a1"], stimulus.VREF, VIN,
                                                               toggle - SETTLE, FULL_SCALE)
     else:
-        mean, measured_figures = measure(folder, data, decisions, v1, options.level)
+        mean, measured_figures = measure(folder, data, decisions, v1, level)
         figures.update(measured_figures)
-        predicted = model_mean(model.build(folder), parameters, folder, options.chop, options.level)
+        predicted = model_mean(model.build(folder), parameters, folder, chop, level)
         figures["model_error_pct"] = estimate.error_share(predicted, mean * stimulus.VREF, stimulus.VREF, FULL_SCALE)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chop", action="store_true", help="CHOP high from the start")
+    parser.add_argument("--toggle", action="store_true", help="CHOP changes at a seeded cycle")
+    parser.add_argument("--chopped-corner", help="at this corner, also run with CHOP high, beside the first run")
+    parser.add_argument("--level", type=float, default=VIN, help="dc input as a share of full scale")
+    parser.add_argument("--transient-only", action="store_true",
+                        help="only simulate, and print the retries; the run that started this one reads the waveforms")
+    options = parser.parse_args()
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    sine = os.environ.get("RAGSUM_INPUT", "dc") == "sine"
+    toggle = toggle_cycle() if options.toggle else None
+    if sine:
+        cycles = int(os.environ.get("RAGSUM_CYCLES", SETTLE + SINE_RECORD))
+    elif toggle is not None:
+        cycles = toggle + AFTER_TOGGLE
+    else:
+        cycles = SETTLE + MEASURE + 1
+    if options.transient_only:
+        print(f"retries = {simulate(folder, cycles, sine, options.chop, toggle, options.level)}")
+        return
+
+    chopped = None
+    if options.chopped_corner == env["SIGNOFF_CORNER"] and not options.chop:
+        chopped = start_chopped(folder / "chop")
+    # the fit's block runs take their own decks and files in the folder, so
+    # they run in a second thread beside the transient
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fit.parameters, folder, float(os.environ["SIGNOFF_TEMP"]))
+        retries = simulate(folder, cycles, sine, options.chop, toggle, options.level)
+        parameters, _ = fitting.result()
+    figures = analyse(folder, vdd, parameters, cycles, sine, options.chop, toggle, options.level)
     figures["retries"] = retries
     if chopped is not None:
-        figures.update({f"chop_{name}": value for name, value in finish_chopped(chopped).items()})
+        chop_folder, chop_retries = finish_chopped(chopped)
+        chop_figures = analyse(chop_folder, vdd, parameters, cycles, sine, True, toggle, options.level)
+        chop_figures["retries"] = chop_retries
+        figures.update({f"chop_{name}": value for name, value in chop_figures.items()})
     target = os.environ.get("RAGSUM_BITSTREAM")
     if target:
         shutil.copyfile(folder / "bitstream.txt", target)
