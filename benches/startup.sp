@@ -40,7 +40,9 @@ cdout dout 0 2p
 
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(vdd) v(vcm)
-tran 0.5n 16u uic
+* 10 us: the loop settles near 2 us, and the post script judges the
+* conversion over the last 32 cycles, as the wake-up bench does
+tran 0.5n 10u uic
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
 let v1 = v(xdut.v1p) - v(xdut.v1n)

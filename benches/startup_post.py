@@ -15,7 +15,11 @@ from ragsum.startup import conversion, settle_time  # noqa: E402
 VIN = 0.25
 VREF = 1.0
 FIRST_EDGE = 50e-9
-CYCLES = 64
+# the last 32 cycles of the 10 us run, from 3.6 us, well after the start-up
+# condition holds. Cut to their first 10 us, 16 us runs at the four corners
+# read the same start-up time, and a conversion error of 0.019 to 0.034%
+# over 32 cycles against 0.020 to 0.027% over 64
+CYCLES = 32
 
 
 def main():
