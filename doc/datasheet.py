@@ -116,7 +116,7 @@ CONDITIONS = [
     ("VREFN", "", "1.15", "", "V"),
     ("VCM", "", "1.65", "", "V"),
     ("CLK frequency", "", "5", "", "MHz"),
-    ("Differential input", "-1.0", "", "1.0", "V"),
+    ("Differential input, where the SNDR row is shown (-6 dBFS)", "-0.5", "", "0.5", "V"),
     ("DOUT load", "", "", "2", "pF"),
 ]
 
@@ -234,6 +234,25 @@ def plot_sndr_sweep(folder, path, limit):
     axes.grid(True, alpha=0.3)
     save(figure, path, relative(source))
     return [source]
+
+
+def overload_text(source, limit):
+    """What the model's SNDR sweep at tt says about inputs toward full scale, as a sentence."""
+    data = report.read_columns(source, ["level_dbfs", "sndr_db"])
+    levels, sndr = list(data["level_dbfs"]), list(data["sndr_db"])
+    if 0.0 not in levels:
+        raise ReportError(f"{relative(source)}: no point at 0 dBFS")
+    at_full = sndr[levels.index(0.0)]
+    below = [(level, value) for level, value in zip(levels, sndr) if level < 0.0]
+    if not below:
+        raise ReportError(f"{relative(source)}: no point below 0 dBFS")
+    level, value = max(below)
+    verdict = "fails" if limit is not None and at_full < limit else "meets"
+    against = f" the {limit:g} dB of the SNDR row" if limit is not None else " no limit"
+    return (f"Full scale is ±1.0 V differential around VCM, but the one-bit second-order loop overloads toward "
+            f"it, so the input range is given as the range where the SNDR row is shown. In the run that made "
+            f"this datasheet the model at tt reads {value:.1f} dB at {level:g} dBFS and {at_full:.1f} dB at "
+            f"0 dBFS, which {verdict}{against} (`{relative(source)}`, plotted under Plots).")
 
 
 def plot_noise(spec_folder, path, corners):
@@ -448,6 +467,15 @@ def build(args):
 
     text = ["# Ragsum", "", DESCRIPTION.strip(), "", "## Pins", "", table(["Pin", "Direction", "Use"], PINS), ""]
     text += ["## Operating conditions", "", table(["Parameter", "Min", "Typical", "Max", "Unit"], CONDITIONS), ""]
+    rows = {row.name: row for row in config.rows}
+    sweep = spec_folder / "model" / "tt" / "sndr_sweep.txt"
+    try:
+        text += [overload_text(sweep, rows["sndr"].minimum if "sndr" in rows else None), ""]
+    except ReportError as error:
+        text += [f"The input range's note is missing, because its input failed (`{error}`).", ""]
+        overload_error = str(error)
+    else:
+        overload_error = None
     text += ["The signoff runs use the corners below. Rows that the specification gives at the typical corner "
              "alone, and the mismatch samples, run at tt.", ""]
     text += [table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors", "DVDD (V)"],
@@ -488,7 +516,7 @@ def build(args):
         text += ["## Open items", "", "These parts of the design are listed in signoff/pending and are not built "
                  "or not met yet.", "", table(["Item", "State"], own), ""]
 
-    missing = []
+    missing = [overload_error] if overload_error else []
     for path, layout_config, layout_run in layouts:
         for cell in layout_config.drawn:
             text += [f"## {cell} layout", "",

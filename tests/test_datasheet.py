@@ -189,6 +189,35 @@ def test_log_figures():
     assert figures["offset_trimmed_mv"] == -0.31
 
 
+# the note on inputs toward full scale
+
+def test_overload_text_reads_full_scale_and_the_level_below(tmp_path):
+    source = tmp_path / "sndr_sweep.txt"
+    source.write_text("# level_dbfs sndr_db, model\n-10 70.4\n-5 73.5\n0 43.5\n")
+    text = load_datasheet().overload_text(source, 70)
+    assert "73.5 dB at -5 dBFS and 43.5 dB at 0 dBFS, which fails the 70 dB" in text
+
+
+def test_overload_text_at_full_scale_above_the_limit(tmp_path):
+    source = tmp_path / "sndr_sweep.txt"
+    source.write_text("# level_dbfs sndr_db, model\n-12 68.0\n-6 74.0\n0 71.0\n")
+    text = load_datasheet().overload_text(source, 70)
+    assert "74.0 dB at -6 dBFS and 71.0 dB at 0 dBFS, which meets the 70 dB" in text
+
+
+@pytest.mark.parametrize("body", ["-10 70.4\n-5 73.5\n", "0 43.5\n", "-5 seventy\n0 43.5\n"])
+def test_overload_text_without_its_points_fails(tmp_path, body):
+    source = tmp_path / "sndr_sweep.txt"
+    source.write_text("# level_dbfs sndr_db, model\n" + body)
+    with pytest.raises(ReportError):
+        load_datasheet().overload_text(source, 70)
+
+
+def test_overload_text_with_no_file_fails(tmp_path):
+    with pytest.raises(ReportError):
+        load_datasheet().overload_text(tmp_path / "sndr_sweep.txt", 70)
+
+
 # the whole datasheet
 
 def arguments(tree, output):

@@ -76,8 +76,10 @@ switched off with PD, because the clamp sinks whatever it delivers.
 | VREFN |  | 1.15 |  | V |
 | VCM |  | 1.65 |  | V |
 | CLK frequency |  | 5 |  | MHz |
-| Differential input | -1.0 |  | 1.0 | V |
+| Differential input, where the SNDR row is shown (-6 dBFS) | -0.5 |  | 0.5 | V |
 | DOUT load |  |  | 2 | pF |
+
+Full scale is ±1.0 V differential around VCM, but the one-bit second-order loop overloads toward it, so the input range is given as the range where the SNDR row is shown. In the run that made this datasheet the model at tt reads 73.5 dB at -5 dBFS and 43.5 dB at 0 dBFS, which fails the 70 dB of the SNDR row (`build/signoff/ragsum/spec/model/tt/sndr_sweep.txt`, plotted under Plots).
 
 The signoff runs use the corners below. Rows that the specification gives at the typical corner alone, and the mismatch samples, run at tt.
 
