@@ -8,9 +8,11 @@
 * 100 gohm from every node gives the operating point one, leaking 17 pa
 .option rshunt=1e11
 
-* the figure is a 50 mv window on the common modes, so reltol 1e-3 serves;
-* the step stays at 0.5 ns, because at 2 ns the fast corner stopped on a
-* timestep too small
+* the figure is a 50 mv window on the common modes, so reltol 1e-3 serves.
+* The step limit is 2 ns: an earlier circuit stopped on a timestep too small
+* at the fast corner with it; design runs of this circuit at all four
+* corners read the start-up time of the 0.5 ns runs at b407e4b (0.245 us,
+* 0 at fast) with about half the time points
 .option reltol=1e-3 klu
 
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -42,7 +44,7 @@ cdout dout 0 2p
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(vdd) v(vcm)
 * 10 us: the loop settles near 2 us, and the post script judges the
 * conversion over the last 32 cycles, as the wake-up bench does
-tran 0.5n 10u uic
+tran 0.5n 10u 0 2n uic
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm)
 let v1 = v(xdut.v1p) - v(xdut.v1n)

@@ -1920,3 +1920,64 @@ fortunate draw, as the chopped offset's four recorded attempts left it
 (chopped offset across supply and temperature). The row stands in
 signoff/pending with its figure. The deck order stays as it is, because a
 draw chosen for its result would hold for that draw alone.
+
+CI time on a slower machine
+---------------------------
+
+The fresh-clone run at b407e4b took 196.9 minutes, and the CI on record
+stopped at its 7200 s in the spec stage of signoff/ragsum.toml. Its
+int1_settling at tt took 415 s against 219 s at 3e72575, with the ratio of
+the whole run to it unchanged (28.5 against 28.6), so the machine ran at
+about half the speed of that run: 1045 core-minutes of spec against 521, 47.5
+minutes of faults. The rows, their samples and their corners stay as they
+are. The time came out of numerical settings shown not to move the figures,
+of runs made twice, and of the order of the runs:
+
+* trim.py (trim, chop_offset, chop_offset_supply) takes 2 ns as its first
+  step limit, then 0.5, 0.4 and 0.3 ns. Between clock edges the circuit
+  barely moves, and a 24-cycle modulator run at tt with limits of 0.5, 1, 2
+  and 5 ns kept every decision and drifted V1 by at most 17 uV with no
+  trend, while a looser charge tolerance (chgtol 1e-13) or truncation
+  tolerance (trtol 14) drifted it steadily by 4 and 2.5 uV a cycle and were
+  left out. Trim samples 1 and 2 at tt took 45% fewer time points, chose the
+  same codes, and every code's estimate moved by 0.1 to 1.6 uV. The chopped
+  offset of the 10 samples at 3.6 V and 125 C moved by up to 9 uV (sample
+  3); sample 10 read 0.252 mV against 0.254 mV, and one sample stopped at
+  2 ns and took the 0.5 ns limit. Moving the measured window of a trim run
+  by one cycle moves its estimate by up to 20 uV, so these changes lie
+  inside the estimate's own spread.
+* int1_settling takes a 0.5 ns limit instead of 0.1 ns (a third of the
+  points): the settling error moved by 1 uV of the 0.74 V step at tt and
+  9 uV at slow, the hold steps by under 0.5 uV. The row int1_hold_step_at_rest
+  asked for a run with CHOP low, the deck's default, which int1_settling's
+  own row already makes, so four runs were made twice; it now reads that
+  run.
+* clock_gen takes 0.1 ns instead of 0.02 ns (under a quarter of the
+  points); its gaps at tt moved by under 3 ps.
+* startup runs to 10 us instead of 16 us with a 2 ns limit, and judges the
+  conversion over its last 32 cycles, as the wake-up bench does. At all four
+  corners the start-up time matched the 0.5 ns runs (0.245 us, 0 at fast),
+  and the conversion error over 32 cycles read 0.019 to 0.034% against 0.020
+  to 0.027% over 64 cycles.
+* wake_up takes a 2 ns limit: a quarter fewer points, and the same wake-up
+  time at all four corners (0.494 us, 0.408 us at fast), the conversion
+  error within 0.0002%.
+* The resonator_g bench ran the deck that the model bench runs for its fit
+  at each corner; their figures were equal at all four corners, so the row
+  reads the model bench's g_bench and the bench is gone.
+* The modulator bench fitted the model after its 54-minute transient, and
+  its chopped run at tt fitted it again. The fit now runs beside the
+  transient, and the chopped run only simulates and is read with this run's
+  parameters.
+* The cs2_halved fault is caught by int2_network_gain (a2 0.200 at tt), a run
+  of seconds, instead of sndr, which needed four model fits.
+* The sign-off command starts benches in the order of their rows; the four
+  wake-up runs came last and ran alone on half the cores for 14 minutes. The
+  wake-up, power-down and chopped offset rows now open the project's rows.
+  .ci/run starts signoff/ragsum.toml first and the block configurations
+  beside it.
+
+The model's fit was tried with a 2 ns limit in its loop and resonator runs
+and left out: the settling fit read tau1 5.27 ns against 5.60 ns and a slew
+of 48.2 V/us against 54.1, and the SNDR of the worst seed moved by 0.4 dB,
+so the fit needs the finer steps.

@@ -310,8 +310,9 @@ logic paragraphs, and by the runs named in each row.
        the .noise run of each OTA at the corner and the kT/C noise of the
        capacitors (design notes, real-number model).
      - tests/test_fit.py checks the step noise on known spectra. Row sndr
-       at every corner judges the model's SNDR with that noise, and the
-       cs2_halved fault moves it below 70 dB. No row compares the model's
+       at every corner judges the model's SNDR with that noise; the
+       cs2_halved fault moved it to 67.3 dB in the run at b407e4b, and is
+       now caught by int2_network_gain. No row compares the model's
        noise with the transistors, which have none in transient, so the
        noise stays an estimate from .noise.
    * - M2
@@ -610,8 +611,8 @@ for the remaining leaves, the macro and overload was reviewed with it
      - g is judged on a short charge-transfer bench with both networks
        extracted, and the model takes g from it with the old fitted value
        printed beside it.
-     - Row resonator_g at every corner; the model bench's g_bench and
-       g_fitted.
+     - Row resonator_g at every corner, read from the model bench's run of
+       the same deck (g_bench), with g_fitted beside it.
 
 Trim step over temperature
 --------------------------
