@@ -1977,7 +1977,42 @@ of runs made twice, and of the order of the runs:
   .ci/run starts signoff/ragsum.toml first and the block configurations
   beside it.
 
+The modulator bench keeps its 0.5 ns limit. With 2 ns the fast corner
+stopped on a timestep too small at node vinp 3.65 us into the run (design
+run at 1e9a849), as the bench's note says of 1 and 2 ns, and its retry at
+0.5 ns would have added the whole run to the longest bench of CI. A
+24-cycle run at tt with 2 ns took 20% less time than with 0.5 ns.
+
 The model's fit was tried with a 2 ns limit in its loop and resonator runs
 and left out: the settling fit read tau1 5.27 ns against 5.60 ns and a slew
 of 48.2 V/us against 54.1, and the SNDR of the worst seed moved by 0.4 dB,
 so the fit needs the finer steps.
+
+The fresh-clone run at fb38917 (all of the above) met every row of
+signoff/ragsum.toml except the two in signoff/pending, and every block
+configuration ended SIGNOFF PASS. It still took far over the 120 minutes:
+the spec stage took 126 minutes and 981 core-minutes against 134 and 1045
+at b407e4b, because each run got less of the machine. Runs whose decks did
+not change took 1.1 to 1.5 times as long as at b407e4b (power_down 7.5
+against 5.0 minutes, model 15.2 against 11.2), with the block
+configurations beside the macro's for the first 20 minutes (a load of 17)
+and two or three processes in each modulator run. The faults then ran one
+point at a time: ota2_bias_on_in_power_down reran power_down_current's eight
+points in turn at about 5 minutes each, and chopper_out_of_step
+int1_settling_chop's four, so the faults took 52 minutes. The whole run
+took 179.5 minutes (int1_settling at tt 315 s, now at a 0.5 ns limit). What is left for the CI time, in the order of its
+weight:
+
+* the faults' rows: a fault reruns its row at every point one after
+  another, so ota2_bias_on_in_power_down needs a row of one short run (the
+  bias block's own current with PD high, in signoff/bias.toml, would take
+  seconds);
+* the block configurations beside the macro's slowed the modulator runs,
+  the longest bench, by the load they added; running them after the spec
+  stage's start, or on fewer cores, needs a measured comparison;
+* the modulator's four 273-cycle transients at 0.5 ns (300 core-minutes):
+  the fast corner's stop at node vinp with a 2 ns limit comes from the
+  1 kohm source and the sampling switch; a source model that keeps the
+  2 ns limit at fast would take a fifth of their time;
+* the trim search's 20 samples (198 core-minutes), whose runs each take an
+  operating point and 15 cycles.

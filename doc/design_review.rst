@@ -582,8 +582,11 @@ for the remaining leaves, the macro and overload was reviewed with it
      - serious
      - New rows on short benches, the crossed start in the same session as
        each sample, the power-down current settled by clamps and not by a
-       longer run; a core-minute ledger in the README.
-     - ci_time in signoff/pending with its figure.
+       longer run; a core-minute ledger in the README. Step limits loosened
+       where the figures held, duplicate runs removed, faults on short rows
+       (design notes, CI time on a slower machine).
+     - ci_time in signoff/pending with its figure; the run at fb38917 still
+       took over 120 minutes.
    * - N2
      - The wiring between ota1 and its network is not judged finer than 1%
        of full scale.

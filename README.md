@@ -39,16 +39,12 @@ without loading the outputs.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit b407e4b with an empty HOME (run "CI"), which ran `signoff run` on the
-thirteen configurations in signoff/ in 196.9 minutes on 8 cores, where
-int1_settling at tt took 415 s, a ratio of 28.5 against the bound of 20
-(ci_time in signoff/pending). The twelve block configurations ended SIGNOFF
-PASS. signoff/ragsum.toml met 72 of its 74 rows. It missed
-power_down_wake_excursion, which stood in signoff/pending, and
-offset_chopped_hot, which was put there after the run with its figure
-(design notes, chopped offset after trim_ref), so that configuration ended
-SIGNOFF FAIL in the run. With the pending list as committed it should end
-OPEN on those two rows, but no whole run was made after that. Every planted fault was caught (cs2_halved by sndr at 67.3 dB, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
+commit fb38917 with an empty HOME (run "CI"), which ran `signoff run` on the
+thirteen configurations in signoff/, the block configurations beside the
+macro's, on 8 cores. The run took 179.5 minutes, over the 120-minute bound, where int1_settling at tt (now with a 0.5 ns step limit) took 315 s, 34.2 times it (ci_time in signoff/pending; the spec stage 125 minutes, the faults 52). The twelve block configurations ended
+SIGNOFF PASS. signoff/ragsum.toml met 72 of its 74 rows; it missed
+power_down_wake_excursion and offset_chopped_hot, both in signoff/pending.
+Every planted fault was caught (cs2_halved by int2_network_gain, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA at all eight points, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
 and in every bench each leaf is its extracted layout (Magic, capacitance
 only, parallel fingers merged). Only the estimated wire loads of int1, int2
 and the top level between the leaves are schematic. The model rows come
@@ -78,14 +74,14 @@ means every leaf extracted.
 | First OTA input noise, 100 Hz to 39 kHz, .noise estimate | at most 40 uV | 11.1 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
 | First OTA DC gain at 0 V output | at least 60 dB | 72.4 dB | slow | extracted ota1 | CI, ota1_gain |
 | First OTA DC gain at ±0.8 V output | at least 60 dB | 68.3 dB | slow | extracted ota1 | CI, ota1_gain |
-| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0511 % | slow | extracted blocks | CI, int1_settling |
+| First integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0499 % | slow | extracted blocks | CI, int1_settling |
 | ota1 phase margin, differential and common mode, integration phase | at least 55 deg | 82.0 and 69.9 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
 | ota1 phase margin, differential and common mode, hold phase | at least 55 deg | 71.7 and 70.4 deg | slow_cold, fast | extracted ota1 | CI, ota1_stability |
 | ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.2 and 72.9 deg | fast | extracted ota2 | CI, ota2_stability |
 | ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.4 and 80.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
 | Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.039 % | fast | extracted network | CI, int1_network_gain |
 | Second network, a2 and b2 against 0.40 and 0.30, larger deviation | at most 1 % | 0.223 % | fast | extracted second network | CI, int2_network_gain |
-| Resonator coefficient g, V2 stepped with D held | 0.0015 to 0.0025 | 0.00215 to 0.00220 | every corner | extracted blocks | CI, resonator_g |
+| Resonator coefficient g, V2 stepped with D held | 0.0015 to 0.0025 | 0.00215 to 0.00220 | every corner | extracted blocks | CI, model (g_bench) |
 | Non-overlap of P1 and P2, and lead of each early phase | at least 2 ns and 1 ns | 3.86 and 2.78 ns | fast | extracted clock_gen | CI, clock_gen |
 | DAC drive skew, DP and DN against their complements | at most 1 ns | 0.058 ns | fast | extracted dac_logic | CI, dac_logic |
 | DOUT delay from D into 2 pF | at most 5 ns | 2.34 ns | slow | extracted out_buffer | CI, out_buffer |
@@ -93,7 +89,7 @@ means every leaf extracted.
 | Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.740 mV | tt | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
 | The same at the slow corner | at most 0.8 mV | 0.730 mV (sigma 0.012 mV) | slow | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
 | Trim range at VIN, code -16 to +15 | about ±12 mV | ±10.9 to ±11.2 mV | every corner | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.328 mV | tt | extracted blocks | CI, trim |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.325 mV | tt | extracted blocks | CI, trim |
 | Offset before trim, sigma of 20 samples | reported | 3.10 mV | tt | extracted blocks | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted blocks | CI, trim |
 | Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 0.691 mV, missed | tt | extracted ota1, bias, trim_ref and trim DAC | CI, offset_temperature |
@@ -116,12 +112,12 @@ means every leaf extracted.
 | Routed decimator, routing and DRC violations | 0 | 0 | | routed layout | CI, decimator_flow |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 ns | 19.6 and 0.117 ns | slow and fast | routed layout | CI, decimator_flow |
 | CHOP high: SNDR at -6 dBFS, trim code +15, power mean of 8 seeds | at least 70 dB | 73.10 dB | tt | model | CI, model |
-| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0472 % | slow | extracted blocks | CI, int1_settling |
+| CHOP high: first integrator settling, 80 ns after a full-scale step | at most 0.1 % | 0.0462 % | slow | extracted blocks | CI, int1_settling |
 | CHOP high: change of V1 over the last 20 ns of the hold phase after the reversal | at most 0.1 % | 0.00081 % | slow | extracted blocks | CI, int1_settling |
-| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.202 mV (signed sigma 0.081 mV), the larger of two chopper starts | tt | extracted blocks | CI, chop_offset |
-| CHOP high: the same at 3.6 V and 125 C | at most 0.25 mV | 0.254 mV (signed sigma 0.104 mV), unmet (signoff/pending) | tt | extracted blocks | CI, chop_offset_supply |
-| CHOP high: the same at 3.0 V and -40 C | at most 0.25 mV | 0.112 mV (signed sigma 0.046 mV) | tt | extracted blocks | CI, chop_offset_supply |
-| CHOP high: charge left on Ci1 by a change to straight and to crossed, as V1 | reported | -376 to -8 uV and +4.6 to +48 uV over the corners, -166 and +24 uV at tt; at rest +35 uV at most | every corner | extracted blocks | CI, int1_settling |
+| CHOP high: untrimmed offset at VIN, worst of 10 samples | at most 0.25 mV | 0.201 mV (signed sigma 0.085 mV), the larger of two chopper starts | tt | extracted blocks | CI, chop_offset |
+| CHOP high: the same at 3.6 V and 125 C | at most 0.25 mV | 0.252 mV (signed sigma 0.106 mV), unmet (signoff/pending) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: the same at 3.0 V and -40 C | at most 0.25 mV | 0.111 mV (signed sigma 0.044 mV) | tt | extracted blocks | CI, chop_offset_supply |
+| CHOP high: charge left on Ci1 by a change to straight and to crossed, as V1 | reported | -376 to -8 uV and +5.1 to +48 uV over the corners, -166 and +24 uV at tt; at rest +35 uV at most | every corner | extracted blocks | CI, int1_settling |
 | CHOP high: quarter-scale DC error, state-corrected mean | at most 1 % | 0.0075 % | tt | extracted blocks | CI, modulator |
 | CHOP high: supply current while converting | at most 1.3 mA | 1.021 mA | tt | extracted blocks | CI, modulator |
 | CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 36.5 and 72.2 uV | tt | model and extracted blocks | CI, modulator |
@@ -277,39 +273,41 @@ gives its timing and reset.
 
 ## Bench run times
 
-Times of single runs in the CI run at b407e4b, one ngspice thread each,
+Times of single runs in the CI run at fb38917, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
 file of each run folder, and the core-minutes that each bench takes in the
-spec stage of signoff/ragsum.toml (its runs added up).
+spec stage of signoff/ragsum.toml (its runs added up; the modulator's fit
+thread and chopped run are inside its runs' time, not added).
 
 | Bench | Kind | Run time | Core-minutes |
 |---|---|---|---|
-| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 11 s each | 2.0 together |
-| ota1_gain, ota2_stability, ota1_stability | DC, AC | 23 s, 24 s and 181 s on average (up to 318 s) | 5.4, 1.6, 12.1 |
-| decimator | Verilator | 18 s | 0.3 |
-| level_down, trim_step, comparator_offset, offset_temperature | transient, DC | 28 s, 48 s, 42 s and 48 s a run | 1.9, 19.0, 7.0, 16.0 |
-| dac_logic | transient, extracted drives and their loads | 49 s | 3.3 |
-| resonator_g | transient, 16 cycles, V2 stepped with D held | 144 s on average | 9.6 |
-| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 149 s a sample | 49.7 |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 3.2 min | 3.2 |
-| clock_gen | transient of the extracted block, 8 cycles | 4.6 min on average, at most 5.3 | 18.5 |
-| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 5.0 min on average, at most 5.7 | 40.2 |
-| chop_offset | one session, both chopper starts | 5.2 min a sample, at most 5.3 | 52.0 |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high | 6.4 min on average, 6.9 at tt | 76.4 |
-| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 11.2 min on average, at most 11.6 | 44.8 |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat | 11.8 min a sample on average, at most 14.1 | 236.6 |
-| wake_up | transient from an operating point in power-down, 41 cycles | 16.0 min on average | 64.0 |
-| startup | transient from the VDD ramp, 80 cycles | 16.6 min on average | 66.4 |
-| modulator | transient, 273 cycles, then the model fit and the replay; at tt the chopped run beside it | 69.0 min on average, at most 74.1 | 275.8 |
+| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 16 s each | 2.3 together |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 25 s, 32 s and 231 s on average (up to 403 s) | 5.7, 2.1, 15.4 |
+| decimator | Verilator | 20 s | 0.3 |
+| level_down, trim_step, comparator_offset, offset_temperature | transient, DC | 28 s, 48 s, 46 s and 53 s a run | 1.9, 19.3, 7.7, 17.5 |
+| dac_logic | transient, extracted drives and their loads | 54 s | 3.6 |
+| clock_gen | transient of the extracted block, 8 cycles, 0.1 ns step limit | 86 s on average, at most 102 s | 5.7 |
+| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 143 s a sample | 47.7 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 3.6 min | 3.6 |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high, 0.5 ns step limit | 4.7 min on average, 5.3 at tt | 37.3 |
+| chop_offset | one session, both chopper starts | 5.0 min a sample, at most 5.5 | 49.8 |
+| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 7.5 min on average, at most 8.1 | 59.9 |
+| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat, 2 ns step limit | 9.9 min a sample on average, at most 11.4 | 197.9 |
+| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 15.2 min on average, at most 15.5 | 60.9 |
+| startup | transient from the VDD ramp, 50 cycles, 2 ns step limit | 16.0 min on average | 64.1 |
+| wake_up | transient from an operating point in power-down, 41 cycles, 2 ns step limit | 20.0 min on average | 80.0 |
+| modulator | transient, 273 cycles, with the model fit beside it, then the replay; at tt the chopped transient beside it | 74.6 min on average, at most 80.2 | 298.3 |
 
-The spec stage took 1045 core-minutes (134 min) against 521 (70 min) in the
-run at 3e72575. Benches that hold no trim_ref took 1.4 to 1.6 times as long
-as in that run (clock_gen, dac_logic, comparator_offset, level_down), and
-those that hold it 1.7 to 2.0 times (modulator, trim, startup, wake_up,
-int1_settling, power_down, chop_offset). How much of that is the machine
-and how much the added block was not taken apart: no run side by side with
-and without trim_ref was made. The new mismatch row on trim_step at slow
-added 10 runs of about 48 s, 8 core-minutes.
+The spec stage took 981 core-minutes (126 min) against 1045 (134 min) at
+b407e4b. The runs whose decks did not change ran 1.1 to 1.5 times as long
+as at b407e4b (power_down 7.5 against 5.0 min, model 15.2 against 11.2,
+ota1_stability, dac_logic), so the machine gave less to each run than in
+that run: the block configurations ran beside the macro's for the first 20
+minutes (a load of 17 on 8 cores), and the modulator runs hold two or
+three processes each (fit thread, chopped run). The changes of the step
+limits and the removed duplicate runs therefore show in the time points
+(trim 45% fewer, int1_settling a third, clock_gen under a quarter) more
+than in these times.
 
 ## Use
 
