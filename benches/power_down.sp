@@ -11,6 +11,10 @@ power-down: VDD pin current, IBIAS pin, DOUT and node excursion
 * most about 30 pa a node to the VDD current.
 .option rshunt=1e11
 
+* the figures are tens of nanoamperes and millivolts, so reltol 1e-3 serves,
+* as in the start-up bench
+.option reltol=1e-3 klu
+
 * pins as in the modulator bench, quarter-scale input. VDD reaches 90% at
 * 0.9 us, and the start-up condition holds about 0.25 us later (startup
 * bench). PD rises at 1.65 us, after two more cycles, and the IBIAS source

@@ -8,6 +8,10 @@ wake-up: PD falls, time to the start-up condition
 * that a long power-down leaks them to.
 .option rshunt=1e11
 
+* the figure is a 50 mv window on the common modes, so reltol 1e-3 serves,
+* as in the start-up bench
+.option reltol=1e-3 klu
+
 * pins as in the modulator bench, quarter-scale input; PD and the IBIAS
 * source with its own supply change at 0.55 us
 vdd vdd 0 {vdd}
