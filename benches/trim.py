@@ -22,9 +22,11 @@ import numpy as np  # noqa: E402
 from ragsum import estimate, fit, ngspice, stimulus, trim, waves  # noqa: E402
 
 # The summing-node common mode settles from its .ic over the first cycles.
-# With 2 cycles skipped an estimate moved by up to 11 uV, with 6 skipped and
-# 8 measured by under 3 uV against 8 and 12.
-SETTLE = 6
+# In the trim search, estimates with 3 cycles skipped moved by under 1 uV
+# against 6, with the same codes chosen. The chopped loop needs its 6: with 3
+# its estimates moved by up to 75 uV.
+SETTLE = 3
+CHOPPED_SETTLE = 6
 MEASURE = 8
 CS1 = CD1 = 2.0e-12
 SIGNALS = ["v1p", "v1n", "sump", "sumn", "d", "chs"]
@@ -41,8 +43,8 @@ STEP_LIMITS_NS = (2.0, 0.5, 0.4, 0.3)
 
 
 
-def stop_ns():
-    return stimulus.rising_edge_ns(SETTLE + MEASURE + 1) + 100
+def stop_ns(settle):
+    return stimulus.rising_edge_ns(settle + MEASURE + 1) + 100
 
 
 def second_network(chop):
@@ -78,30 +80,30 @@ riota2 vdd iota2 100k{second_network(chop)}
 """
 
 
-def run_code(session, code, step_ns, folder):
+def run_code(session, code, step_ns, folder, settle):
     """One transient of the loop at a code, its waveforms written to folder."""
     folder.mkdir(parents=True, exist_ok=True)
     for bit, level in enumerate(trim.code_bits(code)):
         session.command(f"alterparam {stimulus.trim_parameter(bit)}={level}")
     session.command("reset")
-    session.command(f"tran {step_ns}n {stop_ns()}n")
+    session.command(f"tran {step_ns}n {stop_ns(settle)}n")
     session.command(f"wrdata {folder / 'waves.txt'} {VECTORS}")
     session.command("destroy all")
 
 
-def offset_estimate(folder, vdd):
+def offset_estimate(folder, vdd, settle):
     """Offset at VIN in volts: state-corrected mean with the finite-gain term added."""
     data = waves.read_wrdata(Path(folder) / "waves.txt", SIGNALS)
     time = data["time"]
-    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(SETTLE, SETTLE + MEASURE)]
-    state_s = [(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(SETTLE, SETTLE + MEASURE + 1)]
+    decision_s = [(stimulus.rising_edge_ns(n) + 100) * 1e-9 for n in range(settle, settle + MEASURE)]
+    state_s = [(stimulus.rising_edge_ns(n) + 95) * 1e-9 for n in range(settle, settle + MEASURE + 1)]
     decisions = [1 if level > vdd / 2 else -1 for level in waves.sample(time, data["d"], decision_s)]
     v1 = waves.sample(time, data["v1p"] - data["v1n"], state_s)
     vx = waves.sample(time, data["sump"] - data["sumn"], state_s)
     a1 = estimate.fit_a1(decisions, v1, stimulus.VREF)
     raw = estimate.state_corrected_mean(decisions, v1, a1, stimulus.VREF) * stimulus.VREF
     # a state ends the hold phase that keeps the chopper of the cycle before it
-    chopper = fit.chopper_states(time, data["chs"], MEASURE, SETTLE)
+    chopper = fit.chopper_states(time, data["chs"], MEASURE, settle)
     gain = estimate.fit_gain(v1[1:], vx[1:], chopper if np.any(chopper < 0) else None)
     return raw + estimate.gain_correction(v1[1:].mean(), gain, CS1, CD1)
 
@@ -116,6 +118,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     root = Path(env["SIGNOFF_DIR"]).resolve()
     session = ngspice.Session(ngspice.deck("* trim loop", body(options.chop), ["int1"]), "trim", root)
+    settle = CHOPPED_SETTLE if options.chop else SETTLE
     runs = []
     limits = {}
     retries = 0
@@ -126,7 +129,7 @@ def main():
         steps = (limits[code],) if code in limits else STEP_LIMITS_NS
         for step in steps:
             try:
-                run_code(session, code, step, folder)
+                run_code(session, code, step, folder, settle)
             except ngspice.SimulationError as error:
                 if "timestep too small" not in error.log.lower() or step == steps[-1]:
                     raise
@@ -135,7 +138,7 @@ def main():
             limits[code] = step
             break
         runs.append(code)
-        return offset_estimate(folder, vdd)
+        return offset_estimate(folder, vdd, settle)
 
     if options.chop:
         offset = straight = measure(0)
