@@ -129,7 +129,7 @@ hangs from a supply of its own, as a bias block on the chip would, and it
 is switched off with PD. The start-up figure holds VCM, the references,
 IBIAS and the inputs at their full values while VDD ramps. CHOP and PD are
 driven from sources like the trim pins. The power-down rows run at 125 C
-with the process of each corner at 3.0 V and at 3.6 V.
+with the process of the tt, slow and fast corners at 3.0 V and at 3.6 V.
 DVDD supplies the output stage of the level shifter and the decimator.
 """
 

@@ -2000,19 +2000,81 @@ and two or three processes in each modulator run. The faults then ran one
 point at a time: ota2_bias_on_in_power_down reran power_down_current's eight
 points in turn at about 5 minutes each, and chopper_out_of_step
 int1_settling_chop's four, so the faults took 52 minutes. The whole run
-took 179.5 minutes (int1_settling at tt 315 s, now at a 0.5 ns limit). What is left for the CI time, in the order of its
-weight:
+took 179.5 minutes (int1_settling at tt 315 s, now at a 0.5 ns limit).
 
-* the faults' rows: a fault reruns its row at every point one after
-  another, so ota2_bias_on_in_power_down needs a row of one short run (the
-  bias block's own current with PD high, in signoff/bias.toml, would take
-  seconds);
-* the block configurations beside the macro's slowed the modulator runs,
-  the longest bench, by the load they added; running them after the spec
-  stage's start, or on fewer cores, needs a measured comparison;
-* the modulator's four 273-cycle transients at 0.5 ns (300 core-minutes):
-  the fast corner's stop at node vinp with a 2 ns limit comes from the
-  1 kohm source and the sampling switch; a source model that keeps the
-  2 ns limit at fast would take a fifth of their time;
-* the trim search's 20 samples (198 core-minutes), whose runs each take an
-  operating point and 15 cycles.
+CI time, the faults and the power-sequence decks
+------------------------------------------------
+
+After the run at fb38917 the time came out of the faults' rows, of the
+tolerances of two decks and of the trim search's settling cycles:
+
+* ota2_bias_on_in_power_down and chopper_out_of_step are caught by rows of
+  a few seconds. bias_power_down runs the bias block with the blocks it
+  feeds (ota1, ota2, trim_ref and trim_dac), PD high and the IBIAS source
+  off, and reads the VDD current over the second microsecond of a
+  transient: 0.025 and 0.029 uA at tt, 125 C, 3.0 and 3.6 V, and 501 and
+  717 uA with the fault's patch. int1_chopper takes an operating point of
+  the extracted first network in each chopper state with every other
+  switch open. The gain from the summing nodes to ota1's inputs times the
+  gain from ota1's outputs to the network's outputs reads 0.9995 in both
+  states at tt, and -0.9995 with the fault's patch.
+* wake_up and power_down run at reltol 1e-3 with KLU, as startup does. At
+  tt, wake_up took 6.0 minutes against 19.6 in the CI run, with the same
+  wake-up time (0.494 us). power_down took 2.8 minutes a point against 7.5,
+  its current moved by under 3% (0.063 and 0.073 uA), the excursions by
+  under 4 mV, and every row read as before.
+* The trim search skips 3 cycles before its 8 instead of 6. Samples 1 and 2
+  at tt chose the same codes, and each estimate moved by under 1 uV. The
+  chopped loop keeps 6: with 3, the straight and crossed starts of its
+  samples 1 and 2 moved by 27 to 75 uV.
+* The power-down rows ran at 125 C at every corner, where slow_cold is the
+  slow corner, so two of their eight points repeated two others. They run
+  at tt, slow and fast.
+
+Two more changes were tried on the modulator bench and left out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Effect on the figure
+   * - 1 pF on each input pin with a 2 ns step limit
+     - over its first 15 cycles at tt 162 s against 218 s at 0.5 ns without
+       the capacitance, 19% fewer iterations (design runs of one ngspice
+       thread)
+     - not taken: the full runs stopped on a timestep too small at node
+       vinp all the same, at fast 17.65 us in and the chopped run at tt
+       13.85 us in, where each would have taken the 0.5 ns limit after
+       it. The capacitance moves the stall and removes none, as the
+       tolerances did.
+   * - abstol 1e-10, vntol 1e-5, or both
+     - 2 to 3% fewer iterations over the first 6.5 cycles at tt
+     - not taken: inside the spread of a run's time
+
+Per cycle a modulator run takes about 2,300 Newton iterations over 560
+time points, three quarters of its time in the evaluation of 493
+transistors, and about 240 of those points fall in the 20 ns after the
+two clock edges. A larger step limit therefore saves little even where it
+holds.
+
+The fresh-clone run at 5c09744 with all of the above took 112.1 minutes on
+8 cores (int1_settling at tt 236 s, a ratio of 28.5): 107 minutes and 839
+core-minutes of spec against 125 and 981 at fb38917, and 2.7 minutes of
+faults against 52. wake_up took 6.2 minutes a run against 20.0, power_down
+2.5 a point against 7.5 with six points in place of eight, and trim 8.2
+minutes a sample against 9.9. The modulator runs did not change and took
+69.5 to 79.3 minutes. The one at tt, with its chopped transient beside it,
+bounds the spec stage: the other benches share what the four modulator runs
+leave of the machine for their 79 minutes, and the stage ends 28 minutes
+after them. Every row read as before but the changed benches' own: the
+trimmed offset 0.326 mV against 0.325 mV (sample 6), the power-down current
+0.098 uA against 0.096 uA, the wake excursion 707 mV against 711 mV.
+
+What is left for the CI time is the modulator itself: five 273-cycle
+transients at 0.5 ns (four corners and the chopped run at tt), 1,365 cycles
+of the whole macro, and the model's fit, which the modulator and model
+benches each make at every corner because benches share no results. A
+faster run needs either a cheaper cycle (fewer devices in clock_gen, which
+holds 165 of the 493) or fewer cycles in those runs, and the rows give 256
+measured cycles.

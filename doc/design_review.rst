@@ -472,8 +472,8 @@ built.
      - The IBIAS source is fed apart from VDD and switched off with PD, the
        bias block clamps its gate line, and CLK is gated at its first gate.
      - Rows power_down_current (the VDD pin alone), power_down_ibias and
-       power_down_excursion at every corner; the fault
-       ota2_bias_on_in_power_down.
+       power_down_excursion at 125 C; row bias_power_down_current and the
+       fault ota2_bias_on_in_power_down.
    * - P2
      - In chopped mode the trim has no effect, and the summing-node
        switches outside the chopper leave about 0.1 to 0.2 mV rms at VIN.
@@ -497,7 +497,7 @@ built.
      - serious
      - The chopped offset at -40 C and 125 C and the mode change on
        transistors are make targets; the chopper fault is aimed at
-       int1_settling with one sample.
+       int1_chopper, an operating point of seconds.
      - The CI time and its ratio to int1_settling in the README: 18.1 times
        int1_settling at tt at 3d80061 and 20.5 times at f46d0c0, which keeps
        ci_time in signoff/pending.
@@ -512,13 +512,15 @@ built.
        chopped mode takes its offset, ripple and reversal from a chopped fit
        run at the corner.
      - Rows int1_settling_chop and int1_hold_chop at every corner, row
-       sndr_chop at every corner, and the chopper_out_of_step fault.
+       sndr_chop at every corner, row int1_chopper_in_step and the
+       chopper_out_of_step fault.
    * - P6
      - The power-down current row never meets the leakiest case.
      - moderate
-     - The row runs at 125 C at every process and supply corner.
-     - Row power_down_current at 125 C with each corner's process at 3.0 V
-       and 3.6 V.
+     - The row runs at 125 C with the process of each corner and at both
+       ends of the supply.
+     - Row power_down_current at 125 C with the processes of tt, slow and
+       fast (slow_cold is slow at 125 C) at 3.0 V and 3.6 V.
    * - P7
      - A gain row from the kit's capacitor mismatch passes trivially.
      - minor
@@ -575,18 +577,19 @@ for the remaining leaves, the macro and overload was reviewed with it
      - moderate
      - Every bias line of ota1 and ota2 is held at a rail from their own PD
        pins, and the current is read over two windows.
-     - Rows power_down_current and power_down_settled at every corner, row
+     - Rows power_down_current and power_down_settled at 125 C, row
        power_down_wake_excursion.
    * - N1
      - CI time grows with every new row.
      - serious
      - New rows on short benches, the crossed start in the same session as
        each sample, the power-down current settled by clamps and not by a
-       longer run; a core-minute ledger in the README. Step limits loosened
-       where the figures held, duplicate runs removed, faults on short rows
-       (design notes, CI time on a slower machine).
-     - ci_time in signoff/pending with its figure; the run at fb38917 still
-       took over 120 minutes.
+       longer run; a core-minute ledger in the README. Step limits and
+       tolerances loosened where the figures held, duplicate runs removed,
+       faults on rows of seconds (design notes, CI time on a slower machine;
+       CI time, the faults and the power-sequence decks).
+     - ci_time in signoff/pending with its figure; the run at 5c09744 took
+       112.1 minutes, bound by the modulator run at tt.
    * - N2
      - The wiring between ota1 and its network is not judged finer than 1%
        of full scale.

@@ -39,12 +39,19 @@ without loading the outputs.
 ## Results
 
 Every figure below comes from the whole `bash .ci/run` in a fresh clone at
-commit fb38917 with an empty HOME (run "CI"), which ran `signoff run` on the
+commit 5c09744 with an empty HOME (run "CI"), which ran `signoff run` on the
 thirteen configurations in signoff/, the block configurations beside the
-macro's, on 8 cores. The run took 179.5 minutes, over the 120-minute bound, where int1_settling at tt (now with a 0.5 ns step limit) took 315 s, 34.2 times it (ci_time in signoff/pending; the spec stage 125 minutes, the faults 52). The twelve block configurations ended
-SIGNOFF PASS. signoff/ragsum.toml met 72 of its 74 rows; it missed
+macro's, on 8 cores. The run took 112.1 minutes, where int1_settling at tt
+took 236 s, 28.5 times it (ci_time in signoff/pending; the spec stage 107
+minutes, the faults 2.7). The twelve block configurations ended SIGNOFF
+PASS. signoff/ragsum.toml met 74 of its 76 rows; it missed
 power_down_wake_excursion and offset_chopped_hot, both in signoff/pending.
-Every planted fault was caught (cs2_halved by int2_network_gain, chopper_out_of_step by int1_settling_chop, ota2_bias_on_in_power_down by power_down_current at 451 to 804 uA at all eight points, cmfb_sense_swapped by ota1_gain_zero, decimator_no_saturation by the decimator bench, and cascode_gate_open by LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
+Every planted fault was caught (cs2_halved by int2_network_gain,
+chopper_out_of_step by int1_chopper_in_step at -0.9998 to -0.9987,
+ota2_bias_on_in_power_down by bias_power_down_current at 451 to 804 uA at
+all six points, cmfb_sense_swapped by ota1_gain_zero,
+decimator_no_saturation by the decimator bench, and cascode_gate_open by
+LVS in signoff/ota1.toml). Every leaf of the modulator is drawn,
 and in every bench each leaf is its extracted layout (Magic, capacitance
 only, parallel fingers merged). Only the estimated wire loads of int1, int2
 and the top level between the leaves are schematic. The model rows come
@@ -80,6 +87,7 @@ means every leaf extracted.
 | ota2 phase margin, differential and common mode, integration phase | at least 55 deg | 89.2 and 72.9 deg | fast | extracted ota2 | CI, ota2_stability |
 | ota2 phase margin, differential and common mode, hold phase | at least 55 deg | 91.4 and 80.5 deg | fast, slow_cold | extracted ota2 | CI, ota2_stability |
 | Converter gain, Cs1 against Cd1 of the extracted network, larger side | at most 0.1 % | 0.039 % | fast | extracted network | CI, int1_network_gain |
+| First network's choppers in step, gain from the summing nodes to ota1's inputs times gain from ota1's outputs to the outputs, smaller chopper state | at least 0.9 | 0.9987 | slow | extracted network | CI, int1_chopper |
 | Second network, a2 and b2 against 0.40 and 0.30, larger deviation | at most 1 % | 0.223 % | fast | extracted second network | CI, int2_network_gain |
 | Resonator coefficient g, V2 stepped with D held | 0.0015 to 0.0025 | 0.00215 to 0.00220 | every corner | extracted blocks | CI, model (g_bench) |
 | Non-overlap of P1 and P2, and lead of each early phase | at least 2 ns and 1 ns | 3.86 and 2.78 ns | fast | extracted clock_gen | CI, clock_gen |
@@ -89,7 +97,7 @@ means every leaf extracted.
 | Largest trim step at VIN, 10 mismatch samples | at most 0.8 mV | 0.740 mV | tt | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
 | The same at the slow corner | at most 0.8 mV | 0.730 mV (sigma 0.012 mV) | slow | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
 | Trim range at VIN, code -16 to +15 | about ±12 mV | ±10.9 to ±11.2 mV | every corner | extracted ota1, bias, trim_ref and trim DAC | CI, trim_step |
-| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.325 mV | tt | extracted blocks | CI, trim |
+| Offset after trim, worst of 20 samples | at most 0.5 mV | 0.326 mV | tt | extracted blocks | CI, trim |
 | Offset before trim, sigma of 20 samples | reported | 3.10 mV | tt | extracted blocks | CI, trim |
 | Same code run twice, change of estimate | at most 1 uV | 0 uV | tt | extracted blocks | CI, trim |
 | Offset with the code nearest zero at 27 C, worst of 20 samples, -40 C | reported, stretch 0.5 mV | 0.691 mV, missed | tt | extracted ota1, bias, trim_ref and trim DAC | CI, offset_temperature |
@@ -123,11 +131,12 @@ means every leaf extracted.
 | CHOP high: model against transistors, V1 one cycle ahead, rms and largest | at most 400 and 1500 uV | 36.5 and 72.2 uV | tt | model and extracted blocks | CI, modulator |
 | CHOP high: model against transistors, V2 one cycle ahead, rms and largest | at most 200 and 1000 uV | 35.8 and 66.1 uV | tt | model and extracted blocks | CI, modulator |
 | CHOP high: first OTA input noise, flicker moved out of band removed, .noise estimate | stretch 25 uV | 2.31 uV | slow | extracted ota1 with its input chopper's switches | CI, ota1_noise |
-| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.096 uA | fast, 3.6 V | extracted blocks | CI, power_down |
-| PD high: IBIAS pin voltage | at most 0.1 V | 2.6 uV | slow, 3.0 V | extracted blocks | CI, power_down |
-| PD high: largest node excursion beyond the rails | at most 100 mV | 55.0 mV | fast 3.6 V | extracted blocks | CI, power_down |
-| PD high: change of the VDD current between two windows, 11.7 to 12.7 and 12.7 to 13.7 us | at most 10 % | 1.39 % | tt, 3.6 V | extracted blocks | CI, power_down |
-| Largest node excursion beyond the rails in the first microsecond after PD falls | at most 100 mV | 711 mV, unmet (signoff/pending) | fast, 3.6 V | extracted blocks | CI, power_down |
+| PD high: VDD pin current, 10 us after PD rises, 125 C, 3.0 and 3.6 V | at most 1 uA | 0.098 uA | fast, 3.6 V | extracted blocks | CI, power_down |
+| PD high: VDD current of the bias block, both OTAs, trim_ref and the trim DAC, IBIAS source off, 125 C | at most 1 uA | 0.038 uA | fast, 3.6 V | extracted blocks | CI, bias_power_down |
+| PD high: IBIAS pin voltage | at most 0.1 V | 7.9 uV | slow, 3.0 V | extracted blocks | CI, power_down |
+| PD high: largest node excursion beyond the rails | at most 100 mV | 55.2 mV | fast 3.6 V | extracted blocks | CI, power_down |
+| PD high: change of the VDD current between two windows, 11.7 to 12.7 and 12.7 to 13.7 us | at most 10 % | 2.01 % | slow, 3.6 V | extracted blocks | CI, power_down |
+| Largest node excursion beyond the rails in the first microsecond after PD falls | at most 100 mV | 707 mV, unmet (signoff/pending) | fast, 3.6 V | extracted blocks | CI, power_down |
 | PD high: DOUT | at most 0.3 V | under 1 uV | every run | extracted blocks | CI, power_down |
 | Wake-up from PD falling to the start-up condition | at most 20 us | 0.494 us | tt | extracted blocks | CI, wake_up |
 | ota1, ota2, comparator and first integrator network areas | reported | ota1 18,054, ota2 10,134, comparator 1,633, first network 56,153, second network 35,049, trim DAC 34,550, trim_ref 14,786, clock_gen 14,541, bias 5,185, dac_logic 1,419, out_buffer 513, level_down 478 um² | | layout | CI, the block configurations |
@@ -135,8 +144,8 @@ means every leaf extracted.
 The power-down bench starts from a supply ramp with no operating point, as
 the start-up bench does, and PD rises at 1.65 us, two cycles after the
 start-up condition holds. PD falls again at 13.7 us, and the run goes on
-for a microsecond awake. In CI the fault ota2_bias_on_in_power_down read
-451 to 804 uA at all eight points.
+for a microsecond awake. The power-down rows run at 125 C with the
+processes of tt, slow and fast, where slow_cold is the slow corner.
 
 The model's other figures at tt in the same run: a1 0.3706, b1 0.3706,
 g 0.00217 from the resonator deck (the loop fit's own g read 0.00258),
@@ -273,7 +282,7 @@ gives its timing and reset.
 
 ## Bench run times
 
-Times of single runs in the CI run at fb38917, one ngspice thread each,
+Times of single runs in the CI run at 5c09744, one ngspice thread each,
 with the other runs sharing the eight cores, from the first to the last
 file of each run folder, and the core-minutes that each bench takes in the
 spec stage of signoff/ragsum.toml (its runs added up; the modulator's fit
@@ -281,33 +290,31 @@ thread and chopped run are inside its runs' time, not added).
 
 | Bench | Kind | Run time | Core-minutes |
 |---|---|---|---|
-| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, out_buffer | .noise, AC, DC sweeps, Icarus, short transients | under 16 s each | 2.3 together |
-| ota1_gain, ota2_stability, ota1_stability | DC, AC | 25 s, 32 s and 231 s on average (up to 403 s) | 5.7, 2.1, 15.4 |
-| decimator | Verilator | 20 s | 0.3 |
-| level_down, trim_step, comparator_offset, offset_temperature | transient, DC | 28 s, 48 s, 46 s and 53 s a run | 1.9, 19.3, 7.7, 17.5 |
-| dac_logic | transient, extracted drives and their loads | 54 s | 3.6 |
-| clock_gen | transient of the extracted block, 8 cycles, 0.1 ns step limit | 86 s on average, at most 102 s | 5.7 |
-| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 143 s a sample | 47.7 |
-| decimator_flow | ORFS flow, 3 threads, and final timing | 3.6 min | 3.6 |
-| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high, 0.5 ns step limit | 4.7 min on average, 5.3 at tt | 37.3 |
-| chop_offset | one session, both chopper starts | 5.0 min a sample, at most 5.5 | 49.8 |
-| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake | 7.5 min on average, at most 8.1 | 59.9 |
-| trim | one session, 14 cycles a code, 4 or 5 codes and the repeat, 2 ns step limit | 9.9 min a sample on average, at most 11.4 | 197.9 |
-| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 15.2 min on average, at most 15.5 | 60.9 |
-| startup | transient from the VDD ramp, 50 cycles, 2 ns step limit | 16.0 min on average | 64.1 |
-| wake_up | transient from an operating point in power-down, 41 cycles, 2 ns step limit | 20.0 min on average | 80.0 |
-| modulator | transient, 273 cycles, with the model fit beside it, then the replay; at tt the chopped transient beside it | 74.6 min on average, at most 80.2 | 298.3 |
+| ota1_noise, bias, trim_dac, decimator_reset, int1_network_gain, int2_network_gain, int1_chopper, bias_power_down, out_buffer | .noise, AC, DC sweeps, operating points, Icarus, short transients | under 10 s each | 2.2 together |
+| ota1_gain, ota2_stability, ota1_stability | DC, AC | 23 s, 26 s and 194 s on average (up to 333 s) | 5.4, 1.7, 13.0 |
+| decimator | Verilator | 17 s | 0.3 |
+| level_down, trim_step, comparator_offset, offset_temperature | transient, DC | 27 s, 49 s, 40 s and 52 s a run | 1.8, 19.6, 6.6, 17.3 |
+| dac_logic | transient, extracted drives and their loads | 49 s | 3.3 |
+| clock_gen | transient of the extracted block, 8 cycles, 0.1 ns step limit | 89 s on average, at most 119 s | 5.9 |
+| power_down | transient from the supply ramp, 12 us with PD high and 1 us awake, reltol 1e-3 with KLU | 2.5 min a point | 14.8 |
+| chop_offset_supply | one session, 14 cycles with CHOP high, one start | 155 s a sample, at most 247 s | 51.5 |
+| decimator_flow | ORFS flow, 3 threads, and final timing | 3.4 min | 3.4 |
+| int1_settling | transient, 8.5 cycles with a 600 ns phase 2, CHOP low and high, 0.5 ns step limit | 4.1 min on average, 3.9 at tt | 33.0 |
+| chop_offset | one session, both chopper starts | 4.8 min a sample, at most 5.4 | 48.2 |
+| wake_up | transient from an operating point in power-down, 41 cycles, 2 ns step limit, reltol 1e-3 with KLU | 6.2 min on average | 24.8 |
+| trim | one session, 11 cycles a code, 2 to 4 codes and the repeat, 2 ns step limit | 8.2 min a sample on average, at most 10.1 | 164.6 |
+| model | block runs, the resonator deck, fit and 8 seeds of 2^16 model cycles in both modes | 15.7 min on average, at most 16.2 | 62.6 |
+| startup | transient from the VDD ramp, 50 cycles, 2 ns step limit | 15.9 min on average | 63.7 |
+| modulator | transient, 273 cycles, with the model fit beside it, then the replay; at tt the chopped transient beside it | 73.8 min on average, at most 79.3 (tt) | 295.3 |
 
-The spec stage took 981 core-minutes (126 min) against 1045 (134 min) at
-b407e4b. The runs whose decks did not change ran 1.1 to 1.5 times as long
-as at b407e4b (power_down 7.5 against 5.0 min, model 15.2 against 11.2,
-ota1_stability, dac_logic), so the machine gave less to each run than in
-that run: the block configurations ran beside the macro's for the first 20
-minutes (a load of 17 on 8 cores), and the modulator runs hold two or
-three processes each (fit thread, chopped run). The changes of the step
-limits and the removed duplicate runs therefore show in the time points
-(trim 45% fewer, int1_settling a third, clock_gen under a quarter) more
-than in these times.
+The spec stage took 839 core-minutes (107 min) against 981 (125 min) at
+fb38917, and the faults 2.7 minutes against 52, each now aimed at a row of
+seconds. The modulator run at tt, with the chopped transient beside it,
+is the longest run: for its 79 minutes the other benches share what the
+four modulator runs leave of the machine, and the spec stage ends 28
+minutes after it. A modulator cycle takes about 2,300 Newton iterations,
+three quarters of the time in the evaluation of its 493 transistors
+(design notes, CI time, the faults and the power-sequence decks).
 
 ## Use
 
