@@ -98,12 +98,12 @@ hangs from a supply of its own, as a bias block on the chip would, and it
 is switched off with PD. The start-up figure holds VCM, the references,
 IBIAS and the inputs at their full values while VDD ramps. CHOP and PD are
 driven from sources like the trim pins. The power-down rows run at 125 C
-with the process of each corner at 3.0 V and at 3.6 V.
+with the process of the tt, slow and fast corners at 3.0 V and at 3.6 V.
 DVDD supplies the output stage of the level shifter and the decimator.
 
 ## Performance
 
-The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF OPEN), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS), `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS), `signoff run signoff/int2_network.toml` (last line SIGNOFF PASS), `signoff run signoff/dac_logic.toml` (last line SIGNOFF PASS), `signoff run signoff/out_buffer.toml` (last line SIGNOFF PASS), `signoff run signoff/level_down.toml` (last line SIGNOFF PASS), `signoff run signoff/bias.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_dac.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_ref.toml` (last line SIGNOFF PASS) and `signoff run signoff/clock_gen.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit fb38917. The 39 committed files that the ragsum run read are unchanged in this tree.
+The figures are read from the last reports in build/signoff, those of `signoff run signoff/ragsum.toml` (last line SIGNOFF OPEN), `signoff run signoff/ota1.toml` (last line SIGNOFF PASS), `signoff run signoff/ota2.toml` (last line SIGNOFF PASS), `signoff run signoff/comparator.toml` (last line SIGNOFF PASS), `signoff run signoff/int1_network.toml` (last line SIGNOFF PASS), `signoff run signoff/int2_network.toml` (last line SIGNOFF PASS), `signoff run signoff/dac_logic.toml` (last line SIGNOFF PASS), `signoff run signoff/out_buffer.toml` (last line SIGNOFF PASS), `signoff run signoff/level_down.toml` (last line SIGNOFF PASS), `signoff run signoff/bias.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_dac.toml` (last line SIGNOFF PASS), `signoff run signoff/trim_ref.toml` (last line SIGNOFF PASS) and `signoff run signoff/clock_gen.toml` (last line SIGNOFF PASS). This page and its plots were written by `make datasheet` (doc/datasheet.py) at commit bc4c5a7. The 41 committed files that the ragsum run read are unchanged in this tree.
 
 Where a row runs at several corners or samples, the worst value is given with the number of values, or the lowest and the highest where the row has no limit. The Run column gives the configuration (ragsum is signoff/ragsum.toml, ota1 is signoff/ota1.toml, ota2 is signoff/ota2.toml, comparator is signoff/comparator.toml, int1_network is signoff/int1_network.toml, int2_network is signoff/int2_network.toml, dac_logic is signoff/dac_logic.toml, out_buffer is signoff/out_buffer.toml, level_down is signoff/level_down.toml, bias is signoff/bias.toml, trim_dac is signoff/trim_dac.toml, trim_ref is signoff/trim_ref.toml, clock_gen is signoff/clock_gen.toml) and the bench.
 
@@ -128,7 +128,7 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | First OTA common-mode feedback loop phase margin at the integration-phase feedback factor and load | at least 55 deg | 69.9 deg | fast (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
 | Second OTA differential loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 89.2 deg | fast (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
 | Second OTA common-mode feedback loop phase margin at its integration-phase feedback factor and load | at least 55 deg | 72.9 deg | fast (worst of 4) | extracted bias, ota2 (report: configured) | met | ragsum, ota2_stability |
-| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.325 mV | tt sample 6 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim |
+| Input offset magnitude after the production trim search, first-integrator DC bench, every one of 20 samples | at most 0.5 mV | 0.326 mV | tt sample 6 (worst of 20) | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim |
 | Input offset before trim, sigma of 20 samples, reported | reported | 3.10 mV | tt, sigma of 20 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, trim |
 | Largest input-referred offset change between adjacent trim codes, at every corner | at most 0.8 mV | 0.721 mV | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, trim_step |
 | Self-checking sinc3 bench around the model, mismatched outputs | at most 0 | 0 | no analog corner | RTL in Verilator, around the model | met | ragsum, decimator |
@@ -137,19 +137,21 @@ A bench marked extracted simulated the blocks it names from their extracted layo
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 19.6 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.117 ns | slow and fast of the 1.2 V library, 5% derate | routed layout, OpenROAD | met | ragsum, decimator_flow |
 | From PD falling, after an operating point in power-down, to both integrator output common modes within 50 mV of VCM and the bitstream toggling, with the state-corrected mean of the last 32 cycles within 1% of the input, transistors | at most 20 us | 0.494 us | tt (worst of 4) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, wake_up |
-| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | 0.0961 uA | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
-| VDD pin current with PD high, change from the mean over 10 to 11 us after PD rises to the mean over 11 to 12 us, share of the first | at most 10 % | 1.39 % | tt temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
-| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.00000258 V | slow temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 55.0 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
-| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 711 mV | fast temp=125 vdd=3.6 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | open: unmet: 711 mV against 100 mV at fast, 3.6 V, 125 C, and 587 mV or more at all 8 points, in the fresh-clone run at 3e72575. In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go, held only by a weak diode and coupled to one output side alone (14 fF to outnf and 8.8 fF to OUTN against under 1 fF on the other side). Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
-| DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000488 V | fast temp=125 vdd=3.0 (worst of 8) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| VDD pin current with PD high, mean over 10 to 12 us after PD rises, transistors | at most 1 uA | 0.0982 uA | fast temp=125 vdd=3.6 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| VDD pin current with PD high, change from the mean over 10 to 11 us after PD rises to the mean over 11 to 12 us, share of the first | at most 10 % | 2.01 % | slow temp=125 vdd=3.6 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| IBIAS pin voltage magnitude with PD high and the bias source off, largest over the power-down | at most 0.1 V | 0.00000792 V | slow temp=125 vdd=3.0 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS with PD high, from 10 ns after PD rises | at most 100 mV | 55.2 mV | fast temp=125 vdd=3.6 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| Largest excursion of any node above VDD or below VSS over the first microsecond after PD falls, from a power-down of 12 us | at most 100 mV | 707 mV | fast temp=125 vdd=3.6 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | open: unmet: 707 mV against 100 mV at fast, 3.6 V, 125 C, and 577 mV or more at all 6 points (tt, slow and fast at 3.0 and 3.6 V), in the fresh-clone run at 5c09744 (711 mV at 3e72575). In the first microsecond after PD falls the running clock kicks clock_gen's delay-chain nodes beyond the rails at its edges (z1 to 4.31 V at 3.6 V, z2 above VDD and y2 0.31 V below VSS): the kick comes mostly through the 3 um long-channel delay inverters' own gate capacitance (470 mV remain with their 4.7 fF of input-to-output wiring taken out in a what-if). ota2's pbc rises 0.39 V above VDD 0.13 us after its clamp lets go, held only by a weak diode and coupled to one output side alone (14 fF to outnf and 8.8 fF to OUTN against under 1 fF on the other side). Neither is mended yet; the row stands as added, no attempt recorded | ragsum, power_down |
+| DOUT with PD high, largest over the power-down | at most 0.3 V | 0.000000488 V | fast temp=125 vdd=3.0 (worst of 6) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, ota2, out_buffer, trim_dac, trim_ref (report: configured) | met | ragsum, power_down |
+| VDD current of the bias block, both OTAs, the trim reference and the trim DAC with PD high and the IBIAS source off, transistors | at most 1 uA | 0.0382 uA | fast temp=125 vdd=3.6 (worst of 6) | extracted bias, ota1, ota2, trim_dac, trim_ref (report: configured) | met | ragsum, bias_power_down |
 | Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, the larger of the two chopper starts where they differ by more than 0.05 mV, every one of 10 samples | at most 0.25 mV | 0.201 mV | tt sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, chop_offset |
 | Input offset with the chopper running, sigma of the signed values of 10 samples | reported | 0.0855 mV | tt, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset |
-| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.6 V and 125 C, every one of 10 samples | at most 0.25 mV | 0.252 mV | tt temp=125 vdd=3.6 sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | open: unmet: 0.252 mV against 0.25 mV at tt, 3.6 V, 125 C (sample 10, signed sigma 0.106 mV), in the fresh-clone run at fb38917 (0.254 mV, sigma 0.104 mV, at b407e4b). trim_ref now stands before the switches in every deck, so every later device draws afresh; with trim_ref moved last in a design run the same samples read 0.121 mV (sigma 0.065 mV), so the new draw and not trim_ref gives the miss. A sigma of 0.065 to 0.104 mV puts 3.5 sigma at 0.23 to 0.36 mV. Best figure 0.120 mV at 3e72575; four recorded attempts on the chopper's switches and the network's layout did not reduce the sigma (design notes, chopped offset across supply and temperature) | ragsum, chop_offset_supply |
+| Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.6 V and 125 C, every one of 10 samples | at most 0.25 mV | 0.252 mV | tt temp=125 vdd=3.6 sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | open: unmet: 0.252 mV against 0.25 mV at tt, 3.6 V, 125 C (sample 10, signed sigma 0.106 mV), in the fresh-clone runs at fb38917 and 5c09744 (0.254 mV, sigma 0.104 mV, at b407e4b). trim_ref now stands before the switches in every deck, so every later device draws afresh; with trim_ref moved last in a design run the same samples read 0.121 mV (sigma 0.065 mV), so the new draw and not trim_ref gives the miss. A sigma of 0.065 to 0.104 mV puts 3.5 sigma at 0.23 to 0.36 mV. Best figure 0.120 mV at 3e72575; four recorded attempts on the chopper's switches and the network's layout did not reduce the sigma (design notes, chopped offset across supply and temperature) | ragsum, chop_offset_supply |
 | Input offset with the chopper running, 3.6 V and 125 C, sigma of the signed values of 10 samples | reported | 0.106 mV | tt temp=125 vdd=3.6, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset_supply |
 | Input offset magnitude with the chopper running, trim code 0, first-integrator DC bench, 3.0 V and -40 C, every one of 10 samples | at most 0.25 mV | 0.111 mV | tt temp=-40 vdd=3.0 sample 10 (worst of 10) | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, chop_offset_supply |
 | Input offset with the chopper running, 3.0 V and -40 C, sigma of the signed values of 10 samples | reported | 0.0444 mV | tt temp=-40 vdd=3.0, sigma of 10 samples | extracted bias, clock_gen, comparator, dac_logic, int1_network, int2_network, ota1, trim_dac, trim_ref (report: configured) | reported | ragsum, chop_offset_supply |
 | First integrator network, Cs1 against Cd1 seen from the summing node, larger deviation of the two sides from one, extracted layout | at most 0.1 % | 0.0394 % | fast (worst of 4) | extracted int1_network (report: configured) | met | ragsum, int1_network_gain |
+| First integrator network, gain from the summing nodes to ota1's inputs times gain from ota1's outputs to the network's outputs, smaller of the two chopper states, extracted layout | at least 0.9 | 0.999 | slow (worst of 4) | extracted int1_network (report: configured) | met | ragsum, int1_chopper |
 | Second integrator network, Cs2 and Cd2 against Ci2 seen from the summing node, larger deviation of a2 and b2 of both sides from 0.40 and 0.30, extracted layout | at most 1 % | 0.223 % | fast (worst of 4) | extracted int2_network (report: configured) | met | ragsum, int2_network_gain |
 | Resonator coefficient, change of V1 per cycle per change of V2, first integrator and the second network on transistors, D held | at least 0.0015 and at most 0.0025 | 0.00220 | fast (worst of 4) | model | met | ragsum, model |
 | First OTA differential loop phase margin at the hold-phase feedback factor and load | at least 55 deg | 71.7 deg | slow_cold (worst of 4) | extracted bias, ota1, trim_dac, trim_ref (report: configured) | met | ragsum, ota1_stability |
@@ -228,7 +230,7 @@ These parts of the design are listed in signoff/pending and are not built or not
 
 | Item | State |
 |---|---|
-| ci_time | the fresh-clone run at fb38917 took 179.5 min on 8 cores, over the 120-minute bound, where int1_settling at tt (0.5 ns step limit since fb38917) took 315 s: 34.2 times it, against 20. The spec stage of signoff/ragsum.toml took 981 core-minutes (125 min) against 1045 (134 min) at b407e4b, with each run slower than there, and the faults 52 min, each fault running its row's points one after another (ota2_bias_on_in_power_down: eight power_down runs of about 5 min). Best figure 15.3 times at e5ad1e2; the steps left are in the design notes (CI time on a slower machine) |
+| ci_time | the fresh-clone run at 5c09744 took 112.1 min on 8 cores, under the 120-minute bound but far over the 30 minutes aimed at, where int1_settling at tt took 236 s: 28.5 times it, against 20. The spec stage of signoff/ragsum.toml took 839 core-minutes (107 min), bound by the modulator run at tt (79 min, its chopped transient beside it), and the faults 2.7 min. Best figure 15.3 times at e5ad1e2; what was tried and what is left is in the design notes (CI time, the faults and the power-sequence decks) |
 | signoff_netlist_label | tool: signoff sim and the report mark a row "on the schematic" whenever any block of its bench is simulated from its schematic, also where the block the row is about is extracted (the run's cells.spice says "extracted by the project"); the datasheet takes each row's netlist level from the run folders instead |
 
 ## ota1 layout
@@ -419,9 +421,9 @@ Each fault is a deliberate slip planted in a copy of the project, which the run 
 |---|---|---|---|
 | decimator_no_saturation | ragsum | caught | caught by spec:decimator_bench: 4 (at most 0) at tt |
 | cs2_halved | ragsum | caught | caught by spec:int2_network_gain: 50.0157 % (at most 1) at fast; 4 values from 50.013 to 50.016, 4 outside |
+| chopper_out_of_step | ragsum | caught | caught by spec:int1_chopper_in_step: -0.999758 (at least 0.9) at fast; 4 values from -0.99976 to -0.99871, 4 outside |
+| ota2_bias_on_in_power_down | ragsum | caught | caught by spec:bias_power_down_current: 804.289 uA (at most 1) at fast temp=125 vdd=3.6; 6 values from 451.39 to 804.29, 6 outside |
 | cmfb_sense_swapped | ragsum | caught | caught by spec:ota1_gain_zero: -3.07042 dB (at least 60) at fast; 4 values from -3.0704 to -0.077134, 4 outside |
-| chopper_out_of_step | ragsum | caught | caught by spec:int1_settling_chop: 7365.64 % (at most 0.1) at fast chop=1; 4 values from 152.05 to 7365.6, 4 outside |
-| ota2_bias_on_in_power_down | ragsum | caught | caught by spec:power_down_current: 804.125 uA (at most 1) at fast temp=125 vdd=3.6; 8 values from 451.42 to 804.12, 8 outside |
 | cascode_gate_open | ota1 | caught | the command exited with 2 and printed 'the layout does not match the schematic' |
 
 ## Plots
