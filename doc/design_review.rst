@@ -152,8 +152,8 @@ configuration and pending list, by a whole CI run in a fresh clone and by
      - One ngspice session a trim sample, KLU, fewer saved nodes, and the
        extracted ota1 with its fingers merged; then the trim DAC's bits as
        single devices of unit fingers, a trim search from the predicted
-       code (5 runs a sample), 6 + 8 cycles a code and 16 skipped cycles
-       in the modulator. A step limit above 0.5 ns was tried with six
+       code (5 runs a sample), 3 + 8 cycles a code (6 + 8 with CHOP high)
+       and 16 skipped cycles in the modulator. A step limit above 0.5 ns was tried with six
        changes of solver and wire load and then with trapezoidal
        integration, and each stalled at the fast corner (design notes, run
        time of CI).
